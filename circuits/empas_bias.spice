@@ -1,0 +1,3 @@
+* empas_bias: placeholder until its first cut lands
+.subckt empas_bias AVDD AVSS IBIAS ENA ENB NB PB PCAS ISU
+.ends empas_bias
