@@ -1,3 +1,72 @@
-* empas_clamp: placeholder until its first cut lands
+* empas_clamp: I1 = (V_O - V_I)/R0 when positive, ~0 when V_O < V_I, and its copies.
+*
+*   NMOS pair with tied gates VGC (R1): MA is a diode whose source sits on V_O, MB's source drives
+*   R0 (rppd) to V_I. On top, a wide-swing PMOS mirror of self-cascoded units: each unit is a
+*   lower device (8u/4u, gate ISU) under a wide upper device (60u/1u, gate GU = ISU in operation,
+*   body on its own source). The upper device runs at 1/30 of the lower one's density, so the
+*   lower one sits at Vsd = Vsg(lower) - Vsg(upper), which follows the current: 0.21 to 0.68 V,
+*   >= 68 mV above its Vdsat from 1 to 11 uA at every corner. A fixed cascode bias can't do
+*   that at 125 C, where 2 x 4UT + 0.1 V exceeds the mirror's Vsg at 1 uA. The lower devices of
+*   the diode and of every copy see the same Vsd, so the copies match whatever the current.
+*   The diode unit's drain is MB's drain, the node ISU; one copy feeds MA. The loop settles where
+*   MA and MB carry equal currents at equal Vgs, so R0 sees V_O - V_I: I1 = (V_O - V_I)/R0.
+*   For V_O < V_I MB is cut off and only the start-up current remains.
+*   ISU: the bias block sinks ~30 nA from the mirror's diode node, so the loop cannot rest at
+*   zero current (R2). That current is carried by the mirror, not by R0: every copy is
+*   I1 + ~30 nA, and at the clamp point MB still carries ~0.4 x 30 nA.
+*   Copies: MA (x1), I1X (x1, servo node at 0.1 V), I1R (x0.6, three of the five fingers, the
+*   pedestal replica near VP + 0.8 V), I1O (x1, the OTA's bias diode), I1LO and I1LI (x1 each,
+*   the level shift's follower sinks: MA puts I1 + ISU into V_O and R0 puts I1 into V_I).
+*   Output compliance: AVDD - Vsd(lower) - ~0.15 V, 2.3 V at ss_cold full scale (MA's gate
+*   reaches 2.23 V there).
+*   Power-down (ENA low, ENB high): GU is cut from ISU and pulled to AVDD, which blocks every
+*   upper device, so no copy carries current; ISU (the lower gates) is parked on its on side at
+*   AVSS, and VGC at AVSS (MA, MB off). On wake-up GU shares its charge with ISU (the lower
+*   gates hold the larger charge), so the mirror starts from its on side and the loop does not
+*   wait for the start-up current to discharge ~2 pF of gates.
+*   PCAS is not used here (the self-cascode needs no bias line); the port stays for the fixed
+*   port list.
+*
+* Ports: AVDD AVSS VO VI ENA ENB PCAS ISU I1X I1R I1O I1LO I1LI
 .subckt empas_clamp AVDD AVSS VO VI ENA ENB PCAS ISU I1X I1R I1O I1LO I1LI
+
+* ---- NMOS pair and R0
+XMA VGC VGC VO AVSS sg13_hv_nmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u   ; diode side; wide: Vgs ~Vth + 0.1 V at 12 uA keeps VGC <= 2.3 V at ss_cold
+XMB ISU VGC NR AVSS sg13_hv_nmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u   ; matched to MA; 80 um2 each for a small offset
+XR0 NR VI AVSS rppd w=0.5u l=18u b=7   ; R0 ~76 kOhm: I1 = 10 uA at VOUT - VIN = 2.3 V with the simulated k
+
+* ---- self-cascoded PMOS mirror: lower XMPk (gate ISU), upper XMCk (gate GU, body on its source)
+XMPD PD ISU AVDD AVDD sg13_hv_pmos w=8u l=4u ng=5 as=1.76p ad=1.76p ps=11.8u pd=11.8u   ; diode unit: drain on MB's drain (ISU): lower, 1.6u fingers, W/L = 2, Vov ~0.45 V at 11 uA
+XMCD ISU GU PD PD sg13_hv_pmos w=60u l=1u ng=5 as=13.2p ad=13.2p ps=74.2u pd=74.2u   ; upper: 30x the lower's W/L, own n-well
+XMPA PA ISU AVDD AVDD sg13_hv_pmos w=8u l=4u ng=5 as=1.76p ad=1.76p ps=11.8u pd=11.8u   ; copy into MA, x1: lower, 1.6u fingers, W/L = 2, Vov ~0.45 V at 11 uA
+XMCA VGC GU PA PA sg13_hv_pmos w=60u l=1u ng=5 as=13.2p ad=13.2p ps=74.2u pd=74.2u   ; upper: 30x the lower's W/L, own n-well
+XMPX PX ISU AVDD AVDD sg13_hv_pmos w=8u l=4u ng=5 as=1.76p ad=1.76p ps=11.8u pd=11.8u   ; I1X, x1: lower, 1.6u fingers, W/L = 2, Vov ~0.45 V at 11 uA
+XMCX I1X GU PX PX sg13_hv_pmos w=60u l=1u ng=5 as=13.2p ad=13.2p ps=74.2u pd=74.2u   ; upper: 30x the lower's W/L, own n-well
+XMPR PR ISU AVDD AVDD sg13_hv_pmos w=4.8u l=4u ng=3 as=1.152p ad=1.152p ps=7.84u pd=7.84u   ; I1R, x0.6: three fingers of the same size: lower, 1.6u fingers, W/L = 2, Vov ~0.45 V at 11 uA
+XMCR I1R GU PR PR sg13_hv_pmos w=36u l=1u ng=3 as=8.64p ad=8.64p ps=49.44u pd=49.44u   ; upper: 30x the lower's W/L, own n-well
+XMPO PO ISU AVDD AVDD sg13_hv_pmos w=8u l=4u ng=5 as=1.76p ad=1.76p ps=11.8u pd=11.8u   ; I1O, x1: lower, 1.6u fingers, W/L = 2, Vov ~0.45 V at 11 uA
+XMCO I1O GU PO PO sg13_hv_pmos w=60u l=1u ng=5 as=13.2p ad=13.2p ps=74.2u pd=74.2u   ; upper: 30x the lower's W/L, own n-well
+XMPL PL ISU AVDD AVDD sg13_hv_pmos w=8u l=4u ng=5 as=1.76p ad=1.76p ps=11.8u pd=11.8u   ; I1LO, x1: lower, 1.6u fingers, W/L = 2, Vov ~0.45 V at 11 uA
+XMCL I1LO GU PL PL sg13_hv_pmos w=60u l=1u ng=5 as=13.2p ad=13.2p ps=74.2u pd=74.2u   ; upper: 30x the lower's W/L, own n-well
+XMPM PM ISU AVDD AVDD sg13_hv_pmos w=8u l=4u ng=5 as=1.76p ad=1.76p ps=11.8u pd=11.8u   ; I1LI, x1: lower, 1.6u fingers, W/L = 2, Vov ~0.45 V at 11 uA
+XMCM I1LI GU PM PM sg13_hv_pmos w=60u l=1u ng=5 as=13.2p ad=13.2p ps=74.2u pd=74.2u   ; upper: 30x the lower's W/L, own n-well
+
+* ---- power-down: GU cut from ISU and pulled to AVDD (upper devices off), ISU parked at AVSS,
+* ---- the pair's gates at AVSS
+XMSG GU ENB ISU AVDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; joins GU to ISU when on: no DC current through it
+XMGU GU ENA AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; GU to AVDD in power-down
+XMQ1 ISU ENB AVSS AVSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; lower gates to AVSS; no current: the upper devices are off
+XMQ2 VGC ENB AVSS AVSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; VGC to AVSS
+
+* ---- wire-load estimates (schematic, until drawn)
+Cw_vgc VGC AVSS 6f ; wire-load estimate
+Cw_nr  NR  AVSS 3f ; wire-load estimate
+Cw_gu  GU  AVSS 8f ; wire-load estimate: runs over the seven upper devices
+Cw_pd  PD  AVSS 2f ; wire-load estimate
+Cw_pa  PA  AVSS 2f ; wire-load estimate
+Cw_px  PX  AVSS 2f ; wire-load estimate
+Cw_pr  PR  AVSS 2f ; wire-load estimate
+Cw_po  PO  AVSS 2f ; wire-load estimate
+Cw_pl  PL  AVSS 2f ; wire-load estimate
+Cw_pm  PM  AVSS 2f ; wire-load estimate
 .ends empas_clamp

@@ -1,3 +1,93 @@
-* empas_ramp: placeholder until its first cut lands
+* empas_ramp: pedestal driver, ramp capacitor and its reset, clock-edge reset pulse.
+*
+*   Pedestal: npn13G2 emitter follower, base DR (high-impedance node of the quad's replica loop),
+*   emitter VP, biased by a 3 uA sink from NB. Its collector does not sit on AVDD: npn13G2 has
+*   BVceo ~1.7 V (model vce_max = 1.6 V) and at Vce = 2.5 V the model's avalanche current already
+*   reverses the base current, which a high-impedance base turns into an error in the replica
+*   loop. The collector node VC is fed 4 uA from PB and clamped by a stack of an NMOS diode and an
+*   npn diode to AVSS, so VC ~ Vgs + Vbe tracks VP ~ Vgs + 60 mV and Vce stays ~0.5 to 1 V.
+*
+*   Ramp: CR (cap_cmim, VR to VP) charged by Ir = 0.5 uA from PB (two PB units in series).
+*   Swing = Ir * (cycle - reset) / (CR + C at VR) ~ 60 mV: CR's l sets the swing (swing ~ 1/l).
+*   The reset switch shorts CR (VR to VP): no charge is dumped into VP, and Ir flows into VP
+*   both while ramping and during reset, so VP carries a constant current. Two half-size
+*   dummies, switched in antiphase after the main switch opens, take back its channel charge.
+*
+*   Reset: RST = (CKA rising-edge pulse) or HDA or ENB. The pulse is CKA and not(delayed CKA);
+*   the delay is a node precharged to AVDD and discharged by 2 uA from NB into ~40 fF down to
+*   the mid-rail trip of an inverter: t = C * AVDD/2 / I ~ 30 ns, 20 to 50 ns at every corner.
+*
+*   Power-down (ENA low, ENB high, NB at AVSS, PB at AVDD, CKA held low by the gated clock):
+*   Ir, the feed and the sinks carry no current, RST is held high (VR = VP), VP and VC are
+*   pulled to AVSS, the delay node sits precharged at AVDD: no node switches, no current flows.
+*
+* Ports: AVDD AVSS VR VP DR CKA HDA ENA ENB NB PB
 .subckt empas_ramp AVDD AVSS VR VP DR CKA HDA ENA ENB NB PB
+
+* ---- pedestal driver
+XQF  VC DR VP AVSS npn13G2 Nx=1                                                               ; emitter follower: ~2.5 uA, beta ~700, base current a few nA from DR
+XMS  VP NB AVSS AVSS sg13_hv_nmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u        ; emitter sink, 3 NB units = 3 uA: npn keeps 2.5 uA after Ir, at -40 C too
+XMF  VC PB AVDD AVDD sg13_hv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u      ; collector feed, 4 PB units = 4 uA > 2.5 uA collector current
+XQD  VC VC VD AVSS npn13G2 Nx=1                                                               ; collector clamp, upper diode: Vbe, takes the 1.5 uA the collector leaves
+XCC  VC AVSS cap_cmim w=26u l=26u                                                              ; 1 pF: holds VC while the follower answers the reset edges
+XND  VD VD AVSS AVSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; collector clamp, lower diode: Vgs tracks the replica follower's Vgs
+XPV  VP ENB AVSS AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; power-down: VP to AVSS
+XPC  VC ENB AVSS AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; power-down: VC to AVSS
+
+* ---- ramp
+XMI1 MI PB AVDD AVDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; Ir: two PB units in series = 0.5 uA, > 1.5 V of headroom over VR
+XMI2 VR PB MI AVDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; second unit of the series pair
+XCR  VR VP cap_cmim w=73u l=71u                                                              ; 7.8 pF: swing = 0.5 uA * 0.97 us / 8.1 pF ~ 60 mV; l tunes the swing
+XSW  VR RST VP AVSS sg13_hv_nmos w=6u l=0.45u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u     ; reset switch: ~0.4 kOhm, tau ~3 ns with CR, settled within a 20 ns pulse
+XDR  VR RSTD VR AVSS sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u    ; dummy, half of XSW: takes back the charge XSW leaves on VR
+XDP  VP RSTD VP AVSS sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u    ; dummy, half of XSW, on the VP side
+
+* ---- edge delay: X precharged high while CKA is low, discharged by 2 uA once CKA rises
+XPX  X  CKA AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; precharge within the 500 ns low phase
+XNX  X  CKA XM AVSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; switch of the starved pull-down
+XNM  XM NB AVSS AVSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; 2 NB units = 2 uA: sets the delay with CX
+XCX  X AVSS cap_cmim w=4.2u l=4.2u                                                           ; 26.5 fF (+ ~13 fF of gates and junctions): ~32 ns to mid-rail at 2 uA
+XPXN XN X AVDD AVDD sg13_hv_pmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u      ; trip detector, PMOS 3x the NMOS: trips near AVDD/2; 1 um long limits the crowbar
+XNXN XN X AVSS AVSS sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       ; as XPXN; XN rises once X falls below ~AVDD/2
+
+* ---- CKN = not CKA
+XPCK CKN CKA AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; small inverter, one gate of load
+XNCK CKN CKA AVSS AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as XPCK
+
+* ---- P = NOR(CKN, XN) = CKA and X: high from the CKA edge until the delay runs out
+XPP1 PS  CKN AVDD AVDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; series pair, 2x for the stack
+XPP2 P   XN  PS   AVDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; second of the pair
+XNP1 P   CKN AVSS AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; parallel pull-down
+XNP2 P   XN  AVSS AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; parallel pull-down
+
+* ---- RSTN = NOR(P, HDA, ENB); RST = not RSTN drives the switch, RSTD = not RST the dummies
+XPR1 RS1  P   AVDD AVDD sg13_hv_pmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; series triple, 3x for the stack
+XPR2 RS2  HDA RS1  AVDD sg13_hv_pmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; second of the triple
+XPR3 RSTN ENB RS2  AVDD sg13_hv_pmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; third of the triple
+XNR1 RSTN P   AVSS AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; parallel pull-down
+XNR2 RSTN HDA AVSS AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; parallel pull-down
+XNR3 RSTN ENB AVSS AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; parallel pull-down
+XPRS RST  RSTN AVDD AVDD sg13_hv_pmos w=0.8u l=1u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  ; moderate driver: ~1 ns edges on XSW's gate, small Miller kick from RSTN
+XNRS RST  RSTN AVSS AVSS sg13_hv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; as XPRS
+XPRB RSTB RSTN AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; fast inverter: RSTB follows RSTN within ~0.2 ns
+XNRB RSTB RSTN AVSS AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as XPRB
+XPRD RSTD RSTB AVDD AVDD sg13_hv_pmos w=0.8u l=1u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  ; same driver as XPRS: the dummies' edge mirrors XSW's, so their charge cancels
+XNRD RSTD RSTB AVSS AVSS sg13_hv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; as XPRD
+
+* ---- wire-load estimates (schematic, until drawn)
+Cw_vc   VC   AVSS 5f  ; wire-load estimate
+Cw_vd   VD   AVSS 2f  ; wire-load estimate
+Cw_mi   MI   AVSS 1f  ; wire-load estimate
+Cw_x    X    AVSS 3f  ; wire-load estimate
+Cw_xm   XM   AVSS 1f  ; wire-load estimate
+Cw_xn   XN   AVSS 2f  ; wire-load estimate
+Cw_ckn  CKN  AVSS 2f  ; wire-load estimate
+Cw_ps   PS   AVSS 1f  ; wire-load estimate
+Cw_p    P    AVSS 2f  ; wire-load estimate
+Cw_rs1  RS1  AVSS 1f  ; wire-load estimate
+Cw_rs2  RS2  AVSS 1f  ; wire-load estimate
+Cw_rstn RSTN AVSS 3f  ; wire-load estimate
+Cw_rst  RST  AVSS 5f  ; wire-load estimate
+Cw_rstb RSTB AVSS 1f  ; wire-load estimate
+Cw_rstd RSTD AVSS 5f  ; wire-load estimate
 .ends empas_ramp

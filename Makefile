@@ -1,0 +1,37 @@
+# EMPAS: make targets. The sign-off command `signoff` (on PATH) is the project's sign-off; these
+# targets only call it, the Tcl tests and the bench generators.
+
+SIGNOFF ?= signoff
+CONFIG  := signoff/empas.toml
+TT_BENCHES := transfer tran servo wake supply
+BLOCK_BENCHES := blk_lsclamp blk_ramp blk_quad
+
+.PHONY: all main test unit signoff blocks servo-core crossings clean
+
+# The main job: the whole macro, every block as transistors, at the typical corner; prints the
+# table of results of each bench (figures and the rows they meet or miss).
+all: main
+main: servo-core
+	@for b in $(TT_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$b --corner tt || exit 1; done
+
+# The test command: the measurement tests, then `signoff run` on every configuration in signoff/.
+test: unit signoff
+
+unit:
+	tclsh tests/all.tcl
+
+signoff: servo-core
+	@set -e; for c in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  echo "== $(SIGNOFF) run $$c"; $(SIGNOFF) run $$c; done
+
+# Block benches at the typical corner (operating points; no locked rows).
+blocks:
+	@for b in $(BLOCK_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$b --corner tt || exit 1; done
+
+# benches/servo_core.spice is generated from circuits/empas_core.spice.
+servo-core: benches/servo_core.spice
+benches/servo_core.spice: circuits/empas_core.spice benches/gen_servo_core.tcl
+	tclsh benches/gen_servo_core.tcl
+
+clean:
+	rm -rf build

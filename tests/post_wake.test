@@ -1,0 +1,239 @@
+# End-to-end tests of meas/post_wake.tcl on synthetic wake_slope_*.dat and wake_start_*.dat files.
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root meas wrdata.tcl]
+
+proc near {a b rel} {
+    expr {abs($a - $b) <= $rel * max(abs($b), 1.0 * ($b == 0))}
+}
+
+set tmp [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] \
+    empas-meas-[pid]-wake]
+file mkdir $tmp
+set case 0
+
+# newcase: a fresh folder under the scratch folder, as the deck's run folder.
+proc newcase {} {
+    set dir [file join $::tmp case[incr ::case]]
+    file mkdir $dir
+    return $dir
+}
+
+# figures SCRIPT DIR: runs the post script on DIR; the dict of its figures, or an error with
+# its output if it failed.
+proc figures {script dir} {
+    set ::env(SIGNOFF_DIR) $dir
+    if {[catch {exec [info nameofexecutable] [file join $::root meas $script] 2>@1} out]} {
+        error "$script failed: $out"
+    }
+    set figs {}
+    foreach line [split $out \n] {
+        if {[string first " = " $line] >= 0} {
+            if {![regexp {^(\w+) = (\S+)$} $line - name value] || [dict exists $figs $name]} {
+                error "bad figure line: $line"
+            }
+            dict set figs $name $value
+        }
+    }
+    return $figs
+}
+
+# output SCRIPT DIR: everything the post script printed on success.
+proc output {script dir} {
+    set ::env(SIGNOFF_DIR) $dir
+    exec [info nameofexecutable] [file join $::root meas $script]
+}
+
+# failure SCRIPT DIR: the message of a post script that must fail: non-zero exit and no
+# figure printed, else a line that says what went wrong.
+proc failure {script dir} {
+    set ::env(SIGNOFF_DIR) $dir
+    set rc [catch {exec [info nameofexecutable] [file join $::root meas $script]} out opts]
+    if {!$rc || [lindex [dict get $opts -errorcode] 0] ne "CHILDSTATUS"} {
+        return "NOT FAILED: $out"
+    }
+    if {[regexp -line {^\w+ = } $out]} {
+        return "FIGURE PRINTED: $out"
+    }
+    return $out
+}
+
+# wake_slope_file PATH TEN SLOPES ?PULSE?: 0 to 19.9 us every 5 ns; the clock (0 to 1.2 V,
+# 2 ns edges) rises at 0.3 us + k us; EN rises at TEN (after a high pulse from 0 to 0.5 us
+# if PULSE); in cycle k islope ramps with the slope dict SLOPES gives for k (A/s; 0 if none),
+# up to 20 ns before the cycle's end, then falls to 0.
+proc wake_slope_file {path ten slopes {pulse 0}} {
+    set P 1e-6
+    set cols {{} {} {} {}}
+    set T {}; set I {}; set C {}; set E {}
+    for {set j 0} {$j <= 3980} {incr j} {
+        set t [expr {$j * 5e-9}]
+        set u [expr {$t - 0.3e-6}]
+        set k [expr {int(floor($u / $P + 1e-9))}]
+        set tau [expr {max(0.0, $u - $k * $P)}]
+        set s [expr {[dict exists $slopes $k] ? [dict get $slopes $k] : 0.0}]
+        if {$u < 0} {
+            set i 0.0
+        } elseif {$tau < $P - 20e-9} {
+            set i [expr {$s * $tau}]
+        } else {
+            set i [expr {$s * ($P - 20e-9) * ($P - $tau) / 20e-9}]
+        }
+        set ph [expr {$tau}]
+        if {$u < 0} {set ph [expr {$u + $P}]}
+        set c [expr {$ph < 0.5 * $P ? 1.2 : 0.0}]
+        if {$ph >= $P - 1e-9} {set c [expr {0.6 * ($ph - $P + 1e-9) / 1e-9}]}
+        if {$ph < 1e-9} {set c [expr {0.6 + 0.6 * $ph / 1e-9}]}
+        set e [expr {min(1.2, max(0.0, 1.2 * ($t - $ten + 1e-9) / 2e-9))}]
+        if {$pulse && $t < 0.5e-6} {set e 1.2}
+        lappend T $t; lappend I $i; lappend C $c; lappend E $e
+    }
+    empas::wrdata::write $path {time islope clk en} [list $T $I $C $E]
+}
+
+# wake_start_file PATH TEV TAU FINAL ?EV0 EV1?: 0 to 10 us every 2 ns; ev steps from EV0 to
+# EV1 over 2 ns at TEV; i1 rises as FINAL*(1 - exp(-(t - TEV)/TAU)) after TEV.
+proc wake_start_file {path tev tau final {ev0 0.0} {ev1 1.2}} {
+    set T {}; set I {}; set V {}
+    for {set j 0} {$j <= 5000} {incr j} {
+        set t [expr {$j * 2e-9}]
+        lappend T $t
+        lappend I [expr {$t <= $tev ? 0.0 : $final * (1 - exp(-($t - $tev) / $tau))}]
+        lappend V [expr {$ev0 + ($ev1 - $ev0) * min(1.0, max(0.0, ($t - $tev) / 2e-9))}]
+    }
+    empas::wrdata::write $path {time i1 ev} [list $T $I $V]
+}
+
+# Final slope 40.25 A/s from cycle 9 on; EN at 3.05 us, so cycles 7 on (ending 8.3 us and
+# later) are judged. Case A: cycle 7 is 1.5% high, 8 is 0.8% low (err 1.5%); case B: 0.5% and
+# 0.7% (err 0.7%). Cycle 6, 10% off, ends 7.3 us: before EN + 5 us, not judged.
+proc slopes {e7 e8} {
+    set s 40.25
+    set d [dict create 4 20.0 5 35.0 6 [expr {$s * 1.1}] 7 [expr {$s * (1 + $e7)}] \
+        8 [expr {$s * (1 + $e8)}]]
+    for {set k 9} {$k <= 19} {incr k} {
+        dict set d $k $s
+    }
+    return $d
+}
+set slopesA [slopes 0.015 -0.008]
+set slopesB [slopes 0.005 -0.007]
+
+# start_a: EN at 1 us, tau 0.3 us: 0.3*ln(50) = 1.1736 us; start_b: VOUT 1.675 -> 2.3 V at 2 us,
+# tau 0.5 us: 1.9560 us.
+proc starts {dir order} {
+    set names [expr {$order ? {wake_start_a.dat wake_start_b.dat} : {wake_start_b.dat wake_start_a.dat}}]
+    wake_start_file [file join $dir [lindex $names 0]] 1e-6 0.3e-6 10e-6
+    wake_start_file [file join $dir [lindex $names 1]] 2e-6 0.5e-6 10e-6 1.675 2.3
+}
+
+test post_wake-1.1 {worse slope file first, worse start-up file last} -body {
+    set dir [newcase]
+    wake_slope_file [file join $dir wake_slope_a.dat] 3.05e-6 $slopesA
+    wake_slope_file [file join $dir wake_slope_b.dat] 3.05e-6 $slopesB
+    starts $dir 1
+    set f [figures post_wake.tcl $dir]
+    list [near [dict get $f err_pct] 1.5 1e-6] \
+        [near [dict get $f startup_us] [expr {0.5 * log(50.0)}] 1e-3]
+} -result {1 1}
+
+test post_wake-1.2 {worse slope file last, worse start-up file first} -body {
+    set dir [newcase]
+    wake_slope_file [file join $dir wake_slope_a.dat] 3.05e-6 $slopesB
+    wake_slope_file [file join $dir wake_slope_b.dat] 3.05e-6 $slopesA
+    starts $dir 0
+    set f [figures post_wake.tcl $dir]
+    list [near [dict get $f err_pct] 1.5 1e-6] \
+        [near [dict get $f startup_us] [expr {0.5 * log(50.0)}] 1e-3]
+} -result {1 1}
+
+test post_wake-1.3 {one file each: the quicker start-up alone} -body {
+    set dir [newcase]
+    wake_slope_file [file join $dir wake_slope_a.dat] 3.05e-6 $slopesB
+    wake_start_file [file join $dir wake_start_a.dat] 1e-6 0.3e-6 10e-6
+    set f [figures post_wake.tcl $dir]
+    list [near [dict get $f err_pct] 0.7 1e-6] \
+        [near [dict get $f startup_us] [expr {0.3 * log(50.0)}] 1e-3]
+} -result {1 1}
+
+test post_wake-1.4 {EN high at the start, then low, then rising: its rising edge counts} -body {
+    set dir [newcase]
+    wake_slope_file [file join $dir wake_slope_a.dat] 3.05e-6 $slopesA 1
+    wake_start_file [file join $dir wake_start_a.dat] 1e-6 0.3e-6 10e-6
+    near [dict get [figures post_wake.tcl $dir] err_pct] 1.5 1e-6
+} -result 1
+
+test post_wake-1.5 {EN 1 us later: cycle 7 is no longer judged} -body {
+    set dir [newcase]
+    wake_slope_file [file join $dir wake_slope_a.dat] 4.05e-6 $slopesA
+    wake_start_file [file join $dir wake_start_a.dat] 1e-6 0.3e-6 10e-6
+    near [dict get [figures post_wake.tcl $dir] err_pct] 0.8 1e-6
+} -result 1
+
+test post_wake-2.1 {EN that never rises fails} -body {
+    set dir [newcase]
+    wake_slope_file [file join $dir wake_slope_a.dat] 1.0 $slopesA
+    wake_start_file [file join $dir wake_start_a.dat] 1e-6 0.3e-6 10e-6
+    failure post_wake.tcl $dir
+} -match glob -result {*wake_slope_a.dat: EN never rises*}
+
+test post_wake-2.2 {fewer than 3 cycles after EN + 5 us fails} -body {
+    set dir [newcase]
+    wake_slope_file [file join $dir wake_slope_a.dat] 13.05e-6 $slopesA
+    wake_start_file [file join $dir wake_start_a.dat] 1e-6 0.3e-6 10e-6
+    failure post_wake.tcl $dir
+} -match glob -result {*2 whole cycles end after EN + 5 us, fewer than 3*}
+
+test post_wake-2.3 {no start-up file fails} -body {
+    set dir [newcase]
+    wake_slope_file [file join $dir wake_slope_a.dat] 3.05e-6 $slopesA
+    failure post_wake.tcl $dir
+} -match glob -result {*no file wake_start_*.dat*}
+
+test post_wake-2.4 {no slope file fails} -body {
+    set dir [newcase]
+    wake_start_file [file join $dir wake_start_a.dat] 1e-6 0.3e-6 10e-6
+    failure post_wake.tcl $dir
+} -match glob -result {*no file wake_slope_*.dat*}
+
+test post_wake-2.5 {I1 still rising at the end of the file fails} -body {
+    set dir [newcase]
+    wake_slope_file [file join $dir wake_slope_a.dat] 3.05e-6 $slopesA
+    wake_start_file [file join $dir wake_start_a.dat] 1e-6 10e-6 10e-6
+    failure post_wake.tcl $dir
+} -match glob -result {*wake_start_a.dat: *not settled*}
+
+test post_wake-2.6 {an event in the last 10% of the file fails} -body {
+    set dir [newcase]
+    wake_slope_file [file join $dir wake_slope_a.dat] 3.05e-6 $slopesA
+    wake_start_file [file join $dir wake_start_a.dat] 9.5e-6 0.1e-6 10e-6
+    failure post_wake.tcl $dir
+} -match glob -result {*last 10% of the file*}
+
+test post_wake-2.7 {an event signal that never moves fails} -body {
+    set dir [newcase]
+    wake_slope_file [file join $dir wake_slope_a.dat] 3.05e-6 $slopesA
+    wake_start_file [file join $dir wake_start_a.dat] 1e-6 0.3e-6 10e-6 1.2 1.2
+    failure post_wake.tcl $dir
+} -match glob -result {*ev never moves*}
+
+test post_wake-2.8 {I1 that stays at 0 fails} -body {
+    set dir [newcase]
+    wake_slope_file [file join $dir wake_slope_a.dat] 3.05e-6 $slopesA
+    wake_start_file [file join $dir wake_start_a.dat] 1e-6 0.3e-6 0.0
+    failure post_wake.tcl $dir
+} -match glob -result {*final value is 0*}
+
+test post_wake-2.9 {a garbled start-up file fails} -body {
+    set dir [newcase]
+    wake_slope_file [file join $dir wake_slope_a.dat] 3.05e-6 $slopesA
+    set f [open [file join $dir wake_start_a.dat] w]
+    puts $f " time i1 ev\n 0.0 0.0 0.0\n 1e-6 -- 1.2\n"
+    close $f
+    failure post_wake.tcl $dir
+} -match glob -result {*non-numeric field '--'*}
+
+file delete -force $tmp
+cleanupTests
