@@ -5,7 +5,8 @@ blk_ramp: ramp generator and level shifters, power-down, wake-up and settled cyc
 *           (PB); the source opens in power-down and the lines are pulled to their off rails, as
 *           the bias block does.
 *   DR:     a source through 200 kOhm with 2 pF (the replica loop's pole capacitor), set to
-*           0.75 V + Vbe(T) so that VP sits near 0.75 V; 0 V in power-down (the quad pulls DR low).
+*           vpset + Vbe(T) so that VP sits near vpset = 0.75 V; 0 V in power-down (the quad pulls
+*           DR low).
 *   VR, VP: each loaded by an hv NMOS gate 5/10 um (the followers in the quad).
 * Timeline: EN low 0 to 3 us (CLK running), EN high at 3 us; HOLD high until the second rising
 * CLK edge after EN (4.25 us); settled cycle 9.25 to 10.25 us; CLK then stopped high (to
@@ -65,129 +66,133 @@ XLP  0 vp 0 0 sg13_hv_nmos w=5u l=10u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 set num_threads=1
 save v(vr) v(vp) v(clk) v(cka) v(xr.rst) v(xr.vc) v(avdd) v(dvdd) i(vav) i(vavl) i(vdv)
 tran 1n 12.3u
+* measures are named m_*; each starts from a value it cannot take, so a failed one is seen
 let ha = v(avdd)[0]/2
 let hd = v(dvdd)[0]/2
-let nbad = 0
+let vrp = v(vr) - v(vp)
+let vce = v(xr.vc) - v(vp)
 
-* reset pulses of the six cycles after HOLD: width at AVDD/2
+* ---- reset pulses of the six cycles after HOLD (edges 5.25 to 10.25 us), width at AVDD/2
 let rw = vector(6)
+let nbad = 0
 let k = 0
 while k < 6
   let tk = 5.1u + k*1u
-  let wk = -1
-  meas tran wk trig v(xr.rst) val=ha td=$&tk rise=1 targ v(xr.rst) val=ha td=$&tk fall=1
-  if wk > 0
-    let rw[k] = wk
-  else
+  let m_rst = -1
+  meas tran m_rst trig v(xr.rst) val=ha td=$&tk rise=1 targ v(xr.rst) val=ha td=$&tk fall=1
+  let rw[k] = m_rst
+  if m_rst < 0
     let nbad = nbad + 1
-    let rw[k] = -1
   end
   let k = k + 1
 end
-let rmin = vecmin(rw)*1e9
-let rmax = vecmax(rw)*1e9
-let rset = rw[4]*1e9
 
-* settled cycle: CLK edge at 9.25 us; swing just before the next edge at 10.25 us
-let vrp = v(vr) - v(vp)
-let vce = v(xr.vc) - v(vp)
-let sw = -1
-let st = -1
-let tro = -1
-meas tran sw find vrp at=10.25u
-meas tran tro when v(xr.rst)=ha fall=1 td=9.2u
-if tro > 0
-  let tst = tro + 5n
-  meas tran st find vrp at=$&tst
+* ---- settled cycle: CLK edge at 9.25 us, next edge at 10.25 us
+let m_sw = -1
+meas tran m_sw find vrp at=10.25u
+let m_open = -1
+let m_start = -1
+meas tran m_open when v(xr.rst)=ha fall=1 td=9.2u
+if m_open > 0
+  let tst = m_open + 5n
+  meas tran m_start find vrp at=$&tst
 end
-let vpmax = -1
-let vpmin = -1
-let vpavg = -1
-meas tran vpmax max v(vp) from=9.25u to=10.25u
-meas tran vpmin min v(vp) from=9.25u to=10.25u
-meas tran vpavg avg v(vp) from=9.25u to=10.25u
-let vprmax = -1
-let vprmin = -1
-meas tran vprmax max v(vp) from=9.35u to=10.15u
-meas tran vprmin min v(vp) from=9.35u to=10.15u
-let vcemin = -1
-let vcemax = -1
-meas tran vcemin min vce from=9.25u to=10.25u
-meas tran vcemax max vce from=9.25u to=10.25u
-let iramp = 1
-meas tran iramp avg i(vav) from=9.25u to=10.25u
+let m_vpmax = -1
+let m_vpmin = -1
+let m_vp = -1
+let m_vprmax = -1
+let m_vprmin = -1
+meas tran m_vpmax max v(vp) from=9.25u to=10.25u
+meas tran m_vpmin min v(vp) from=9.25u to=10.25u
+meas tran m_vp avg v(vp) from=9.25u to=10.25u
+meas tran m_vprmax max v(vp) from=9.35u to=10.15u
+meas tran m_vprmin min v(vp) from=9.35u to=10.15u
+let m_vcemin = -9
+let m_vcemax = -9
+meas tran m_vcemin min vce from=9.25u to=10.25u
+meas tran m_vcemax max vce from=9.25u to=10.25u
+let m_iramp = 1
+meas tran m_iramp avg i(vav) from=9.25u to=10.25u
 
-* CLK to CKA rising delay at the settled edge
-let dly = -1
-meas tran dly trig v(clk) val=hd td=9.2u rise=1 targ v(cka) val=ha td=9.2u rise=1
+* ---- CLK to CKA rising delay at the settled edge
+let m_dly = -1
+meas tran m_dly trig v(clk) val=hd td=9.2u rise=1 targ v(cka) val=ha td=9.2u rise=1
 
-* power-down, CLK running: two whole cycles
-let ipa = 1
-let ipl = 1
-let ipd = 1
-meas tran ipa avg i(vav) from=1u to=3u
-meas tran ipl avg i(vavl) from=1u to=3u
-meas tran ipd avg i(vdv) from=1u to=3u
+* ---- power-down with CLK running: mean over two whole cycles
+let m_ipda = 1
+let m_ipdl = 1
+let m_ipdd = 1
+meas tran m_ipda avg i(vav) from=1u to=3u
+meas tran m_ipdl avg i(vavl) from=1u to=3u
+meas tran m_ipdd avg i(vdv) from=1u to=3u
 
-* shifters' static AVDD current, CLK stopped high, then low
-let ish = 1
-let isl = 1
-meas tran ish avg i(vavl) from=10.75u to=11.2u
-meas tran isl avg i(vavl) from=11.75u to=12.25u
+* ---- the three shifters' AVDD current with CLK stopped high, then low
+let m_ilh = 1
+let m_ill = 1
+meas tran m_ilh avg i(vavl) from=10.75u to=11.2u
+meas tran m_ill avg i(vavl) from=11.75u to=12.25u
 
-* ---- figures; a measure that failed prints no figure
+* ---- figures; a measure that failed prints no figure, only a line that says so
 if nbad = 0
+  let rmin = vecmin(rw)*1e9
+  let rmax = vecmax(rw)*1e9
+  let rset = rw[4]*1e9
   echo "reset_ns = $&rset"
   echo "reset_min_ns = $&rmin"
   echo "reset_max_ns = $&rmax"
 else
   echo "blk_ramp: $&nbad reset pulse(s) not found"
 end
-if sw > 0
-  let swmv = sw*1e3
+if m_sw > 0
+  let swmv = m_sw*1e3
   echo "swing_mv = $&swmv"
 else
   echo "blk_ramp: no ramp at the end of the settled cycle"
 end
-if st > -1
-  let stmv = st*1e3
+if m_start > -1
+  let stmv = m_start*1e3
   echo "start_mv = $&stmv"
+else
+  echo "blk_ramp: reset end not found"
 end
-if vpmax > 0
-  let vps = (vpmax - vpmin)*1e3
+if m_vpmax > 0
+  let vps = (m_vpmax - m_vpmin)*1e3
   echo "vp_step_mv = $&vps"
-  echo "vp_v = $&vpavg"
+  echo "vp_v = $&m_vp"
 end
-if vprmax > 0
-  let vpr = (vprmax - vprmin)*1e3
+if m_vprmax > 0
+  let vpr = (m_vprmax - m_vprmin)*1e3
   echo "vp_ramp_mv = $&vpr"
 end
-if vcemin > -1
-  echo "vce_min_v = $&vcemin"
-  echo "vce_max_v = $&vcemax"
+if m_vcemin > -9
+  echo "vce_min_v = $&m_vcemin"
+  echo "vce_max_v = $&m_vcemax"
 end
-if iramp < 0
-  let ira = -iramp*1e6
+if m_iramp < 1
+  let ira = -m_iramp*1e6
   echo "iramp_ua = $&ira"
 end
-if dly > 0
-  let dns = dly*1e9
+if m_dly > 0
+  let dns = m_dly*1e9
   echo "lvl_delay_ns = $&dns"
+else
+  echo "blk_ramp: CKA edge not found"
 end
-if ipa < 1
-  let ipdn = -(ipa + ipl + ipd)*1e9
+if m_ipda < 1
+  let ipdn = -(m_ipda + m_ipdl + m_ipdd)*1e9
   echo "ipd_na = $&ipdn"
 end
-if ish < 1
-  let ilv = -1e9*ish
-  if -isl > -ish
-    let ilv = -1e9*isl
+if m_ilh < 1
+  let ilv = -1e9*m_ilh
+  if -m_ill > -m_ilh
+    let ilv = -1e9*m_ill
   end
   echo "ilvl_static_na = $&ilv"
 end
+
 * ---- ramp linearity over 10 to 90% of the settled cycle: largest distance from the
-* ---- least-squares line, in % of the swing (linearize makes a new plot: carry sw over)
-set swv = $&sw
+* ---- least-squares line, in % of the swing (linearize makes a new plot: carry the swing over)
+set swv = $&m_sw
 linearize v(vr) v(vp)
 let n1 = floor((9.25u + 0.1u)/1n + 0.5)
 let n2 = floor((9.25u + 0.9u)/1n + 0.5)
@@ -197,7 +202,6 @@ let ym = mean(y)
 let tm = mean(tx)
 let sl = mean((tx - tm)*(y - ym))/mean((tx - tm)*(tx - tm))
 let tlin = vecmax(abs(y - ym - sl*(tx - tm)))
-
 if $swv > 0
   let tlp = 100*tlin/$swv
   echo "ramp_tlin_pct = $&tlp"

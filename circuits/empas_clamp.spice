@@ -5,7 +5,7 @@
 *   lower device (8u/4u, gate ISU) under a wide upper device (60u/1u, gate GU = ISU in operation,
 *   body on its own source). The upper device runs at 1/30 of the lower one's density, so the
 *   lower one sits at Vsd = Vsg(lower) - Vsg(upper), which follows the current: 0.21 to 0.68 V,
-*   >= 68 mV above its Vdsat from 1 to 11 uA at every corner. A fixed cascode bias can't do
+*   >= 60 mV above its Vdsat from 0.8 to 11 uA at every corner. A fixed cascode bias can't do
 *   that at 125 C, where 2 x 4UT + 0.1 V exceeds the mirror's Vsg at 1 uA. The lower devices of
 *   the diode and of every copy see the same Vsd, so the copies match whatever the current.
 *   The diode unit's drain is MB's drain, the node ISU; one copy feeds MA. The loop settles where
@@ -21,9 +21,10 @@
 *   reaches 2.23 V there).
 *   Power-down (ENA low, ENB high): GU is cut from ISU and pulled to AVDD, which blocks every
 *   upper device, so no copy carries current; ISU (the lower gates) is parked on its on side at
-*   AVSS, and VGC at AVSS (MA, MB off). On wake-up GU shares its charge with ISU (the lower
-*   gates hold the larger charge), so the mirror starts from its on side and the loop does not
-*   wait for the start-up current to discharge ~2 pF of gates.
+*   AVSS, and VGC at AVSS (MA, MB off). On wake-up GU and ISU share their charge and land
+*   1.2 V or more below AVDD (the upper gates, off at Vsg = 0, hold little charge), so the
+*   mirror starts from its on side, overshoots for ~50 ns and settles; the loop does not wait
+*   for the start-up current to discharge ~2 pF of gates.
 *   PCAS is not used here (the self-cascode needs no bias line); the port stays for the fixed
 *   port list.
 *
@@ -33,23 +34,23 @@
 * ---- NMOS pair and R0
 XMA VGC VGC VO AVSS sg13_hv_nmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u   ; diode side; wide: Vgs ~Vth + 0.1 V at 12 uA keeps VGC <= 2.3 V at ss_cold
 XMB ISU VGC NR AVSS sg13_hv_nmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u   ; matched to MA; 80 um2 each for a small offset
-XR0 NR VI AVSS rppd w=0.5u l=18u b=7   ; R0 ~76 kOhm: I1 = 10 uA at VOUT - VIN = 2.3 V with the simulated k
+XR0 NR VI AVSS rppd w=0.5u l=17.68u b=7   ; R0 ~75 kOhm (8 x 17.7 um folds): I1 = 10.0 uA at VIN 1.0, VOUT 3.3 V at tt with the simulated k
 
 * ---- self-cascoded PMOS mirror: lower XMPk (gate ISU), upper XMCk (gate GU, body on its source)
-XMPD PD ISU AVDD AVDD sg13_hv_pmos w=8u l=4u ng=5 as=1.76p ad=1.76p ps=11.8u pd=11.8u   ; diode unit: drain on MB's drain (ISU): lower, 1.6u fingers, W/L = 2, Vov ~0.45 V at 11 uA
-XMCD ISU GU PD PD sg13_hv_pmos w=60u l=1u ng=5 as=13.2p ad=13.2p ps=74.2u pd=74.2u   ; upper: 30x the lower's W/L, own n-well
-XMPA PA ISU AVDD AVDD sg13_hv_pmos w=8u l=4u ng=5 as=1.76p ad=1.76p ps=11.8u pd=11.8u   ; copy into MA, x1: lower, 1.6u fingers, W/L = 2, Vov ~0.45 V at 11 uA
-XMCA VGC GU PA PA sg13_hv_pmos w=60u l=1u ng=5 as=13.2p ad=13.2p ps=74.2u pd=74.2u   ; upper: 30x the lower's W/L, own n-well
-XMPX PX ISU AVDD AVDD sg13_hv_pmos w=8u l=4u ng=5 as=1.76p ad=1.76p ps=11.8u pd=11.8u   ; I1X, x1: lower, 1.6u fingers, W/L = 2, Vov ~0.45 V at 11 uA
-XMCX I1X GU PX PX sg13_hv_pmos w=60u l=1u ng=5 as=13.2p ad=13.2p ps=74.2u pd=74.2u   ; upper: 30x the lower's W/L, own n-well
-XMPR PR ISU AVDD AVDD sg13_hv_pmos w=4.8u l=4u ng=3 as=1.152p ad=1.152p ps=7.84u pd=7.84u   ; I1R, x0.6: three fingers of the same size: lower, 1.6u fingers, W/L = 2, Vov ~0.45 V at 11 uA
-XMCR I1R GU PR PR sg13_hv_pmos w=36u l=1u ng=3 as=8.64p ad=8.64p ps=49.44u pd=49.44u   ; upper: 30x the lower's W/L, own n-well
-XMPO PO ISU AVDD AVDD sg13_hv_pmos w=8u l=4u ng=5 as=1.76p ad=1.76p ps=11.8u pd=11.8u   ; I1O, x1: lower, 1.6u fingers, W/L = 2, Vov ~0.45 V at 11 uA
-XMCO I1O GU PO PO sg13_hv_pmos w=60u l=1u ng=5 as=13.2p ad=13.2p ps=74.2u pd=74.2u   ; upper: 30x the lower's W/L, own n-well
-XMPL PL ISU AVDD AVDD sg13_hv_pmos w=8u l=4u ng=5 as=1.76p ad=1.76p ps=11.8u pd=11.8u   ; I1LO, x1: lower, 1.6u fingers, W/L = 2, Vov ~0.45 V at 11 uA
-XMCL I1LO GU PL PL sg13_hv_pmos w=60u l=1u ng=5 as=13.2p ad=13.2p ps=74.2u pd=74.2u   ; upper: 30x the lower's W/L, own n-well
-XMPM PM ISU AVDD AVDD sg13_hv_pmos w=8u l=4u ng=5 as=1.76p ad=1.76p ps=11.8u pd=11.8u   ; I1LI, x1: lower, 1.6u fingers, W/L = 2, Vov ~0.45 V at 11 uA
-XMCM I1LI GU PM PM sg13_hv_pmos w=60u l=1u ng=5 as=13.2p ad=13.2p ps=74.2u pd=74.2u   ; upper: 30x the lower's W/L, own n-well
+XMPD PD ISU AVDD AVDD sg13_hv_pmos w=8u l=4u ng=5 as=1.76p ad=1.76p ps=11.8u pd=11.8u   ; diode unit, lower: five 1.6u fingers, W/L = 2, Vsg 1.2 to 1.35 V at 11 uA; 32 um2 for matching
+XMCD ISU GU PD PD sg13_hv_pmos w=60u l=1u ng=5 as=13.2p ad=13.2p ps=74.2u pd=74.2u   ; upper: 30x the lower's W/L, own n-well (no body effect to eat the lower's Vsd)
+XMPA PA ISU AVDD AVDD sg13_hv_pmos w=8u l=4u ng=5 as=1.76p ad=1.76p ps=11.8u pd=11.8u   ; copy into MA, x1, lower as XMPD
+XMCA VGC GU PA PA sg13_hv_pmos w=60u l=1u ng=5 as=13.2p ad=13.2p ps=74.2u pd=74.2u   ; upper as XMCD
+XMPX PX ISU AVDD AVDD sg13_hv_pmos w=8u l=4u ng=5 as=1.76p ad=1.76p ps=11.8u pd=11.8u   ; I1X, x1, lower as XMPD
+XMCX I1X GU PX PX sg13_hv_pmos w=60u l=1u ng=5 as=13.2p ad=13.2p ps=74.2u pd=74.2u   ; upper as XMCD
+XMPR PR ISU AVDD AVDD sg13_hv_pmos w=4.8u l=4u ng=3 as=1.152p ad=1.152p ps=7.84u pd=7.84u   ; I1R, x0.6: three of XMPD's five fingers
+XMCR I1R GU PR PR sg13_hv_pmos w=36u l=1u ng=3 as=8.64p ad=8.64p ps=49.44u pd=49.44u   ; upper, three of XMCD's five fingers
+XMPO PO ISU AVDD AVDD sg13_hv_pmos w=8u l=4u ng=5 as=1.76p ad=1.76p ps=11.8u pd=11.8u   ; I1O, x1, lower as XMPD
+XMCO I1O GU PO PO sg13_hv_pmos w=60u l=1u ng=5 as=13.2p ad=13.2p ps=74.2u pd=74.2u   ; upper as XMCD
+XMPL PL ISU AVDD AVDD sg13_hv_pmos w=8u l=4u ng=5 as=1.76p ad=1.76p ps=11.8u pd=11.8u   ; I1LO, x1, lower as XMPD
+XMCL I1LO GU PL PL sg13_hv_pmos w=60u l=1u ng=5 as=13.2p ad=13.2p ps=74.2u pd=74.2u   ; upper as XMCD
+XMPM PM ISU AVDD AVDD sg13_hv_pmos w=8u l=4u ng=5 as=1.76p ad=1.76p ps=11.8u pd=11.8u   ; I1LI, x1, lower as XMPD
+XMCM I1LI GU PM PM sg13_hv_pmos w=60u l=1u ng=5 as=13.2p ad=13.2p ps=74.2u pd=74.2u   ; upper as XMCD
 
 * ---- power-down: GU cut from ISU and pulled to AVDD (upper devices off), ISU parked at AVSS,
 * ---- the pair's gates at AVSS

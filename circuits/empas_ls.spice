@@ -6,8 +6,9 @@
 *   AVSS) from the PMOS follower's source to the output. The NMOS follower's sink is 5 uA from NB
 *   plus a copy of I1: the clamp sources its I1 copy into a diode here (IO1, II1), mirrored 1:1 to
 *   the output, in parallel with the 5 uA sink, so the follower carries 5 uA whatever the clamp
-*   pushes into VO or VI. The NMOS body effect makes (V_O - V_I) = ~0.83 * 0.4 * (VOUT - VIN)
-*   (R7); the clamp's R0 is sized from the simulated figure.
+*   pushes into VO or VI. The NMOS body effect makes (V_O - V_I) = 0.79 to 0.83 x 0.4 x
+*   (VOUT - VIN) over the grid and the corners (R7); the clamp's R0 is sized from that.
+*   V_O 0.61 to 1.19 V, V_I 0.40 to 0.70 V over VIN 1.0..1.8 V, VOUT 1.675..3.3 V and corners.
 *   Power-down (ENA low, ENB high): foot switches open (the divider draws leakage only), PB at
 *   AVDD and NB at AVSS turn the current sources off, the PMOS follower's source is pulled to
 *   AVSS (which turns the NMOS follower off) and VO, VI are pulled to AVSS: every node is defined
@@ -23,7 +24,7 @@ XRO2 RO1  RO2 AVSS rppd w=0.5u l=19u b=9   ; unit
 XRO3 RO2  TO  AVSS rppd w=0.5u l=19u b=9   ; unit
 XRO4 TO   RO4 AVSS rppd w=0.5u l=19u b=9   ; unit
 XRO5 RO4  FO  AVSS rppd w=0.5u l=19u b=9   ; unit
-XMFO FO ENA AVSS AVSS sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; foot switch: ~0.3 kOhm on, 0.15% of R2
+XMFO FO ENA AVSS AVSS sg13_hv_nmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; foot switch: < 0.3 kOhm on, < 0.15% of R2; off in power-down
 * ---- PMOS follower (own n-well) and its source
 XMPO AVSS TO SO SO sg13_hv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; Vsg ~Vth + 0.1 V at 5 uA
 XMIO SO PB AVDD AVDD sg13_hv_pmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; five PB units: 5 uA

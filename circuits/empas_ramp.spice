@@ -11,7 +11,8 @@
 *   Swing = Ir * (cycle - reset) / (CR + C at VR) ~ 60 mV: CR's l sets the swing (swing ~ 1/l).
 *   The reset switch shorts CR (VR to VP): no charge is dumped into VP, and Ir flows into VP
 *   both while ramping and during reset, so VP carries a constant current. Two half-size
-*   dummies, switched in antiphase after the main switch opens, take back its channel charge.
+*   dummies, driven in antiphase by an equal driver one fast inverter later, take back the
+*   switch's channel charge and gate feedthrough.
 *
 *   Reset: RST = (CKA rising-edge pulse) or HDA or ENB. The pulse is CKA and not(delayed CKA);
 *   the delay is a node precharged to AVDD and discharged by 2 uA from NB into ~40 fF down to
@@ -20,6 +21,8 @@
 *   Power-down (ENA low, ENB high, NB at AVSS, PB at AVDD, CKA held low by the gated clock):
 *   Ir, the feed and the sinks carry no current, RST is held high (VR = VP), VP and VC are
 *   pulled to AVSS, the delay node sits precharged at AVDD: no node switches, no current flows.
+*   ENA is not used: with NB and PB at their off rails no source here conducts, and ENB alone
+*   drives the reset and the pulls.
 *
 * Ports: AVDD AVSS VR VP DR CKA HDA ENA ENB NB PB
 .subckt empas_ramp AVDD AVSS VR VP DR CKA HDA ENA ENB NB PB
@@ -75,6 +78,8 @@ XPRD RSTD RSTB AVDD AVDD sg13_hv_pmos w=0.8u l=1u ng=1 as=0.272p ad=0.272p ps=2.
 XNRD RSTD RSTB AVSS AVSS sg13_hv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; as XPRD
 
 * ---- wire-load estimates (schematic, until drawn)
+Cw_vr   VR   AVSS 10f ; wire-load estimate: CR's top-plate strap and the switch
+Cw_vp   VP   AVSS 40f ; wire-load estimate: CR's bottom plate (Metal5, ~5200 um2) to substrate
 Cw_vc   VC   AVSS 5f  ; wire-load estimate
 Cw_vd   VD   AVSS 2f  ; wire-load estimate
 Cw_mi   MI   AVSS 1f  ; wire-load estimate

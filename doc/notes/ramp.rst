@@ -1,0 +1,186 @@
+Ramp generator and level shifters: design notes
+===============================================
+
+Blocks: ``empas_lvl`` (``circuits/empas_lvl.spice``) and ``empas_ramp``
+(``circuits/empas_ramp.spice``). Bench: ``benches/blk_ramp.sp`` (bench ``blk_ramp`` in
+``signoff/empas.toml``). All figures below are from the schematic (kind models, estimated wire
+loads); nothing here is extracted.
+
+empas_lvl
+---------
+
+``Y = A and B`` moved from DVDD (1.08 to 1.32 V) to AVDD (3.0 to 3.6 V), ``YB = not Y``.
+
+* DVDD side, hv devices only: NAND(A, B) (PMOS 2/0.45 um in parallel, NMOS 2/0.45 um in series,
+  B at the bottom of the stack so that CLK toggling with EN low moves no internal node) and an
+  inverter (PMOS 3/0.45, NMOS 1/0.45). At ss, -40 C and DVDD = 1.08 V an hv NMOS 1/0.45 gives
+  about 30 uA and an hv PMOS 1/0.45 about 5.5 uA: the PMOS are made 2 to 3 times wider.
+* Latch: NMOS pull-downs 4/0.45 um driven from the DVDD side (about 120 uA at 1.08 V, ss_cold)
+  against weak cross-coupled PMOS 0.6/1 um.
+* One inverter on each latch node (PMOS 2/0.45, NMOS 0.8/0.45) gives Y and YB with equal delay.
+* No static path in either state.
+
+Used three times in the bench as in the macro: EN (B = DVDD), CLK gated by EN (A = CLK, B = EN:
+the gate is on the DVDD side, so with EN low nothing on AVDD switches), HOLD (B = DVDD).
+
+empas_ramp
+----------
+
+Pedestal driver
+  ``XQF``, an npn13G2 emitter follower: base DR, emitter VP. Its emitter sink is ``XMS`` (hv NMOS
+  3/4 um, three NB units, 3 uA). Ir flows into VP all the time, so the npn carries about 2.5 uA;
+  its beta is about 700, so DR gives about 3.5 nA of base current at tt.
+
+  The collector is not on AVDD. npn13G2 has BVceo of about 1.7 V (the model's ``vce_max`` is
+  1.6 V). In a DC run of the model at 2.5 uA, the base current falls from 3.5 nA at Vce = 0.25 to
+  0.85 V, to 3.1 nA at 1.25 V. Above that it reverses: -4.7 nA at 1.75 V, and -97 nA at
+  Vce = 2.55 V (AVDD 3.3 V, VP 0.75 V). At ff_hot it is +20 nA of reversed current already at
+  1.75 V. Behind a high-impedance base this avalanche current goes straight into the replica loop.
+
+  Instead, ``XMF`` (PMOS 8/4 um, four PB units, 4 uA) feeds the collector node VC. A stack to AVSS
+  clamps VC: the npn13G2 diode ``XQD`` on top of the NMOS diode ``XND`` (2/4 um). VC ~ Vgs + Vbe
+  therefore tracks VP ~ Vgs + 60 mV over process and temperature. The stack takes the 1.5 uA that
+  the collector leaves. ``XCC`` (cap_cmim 26 x 26 um, 1 pF) holds VC while the follower answers
+  the reset edges. Without it, VC fell to 0.62 V at the reset edge and the follower saturated.
+
+Ramp
+  ``XCR`` (cap_cmim, w = 73 um, l = 71 um, 7.8 pF) sits between VR (top plate) and VP (bottom
+  plate). The series pair ``XMI1``/``XMI2`` (two PB units 2/4 um in series, Ir = 0.5 uA, more than
+  1.5 V of headroom over VR) charges it.
+
+  The swing is Ir x (1 us - reset) / (C_XCR + about 0.3 pF at VR), and **the l of XCR sets it**
+  (swing ~ 1/(w l); about -0.8 mV per +1 um of l at tt). w = 73 um is close to the kit's largest
+  single MIM (5625 um2), so a larger capacitor needs a second device in parallel.
+
+  ``XSW`` (NMOS 6/0.45 um, ng = 2) is the reset switch across XCR. Its time constant with XCR is
+  about 2.7 ns at tt, which leaves 0.2 to 0.5 mV after a 34 ns pulse (see start_mv).
+
+  ``XDR`` and ``XDP`` are half-size dummies on VR and on VP. Their gate RSTD comes from a driver
+  equal to XSW's, one fast inverter (``XPRB``/``XNRB``) later. Their edge therefore mirrors XSW's
+  edge, and the channel charge and the gate feedthrough cancel.
+
+  The drivers of RST and RSTD (PMOS 0.8/1, NMOS 0.3/1) give edges of about 1 ns. The first cut had
+  0.2 ns edges and a 16 um switch, and VP jumped by 170 mV at each reset. Long-L drivers
+  (l = 4 um) kicked RST to 3.96 V through their own gate capacitance.
+
+Reset pulse
+  RST = P or HDA or ENB. The NOR3 gives RSTN, and RST is not RSTN. P = CKA and X, built as
+  NOR(CKN, XN).
+
+  X is precharged to AVDD by ``XPX`` while CKA is low. Once CKA rises, ``XNM`` (2/4 um, two NB
+  units, 2 uA) discharges it through ``XNX``, into ``XCX`` (cap_cmim 4.2 x 4.2 um, 26.5 fF) plus
+  about 13 fF of gates and junctions. ``XPXN``/``XNXN`` (PMOS 1.5/1, NMOS 0.5/1) detect the
+  mid-rail crossing: t ~ C x AVDD/2 / 2 uA.
+
+  AVDD and the MIM corner act in opposite directions at the corners (3.0 V with C + 10%, 3.6 V
+  with C - 10%), so the width hardly moves. XCX's size sets the width.
+
+Power-down
+  NB at AVSS and PB at AVDD turn off Ir, the feed and both sinks. ENB holds RST high (VR = VP)
+  and pulls VP (``XPV``) and VC (``XPC``) to AVSS. CKA is held low by the gated clock, so X stays
+  precharged. ENA is not used.
+
+  The block relies on DR being pulled to AVSS in power-down (the quad does this with its XSW4).
+  A DR left high with VP at AVSS would forward-bias the npn.
+
+Bench ``blk_ramp``
+------------------
+
+What the bench contains:
+
+* Three ``empas_lvl`` from DVDD-level sources through 50 Ohm with 2 ns edges (1 MHz, 50% clock).
+* ``empas_ramp``, with a bench bias: 5 uA into an NMOS diode 5/4 um for NB, and an NB unit
+  feeding a PMOS diode 2/4 um for PB. The source opens in power-down, and NB and PB are pulled to
+  their off rails.
+* DR from ``vpset`` + Vbe(T) through 200 kOhm with 2 pF, at 0 V in power-down.
+* A gate load of an hv NMOS 5/10 um on VR and on VP.
+
+The run:
+
+* EN is low for 3 us, with CLK running.
+* EN rises at 3 us. HOLD falls at the second rising CLK edge after EN (4.25 us).
+* The settled cycle is 9.25 to 10.25 us.
+* Then CLK is held high and then low, to measure the shifters' static current.
+
+The shifters have their own AVDD source, so that their current is measured apart from the ramp
+block's. The deck prints a line saying so, and no figure, for any measure that failed. The
+least-squares distance used for ``ramp_tlin_pct`` was checked on a parabola over [-a, a]: it
+gave 0.1065 against 2a²/3 = 0.1067.
+
+Figures, blk_ramp, schematic (``signoff sim signoff/empas.toml blk_ramp --corner CORNER``):
+
+================  ===========  ===========  ===========
+figure            tt           ss_cold      ff_hot
+================  ===========  ===========  ===========
+reset_ns          34.68        33.94        34.93
+reset_min_ns      34.68        33.93        34.93
+reset_max_ns      34.68        33.94        34.93
+swing_mv          59.59        54.44        66.14
+start_mv          0.52         0.47         0.59
+ramp_tlin_pct     0.022        0.018        0.021
+vp_step_mv        32.3         32.4         32.9
+vp_ramp_mv        0.64         0.63         0.56
+vp_v              0.749        0.752        0.753
+vce_min_v         0.738        0.913        0.482
+vce_max_v         0.777        0.952        0.523
+iramp_ua          5.33         5.01         5.73
+lvl_delay_ns      1.62         2.63         1.24
+ipd_na            0.035        -0.074       5.86
+ilvl_static_na    0.0035       0.00004      3.37
+================  ===========  ===========  ===========
+
+What the figures mean:
+
+* ``start_mv`` is VR - VP 5 ns after the switch opens. About 0.3 mV of it is the new ramp.
+* ``vp_step_mv`` is VP's peak-to-peak over the whole cycle. It is set by glitches of about
+  +-20 mV, a few ns long, at the two reset edges. They are common to VR and VP: VR - VP moves by
+  less than 0.3 mV.
+* ``vp_ramp_mv`` is the same over 10 to 90% of the cycle. It is a 0.3 mV, 1 ns blip at the CKA
+  falling edge; otherwise VP stays within 0.02 mV.
+* ``ipd_na`` at ss_cold is leakage at the level of the integration's rounding.
+* Each run takes 15 to 23 s of CPU.
+
+The swing spreads from -8.7% to +11% around tt. This is mostly the cap_cmim corner (+-10%), with
+Ir following the bench's fixed 5 uA. It is inside the 55 to 65 mV aim at tt only.
+
+Runs outside sign-off: the same deck, run directly in ngspice, with the corner header changed.
+
+* Crossings:
+
+  * ff, 125 C, AVDD 3.0 V, DVDD 1.08 V: reset 29.17 ns, swing 65.97 mV, Vce 0.48 V, ipd 4.8 nA.
+  * ss, -40 C, AVDD 3.6 V, DVDD 1.32 V: reset 40.72 ns, swing 54.72 mV, Vce 0.92 V.
+  * ss, 125 C, AVDD 3.0 V: reset 32.93 ns, swing 54.14 mV, lvl delay 2.69 ns.
+  * ff, -40 C, AVDD 3.6 V: reset 36.30 ns, swing 66.66 mV.
+
+  Reset stays 29 to 41 ns, inside 20 to 50 ns.
+
+* VP over the range that the quad's replica follower (w = 20 um, l = 2 um, 0.3 to 6 uA, source at
+  60 mV) gives: 0.43 to 0.62 V at ff_hot, 0.60 to 0.76 V at tt, 0.72 to 0.85 V at ss_cold.
+
+  * ff_hot, VP 0.43 / 0.62 V: Vce 0.81 / 0.61 V.
+  * tt, VP 0.62 / 0.86 V: Vce 0.87 / 0.63 V.
+  * ss_cold, VP 0.72 / 0.86 V: Vce 0.94 / 0.80 V.
+
+  Swing and reset are unchanged to within 0.2 mV and 0.03 ns, and tlin is at most 0.024%.
+
+* A deck with the shifter alone (not kept), with a 20 fF load, CLK-to-Y delay:
+
+  * sf, -40 C, AVDD 3.6 V, DVDD 1.08 V: 2.3 ns rising, 3.0 ns falling.
+  * ss, -40 C, AVDD 3.6 V: 2.9 / 4.1 ns.
+  * ss, 125 C, AVDD 3.0 V: 2.8 / 3.7 ns.
+  * ff, -40 C: 1.7 / 2.4 ns.
+
+Not run: mismatch, and the block inside the whole macro with the real quad and its replica loop.
+
+Numbers for the macro
+---------------------
+
+* Swing 59.6 mV (tt), 54.4 mV (ss_cold), 66.1 mV (ff_hot); set by XCR's l.
+* Reset 33.9 to 34.9 ns at the three corners, 29 to 41 ns over the crossings.
+* VP is whatever the replica loop sets. The block was checked over VP = 0.43 to 0.86 V, and Vce
+  stays between 0.48 and 0.98 V there.
+* Load on DR: a few nA of base current.
+* Load on the PB line: about 0.22 pF of gate (XMF 8/4, XMI1/XMI2 2/4). On the NB line: about
+  0.09 pF (XMS 3/4, XNM 2/4).
+* AVDD current of the ramp block: 5.0 to 5.7 uA.
+* With EN high and CLK stopped, no reset comes and VR keeps charging towards AVDD.
