@@ -1,6 +1,6 @@
 blk_quad: triode quad and servo OTA operating point, with bench stand-ins for the clamp and the ramp
-* The clamp's I1 copies are bench current sources; the ramp block's pedestal driver (NMOS follower
-* and diode-connected npn13G2) is stood in by the same kit devices with a bench sink; VR is VP plus a bench offset (the ramp).
+* The clamp's I1 copies are bench current sources; the ramp block's pedestal driver (npn13G2
+* emitter follower) is stood in by the same kit device with a bench sink and collector source; VR is VP plus a bench offset (the ramp).
 * Prints, at I1 = 10 uA (full scale) and 2.2 uA (VOUT - VIN = 0.5 V): VG, the four triode Vds,
 * VP, DR, and the output current at the ramp's start and after a 60 mV ramp step.
 
@@ -29,10 +29,11 @@ VREF0 vref0 0 0.1
 RREF vref0 vref 10k
 CREF vref 0 10p
 
-* ramp-block stand-ins: NMOS follower on DR, diode-connected npn13G2 down to VP, sink; VR = VP + dvr
-XMF avdd dr qc avss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XQ qc qc vp avss npn13G2
-IQE vp avss 2u
+* ramp-block stand-ins: npn13G2 emitter follower on DR (collector held near VP + 0.8 V, as the
+* ramp block's collector clamp holds it), emitter sink; VR = VP + dvr
+VQC qc 0 1.4
+XQ qc dr vp avss npn13G2
+IQE vp avss 3u
 BVR vr 0 v = v(vp) + dvr
 
 XOTA avdd avss x vref vg ib1 nb ena enb empas_ota
@@ -47,7 +48,6 @@ ISENSE avdd vsum 10u
 .control
 set num_threads=1
 op
-print v(vref) v(x) v(xota.n1) v(xota.n2) v(xota.tail) v(xota.pbo) v(ib1) v(vg)
 let io0 = i(vam)
 echo "vg_fs = $&v(vg)"
 let v8 = 1000*v(x)
@@ -65,18 +65,16 @@ echo "iout_start_fs_ua = $&io0u"
 alterparam dvr = 0.06
 reset
 op
-print v(vref) v(x) v(xota.n1) v(xota.n2) v(xota.tail) v(xota.pbo) v(ib1) v(vg)
 let io1u = 1e6*i(vam)
 let v10 = 1000*v(xquad.s3)
 echo "iout_60mv_fs_ua = $&io1u"
-let i34 = 1e6*(@n.xquad.xm10.nsg13_hv_nmos[ids] - @n.xquad.xm11.nsg13_hv_nmos[ids])
+let i34 = 2e6*(@n.xquad.xm10a.nsg13_hv_nmos[ids] - @n.xquad.xm11a.nsg13_hv_nmos[ids])
 echo "i34_60mv_fs_ua = $&i34"
 echo "vds10_60mv_fs_mv = $&v10"
 alterparam dvr = 0
 alterparam i1 = 2.2u
 reset
 op
-print v(vref) v(x) v(xota.n1) v(xota.n2) v(xota.tail) v(xota.pbo) v(ib1) v(vg)
 echo "vg_lo = $&v(vg)"
 let v8 = 1000*v(x)
 let v11 = 1000*v(xquad.s4)
@@ -84,18 +82,17 @@ echo "vds8_lo_mv = $&v8"
 echo "vds11_lo_mv = $&v11"
 let v9 = 1000*v(xquad.sr)
 echo "vds9_lo_mv = $&v9"
-let ib = 1e9*(0.6*2.2u - @n.xquad.xmra.nsg13_hv_nmos[ids]*5)
+let ib = 1e9*(0.6*2.2u - @n.xquad.xmr.nsg13_hv_nmos[ids])
 echo "dr_err_na = $&ib"
 let io0u = 1e6*i(vam)
 echo "iout_start_lo_ua = $&io0u"
 alterparam dvr = 0.06
 reset
 op
-print v(vref) v(x) v(xota.n1) v(xota.n2) v(xota.tail) v(xota.pbo) v(ib1) v(vg)
 let io1u = 1e6*i(vam)
 let v10 = 1000*v(xquad.s3)
 echo "iout_60mv_lo_ua = $&io1u"
-let i34 = 1e6*(@n.xquad.xm10.nsg13_hv_nmos[ids] - @n.xquad.xm11.nsg13_hv_nmos[ids])
+let i34 = 2e6*(@n.xquad.xm10a.nsg13_hv_nmos[ids] - @n.xquad.xm11a.nsg13_hv_nmos[ids])
 echo "i34_60mv_lo_ua = $&i34"
 echo "vds10_60mv_lo_mv = $&v10"
 .endc

@@ -2,19 +2,19 @@
 * and the output difference mirror with a standing current (no mirror runs to zero, R5).
 *
 *   M8   (5 units) drain X held at VREF by the servo OTA while it carries I1 (from the clamp): R = VREF/I1
-*   M9   (5 units) replica triode under the replica follower MR (5 units), which carries 0.6*I1 (I1R into DR): its
+*   M9   (5 units) replica triode under the replica follower MR, which carries 0.6*I1 (I1R into DR): its
 *        source sits at 0.6*VREF = 60 mV whatever the overdrive, and the ramp block's npn13G2
 *        follower (base DR, emitter VP) closes the loop that sets VP = the gate level for it (R4)
-*   M10  (1 unit) degenerates the ramp follower M12 (gate VR): I3 rises from 0.12*I1 to ~0.2*I1
-*   M11  (1 unit) degenerates the pedestal follower M13 (gate VP): I4 = 0.12*I1, equal to I3 at reset
-*   ISLOPE = M*(I3 - I4 + IS) - M*IS, M = 50, IS = 0.2 uA standing current from PB via NBW
+*   M10  (2 units) degenerates the ramp follower M12 (gate VR): I3 rises from 0.24*I1 to ~0.4*I1
+*   M11  (2 units) degenerates the pedestal follower M13 (gate VP): I4 = 0.24*I1, equal to I3 at reset
+*   ISLOPE = M*(I3 - I4 + IS) - M*IS, M = 25, IS = 0.5 uA standing current from PB via NBW
 *
 * Ports: AVDD AVSS VG X VR VP DR ISLOPE NB PB PCAS ENA ENB
 .subckt empas_quad AVDD AVSS VG X VR VP DR ISLOPE NB PB PCAS ENA ENB
 
 * ---- triode quad from one unit, hv NMOS 1/10 um: M8 and M9 are five units in parallel (5/10 um,
-* ---- architecture section 3), M10 and M11 one unit each, so the ramp and pedestal branches run
-* ---- at I1/5 and their followers stay in weak inversion up to full scale: their Vgs change over
+* ---- architecture section 3), M10 and M11 two units each, so the ramp and pedestal branches run
+* ---- at 0.4*I1 and their followers stay in weak inversion up to full scale: their Vgs change over
 * ---- the ramp is then nUT*ln(ratio), the same at every I1 (R6). Long L keeps every unit in
 * ---- triode (Vov 0.2 to 2 V over I1 = 0.9 to 10 uA, Vds <= 0.1 V) and matches well.
 XM8A X   VG AVSS AVSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; servo device, unit 1 of 5, drain at VREF
@@ -27,39 +27,48 @@ XM9B SR  VG AVSS AVSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 XM9C SR  VG AVSS AVSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; replica unit 3 of 5
 XM9D SR  VG AVSS AVSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; replica unit 4 of 5
 XM9E SR  VG AVSS AVSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; replica unit 5 of 5
-XM10 S3  VG AVSS AVSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; ramp branch, one unit: R = 5*VREF/I1
-XM11 S4  VG AVSS AVSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; pedestal branch, one unit
+XM10A S3 VG AVSS AVSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; ramp branch, unit 1 of 2: R = 2.5*VREF/I1
+XM10B S3 VG AVSS AVSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; ramp branch, unit 2 of 2
+XM11A S4 VG AVSS AVSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; pedestal branch, unit 1 of 2
+XM11B S4 VG AVSS AVSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; pedestal branch, unit 2 of 2
 
-* ---- followers: 100/1 um units, weak inversion at <= 2 uA (I_spec ~ 20 uA); large area for
+* ---- followers: 200/2 um, weak inversion at <= 4 uA (I_spec ~ 40 uA); large area for
 * ---- matching (an M12/M13 offset appears as an ISLOPE offset proportional to I1, not a slope error)
-XM12 D   VR S3 AVSS sg13_hv_nmos w=200u l=2u ng=20 as=68p ad=38p ps=414u pd=207.6u   ; ramp follower, I3 = 0.12..0.2*I1
-XM13 D4  VP S4 AVSS sg13_hv_nmos w=200u l=2u ng=20 as=68p ad=38p ps=414u pd=207.6u   ; pedestal follower, I4 = 0.12*I1
-XMRA DR  VP SR AVSS sg13_hv_nmos w=200u l=2u ng=20 as=68p ad=38p ps=414u pd=207.6u   ; replica follower at 5x M13's current, unit 1 of 5
-XMRB DR  VP SR AVSS sg13_hv_nmos w=200u l=2u ng=20 as=68p ad=38p ps=414u pd=207.6u   ; replica follower unit 2 of 5
-XMRC DR  VP SR AVSS sg13_hv_nmos w=200u l=2u ng=20 as=68p ad=38p ps=414u pd=207.6u   ; replica follower unit 3 of 5
-XMRD DR  VP SR AVSS sg13_hv_nmos w=200u l=2u ng=20 as=68p ad=38p ps=414u pd=207.6u   ; replica follower unit 4 of 5
-XMRE DR  VP SR AVSS sg13_hv_nmos w=200u l=2u ng=20 as=68p ad=38p ps=414u pd=207.6u   ; replica follower unit 5 of 5
-XCDR DR AVSS cap_cmim w=52u l=52u   ; ~4 pF: dominant pole of the replica loop, below the npn follower's pole at VP
+XM12 D3  VR S3 AVSS sg13_hv_nmos w=200u l=2u ng=20 as=68p ad=38p ps=414u pd=207.6u   ; ramp follower, I3 = 0.24 to 0.4*I1
+XM13 D4C VP S4 AVSS sg13_hv_nmos w=200u l=2u ng=20 as=68p ad=38p ps=414u pd=207.6u   ; pedestal follower, I4 = 0.24*I1
+XMR  DR  VP SR AVSS sg13_hv_nmos w=500u l=2u ng=50 as=170p ad=95p ps=1020u pd=519u   ; replica follower: 2.5x M13 at 2.5x its current (same density)
+XCDR DR AVSS cap_cmim w=36u l=36u   ; ~2 pF: dominant pole of the replica loop, below the npn follower's pole at VP; charged by 0.6*I1 at wake-up
+
+* ---- cascodes on the two followers' drains: they keep the ramp's reset step, coupled through
+* ---- M12's gate-drain overlap, off the mirror node D, take M12's large drain junction off it, and
+* ---- set the followers' drains near 1.1 V, close to the replica follower's (DR ~ VP + 0.75 V)
+XMC3 D   VCN D3  AVSS sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; M12's cascode, 2.4 to 4 uA
+XMC4 D4  VCN D4C AVSS sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; M13's cascode, same density
+XPVC VCN PB  AVDD AVDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 1 uA PB unit for the cascode bias
+XNV1 VCN VCN VCM AVSS sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; two NB-unit diodes: VCN ~ 1.8 V
+XNV2 VCM VCM AVSS AVSS sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; lower diode
 
 * ---- difference mirror: I4 is copied onto node D where M12 draws I3; PD supplies I3 - I4 + IS
-XP4  D4  D4  AVDD AVDD sg13_hv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; I4 diode, up to 1.2 uA
-XP4M D   D4  AVDD AVDD sg13_hv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; I4 copy onto D, 1:1
-XNS  D   NBW AVSS AVSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; standing sink IS = 0.2 uA (1/50 of XNO, same L and density)
-XPD  D   D   AVDD AVDD sg13_hv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; difference diode, 0.25 to ~1.1 uA; long L against DIBL in the 50:1 copy
+XP4  D4  D4  AVDD AVDD sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; I4 diode, up to 2.5 uA
+XP4M D   D4  AVDD AVDD sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; I4 copy onto D, 1:1 (D and D4 sit within ~0.1 V)
+XNS  D   NBW AVSS AVSS sg13_hv_nmos w=5u l=4u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   ; standing sink IS = 0.5 uA (1/25 of XNO, same L and density)
+XPD  PDC D   AVDD AVDD sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; difference diode, 0.5 to ~2.1 uA; small gate: D settles in ~20 ns
+XPC  D   PCAS PDC AVDD sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; cascode: PD's Vsd equals PO's (wide-swing, gate at PCAS)
 
 * ---- low-density NMOS bias line NBW for the standing current and its removal: a 1 uA PB unit
 * ---- into a 10/4 um diode (weak to moderate inversion, so the output sink saturates at low VSUM)
 XPBW NBW PB  AVDD AVDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 1 uA PB unit
-XNBW NBW NBW AVSS AVSS sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; NBW diode: 0.1 uA per 1/4 um of width
+XNBW NBW NBW AVSS AVSS sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; NBW diode: 0.1 uA per um of width
 
-* ---- output: x50 copy of the difference diode, cascoded, minus 50*IS
-XPO  PO  D   AVDD AVDD sg13_hv_pmos w=100u l=8u ng=10 as=34p ad=19p ps=208u pd=103.8u   ; M = 50 (50 x PD)
-XPOC ISLOPE PCAS PO AVDD sg13_hv_pmos w=100u l=1u ng=10 as=34p ad=19p ps=208u pd=103.8u   ; cascode: compliance to 1.75 V at AVDD 3.0 V
-XNO  ISLOPE NBW AVSS AVSS sg13_hv_nmos w=100u l=4u ng=10 as=34p ad=19p ps=208u pd=103.8u   ; removes 50*IS = 10 uA; low density: saturated from VSUM ~ 0.15 V
+* ---- output: x25 copy of the difference diode, cascoded, minus 25*IS
+XPO  PO  D   AVDD AVDD sg13_hv_pmos w=50u l=1u ng=5 as=10.6p ad=7.6p ps=62.1u pd=41.5u   ; M = 25 (25 x PD)
+XPOC ISLOPE PCAS PO AVDD sg13_hv_pmos w=50u l=1u ng=5 as=10.6p ad=7.6p ps=62.1u pd=41.5u   ; cascode (25 x PC): compliance to 1.75 V at AVDD 3.0 V
+XNO  ISLOPE NBW AVSS AVSS sg13_hv_nmos w=125u l=4u ng=25 as=25.5p ad=23.75p ps=150.5u pd=134.5u   ; removes 25*IS = 12.5 uA; low density: saturated from VSUM ~ 0.15 V
 
 * ---- power-down: mirror gates to AVDD (PMOS switches, on when ENA is low)
 XSW1 D4 ENA AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; I4 mirror off
 XSW2 D ENA AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; output mirror off
+XSW6 VCN ENB AVSS AVSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; cascode bias to AVSS
 XSW5 NBW ENB AVSS AVSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; NBW to AVSS
 XSW4 DR ENB AVSS AVSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; npn base to AVSS
 
@@ -69,7 +78,12 @@ Cw_sr SR AVSS 5f ; wire-load estimate
 Cw_s3 S3 AVSS 5f ; wire-load estimate
 Cw_s4 S4 AVSS 5f ; wire-load estimate
 Cw_d D AVSS 20f ; wire-load estimate
+Cw_d3 D3 AVSS 5f ; wire-load estimate
+Cw_d4c D4C AVSS 5f ; wire-load estimate
+Cw_vcn VCN AVSS 5f ; wire-load estimate
+Cw_vcm VCM AVSS 2f ; wire-load estimate
 Cw_d4 D4 AVSS 10f ; wire-load estimate
 Cw_po PO AVSS 10f ; wire-load estimate
+Cw_pdc PDC AVSS 5f ; wire-load estimate
 Cw_nbw NBW AVSS 10f ; wire-load estimate
 .ends empas_quad

@@ -27,10 +27,18 @@
 * Ports: AVDD AVSS VR VP DR CKA HDA ENA ENB NB PB
 .subckt empas_ramp AVDD AVSS VR VP DR CKA HDA ENA ENB NB PB
 
+* ---- local RC-filtered copies of the bias lines: the reset edges (through XNM and XMI2's
+* ---- gate-drain overlaps) would otherwise kick NB and PB, which also bias the level shift and
+* ---- the clamp, and show up as a glitch in I1 at every clock edge
+XRNB NB NBF AVSS rppd w=0.5u l=40u b=3   ; ~200 kOhm
+XCNB NBF AVSS cap_cmim w=18u l=18u   ; ~0.5 pF: 100 ns, far above the 20 to 50 ns edges and far below the 5 us wake-up
+XRPB PB PBF AVSS rppd w=0.5u l=40u b=3   ; ~200 kOhm
+XCPB PBF AVDD cap_cmim w=18u l=18u   ; ~0.5 pF to AVDD (PB's reference)
+
 * ---- pedestal driver
 XQF  VC DR VP AVSS npn13G2 Nx=1                                                               ; emitter follower: ~2.5 uA, beta ~700, base current a few nA from DR
-XMS  VP NB AVSS AVSS sg13_hv_nmos w=3u l=4u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u        ; emitter sink, 3 NB units = 3 uA: npn keeps 2.5 uA after Ir, at -40 C too
-XMF  VC PB AVDD AVDD sg13_hv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u      ; collector feed, 4 PB units = 4 uA > 2.5 uA collector current
+XMS  VP NBF AVSS AVSS sg13_hv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u      ; emitter sink, 6 NB units = 6 uA: npn keeps 5.5 uA after Ir; its gm sets the VP pole of the replica loop
+XMF  VC PBF AVDD AVDD sg13_hv_pmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u    ; collector feed, 8 PB units = 8 uA > 5.5 uA collector current
 XQD  VC VC VD AVSS npn13G2 Nx=1                                                               ; collector clamp, upper diode: Vbe, takes the 1.5 uA the collector leaves
 XCC  VC AVSS cap_cmim w=26u l=26u                                                              ; 1 pF: holds VC while the follower answers the reset edges
 XND  VD VD AVSS AVSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; collector clamp, lower diode: Vgs tracks the replica follower's Vgs
@@ -38,9 +46,9 @@ XPV  VP ENB AVSS AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68
 XPC  VC ENB AVSS AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; power-down: VC to AVSS
 
 * ---- ramp
-XMI1 MI PB AVDD AVDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; Ir: two PB units in series = 0.5 uA, > 1.5 V of headroom over VR
-XMI2 VR PB MI AVDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; second unit of the series pair
-XCR  VR VP cap_cmim w=73u l=71u                                                              ; 7.8 pF: swing = 0.5 uA * 0.97 us / 8.1 pF ~ 60 mV; l tunes the swing
+XMI1 MI PBF AVDD AVDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; Ir: two PB units in series = 0.5 uA, > 1.5 V of headroom over VR
+XMI2 VR PBF MI AVDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; second unit of the series pair
+XCR  VR VP cap_cmim w=73u l=62u                                                              ; 6.8 pF: swing = 0.5 uA * 0.97 us / 7.1 pF ~ 68 mV, which takes M10 from the 60 mV pedestal to ~VREF past the follower Vgs change (peak ~40 uA at full scale); l tunes the swing
 XSW  VR RST VP AVSS sg13_hv_nmos w=6u l=0.45u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u     ; reset switch: ~0.4 kOhm, tau ~3 ns with CR, settled within a 20 ns pulse
 XDR  VR RSTD VR AVSS sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u    ; dummy, half of XSW: takes back the charge XSW leaves on VR
 XDP  VP RSTD VP AVSS sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u    ; dummy, half of XSW, on the VP side
@@ -48,7 +56,7 @@ XDP  VP RSTD VP AVSS sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u p
 * ---- edge delay: X precharged high while CKA is low, discharged by 2 uA once CKA rises
 XPX  X  CKA AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; precharge within the 500 ns low phase
 XNX  X  CKA XM AVSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; switch of the starved pull-down
-XNM  XM NB AVSS AVSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; 2 NB units = 2 uA: sets the delay with CX
+XNM  XM NBF AVSS AVSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; 2 NB units = 2 uA: sets the delay with CX
 XCX  X AVSS cap_cmim w=4.2u l=4.2u                                                           ; 26.5 fF (+ ~13 fF of gates and junctions): ~32 ns to mid-rail at 2 uA
 XPXN XN X AVDD AVDD sg13_hv_pmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u      ; trip detector, PMOS 3x the NMOS: trips near AVDD/2; 1 um long limits the crowbar
 XNXN XN X AVSS AVSS sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       ; as XPXN; XN rises once X falls below ~AVDD/2
@@ -79,6 +87,8 @@ XNRD RSTD RSTB AVSS AVSS sg13_hv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.
 
 * ---- wire-load estimates (schematic, until drawn)
 Cw_vr   VR   AVSS 10f ; wire-load estimate: CR's top-plate strap and the switch
+Cw_nbf  NBF  AVSS 3f  ; wire-load estimate
+Cw_pbf  PBF  AVSS 3f  ; wire-load estimate
 Cw_vp   VP   AVSS 40f ; wire-load estimate: CR's bottom plate (Metal5, ~5200 um2) to substrate
 Cw_vc   VC   AVSS 5f  ; wire-load estimate
 Cw_vd   VD   AVSS 2f  ; wire-load estimate
