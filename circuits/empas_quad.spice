@@ -7,7 +7,7 @@
 *        follower (base DR, emitter VP) closes the loop that sets VP = the gate level for it (R4)
 *   M10  (2 units) degenerates the ramp follower M12 (gate VR): I3 rises from 0.24*I1 to ~0.4*I1
 *   M11  (2 units) degenerates the pedestal follower M13 (gate VP): I4 = 0.24*I1, equal to I3 at reset
-*   ISLOPE = M*(I3 - I4 + IS) - M*IS, M = 25, IS = 0.5 uA standing current from PB via NBW
+*   ISLOPE = M*(I3 - I4/2) - M*I4/2, M = 25: the difference mirror never runs to zero (R5)
 *
 * Ports: AVDD AVSS VG X VR VP DR ISLOPE NB PB PCAS ENA ENB
 .subckt empas_quad AVDD AVSS VG X VR VP DR ISLOPE NB PB PCAS ENA ENB
@@ -48,27 +48,41 @@ XPVC VCN PB  AVDD AVDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 XNV1 VCN VCN VCM AVSS sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; two NB-unit diodes: VCN ~ 1.8 V
 XNV2 VCM VCM AVSS AVSS sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; lower diode
 
-* ---- difference mirror: I4 is copied onto node D where M12 draws I3; PD supplies I3 - I4 + IS
-XP4  D4  D4  AVDD AVDD sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; I4 diode, up to 2.5 uA
-XP4M D   D4  AVDD AVDD sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; I4 copy onto D, 1:1 (D and D4 sit within ~0.1 V)
-XNS  D   NBW AVSS AVSS sg13_hv_nmos w=5u l=4u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   ; standing sink IS = 0.5 uA (1/25 of XNO, same L and density)
-XPD  PDC D   AVDD AVDD sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; difference diode, 0.5 to ~2.1 uA; small gate: D settles in ~20 ns
+* ---- equal keep-alive sinks on the followers' sources: at and below the clamp point (I1 ~ 0,
+* ---- VG low) M10 and M11 are off and S3, S4 would float up and cut the followers off, so the
+* ---- reset step on VR would couple through M12 into a floating D3 and kick the output; the two
+* ---- sinks cancel in I3 - I4
+XKA3 S3 NBW AVSS AVSS sg13_hv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; ~20 nA
+XKA4 S4 NBW AVSS AVSS sg13_hv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; ~20 nA, equal to XKA3
+
+* ---- difference mirror: half of I4 is copied onto node D where M12 draws I3, so the diode PD
+* ---- carries I3 - I4/2: at least I4/2 (never zero, R5), and every term goes to zero with I1, so
+* ---- no mismatch of a fixed standing current shows at the clamp point
+XP4  P4C D4  AVDD AVDD sg13_hv_pmos w=4u l=4u ng=2 as=0.96p ad=0.76p ps=6.76u pd=4.76u   ; I4 diode (two 2/4 um fingers), up to 2.5 uA
+XP4C D4  PCAS P4C AVDD sg13_hv_pmos w=4u l=1u ng=2 as=0.96p ad=0.76p ps=6.76u pd=4.76u   ; its cascode: equal Vsd in the I4 copies
+XP4M P4D D4  AVDD AVDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; I4/2 onto D: one finger of the diode's two
+XP4MC D  PCAS P4D AVDD sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; its cascode
+XP4N P4E D4  AVDD AVDD sg13_hv_pmos w=4u l=4u ng=2 as=0.96p ad=0.76p ps=6.76u pd=4.76u   ; I4 copy for the output's removal sink
+XP4NC N4 PCAS P4E AVDD sg13_hv_pmos w=4u l=1u ng=2 as=0.96p ad=0.76p ps=6.76u pd=4.76u   ; its cascode
+XN4  N4  N4  AVSS AVSS sg13_hv_nmos w=4u l=1u ng=2 as=0.96p ad=0.76p ps=6.76u pd=4.76u   ; I4 diode, two 2/1 um fingers: small gate, so this path follows VP's reset kick as fast as the D node's
+XPD  PDC D   AVDD AVDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; difference diode, I4/2 to ~I3 - I4/2; short: the gate node D is small and settles in ~20 ns at I1 = 2 uA
 XPC  D   PCAS PDC AVDD sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; cascode: PD's Vsd equals PO's (wide-swing, gate at PCAS)
 
-* ---- low-density NMOS bias line NBW for the standing current and its removal: a 1 uA PB unit
-* ---- into a 10/4 um diode (weak to moderate inversion, so the output sink saturates at low VSUM)
+* ---- low-density NMOS bias line NBW for the followers' keep-alive sinks: a 1 uA PB unit into a
+* ---- 10/4 um diode
 XPBW NBW PB  AVDD AVDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 1 uA PB unit
 XNBW NBW NBW AVSS AVSS sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; NBW diode: 0.1 uA per um of width
 
-* ---- output: x25 copy of the difference diode, cascoded, minus 25*IS
-XPO  PO  D   AVDD AVDD sg13_hv_pmos w=50u l=1u ng=5 as=10.6p ad=7.6p ps=62.1u pd=41.5u   ; M = 25 (25 x PD)
-XPOC ISLOPE PCAS PO AVDD sg13_hv_pmos w=50u l=1u ng=5 as=10.6p ad=7.6p ps=62.1u pd=41.5u   ; cascode (25 x PC): compliance to 1.75 V at AVDD 3.0 V
-XNO  ISLOPE NBW AVSS AVSS sg13_hv_nmos w=125u l=4u ng=25 as=25.5p ad=23.75p ps=150.5u pd=134.5u   ; removes 25*IS = 12.5 uA; low density: saturated from VSUM ~ 0.15 V
+* ---- output: x25 copy of the difference diode, cascoded, minus 25*I4/2
+XPO  PO  D   AVDD AVDD sg13_hv_pmos w=50u l=0.5u ng=25 as=9.8p ad=9.8p ps=61.8u pd=61.8u   ; M = 25: 25 fingers of PD's 2 um, for unit matching; its drain is held by XPOC like PD's by XPC
+XPOC ISLOPE PCAS PO AVDD sg13_hv_pmos w=50u l=1u ng=25 as=9.8p ad=9.8p ps=61.8u pd=61.8u   ; cascode (25 x PC, 2 um fingers): compliance to 1.75 V at AVDD 3.0 V
+XNO  ISLOPE N4 AVSS AVSS sg13_hv_nmos w=50u l=1u ng=25 as=9.8p ad=9.8p ps=61.8u pd=61.8u   ; removes 25 x I4/2 = 12.5 x XN4's current (25 fingers of 2 um); saturated from VSUM ~ 0.15 V at full scale
 
 * ---- power-down: mirror gates to AVDD (PMOS switches, on when ENA is low)
 XSW1 D4 ENA AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; I4 mirror off
 XSW2 D ENA AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; output mirror off
 XSW6 VCN ENB AVSS AVSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; cascode bias to AVSS
+XSW7 N4 ENB AVSS AVSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; output sink off
 XSW5 NBW ENB AVSS AVSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; NBW to AVSS
 XSW4 DR ENB AVSS AVSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; npn base to AVSS
 
@@ -85,5 +99,9 @@ Cw_vcm VCM AVSS 2f ; wire-load estimate
 Cw_d4 D4 AVSS 10f ; wire-load estimate
 Cw_po PO AVSS 10f ; wire-load estimate
 Cw_pdc PDC AVSS 5f ; wire-load estimate
+Cw_p4c P4C AVSS 3f ; wire-load estimate
+Cw_p4d P4D AVSS 3f ; wire-load estimate
+Cw_p4e P4E AVSS 3f ; wire-load estimate
+Cw_n4 N4 AVSS 5f ; wire-load estimate
 Cw_nbw NBW AVSS 10f ; wire-load estimate
 .ends empas_quad

@@ -1,0 +1,99 @@
+Design failures
+===============
+
+Each failure met while building EMPAS, with its cause and its fix. Figures are from the
+schematic (kit devices with junction areas and estimated wire loads) and name the run that showed
+them: ``sim BENCH CORNER`` is ``signoff sim signoff/empas.toml BENCH --corner CORNER``.
+
+Servo OTA: input pair in triode
+-------------------------------
+Seen: ``sim blk_quad tt`` gave VX = 109.6 mV at full scale, not 100 mV (10% gain error of the
+triode resistor against I1). Cause: with the PMOS pair's bodies on their own source the tail sat
+at 0.84 V, and the NMOS mirror load at 0.80 V left the pair 35 mV of Vsd. Fix: the pair's bodies
+on AVDD (body effect raises |Vth|, the tail sits at ~1.45 V), longer load and second-stage
+devices; VX = 100.02 mV at full scale in the same run.
+
+Servo OTA: right-half-plane zero and a resonance at low I1
+----------------------------------------------------------
+Seen: a block loop (quad and OTA with bench I1 sources, Middlebrook injection checked against an
+exact break at the OTA's gate input) gave 28 deg at I1 = 0.87 uA, tt. Cause: the nulling resistor
+(26 kOhm) was below 1/gm2 at the low second-stage current, so the zero sat in the right half
+plane. A 150 kOhm resistor moved it left but, with a 8/4 um second-stage device, its pole with
+that gate capacitance sat near 7 MHz and the loop peaked there at ss_cold (3 deg). Fix: 80 kOhm
+and a 4/2 um second-stage device; then the OTA bias was raised to 1.6 I1 plus the floor so that
+the crossover at full scale, ff_hot, reached ~90 kHz (``sim servo`` at the three corners:
+74 to 78 deg).
+
+Follower Vgs change depended on I1
+----------------------------------
+Seen: ``sim blk_quad tt``: with the ramp and pedestal branches at I1, the same 60 mV ramp step
+moved the ramp follower's source by 25 mV at full scale and 33 mV at I1 = 2.2 uA (about 10% of
+slope between the two). Cause: at up to 10 uA a 20/2 um follower runs in moderate inversion.
+Fix: the ramp and pedestal branches run at 0.4 I1 (two 1/10 um triode units against M8's five)
+with 200/2 um followers in weak inversion; the ramp's swing is then nUT ln(ratio) plus the triode
+swing at every I1. The output ratio went up to 25.
+
+Follower drains at different voltages (DIBL)
+--------------------------------------------
+Seen: ``sim blk_quad tt`` with 1 um followers: the pedestal Vds 72 mV against the replica's
+69 mV at I1 = 2.2 uA. Cause: the replica follower's drain sat near 1.3 V, the pedestal
+follower's near 2.2 V. Fix: 2 um followers, and NMOS cascodes on the ramp and pedestal followers'
+drains, which also put those drains near the replica's.
+
+npn13G2 collector on AVDD
+-------------------------
+Seen: in ``sim blk_quad tt`` the replica follower carried 0.3 uA more than its source gave it:
+the npn's base current was reversed. Cause: npn13G2 has BVceo ~1.7 V (the model's vce_max is
+1.6 V); at Vce = 2.5 to 2.8 V its avalanche current flows out of the base. Fix: the collector is
+fed from PB and clamped one Vgs plus one Vbe above AVSS, so Vce stays 0.5 to 1 V
+(doc/notes/ramp.rst).
+
+Output standing-current sink out of saturation
+----------------------------------------------
+Seen: ``sim blk_quad tt``: the 12 uA sink removing the output's standing current changed by
+1.15 uA between VSUM = 0.18 V and 0.28 V. Cause: it was biased from NB, whose density gives a
+Vdsat near 0.25 V. Fix: a low-density bias line NBW (a 1 uA PB unit into a 10/4 um diode) for the
+standing current and its removal; the sink saturates from ~0.15 V.
+
+Output mirror gate too slow, and the reset coupled into it
+----------------------------------------------------------
+Seen: ``sim transfer tt``: ramp linearity 5.9% at VOUT - VIN = 0.5 V, and a 10 uA spike in
+``sim tran tt`` at every reset. Cause: the difference mirror's gate node carried a 100/8 um copy
+(~3.7 pF at first) and the ramp follower's drain; its time constant at 0.5 uA was ~35 ns, and the
+60 mV reset step on VR coupled through the follower's gate-drain overlap straight into it. Fix: a
+50/1 um copy of 25 fingers, a cascode on the follower's drain, the difference diode cascoded like
+the output (equal Vsd): ramp linearity 0.8% at tt (``sim transfer tt``, before the next item).
+
+Replica loop slow to wake up at low I1
+--------------------------------------
+Seen: ``sim wake ss_cold``: err_pct 58% at VOUT - VIN = 0.5 V. Cause: DR, the replica loop's
+compensated node (4 pF), charges from 0.6 I1 (~1.2 uA) after power-down, which took ~6 us.
+Fix: 2 pF on DR, and the npn follower at 5.5 uA (its emitter pole moves up with its gm):
+err_pct 0.04% at ss_cold, 0.10% at tt, 0.35% at ff_hot.
+
+Bias lines kicked at every reset edge
+-------------------------------------
+Seen: ``sim wake tt``: I1 (voltage across R0) jumped by 2.5% for a few ns at every clock edge,
+which the 2% start-up figure counts (startup_us 5.5 us). Cause: the reset pulse's starved
+inverter and the ramp's charging source hang on NB and PB, which also bias the level shift; their
+gate-drain overlaps kicked the lines. Fix: local RC-filtered copies of NB and PB in the ramp block
+(200 kOhm rppd, 0.5 pF cap_cmim): startup_us 1.6 us at tt, 1.4 us at ff_hot.
+
+Bench: sense current with a zero pulse width
+--------------------------------------------
+Seen: ``sim tran tt``: ipk_fs_ua 46.6 uA against 38.1 uA of ramp. Cause: ngspice reads a PULSE
+width of 0 as the whole run, so the sense current stayed at its top and fell by 20 uA in one step
+at each clock edge; the output node's capacitance answered with a current spike. Fix: a 1 ns
+width; ipk_fs_ua 38.1 uA.
+
+Still open
+----------
+* Start-up at ss_cold: ``sim wake ss_cold`` gives startup_us 3.2 us (limit 2 us). The level shift
+  wakes ~0.6 us after the clamp (PB settles late at -40 C); meanwhile V_O = V_I = 0, the clamp's
+  mirror goes to its off side, and it restarts from the 30 nA start-up current. Planned: hold the
+  clamp's mirror on its on side until the level shift is up, or speed up PB.
+* Clamp point and ramp start: ``sim transfer`` gives ineg_pctfs 2.1% at tt and ss_cold, 6.2% at
+  ff_hot, and ramp linearity 6.4% at ff_hot. At the clamp point the output's standing current
+  is removed by a matched sink, whose mismatch shows as an offset (0.35 uA at tt), and the reset
+  still disturbs the pedestal (VP) for ~100 ns. Planned: a standing current proportional to I4, so
+  that every output term vanishes with I1.

@@ -1,0 +1,66 @@
+# EMPAS
+
+EMPAS is a dynamic slope-compensation macro for a 1 MHz peak-current-mode boost converter on IHP
+SG13G2. Each clock cycle it turns a sawtooth into a compensation current ISLOPE whose slope follows
+k·(VOUT − VIN), k = 0.4, the inductor's down-slope: 40 uA peak at VOUT − VIN = 2.3 V, zero when
+VOUT falls below VIN, with a power-down pin (EN) and a defined wake-up. The technique is the
+voltage-controlled triode MOS resistor: a servo amplifier holds the drain of a triode device at
+VREF = 0.1 V while it carries I1 = k·(VOUT − VIN)/R0, and matched triode devices on the same gate
+turn a ramp of fixed swing into a current whose peak scales with I1 at any overdrive (Han et al.,
+"The design of a dynamic slope compensation circuit for boost DC-DC converter", section 3.3).
+
+Every block is a hand-written SPICE subcircuit on the kit's hv MOS, rppd, cap_cmim and npn13G2
+(`circuits/`), with estimated wire loads; nothing is drawn yet. The benches are plain ngspice decks
+(`benches/`), the measurements Tcl with tcltest tests (`meas/`, `tests/`).
+
+## Block diagram
+
+```
+ VOUT ─[rppd ÷2/5]─[PMOS SF]─[NMOS SF, sink 5 uA + I1]─ V_O ─┐          empas_ls
+ VIN  ─[rppd ÷2/5]─[PMOS SF]─[NMOS SF, sink 5 uA + I1]─ V_I ─┤
+                                                             ▼
+        NMOS pair + self-cascoded PMOS mirror: I1 = (V_O − V_I)/R0, 0 if < 0      empas_clamp
+        copies: I1 → X, 0.6·I1 → DR, I1 → OTA bias, I1 → both follower sinks
+                                                             │
+ VREF ──► servo OTA (Miller, bias 1.6·I1 + floor) ──► VG ──┬─ M8 (5 units): drain X at VREF
+                                         empas_ota         ├─ M9 (5): replica, follower at 0.6·I1 → DR
+                                                           ├─ M10 (2) under the ramp follower (gate VR)
+                                                           └─ M11 (2) under the pedestal follower (gate VP)
+ DR ─► npn13G2 emitter follower ─► VP        VR = VP + ramp (cap_cmim, reset to VP)  empas_ramp
+ CLK·EN ─[empas_lvl]─► edge pulse (34 ns) ─► reset;  HOLD, EN ─[empas_lvl]─► reset, power-down
+ ISLOPE = 25·(I3 − I4/2) − 25·I4/2  (cascoded followers and mirrors)             empas_quad
+ IBIAS (5 uA, switched by EN), NB, PB, PCAS, 30 nA start-up current              empas_bias
+```
+
+## Results
+
+The sign-off run of CI (`signoff run signoff/empas.toml`, kind models): every figure below is from
+the schematic (transistors with junction areas and estimated wire loads, no layout), at the
+corners of the locked limits: tt (27 C, 3.3 V), ss_cold (−40 C, 3.0 V), ff_hot (125 C, 3.6 V).
+Rows not met stand in `signoff/pending` with their reasons.
+
+RESULTS_TABLE
+
+## Commands
+
+    make          # the main job: the whole macro at typical, every bench, its table of results
+    make test     # the test command: the measurement tests, then `signoff run` on every
+                  # configuration in signoff/
+
+`make blocks` runs the block benches (level shift and clamp, ramp, quad and OTA) at typical.
+`.ci/run` installs what the project uses and calls `make test`.
+
+## Tools
+
+The project needs the sign-off command `signoff` (on PATH on this kind of machine), ngspice 45
+with the IHP SG13G2 kit under `$PDK_ROOT`, tclsh with tcllib, and make. `signoff run` ends with
+one verdict line; only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every check that
+failed is listed in `signoff/pending`.
+
+## Documents
+
+- `doc/design_review.rst`: the review findings R1 to R10, what was built for each, the run that
+  covers it and what it gave.
+- `doc/failures.rst`: each design failure met, its cause and its fix; what is still open.
+- `doc/notes/`: block notes (front end; ramp and level shifter).
+- `doc/cpu.rst`: wall time of CI and ngspice's CPU time per simulated microsecond.
