@@ -2,13 +2,14 @@
 *
 *   IBIAS -> series switch (open in power-down, so the pin has no path: R9) -> NMOS diode of five
 *   1 uA units (w=5u l=4u) = NB: an hv NMOS w=1u l=4u on NB sinks 1 uA.
-*   PB: four NB units into a PMOS diode of four 2u/4u units, so an hv PMOS w=2u l=4u on PB
-*   sources 1 uA; four units rather than one let PB slew its gates in ~0.2 us at wake-up.
+*   PB: eight NB units into a PMOS diode of eight 2u/4u units, so an hv PMOS w=2u l=4u on PB
+*   sources 1 uA; eight units rather than one let PB slew its gates soon enough at wake-up, at
+*   -40 C too (with four, the macro's start-up took 3.2 us at ss_cold: doc/failures.rst).
 *   PCAS: wide-swing cascode gate for PMOS devices at the PB density (1 uA per 2u/4u) up to
 *   ~2.5 times it: a stacked pair at 2 uA, the upper one a 10u/1u cascode replica, the lower
 *   one (2u/10u) in triode, gives AVDD - PCAS = 1.52 to 1.56 V over the corners; that leaves
-*   >= 0.2 V over Vdsat for a PB unit at 1 uA and >= 0.1 V for a 100u/8u device at 55 uA under
-*   a 100u/1u cascode (the quad's output), with ISLOPE at 1.75 V and AVDD 3.0 V.
+*   >= 0.2 V over Vdsat for a PB unit at 1 uA under a 2u/1u cascode. In the macro it biases the
+*   quad's cascoded mirrors (checked there by the transfer and tran benches).
 *   ISU: one long NMOS on NB, 1/30 of a unit, 29 to 34 nA over the corners, sunk from the clamp's
 *   mirror diode node so that the clamp loop cannot rest at zero current (R2).
 *   Power-down (ENA low, ENB high): switch open, NB to AVSS (every NB device and ISU off),
@@ -23,9 +24,9 @@
 XMSW IBIAS ENA NB AVSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; Vgs ~2.4 V when on: a few mV at 5 uA; off in power-down (R9)
 XMNB NB NB AVSS AVSS sg13_hv_nmos w=5u l=4u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   ; five 1 uA units, NB 0.78 to 0.96 V over the corners
 
-* ---- PB: four NB units into the PMOS diode
-XMNP PB NB AVSS AVSS sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; four 1 uA units
-XMPB PB PB AVDD AVDD sg13_hv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; PB diode, four 2u/4u units at 1 uA each
+* ---- PB: eight NB units into the PMOS diode
+XMNP PB NB AVSS AVSS sg13_hv_nmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; eight 1 uA units: PB settles ~0.4 us after EN at ss_cold, so the level shift is up before the clamp gives up
+XMPB PB PB AVDD AVDD sg13_hv_pmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u   ; PB diode, eight 2u/4u units at 1 uA each
 
 * ---- PCAS: 2 uA through a stacked PMOS pair
 XMNC PCAS NB AVSS AVSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; two 1 uA units

@@ -81,6 +81,13 @@ XNO  ISLOPE N4 AVSS AVSS sg13_hv_nmos w=50u l=1u ng=25 as=9.8p ad=9.8p ps=61.8u 
 * ---- power-down: mirror gates to AVDD (PMOS switches, on when ENA is low)
 XSW1 D4 ENA AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; I4 mirror off
 XSW2 D ENA AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; output mirror off
+XSW8  PDC ENA AVDD AVDD sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; nodes between two off PMOS: defined at AVDD
+XSW9  PO  ENA AVDD AVDD sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; as XSW8
+XSW10 P4C ENA AVDD AVDD sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; as XSW8
+XSW11 P4D ENA AVDD AVDD sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; as XSW8
+XSW12 P4E ENA AVDD AVDD sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; as XSW8
+XSW13 D3  ENB AVSS AVSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; nodes between two off NMOS: defined at AVSS
+XSW14 D4C ENB AVSS AVSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; as XSW13
 XSW6 VCN ENB AVSS AVSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; cascode bias to AVSS
 XSW7 N4 ENB AVSS AVSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; output sink off
 XSW5 NBW ENB AVSS AVSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; NBW to AVSS

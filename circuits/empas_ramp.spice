@@ -1,14 +1,15 @@
 * empas_ramp: pedestal driver, ramp capacitor and its reset, clock-edge reset pulse.
 *
 *   Pedestal: npn13G2 emitter follower, base DR (high-impedance node of the quad's replica loop),
-*   emitter VP, biased by a 3 uA sink from NB. Its collector does not sit on AVDD: npn13G2 has
-*   BVceo ~1.7 V (model vce_max = 1.6 V) and at Vce = 2.5 V the model's avalanche current already
-*   reverses the base current, which a high-impedance base turns into an error in the replica
-*   loop. The collector node VC is fed 4 uA from PB and clamped by a stack of an NMOS diode and an
-*   npn diode to AVSS, so VC ~ Vgs + Vbe tracks VP ~ Vgs + 60 mV and Vce stays ~0.5 to 1 V.
+*   emitter VP, biased by a 6 uA sink from NB (through the local filter NBF). Its collector does
+*   not sit on AVDD: npn13G2 has BVceo ~1.7 V (model vce_max = 1.6 V) and at Vce = 2.5 V the
+*   model's avalanche current already reverses the base current, which a high-impedance base
+*   turns into an error in the replica loop. The collector node VC is fed 8 uA from PB (PBF) and
+*   clamped by a stack of an NMOS diode and an npn diode to AVSS, so VC ~ Vgs + Vbe tracks
+*   VP ~ Vgs + 60 mV and Vce stays ~0.5 to 1 V.
 *
 *   Ramp: CR (cap_cmim, VR to VP) charged by Ir = 0.5 uA from PB (two PB units in series).
-*   Swing = Ir * (cycle - reset) / (CR + C at VR) ~ 60 mV: CR's l sets the swing (swing ~ 1/l).
+*   Swing = Ir * (cycle - reset) / (CR + C at VR) ~ 68 mV: CR's l sets the swing (swing ~ 1/l).
 *   The reset switch shorts CR (VR to VP): no charge is dumped into VP, and Ir flows into VP
 *   both while ramping and during reset, so VP carries a constant current. Two half-size
 *   dummies, driven in antiphase by an equal driver one fast inverter later, take back the
@@ -36,10 +37,10 @@ XRPB PB PBF AVSS rppd w=0.5u l=40u b=3   ; ~200 kOhm
 XCPB PBF AVDD cap_cmim w=18u l=18u   ; ~0.5 pF to AVDD (PB's reference)
 
 * ---- pedestal driver
-XQF  VC DR VP AVSS npn13G2 Nx=1                                                               ; emitter follower: ~2.5 uA, beta ~700, base current a few nA from DR
+XQF  VC DR VP AVSS npn13G2 Nx=1 selft=0                                                       ; self-heating off: at ~6 uW the model's rth (11.5 K/mW) heats it by 0.07 K, and its thermal node stalls ngspice at zero current in power-down; emitter follower: ~5.5 uA, beta ~700, base current ~8 nA from DR
 XMS  VP NBF AVSS AVSS sg13_hv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u      ; emitter sink, 6 NB units = 6 uA: npn keeps 5.5 uA after Ir; its gm sets the VP pole of the replica loop
 XMF  VC PBF AVDD AVDD sg13_hv_pmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u    ; collector feed, 8 PB units = 8 uA > 5.5 uA collector current
-XQD  VC VC VD AVSS npn13G2 Nx=1                                                               ; collector clamp, upper diode: Vbe, takes the 1.5 uA the collector leaves
+XQD  VC VC VD AVSS npn13G2 Nx=1 selft=0                                                       ; self-heating off, as XQF; collector clamp, upper diode: Vbe, takes the ~2.5 uA the collector leaves
 XCC  VC AVSS cap_cmim w=26u l=26u                                                              ; 1 pF: holds VC while the follower answers the reset edges
 XND  VD VD AVSS AVSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; collector clamp, lower diode: Vgs tracks the replica follower's Vgs
 XPV  VP ENB AVSS AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; power-down: VP to AVSS

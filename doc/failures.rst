@@ -79,6 +79,14 @@ inverter and the ramp's charging source hang on NB and PB, which also bias the l
 gate-drain overlaps kicked the lines. Fix: local RC-filtered copies of NB and PB in the ramp block
 (200 kOhm rppd, 0.5 pF cap_cmim): startup_us 1.6 us at tt, 1.4 us at ff_hot.
 
+Start-up at ss_cold
+-------------------
+Seen: ``sim wake ss_cold``: startup_us 3.2 us (limit 2 us) for EN at VOUT - VIN = 0.2 V. Cause:
+the level shift woke ~0.6 us after the clamp, because PB (four units at 1 uA) settled late at
+-40 C; meanwhile V_O = V_I = 0, the clamp's mirror went to its off side and restarted from the
+30 nA start-up current. Fix: PB from eight units (4 uA more); the same case in a deck of the
+macro at ss_cold then settled within 2% 1.5 us after EN.
+
 Bench: sense current with a zero pulse width
 --------------------------------------------
 Seen: ``sim tran tt``: ipk_fs_ua 46.6 uA against 38.1 uA of ramp. Cause: ngspice reads a PULSE
@@ -88,10 +96,6 @@ width; ipk_fs_ua 38.1 uA.
 
 Still open
 ----------
-* Start-up at ss_cold: ``sim wake ss_cold`` gives startup_us 3.2 us (limit 2 us). The level shift
-  wakes ~0.6 us after the clamp (PB settles late at -40 C); meanwhile V_O = V_I = 0, the clamp's
-  mirror goes to its off side, and it restarts from the 30 nA start-up current. Planned: hold the
-  clamp's mirror on its on side until the level shift is up, or speed up PB.
 * Clamp point and ramp start: ``sim transfer`` gives ineg_pctfs 2.1% at tt and ss_cold, 6.2% at
   ff_hot, and ramp linearity 6.4% at ff_hot. At the clamp point the output's standing current
   is removed by a matched sink, whose mismatch shows as an offset (0.35 uA at tt), and the reset

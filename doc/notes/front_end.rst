@@ -162,3 +162,14 @@ Numbers for the core
   (architecture budget for these lines: 105 uA). IBIAS 5 uA comes from its own pin.
 * Start-up: the clamp is within 2% <= 0.98 us after EN at VOUT - VIN = 0.2 V, and <= 1.30 us
   after VOUT steps from 1.675 to 2.3 V at VIN 1.8 V, in every run above.
+
+Use inside the whole macro
+--------------------------
+
+In the macro, PCAS biases the quad's output cascodes (50/1 um, 25 fingers) and its I4 copies,
+not the 100/8 um output device named above, which the quad no longer has. At ss_cold the level
+shift wakes about 0.6 us after the clamp (PB settles late at -40 C): meanwhile V_O = V_I = 0, the
+clamp's mirror goes to its off side and restarts from the 30 nA start-up current, so the
+macro's ``sim wake ss_cold`` gave startup_us 3.2 us against the block's 0.52 us. PB is now fed
+by eight NB units into eight PMOS units (4 uA more), and a deck of the macro's case (EN at
+VOUT - VIN = 0.2 V, ss_cold) then gave 1.5 us (doc/failures.rst).

@@ -184,3 +184,20 @@ Numbers for the macro
   0.09 pF (XMS 3/4, XNM 2/4).
 * AVDD current of the ramp block: 5.0 to 5.7 uA.
 * With EN high and CLK stopped, no reset comes and VR keeps charging towards AVDD.
+
+Changes made inside the whole macro
+-----------------------------------
+
+Made after the block bench, from runs of the macro (doc/failures.rst gives the runs):
+
+* ``XCR`` is 73 x 62 um (about 6.8 pF): a swing of about 68 mV at tt, so that the ramp
+  follower's source ends near VREF past its Vgs change; ``sim transfer tt`` then gives a
+  full-scale peak of about 40 uA.
+* The emitter sink ``XMS`` is 6/4 um (6 uA) and the collector feed ``XMF`` 16/4 um (8 uA): the
+  npn's gm sets the pole at VP in the replica loop, whose compensation on DR went down from 4 to
+  2 pF so that DR charges in time after power-down at low I1.
+* NB and PB reach the block through local RC filters (200 kOhm rppd, 0.5 pF cap_cmim) into
+  NBF and PBF, which bias XMS, XNM, XMF and the Ir pair: the reset edges had kicked the shared
+  lines, and with them I1, at every clock edge.
+
+The figures in the sections above are those of the block bench before these changes.
