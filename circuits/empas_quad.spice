@@ -22,6 +22,7 @@ XM8B X   VG AVSS AVSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 XM8C X   VG AVSS AVSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; servo device, unit 3 of 5
 XM8D X   VG AVSS AVSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; servo device, unit 4 of 5
 XM8E X   VG AVSS AVSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; servo device, unit 5 of 5
+XMXS X   NB AVSS AVSS sg13_hv_nmos w=2u l=120u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; ~60 nA sink on the servo node, twice the clamp's start-up current: at and below the clamp point it pulls X to AVSS, the servo rests with VG at AVSS and the quad off instead of limit-cycling in weak inversion; above it, a constant 0.6% of full-scale I1 off every point, which the best-fit line takes
 XM9A SR  VG AVSS AVSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; replica of M11 at 5x, unit 1 of 5
 XM9B SR  VG AVSS AVSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; replica unit 2 of 5
 XM9C SR  VG AVSS AVSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; replica unit 3 of 5
