@@ -30,25 +30,29 @@ in the README's table).
        transfer in ``run``
      - followers carry 4.87 to 5.07 uA; clamp devices 61 to 92 mV above saturation for
        VOUT - VIN >= 0.2 V; I1 within 0.37 to 0.62% of FS of a straight line; I1 = 9.17, 10.0,
-       10.83 uA at full scale (doc/notes/front_end.rst). Slope linearity: see README
+       10.83 uA at full scale (doc/notes/front_end.rst). ``run``: slope_linearity 0.78 / 0.86 /
+       1.36% of FS (tt / ss_cold / ff_hot), 0.76 to 1.01% over ten mismatch samples
    * - R2
      - the clamp loop rests at I1 = 0 after power-down; restart from leakage takes 0.1 s
      - blocker
      - start-up sink of 29 to 34 nA into the mirror's diode node, and the mirror's gates parked
        on their on side in power-down (the copies are blocked by their upper devices)
      - wake bench, startup_us, every corner; clamp row
-     - startup_us 1.6 us at tt, 1.4 us at ff_hot (``sim wake``); 3.2 us at ss_cold: open, the
-       level shift wakes after the clamp there (doc/failures.rst). Clamp row: see README
+     - ``run``: startup_us 1.52 / 1.73 / 1.12 us (tt / ss_cold / ff_hot); ss_cold needed PB from
+       eight units (doc/failures.rst). Clamp row 0.32 / 0.57 / 0.37% of FS, 0.21 to 0.57% over
+       the mismatch samples
    * - R3
      - servo plant gain spans 100x; a fixed-GBW OTA gets -25 deg at ss_cold, 0.2 V, or is too
        slow at ff_hot, 2.3 V
      - blocker
      - OTA tail and second stage from 1.6 I1 plus a 0.25 uA floor; nulling resistor of 80 kOhm,
-       above 1/gm2 at the lowest current, so the zero stays left; M8's drain node ~0.1 pF
+       above 1/gm2 at the lowest current, so the zero stays left; M8's drain node ~0.1 pF; a
+       60 nA sink on M8's drain keeps the loop from limit-cycling at the clamp point, where I1
+       is the start-up current alone (doc/failures.rst)
      - servo bench at the five VOUT - VIN points, every corner; wake bench at ss_cold, 0.5 V and
        ff_hot, 2.3 V
-     - phase margin 78.4 deg at tt, 74.4 at ss_cold, 75.3 at ff_hot (lowest of the five points;
-       ``sim servo``); crossover 89 kHz to 4 MHz; wake err_pct 0.04 to 0.35%
+     - ``run``: phase margin 62.3 / 60.3 / 65.0 deg (tt / ss_cold / ff_hot, lowest of the five
+       points); crossover 92 kHz to 2.9 MHz (``sim servo``); wake err_pct 0.004 to 0.31%
    * - R4
      - pedestal Vds = VBE - Vgs drifts from 89 mV cold to 0 hot
      - major
@@ -69,20 +73,23 @@ in the README's table).
        copy of I4, so every term goes to zero with I1; small cascoded mirror gate (2/1 um
        diode, 25 fingers of it at the output); cascodes keep the reset step off the mirror node
      - transfer at VIN 1.8 V, VOUT 2.3 V and at full scale, tt and ff_hot
-     - see README (ramp_linearity); at ff_hot open
+     - ``run``: ramp_linearity 1.58 / 1.08 / 2.05% of peak (tt / ss_cold / ff_hot), 1.18 to
+       2.03% over the mismatch samples
    * - R6
      - ramp follower degeneration compresses the ramp: tlin 2.8 to 3.6% from this alone
      - major
      - pedestal 60 mV, ramp end near VREF (swing ~68 mV of VR), and the ramp and pedestal
        branches at 0.4 I1 so that their 200/2 um followers stay in weak inversion at every I1
      - transfer tlin and lin at ss_cold and ff_hot in ``run``
-     - see README (ramp_linearity, slope_linearity)
+     - ``run``: ramp_linearity 1.08% at ss_cold, 2.05% at ff_hot; slope_linearity 0.86 and
+       1.36% of FS there
    * - R7
      - body effect: V_O - V_I = 0.83 k dV, FS 33 uA with the planned R0
      - major
      - effective k measured, R0 = 75 kOhm (rppd) sized from it for I1 = 10.0 uA at tt full scale
      - ``sim blk_lsclamp`` (k_eff) at three corners; tran ipk_fs_ua at tt
-     - k_eff / k = 0.79 to 0.83 (k_eff 0.32 to 0.33); tran ipk_fs_ua 38.1 uA at tt (``sim tran``)
+     - k_eff / k = 0.79 to 0.83 (k_eff 0.32 to 0.33); ``run``: tran ipk_fs_ua 41.7 uA at tt,
+       37.1 at ss_cold, 44.4 at ff_hot
    * - R8
      - VG highest hot: VG ~ 2.6 V at full scale, beyond the OTA at AVDD 3.0 V, ff 125 C
      - minor
@@ -97,13 +104,14 @@ in the README's table).
      - series switch at IBIAS opened by EN; CLK gated by EN in the DVDD-side NAND ahead of the
        shifter; each pin's power-down current printed
      - supply bench at ff_hot, CLK running, mean over whole cycles
-     - ipd_ua 0.032 uA at ff_hot (AVDD 0.029, DVDD 0.0012, VOUT 0.0005, VIN 0.0003, IBIAS
-       0.0003 uA; ``sim supply ff_hot``)
+     - ``run``: ipd_ua 0.032 uA at ff_hot (``sim supply ff_hot``: AVDD 0.029, DVDD 0.0012, VOUT
+       0.0005, VIN 0.0003, IBIAS 0.0003 uA)
    * - R10
      - three cycles a point measure the servo's settling, not linearity
      - minor
      - each grid point holds 6 us; the measured cycle starts 3.2 us after the move; the bench
        prints the measured cycle's slope against the next (settle_pct)
      - transfer, settle_pct
-     - 0.17 to 0.26% of FS at tt and ss_cold (``sim transfer``), above the 0.2% aim at ss_cold;
-       1.4% at ff_hot, where the servo's crossover at full scale is lowest. Open at ff_hot
+     - settle_pct 0.09 / 0.02 / 0.18% of FS (tt / ss_cold / ff_hot; ``sim transfer``), within
+       0.2%; the clamp point comes from the nearest point and holds 14 us, as the servo runs on
+       its floor current there

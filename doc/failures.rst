@@ -94,10 +94,33 @@ width of 0 as the whole run, so the sense current stayed at its top and fell by 
 at each clock edge; the output node's capacitance answered with a current spike. Fix: a 1 ns
 width; ipk_fs_ua 38.1 uA.
 
-Still open
-----------
-* Clamp point and ramp start: ``sim transfer`` gives ineg_pctfs 2.1% at tt and ss_cold, 6.2% at
-  ff_hot, and ramp linearity 6.4% at ff_hot. At the clamp point the output's standing current
-  is removed by a matched sink, whose mismatch shows as an offset (0.35 uA at tt), and the reset
-  still disturbs the pedestal (VP) for ~100 ns. Planned: a standing current proportional to I4, so
-  that every output term vanishes with I1.
+Output offset at the clamp point
+--------------------------------
+Seen: ``sim transfer tt``: ineg_pctfs 2.1% (limit 1%), and 1.0 to 1.4% in two of ten mismatch
+samples of the sign-off run. Cause: the difference mirror's fixed 0.5 uA standing current was
+removed at the output by a matched 12.5 uA sink; their systematic and random mismatch stayed in
+the output when I1 is zero. Fix: the difference diode carries I3 - I4/2 and the output removes
+25 x I4/2 from a copy of I4, so every output term goes to zero with I1; the difference diode and
+its 25-finger copy were made small (2/0.5 um) so that the mirror's gate still settles at the
+lower start current: ``sim transfer tt`` ineg_pctfs 0.72%, ramp linearity 1.6%.
+
+Servo limit cycle at the clamp point
+------------------------------------
+Seen: ``sim transfer ff_hot``: ineg_pctfs 4.3%, per-cycle peaks at the clamp point rising and
+falling with a ~6 us period; a deck of the macro at the clamp point, ff_hot, showed VG swinging
+0.31 to 0.83 V and X 0.003 to 0.91 V with a 7 us period. Cause: with I1 at the 30 nA start-up
+current, M8 runs in weak inversion at Vds = 4 UT, where its gain is ~35 and the servo node's pole
+is near 40 kHz, while the OTA runs on its 0.25 uA floor; the loop slews from rail to rail.
+Fix: a 60 nA sink on the servo node X (twice the start-up current, from NB): at and below the
+clamp point the servo rests with X held at VREF and VG low, and above it the sink takes a
+constant 0.6% of full-scale I1 off every point, which the best-fit line takes. ``sim transfer``:
+ineg_pctfs 0.32% (tt), 0.57% (ss_cold), 0.37% (ff_hot); the servo's lowest phase margin went from
+74 to 60 deg at ss_cold (``sim servo``).
+
+Transfer bench: the clamp point reached from full scale
+-------------------------------------------------------
+Seen: in ``sim transfer ff_hot`` the clamp point followed VIN 1.8 V / VOUT 3.3 V and its
+measured cycle came 3.2 us after the move, while the servo, on its floor current, slews VG
+down at ~0.12 V/us. Cause: the bench's order of points, not the circuit. Fix (bench): the
+VIN 1.8 V points run from VOUT 3.3 V down to 2.3 V, so the clamp point comes from the nearest
+point, and it holds 14 us (R10: the measured cycle settles first).

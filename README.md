@@ -39,7 +39,29 @@ the schematic (transistors with junction areas and estimated wire loads, no layo
 corners of the locked limits: tt (27 C, 3.3 V), ss_cold (−40 C, 3.0 V), ff_hot (125 C, 3.6 V).
 Rows not met stand in `signoff/pending` with their reasons.
 
-RESULTS_TABLE
+Run: `signoff run signoff/empas.toml` of 2026-12-21 on the committed circuits, schematic.
+
+| row | limit | tt | ss_cold | ff_hot | 10 mismatch samples at tt | status |
+|---|---|---|---|---|---|---|
+| slope_linearity (transfer.lin_pctfs) | ≤ 5% of FS | 0.78 | 0.86 | 1.36 | 0.76 to 1.01 | met (schematic) |
+| slope_linearity_stretch | ≤ 2.5% of FS | 0.78 | 0.86 | 1.36 | | met (stretch) |
+| ramp_linearity (transfer.tlin_pct) | ≤ 3% of peak | 1.58 | 1.08 | 2.05 | 1.18 to 2.03 | met (schematic) |
+| clamp (transfer.ineg_pctfs) | < 1% of FS | 0.32 | 0.57 | 0.37 | 0.21 to 0.57 | met (schematic) |
+| wake (wake.err_pct), HOLD from the bench | ≤ 2% | 0.06 | 0.004 | 0.31 | | met (schematic, no sequencer yet) |
+| startup (wake.startup_us) | ≤ 2 us | 1.52 | 1.73 | 1.12 | | met (schematic) |
+| pd_current (supply.ipd_ua) | ≤ 0.5 uA | | | 0.032 | | met (schematic) |
+| supply_current (supply.iavdd_ua) | ≤ 280 uA | 219.5 | | | | met (schematic) |
+| function_typical (tran.ipk_fs_ua) | 36 to 44 uA | 41.7 | | | | met (schematic) |
+| function (tran.ipk_fs_ua) | 28 to 52 uA | 41.7 | 37.1 | 44.4 | | met (schematic) |
+| servo_stability (servo.pm_deg) | ≥ 45 deg | 62.3 | 60.3 | 65.0 | | met (schematic) |
+| model_agreement, boost_compensated, boost_uncompensated | | | | | | pending: model not built |
+| sequencer_bench, sequencer_reset, sequencer_routed, sequencer_slack | | | | | | pending: sequencer not built |
+
+The planted fault `ota_rz_short` (the servo OTA's nulling resistor at a tenth of its length) is
+caught by servo_stability (−14.5 deg at ss_cold). The verdict is SIGNOFF OPEN: what fails is the
+model and the sequencer, not built yet, listed in `signoff/pending` with the layout, the crossings
+and the faults still to come. The rows marked "Extracted core" in the limits are judged here on
+the schematic until the quad is drawn.
 
 ## Commands
 
