@@ -46,6 +46,19 @@ proc empas::post::load {path} {
     return $data
 }
 
+# grid FILE: a run of plateaus of VIN and VOUT (the transfer and tran decks), read from the
+# wrdata file FILE in dir with the columns time islope vin vout clk: a dict with T (time),
+# I (islope) and plateaus (empas::plateau::find on the rising clock edges).
+proc empas::post::grid {file} {
+    set data [load [file join [dir] $file]]
+    set T [empas::cycle::check_time [empas::wrdata::column $data time]]
+    set clk [empas::wrdata::column $data clk]
+    set edges [empas::cycle::rising $T $clk [empas::cycle::midpoint $clk]]
+    set plateaus [empas::plateau::find $T [empas::wrdata::column $data vin] \
+        [empas::wrdata::column $data vout] $edges]
+    return [dict create T $T I [empas::wrdata::column $data islope] plateaus $plateaus]
+}
+
 # figure NAME VALUE: records the figure NAME, printed as %.6g once the script has succeeded.
 proc empas::post::figure {name value} {
     variable figures

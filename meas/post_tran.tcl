@@ -41,13 +41,8 @@ proc empas::tran::fs_peaks {T I plateaus} {
 }
 
 empas::post::run post_tran {
-    set data [empas::post::load [file join [empas::post::dir] tran.dat]]
-    set T [empas::cycle::check_time [empas::wrdata::column $data time]]
-    set I [empas::wrdata::column $data islope]
-    set clk [empas::wrdata::column $data clk]
-    set edges [empas::cycle::rising $T $clk [empas::cycle::midpoint $clk]]
-    set plateaus [empas::plateau::find $T [empas::wrdata::column $data vin] \
-        [empas::wrdata::column $data vout] $edges]
+    set g [empas::post::grid tran.dat]
+    dict with g {}
     foreach p $plateaus {
         empas::post::log plateau vin [format %.4g [dict get $p vin]] \
             vout [format %.4g [dict get $p vout]] dv [format %.4g [dict get $p dv]] \

@@ -39,13 +39,8 @@ proc empas::transfer::mean {xs} {
 }
 
 empas::post::run post_transfer {
-    set data [empas::post::load [file join [empas::post::dir] transfer.dat]]
-    set T [empas::cycle::check_time [empas::wrdata::column $data time]]
-    set I [empas::wrdata::column $data islope]
-    set clk [empas::wrdata::column $data clk]
-    set edges [empas::cycle::rising $T $clk [empas::cycle::midpoint $clk]]
-    set plateaus [empas::plateau::find $T [empas::wrdata::column $data vin] \
-        [empas::wrdata::column $data vout] $edges]
+    set g [empas::post::grid transfer.dat]
+    dict with g {}
     if {![llength $plateaus]} {
         error "no plateau with 3 whole clock cycles in transfer.dat"
     }
