@@ -1,5 +1,5 @@
 * empas_ota: the servo amplifier. Two-stage Miller OTA, PMOS input pair (inputs at 0.1 V), NMOS
-* second stage driving VG (the quad's gate, ~1 pF) from 0.5 V up to ~2.6 V.
+* second stage driving VG (the quad's gate, ~0.6 pF) from ~0.3 V up to ~3.0 V (ff_hot, full scale).
 * Biased from a copy of I1 plus a floor (R3): the plant gain gm8/gds8 falls roughly as 1/I1, so
 * a tail current that rises with I1 keeps the loop's crossover within a narrow band; the floor
 * keeps the OTA alive at and below the clamp point. Miller capacitor with a nulling resistor whose
@@ -11,9 +11,9 @@
 
 * ---- bias: PBO carries a*I1 + floor
 XMB1 IB1 IB1 AVSS AVSS sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; I1 diode, 10 uA at ~0.9 V
-XMB2 PBO IB1 AVSS AVSS sg13_hv_nmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u   ; 1.6*I1 into the PMOS bias diode: crossover >= 200 kHz at full scale, ff_hot
+XMB2 PBO IB1 AVSS AVSS sg13_hv_nmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u   ; 1.6*I1 into the PMOS bias diode: crossover ~90 kHz at full scale, ff_hot, where the plant gain is lowest
 XMF  PBO NB  AVSS AVSS sg13_hv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; floor ~0.25 uA (a quarter NB unit by L)
-XMPB PBO PBO AVDD AVDD sg13_hv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; PMOS bias diode, 0.25 to 4.3 uA
+XMPB PBO PBO AVDD AVDD sg13_hv_pmos w=8u l=4u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; PMOS bias diode, 0.25 to ~17 uA
 
 * ---- first stage: PMOS pair, NMOS mirror load; the diode sits on the INN side so that n1 falls
 * ---- when INP rises, and the inverting second stage then raises OUT

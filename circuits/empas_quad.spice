@@ -1,5 +1,5 @@
 * empas_quad: the triode quad M8..M11 on one gate VG, the ramp, pedestal and replica followers,
-* and the output difference mirror with a standing current (no mirror runs to zero, R5).
+* and the output difference mirror, whose diode carries I3 - I4/2 (no mirror runs to zero, R5).
 *
 *   M8   (5 units) drain X held at VREF by the servo OTA while it carries I1 (from the clamp): R = VREF/I1
 *   M9   (5 units) replica triode under the replica follower MR, which carries 0.6*I1 (I1R into DR): its
