@@ -46,17 +46,25 @@ proc empas::post::load {path} {
     return $data
 }
 
+# columns PATH NAME...: reads the wrdata file PATH (load) and returns its checked time column
+# followed by the columns NAME..., each a list, in that order.
+proc empas::post::columns {path args} {
+    set data [load $path]
+    set out [list [empas::cycle::check_time [empas::wrdata::column $data time]]]
+    foreach name $args {
+        lappend out [empas::wrdata::column $data $name]
+    }
+    return $out
+}
+
 # grid FILE: a run of plateaus of VIN and VOUT (the transfer and tran decks), read from the
 # wrdata file FILE in dir with the columns time islope vin vout clk: a dict with T (time),
 # I (islope) and plateaus (empas::plateau::find on the rising clock edges).
 proc empas::post::grid {file} {
-    set data [load [file join [dir] $file]]
-    set T [empas::cycle::check_time [empas::wrdata::column $data time]]
-    set clk [empas::wrdata::column $data clk]
+    lassign [columns [file join [dir] $file] islope vin vout clk] T I vin vout clk
     set edges [empas::cycle::rising $T $clk [empas::cycle::midpoint $clk]]
-    set plateaus [empas::plateau::find $T [empas::wrdata::column $data vin] \
-        [empas::wrdata::column $data vout] $edges]
-    return [dict create T $T I [empas::wrdata::column $data islope] plateaus $plateaus]
+    set plateaus [empas::plateau::find $T $vin $vout $edges]
+    return [dict create T $T I $I plateaus $plateaus]
 }
 
 # figure NAME VALUE: records the figure NAME, printed as %.6g once the script has succeeded.

@@ -18,12 +18,8 @@ namespace eval empas::wake {
 # EN + 5 us, final being the slope of the last whole cycle; at least 3 such cycles.
 proc empas::wake::slope_err {path} {
     variable after_en
-    set data [empas::post::load $path]
     set name [file tail $path]
-    set T [empas::cycle::check_time [empas::wrdata::column $data time]]
-    set I [empas::wrdata::column $data islope]
-    set clk [empas::wrdata::column $data clk]
-    set en [empas::wrdata::column $data en]
+    lassign [empas::post::columns $path islope clk en] T I clk en
     set ten [lindex [empas::cycle::rising $T $en [empas::cycle::midpoint $en]] 0]
     if {$ten eq ""} {
         error "EN never rises"
@@ -61,11 +57,8 @@ proc empas::wake::slope_err {path} {
 # the final value is the time-mean of I1 over the last 10% of the file's time.
 proc empas::wake::startup {path} {
     variable tol
-    set data [empas::post::load $path]
     set name [file tail $path]
-    set T [empas::cycle::check_time [empas::wrdata::column $data time]]
-    set i1 [empas::wrdata::column $data i1]
-    set ev [empas::wrdata::column $data ev]
+    lassign [empas::post::columns $path i1 ev] T i1 ev
     set range [expr {[tcl::mathfunc::max {*}$ev] - [tcl::mathfunc::min {*}$ev]}]
     if {$range <= 0} {
         error "the event signal ev never moves"
