@@ -37,7 +37,7 @@ IQE vp avss 3u
 BVR vr 0 v = v(vp) + dvr
 
 XOTA avdd avss x vref vg ib1 nb ena enb empas_ota
-XQUAD avdd avss vg x vr vp dr islope nb pb pcas ena enb empas_quad
+XQUAD avdd avss vg x vr vp dr islope nb pb pcas ena enb s3 empas_quad
 
 * output into the summing node: 0 V ammeter, R_SUM (rppd 20 kOhm), comparator gate, sense current
 VAM islope vsum 0

@@ -9,8 +9,8 @@
 *   M11  (2 units) degenerates the pedestal follower M13 (gate VP): I4 = 0.24*I1, equal to I3 at reset
 *   ISLOPE = M*(I3 - I4/2) - M*I4/2, M = 25: the difference mirror never runs to zero (R5)
 *
-* Ports: AVDD AVSS VG X VR VP DR ISLOPE NB PB PCAS ENA ENB
-.subckt empas_quad AVDD AVSS VG X VR VP DR ISLOPE NB PB PCAS ENA ENB
+* Ports: AVDD AVSS VG X VR VP DR ISLOPE NB PB PCAS ENA ENB S3
+.subckt empas_quad AVDD AVSS VG X VR VP DR ISLOPE NB PB PCAS ENA ENB S3
 
 * ---- triode quad from one unit, hv NMOS 1/10 um: M8 and M9 are five units in parallel (5/10 um,
 * ---- architecture section 3), M10 and M11 two units each, so the ramp and pedestal branches run

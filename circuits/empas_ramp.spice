@@ -25,8 +25,8 @@
 *   ENA is not used: with NB and PB at their off rails no source here conducts, and ENB alone
 *   drives the reset and the pulls.
 *
-* Ports: AVDD AVSS VR VP DR CKA HDA ENA ENB NB PB
-.subckt empas_ramp AVDD AVSS VR VP DR CKA HDA ENA ENB NB PB
+* Ports: AVDD AVSS VR VP DR CKA HDA ENA ENB NB PB X S3
+.subckt empas_ramp AVDD AVSS VR VP DR CKA HDA ENA ENB NB PB X S3
 
 * ---- local RC-filtered copies of the bias lines: the reset edges (through XNM and XMI2's
 * ---- gate-drain overlaps) would otherwise kick NB and PB, which also bias the level shift and
