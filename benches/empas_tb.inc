@@ -1,6 +1,6 @@
 * empas_tb.inc: the bench around the macro (architecture section 5), shared by the transistor decks.
-* Each deck defines the ideal source outputs vout_s, vin_s, en_s, clk_s, hold_s and the sense
-* current, and instantiates the macro XDUT on the nets avdd 0 dvdd vout vin ibias vref clk en
+* Each deck defines the ideal source outputs vout_s, vin_s, en_s, clk_s, hold_s (and the sense
+* current where it has one), and instantiates the macro XDUT on the nets avdd 0 dvdd vout vin ibias vref clk en
 * islope hold; this file adds the sources' impedances, the bias source, VREF and the load.
 * Currents into the pins: -i(vdd) (AVDD), -i(vdvdd) (DVDD), -i(vvout), -i(vvin), i(vaib) (IBIAS);
 * the bias source has its own supply VDDB, so -i(vdd) is the macro's AVDD current alone. The output
@@ -29,7 +29,8 @@ RREF vref_s vref 10k
 CREF vref 0 10p
 
 * load: ISLOPE into the summing node: R_SUM = 20 kOhm rppd to AVSS, the comparator's input gate
-* (hv NMOS 20/1 um) and the deck's sense current into the node
+* (hv NMOS 20/1 um) and, where a deck has one, its sense current into the node (most decks run
+* with none, the worst case for the output's compliance near 0 V)
 VAM islope vsum 0
 XRSUM vsum 0 0 rppd w=1u l=75.8u b=0
 XMCMP 0 vsum 0 0 sg13_hv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u

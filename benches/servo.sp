@@ -21,7 +21,6 @@ VVOUT vout_s 0 {vout_v}
 VEN en_s 0 {dvdd}
 VHOLD hold_s 0 {dvdd}
 VCLK clk_s 0 0
-ISENSE 0 vsum 10u
 
 .control
 set num_threads=1

@@ -13,7 +13,6 @@ VVOUT vout_s 0 3.3
 VEN en_s 0 PWL(0 0 8.3u 0 8.302u {dvdd})
 VHOLD hold_s 0 PWL(0 {dvdd} 10.25u {dvdd} 10.252u 0)
 VCLK clk_s 0 PULSE(0 {dvdd} 0.2u 2n 2n 498n 1u)
-ISENSE 0 vsum 10u
 
 .control
 set num_threads=1

@@ -28,7 +28,6 @@ VVOUT vout_s 0 PWL(0 {vout_a} {tstep} {vout_a} {tstep+100n} {vout_b})
 VEN en_s 0 PWL(0 0 {ten} 0 {ten+2n} {dvdd})
 VHOLD hold_s 0 PWL(0 {dvdd} {thold*1u+50n} {dvdd} {thold*1u+52n} 0)
 VCLK clk_s 0 PULSE(0 {dvdd} 0.2u 2n 2n 498n 1u)
-ISENSE 0 vsum 10u
 
 .control
 set num_threads=1
@@ -64,7 +63,8 @@ wrdata wake_start_c.dat i1 ev
 alterparam vout_a = 1.675
 alterparam vout_b = 2.3
 alterparam ten = 0.1u
-alterparam thold = 0
+* HOLD falls at the first rising clock edge (0.2 us), as in the other decks
+alterparam thold = 0.16
 reset
 tran 2n 8u 0 10n
 let i1 = v(xdut.xclamp.nr) - v(xdut.vi)
