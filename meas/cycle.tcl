@@ -114,19 +114,30 @@ proc empas::cycle::slope {T Y T0 PERIOD} {
 }
 
 # tlin T Y T0 PERIOD: the ramp's distance from a straight line in time, in % of its peak:
-# 100 * (largest |Y - least-squares line| over [T0 + 0.1*PERIOD, T0 + 0.9*PERIOD]) / (max of Y
-# over the whole cycle [T0, T0 + PERIOD]). The peak must be above zero.
+# 100 * (largest |Y - least-squares line| over [T0 + 0.1*PERIOD, T0 + 0.9*PERIOD]) / (the
+# ramp's end, rampend over the cycle [T0, T0 + PERIOD]). The end must be above zero.
 proc empas::cycle::tlin {T Y T0 PERIOD} {
     if {$PERIOD <= 0} {
         error "cycle: period $PERIOD s is not positive"
     }
     lassign [window $T $Y [expr {$T0 + 0.1 * $PERIOD}] [expr {$T0 + 0.9 * $PERIOD}]] ts ys
     set dev [empas::fit::maxdev $ts $ys]
-    set pk [peak $T $Y $T0 [expr {$T0 + $PERIOD}]]
+    set pk [rampend $T $Y $T0 [expr {$T0 + $PERIOD}]]
     if {$pk <= 0} {
-        error "cycle: peak $pk over the cycle at $T0 s is not above zero"
+        error "cycle: ramp end $pk of the cycle at $T0 s is not above zero"
     }
     return [expr {100.0 * $dev / $pk}]
+}
+
+# rampend T Y T0 T1: the ramp's peak read before the reset, for the cycle from the clock edge
+# T0 to the next edge T1: the largest sample of Y over the cycle's last 10%, [T1 - 0.1*(T1 -
+# T0), T1]. The reset and whatever it kicks come after an edge, so they fall in the first part
+# of the next cycle and not here.
+proc empas::cycle::rampend {T Y T0 T1} {
+    if {$T1 <= $T0} {
+        error "cycle: cycle \[$T0, $T1\] s ends before it starts"
+    }
+    return [peak $T $Y [expr {$T1 - 0.1 * ($T1 - $T0)}] $T1]
 }
 
 # peak T Y T0 T1: the largest sample of Y with T0 <= t <= T1.

@@ -3,7 +3,9 @@
 # Reads $SIGNOFF_DIR/tran.dat (time islope vin vout clk). VIN and VOUT step between plateaus
 # with 1 us edges; the full-scale plateau is the one at VOUT - VIN = 2.3 V (the last, if
 # several). Over its last 5 whole clock cycles:
-#   ipk_fs_ua       mean of the cycles' peaks (max islope), uA
+#   ipk_fs_ua       mean of the cycles' peaks, uA: each cycle's ramp read before the reset (the
+#                   largest sample over the cycle's last 10%, up to the next clock edge), so a
+#                   glitch after an edge is not taken for the ramp's top
 #   ipk_spread_pct  100 * (largest - smallest peak) / their mean
 
 source [file join [file dirname [file normalize [info script]]] post.tcl]
@@ -32,7 +34,7 @@ proc empas::tran::fs_peaks {T I plateaus} {
     set peaks {}
     foreach c [lrange $cyc end-[expr {$ncycles - 1}] end] {
         lassign $c c0 c1
-        set pk [empas::cycle::peak $T $I $c0 $c1]
+        set pk [empas::cycle::rampend $T $I $c0 $c1]
         lappend peaks $pk
         empas::post::log cycle start_us [format %.6g [expr {$c0 * 1e6}]] \
             peak_ua [format %.6g [expr {$pk * 1e6}]]

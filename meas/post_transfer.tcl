@@ -5,8 +5,10 @@
 # that the servo had settled. Full scale (FS) is the point at VOUT - VIN = 2.3 V.
 #   lin_pctfs   largest distance of the slope from its best-fit line over 0.5 <= dV <= 2.3 V,
 #               in % of that line's value at 2.3 V
-#   tlin_pct    worst ramp nonlinearity in time (% of peak) at dV = 0.5 V and 2.3 V
-#   ineg_pctfs  worst peak at dV < 0 (the clamp point), in % of the FS peak
+#   tlin_pct    worst ramp nonlinearity in time (% of the ramp's end) at dV = 0.5 V and 2.3 V
+#   ineg_pctfs  worst peak at dV < 0 (the clamp point): the largest |ISLOPE| over the whole
+#               measured cycle, glitches included, in % of the FS peak
+# The FS peak is the ramp read before the reset (cycle::rampend), not the cycle's maximum.
 #   settle_pct  worst slope change from the measured cycle to the next, in % of the FS slope
 #   fs_ua       FS peak (uA); points: number of grid points
 
@@ -14,21 +16,23 @@ source [file join [file dirname [file normalize [info script]]] post.tcl]
 
 namespace eval empas::transfer {}
 
-# measure T I P: plateau P with the figures of its cycles added: slope (A/s) and peak
-# (max |I|, A) and tlin (% of peak) of the measured cycle, check (A/s) the slope of the last.
+# measure T I P: plateau P with the figures of its cycles added, of the measured cycle: slope
+# (A/s), peak (the ramp's end read before the reset, A), absmax (max |I| over the whole cycle,
+# A) and tlin (% of the ramp's end); check (A/s), the slope of the last cycle.
 proc empas::transfer::measure {T I p} {
     set cyc [dict get $p cycles]
     lassign [lindex $cyc end-1] m0 m1
     lassign [lindex $cyc end] c0 c1
     set period [expr {$m1 - $m0}]
     lassign [empas::cycle::window $T $I $m0 $m1] - ys
-    set peak 0.0
+    set absmax 0.0
     foreach y $ys {
-        set peak [expr {max($peak, abs($y))}]
+        set absmax [expr {max($absmax, abs($y))}]
     }
     dict set p slope [empas::cycle::slope $T $I $m0 $period]
     dict set p check [empas::cycle::slope $T $I $c0 [expr {$c1 - $c0}]]
-    dict set p peak $peak
+    dict set p peak [empas::cycle::rampend $T $I $m0 $m1]
+    dict set p absmax $absmax
     dict set p tlin [empas::cycle::tlin $T $I $m0 $period]
     return $p
 }
@@ -123,7 +127,7 @@ empas::post::run post_transfer {
     set ineg {}
     foreach p $points {
         if {[dict get $p dv] < 0} {
-            lappend ineg [expr {100.0 * [dict get $p peak] / $peak_fs}]
+            lappend ineg [expr {100.0 * [dict get $p absmax] / $peak_fs}]
         }
     }
     if {![llength $ineg]} {

@@ -152,6 +152,54 @@ test cycle-5.2 {peak over a window of fewer than 10 samples fails} -body {
     empas::cycle::peak {0 1 2 3} {1 2 3 4} 0 3
 } -returnCodes error -match glob -result {*fewer than 10*}
 
+# glitched T I G: I with G added from 4 to 8 ns after each rising edge of saw (0.3 us + k us).
+proc glitched {T I g} {
+    set out {}
+    foreach t $T i $I {
+        set tau [expr {fmod($t - 0.3e-6 + 1e-12, 1e-6)}]
+        if {$t >= 0.3e-6 && $tau >= 4e-9 && $tau < 8e-9} {
+            set i [expr {$i + $g}]
+        }
+        lappend out $i
+    }
+    return $out
+}
+
+test cycle-5.3 {rampend: the ramp's top before the edge, not a glitch twice its height after it} -body {
+    lassign [saw 40.0 0.0] T I C
+    set I [glitched $T $I 80e-6]
+    set top [expr {40.0 * 0.98e-6}]
+    list [near [empas::cycle::rampend $T $I 1.3e-6 2.3e-6] $top 1e-9] \
+        [near [empas::cycle::peak $T $I 1.3e-6 2.3e-6] 80e-6 0.01]
+} -result {1 1}
+
+test cycle-5.4 {rampend of unequal cycles, in both orders: each cycle's own top} -body {
+    # two cycles whose slopes differ: 40 A/s then 20 A/s, and the reverse
+    lassign [saw 40.0 0.0] T I40 C
+    lassign [saw 20.0 0.0] - I20 -
+    set Ia {}; set Ib {}
+    foreach t $T a $I40 b $I20 {
+        lappend Ia [expr {$t < 2.3e-6 ? $a : $b}]
+        lappend Ib [expr {$t < 2.3e-6 ? $b : $a}]
+    }
+    list [format %.4g [expr {1e6 * [empas::cycle::rampend $T $Ia 1.3e-6 2.3e-6]}]] \
+        [format %.4g [expr {1e6 * [empas::cycle::rampend $T $Ia 2.3e-6 3.3e-6]}]] \
+        [format %.4g [expr {1e6 * [empas::cycle::rampend $T $Ib 1.3e-6 2.3e-6]}]] \
+        [format %.4g [expr {1e6 * [empas::cycle::rampend $T $Ib 2.3e-6 3.3e-6]}]]
+} -result {39.2 19.6 19.6 39.2}
+
+test cycle-5.5 {rampend of a cycle that ends before it starts fails} -body {
+    lassign [saw 40.0 0.0] T I C
+    empas::cycle::rampend $T $I 2.3e-6 1.3e-6
+} -returnCodes error -match glob -result {*ends before it starts*}
+
+test cycle-5.6 {tlin is taken against the ramp's end: a glitch after the edge changes nothing} -body {
+    lassign [saw 40.0 2e-6] T I C
+    set clean [empas::cycle::tlin $T $I 1.3e-6 1e-6]
+    set I [glitched $T $I 80e-6]
+    near [empas::cycle::tlin $T $I 1.3e-6 1e-6] $clean 1e-9
+} -result 1
+
 test cycle-6.1 {mean of a line over a span whose ends fall between samples} -body {
     set T {}
     set Y {}

@@ -4,6 +4,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root meas wrdata.tcl]
+source [file join $root tests synth.tcl]
 
 proc near {a b rel} {
     expr {abs($a - $b) <= $rel * max(abs($b), 1.0 * ($b == 0))}
@@ -60,91 +61,6 @@ proc failure {script dir} {
     return $out
 }
 
-# plateaus_file PATH PLATEAUS RAMP ?COLUMNS?: a transient of VIN and VOUT plateaus joined by
-# RAMP-long linear ramps, sampled every 5 ns, with a 1 MHz clock (0 to 1.2 V, 2 ns edges)
-# rising at 0.3 us + k us. Each plateau is {vin vout slopes ?a?}: it holds one whole clock
-# cycle per entry of slopes, in which islope rises with that slope (A/s, its least-squares
-# slope over 10 to 90% of the cycle) bowed by A*((tau/P)^2 - tau/P), to 20 ns before the
-# cycle's end, then falls to 0. Cycles that are not wholly inside a plateau ramp at 5 A/s.
-proc plateaus_file {path plateaus ramp {columns {time islope vin vout clk}}} {
-    set P 1e-6
-    set phase 0.3e-6
-    set h 5e-9
-    # schedule: segments {start end vin0 vout0 vin1 vout1}, and the cycles' shapes by index
-    set segs {}
-    set shape [dict create]
-    set s 0.0
-    set vprev {}
-    foreach p $plateaus {
-        lassign $p vin vout slopes a
-        if {$a eq ""} {set a 0.0}
-        if {[llength $vprev]} {
-            lassign $vprev pi po pe
-            lappend segs [list $pe [expr {$pe + $ramp}] $pi $po $vin $vout]
-            set s [expr {$pe + $ramp}]
-        }
-        set k0 [expr {int(ceil(($s - $phase) / $P - 1e-9))}]
-        set k 0
-        foreach sl $slopes {
-            dict set shape [expr {$k0 + $k}] [list $sl $a]
-            incr k
-        }
-        set e [expr {$phase + ($k0 + [llength $slopes]) * $P + 0.2 * $P}]
-        lappend segs [list $s $e $vin $vout $vin $vout]
-        set vprev [list $vin $vout $e]
-    }
-    set tend [lindex $segs end 1]
-    set T {}; set I {}; set VI {}; set VO {}; set C {}
-    set seg 0
-    set top [expr {$P - 20e-9}]
-    set n [expr {int(round($tend / $h))}]
-    for {set j 0} {$j <= $n} {incr j} {
-        set t [expr {$j * $h}]
-        while {$t > [lindex $segs $seg 1] + 1e-15 && $seg < [llength $segs] - 1} {
-            incr seg
-        }
-        lassign [lindex $segs $seg] s0 s1 a0 b0 a1 b1
-        set x [expr {($t - $s0) / ($s1 - $s0)}]
-        set x [expr {min(1.0, max(0.0, $x))}]
-        lappend VI [expr {$a0 + ($a1 - $a0) * $x}]
-        lappend VO [expr {$b0 + ($b1 - $b0) * $x}]
-        set u [expr {$t - $phase}]
-        set k [expr {int(floor($u / $P + 1e-9))}]
-        set tau [expr {max(0.0, $u - $k * $P)}]
-        if {$u < 0} {
-            set i 0.0
-        } else {
-            lassign [expr {[dict exists $shape $k] ? [dict get $shape $k] : {5.0 0.0}}] sl a
-            set m [expr {$sl - $a / $P}]
-            if {$tau < $top} {
-                set i [expr {$m * $tau + $a * ($tau / $P) ** 2}]
-            } else {
-                set i [expr {($m * $top + $a * ($top / $P) ** 2) * ($P - $tau) / 20e-9}]
-            }
-        }
-        lappend I $i
-        set ph [expr {$u - floor($u / $P + 1e-9) * $P}]
-        if {$ph < 1e-9} {
-            set c [expr {0.6 + 0.6 * $ph / 1e-9}]
-        } elseif {$ph < 0.5 * $P - 1e-9} {
-            set c 1.2
-        } elseif {$ph < 0.5 * $P + 1e-9} {
-            set c [expr {1.2 - 0.6 * ($ph - 0.5 * $P + 1e-9) / 1e-9}]
-        } elseif {$ph < $P - 1e-9} {
-            set c 0.0
-        } else {
-            set c [expr {0.6 * ($ph - $P + 1e-9) / 1e-9}]
-        }
-        lappend C $c
-        lappend T $t
-    }
-    set all [dict create time $T islope $I vin $VI vout $VO clk $C]
-    set cols {}
-    foreach name $columns {
-        lappend cols [dict get $all $name]
-    }
-    empas::wrdata::write $path $columns $cols
-}
 
 # The grid: slope 17.5 A/s per volt of dV, the point at 1.4 V raised by d = 0.35 A/s, earlier
 # cycles of each plateau at half slope (the measured cycle is the second-to-last), the last
@@ -224,6 +140,19 @@ test post_transfer-1.6 {two full-scale plateaus: the FS peak is their mean} -bod
     set f [figures post_transfer.tcl $dir]
     near [dict get $f fs_ua] [expr {0.5e6 * ([peak 40.25 0.5e-6] + [peak 42.25 0.5e-6])}] 1e-4
 } -result 1
+
+test post_transfer-1.7 {a glitch after each edge: FS and tlin from the ramp's end, the clamp point counts it} -body {
+    # 0.2 uA for 4 ns after every edge (one sample, 5 ns after it, on the clamp point's ramp of
+    # 0.05 A/s): 4 times the clamp point's ramp, 0.5% of FS; the FS peak, the slopes and tlin
+    # (its window starts at 10% of the cycle) do not see it
+    set dir [newcase]
+    plateaus_file [file join $dir transfer.dat] $grid 0.5e-6 {time islope vin vout clk} 0.2e-6
+    set f [figures post_transfer.tcl $dir]
+    set ::want [dict replace $::want ineg_pctfs [expr {100.0 * (0.2e-6 + 0.05 * 5e-9) / $peak_fs}]]
+    set r [check $f]
+    set ::want [dict replace $::want ineg_pctfs [expr {100.0 * [peak 0.05 0] / $peak_fs}]]
+    set r
+} -result {lin_pctfs 1 tlin_pct 1 ineg_pctfs 1 settle_pct 1 fs_ua 1 points 1}
 
 test post_transfer-2.1 {no full-scale plateau fails} -body {
     set dir [newcase]
