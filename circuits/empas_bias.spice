@@ -1,27 +1,8 @@
-* empas_bias: bias lines of the analog core, from the 5 uA IBIAS pin.
-*
-*   IBIAS -> series switch (open in power-down, so the pin has no path: R9) -> NMOS diode of five
-*   1 uA units (w=5u l=4u) = NB: an hv NMOS w=1u l=4u on NB sinks 1 uA.
-*   PB: eight NB units into a PMOS diode of eight 2u/4u units, so an hv PMOS w=2u l=4u on PB
-*   sources 1 uA; eight units rather than one let PB slew its gates soon enough at wake-up, at
-*   -40 C too (with four, the macro's start-up took 3.2 us at ss_cold: doc/failures.rst).
-*   PCAS: wide-swing cascode gate for PMOS devices at the PB density (1 uA per 2u/4u) up to
-*   ~2.5 times it: a stacked pair at 2 uA, the upper one a 10u/1u cascode replica, the lower
-*   one (2u/10u) in triode, gives AVDD - PCAS = 1.52 to 1.56 V over the corners; that leaves
-*   >= 0.2 V over Vdsat for a PB unit at 1 uA under a 2u/1u cascode. In the macro it biases the
-*   quad's cascoded mirrors (checked there by the transfer and tran benches).
-*   ISU: one long NMOS on NB, 1/30 of a unit, 29 to 34 nA over the corners, sunk from the clamp's
-*   mirror diode node so that the clamp loop cannot rest at zero current (R2).
-*   Power-down (ENA low, ENB high): switch open, NB to AVSS (every NB device and ISU off),
-*   PB and PCAS to AVDD. With the pin pulled to AVDD through the bench's 10 MOhm no current
-*   flows: the switch's gate and source are both at AVSS. PCQ sits between two off PMOS whose
-*   other ends are both at AVDD, so it rests at AVDD.
-*
-* Ports: AVDD AVSS IBIAS ENA ENB NB PB PCAS ISU
+* empas_bias: the bias lines NB, PB, PCAS and the clamp's start-up sink ISU, from the IBIAS pin
 .subckt empas_bias AVDD AVSS IBIAS ENA ENB NB PB PCAS ISU
 
 * ---- IBIAS input: series switch and the NB diode
-XMSW IBIAS ENA NB AVSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; Vgs ~2.4 V when on: a few mV at 5 uA; off in power-down (R9)
+XMSW IBIAS ENA NB AVSS sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; Vgs ~2.4 V when on: a few mV at 5 uA; off in power-down
 XMNB NB NB AVSS AVSS sg13_hv_nmos w=5u l=4u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u   ; five 1 uA units, NB 0.78 to 0.96 V over the corners
 
 * ---- PB: eight NB units into the PMOS diode

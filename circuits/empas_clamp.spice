@@ -1,34 +1,4 @@
-* empas_clamp: I1 = (V_O - V_I)/R0 when positive, ~0 when V_O < V_I, and its copies.
-*
-*   NMOS pair with tied gates VGC (R1): MA is a diode whose source sits on V_O, MB's source drives
-*   R0 (rppd) to V_I. On top, a wide-swing PMOS mirror of self-cascoded units: each unit is a
-*   lower device (8u/4u, gate ISU) under a wide upper device (60u/1u, gate GU = ISU in operation,
-*   body on its own source). The upper device runs at 1/30 of the lower one's density, so the
-*   lower one sits at Vsd = Vsg(lower) - Vsg(upper), which follows the current: 0.21 to 0.68 V,
-*   >= 60 mV above its Vdsat from 0.8 to 11 uA at every corner. A fixed cascode bias can't do
-*   that at 125 C, where 2 x 4UT + 0.1 V exceeds the mirror's Vsg at 1 uA. The lower devices of
-*   the diode and of every copy see the same Vsd, so the copies match whatever the current.
-*   The diode unit's drain is MB's drain, the node ISU; one copy feeds MA. The loop settles where
-*   MA and MB carry equal currents at equal Vgs, so R0 sees V_O - V_I: I1 = (V_O - V_I)/R0.
-*   For V_O < V_I MB is cut off and only the start-up current remains.
-*   ISU: the bias block sinks ~30 nA from the mirror's diode node, so the loop cannot rest at
-*   zero current (R2). That current is carried by the mirror, not by R0: every copy is
-*   I1 + ~30 nA, and at the clamp point MB still carries ~0.4 x 30 nA.
-*   Copies: MA (x1), I1X (x1, servo node at 0.1 V), I1R (x0.6, three of the five fingers, the
-*   pedestal replica near VP + 0.8 V), I1O (x1, the OTA's bias diode), I1LO and I1LI (x1 each,
-*   the level shift's follower sinks: MA puts I1 + ISU into V_O and R0 puts I1 into V_I).
-*   Output compliance: AVDD - Vsd(lower) - ~0.15 V, 2.3 V at ss_cold full scale (MA's gate
-*   reaches 2.23 V there).
-*   Power-down (ENA low, ENB high): GU is cut from ISU and pulled to AVDD, which blocks every
-*   upper device, so no copy carries current; ISU (the lower gates) is parked on its on side at
-*   AVSS, and VGC at AVSS (MA, MB off). On wake-up GU and ISU share their charge and land
-*   1.2 V or more below AVDD (the upper gates, off at Vsg = 0, hold little charge), so the
-*   mirror starts from its on side, overshoots for ~50 ns and settles; the loop does not wait
-*   for the start-up current to discharge ~2 pF of gates.
-*   PCAS is not used here (the self-cascode needs no bias line); the port stays for the fixed
-*   port list.
-*
-* Ports: AVDD AVSS VO VI ENA ENB PCAS ISU I1X I1R I1O I1LO I1LI
+* empas_clamp: I1 = (V_O - V_I)/R0, zero when V_O < V_I, and its copies
 .subckt empas_clamp AVDD AVSS VO VI ENA ENB PCAS ISU I1X I1R I1O I1LO I1LI
 
 * ---- NMOS pair and R0

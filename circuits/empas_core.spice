@@ -1,11 +1,7 @@
-* empas_core: the EMPAS analog core, every block as transistors (architecture sections 1 to 3).
-* Included by every deck; not a listed cell. HOLD (DVDD level, high = ramp held in reset) is driven
-* by the wake-up sequencer inside the macro, or by a bench while the sequencer is absent.
-*
-* Ports: AVDD AVSS DVDD VOUT VIN IBIAS VREF CLK EN ISLOPE HOLD
+* empas_core: the EMPAS analog core, every block as transistors
 .subckt empas_core AVDD AVSS DVDD VOUT VIN IBIAS VREF CLK EN ISLOPE HOLD
 
-* ---- logic inputs, DVDD to AVDD; CLK is gated by EN on the DVDD side (R9)
+* ---- logic inputs, DVDD to AVDD; CLK is gated by EN on the DVDD side
 XLEN  DVDD AVDD AVSS EN   DVDD ENA ENB empas_lvl
 XLCK  DVDD AVDD AVSS CLK  EN   CKA CKB empas_lvl
 XLHD  DVDD AVDD AVSS HOLD DVDD HDA HDB empas_lvl
@@ -35,7 +31,7 @@ Cw_vo VO AVSS 10f ; wire-load estimate
 Cw_vi VI AVSS 10f ; wire-load estimate
 Cw_io1 IO1 AVSS 10f ; wire-load estimate
 Cw_ii1 II1 AVSS 10f ; wire-load estimate
-Cw_x X AVSS 15f ; wire-load estimate: clamp copy to M8 and the OTA input, kept short (R3)
+Cw_x X AVSS 15f ; wire-load estimate: clamp copy to M8 and the OTA input, kept short
 Cw_ib1 IB1 AVSS 10f ; wire-load estimate
 Cw_vg VG AVSS 20f ; wire-load estimate
 Cw_vr VR AVSS 10f ; wire-load estimate

@@ -1,20 +1,4 @@
-* empas_ls: level shift of VOUT and VIN by k = 0.4 for the clamp. Two equal channels.
-*
-*   Each channel: rppd divider of five equal 100 kOhm units (R1 = 3, R2 = 2: k = 2/5, 500 kOhm,
-*   6.6 uA at 3.3 V) with an hv NMOS foot switch; a PMOS source follower from the tap (body on
-*   its own source, own n-well: no body effect), 5 uA from PB; an NMOS source follower (body on
-*   AVSS) from the PMOS follower's source to the output. The NMOS follower's sink is 5 uA from NB
-*   plus a copy of I1: the clamp sources its I1 copy into a diode here (IO1, II1), mirrored 1:1 to
-*   the output, in parallel with the 5 uA sink, so the follower carries 5 uA whatever the clamp
-*   pushes into VO or VI. The NMOS body effect makes (V_O - V_I) = 0.79 to 0.83 x 0.4 x
-*   (VOUT - VIN) over the grid and the corners (R7); the clamp's R0 is sized from that.
-*   V_O 0.61 to 1.19 V, V_I 0.40 to 0.70 V over VIN 1.0..1.8 V, VOUT 1.675..3.3 V and corners.
-*   Power-down (ENA low, ENB high): foot switches open (the divider draws leakage only), PB at
-*   AVDD and NB at AVSS turn the current sources off, the PMOS follower's source is pulled to
-*   AVSS (which turns the NMOS follower off) and VO, VI are pulled to AVSS: every node is defined
-*   and no current flows.
-*
-* Ports: AVDD AVSS VOUT VIN ENA ENB NB PB IO1 II1 VO VI
+* empas_ls: level shift of VOUT and VIN by k = 0.4 for the clamp, two equal channels
 .subckt empas_ls AVDD AVSS VOUT VIN ENA ENB NB PB IO1 II1 VO VI
 
 * ======== VOUT channel ========

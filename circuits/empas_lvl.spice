@@ -1,17 +1,4 @@
-* empas_lvl: DVDD to AVDD level shifter with an AND of its two DVDD-level inputs.
-*
-*   Y  = A and B at AVDD level, YB = not Y.  A, B: DVDD-level (1.08 to 1.32 V).
-*   DVDD side: NAND(A, B) and an inverter give both polarities of A.B; a cross-coupled
-*   PMOS/NMOS latch moves them to AVDD (3.0 to 3.6 V); one inverter on each latch node gives
-*   Y and YB with equal delay. Every path has an off device in either state: no static current.
-*   Used for EN (B = DVDD), CLK gated by EN (A = CLK, B = EN: the gate sits on the DVDD side, so
-*   in power-down nothing on AVDD switches, R9) and HOLD (B = DVDD).
-*
-*   Only hv devices. At ss, -40 C and DVDD = 1.08 V the hv thresholds leave ~0.2 V of overdrive,
-*   where a 1/0.45 um NMOS gives ~30 uA and a 1/0.45 um PMOS ~5.5 uA: the DVDD side is sized from
-*   those, and the latch's PMOS are kept weak so that the NMOS at Vgs = DVDD win against them.
-*
-* Ports: DVDD AVDD AVSS A B Y YB
+* empas_lvl: DVDD to AVDD level shifter of A and B (Y = A.B, YB = not Y)
 .subckt empas_lvl DVDD AVDD AVSS A B Y YB
 
 * ---- DVDD side: NAND(A, B) -> NA; inverter -> AA = A.B

@@ -12,10 +12,12 @@ empas_bias
 * IBIAS enters through an hv NMOS series switch (4u/0.5u, gate ENA) into the NB diode, five
   1 uA units (5u/4u). In power-down the switch is open and NB is pulled to AVSS, so the pin,
   held at AVDD by the source's 10 MOhm, has no path (R9).
-* PB: four NB units into a PMOS diode of four 2u/4u units; a 2u/4u PMOS on PB sources 1 uA.
+* PB: eight NB units into a PMOS diode of eight 2u/4u units; a 2u/4u PMOS on PB sources 1 uA.
   One unit, as first planned, left PB slewing ~0.4 pF of gates with 1 uA: the level shift then
   woke ~0.3 us after the clamp and the clamp's current collapsed to ~40 nA before it recovered.
-  Four units (3 uA more) settle PB ~0.2 us after EN.
+  Four units settled PB ~0.2 us after EN in the block bench, but not soon enough at -40 C in
+  the macro (see "Use inside the whole macro" below); eight settle it ~0.4 us after EN at
+  ss_cold.
 * PCAS: 2 uA (two NB units) through a stacked pair, a 10u/1u cascode replica over a 2u/10u
   device in triode. AVDD - PCAS is 1.52 to 1.56 V over the three corners. With it, a PB unit at 1 uA
   under a 2u/1u cascode keeps >= 0.21 V over Vdsat, and the quad's output device (100u/8u at
