@@ -24,6 +24,16 @@ signoff: servo-core
 	@set -e; for c in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "== $(SIGNOFF) run $$c"; $(SIGNOFF) run $$c; done
 
+# Crossings of the specification's ranges (outside CI, run once and recorded in
+# doc/notes/crossings.rst): every block bench at each corner of crossings/crossings.toml that
+# signoff/empas.toml does not have. Each run keeps its folder in build/crossings/.
+CROSS_CONFIG  := crossings/crossings.toml
+CROSS_CORNERS := x_ff_hot_3v0 x_tt_3v0 x_tt_3v6 x_ss_cold_3v6 x_ff_cold_mimwcs
+crossings:
+	@rc=0; for c in $(CROSS_CORNERS); do for b in $(BLOCK_BENCHES); do \
+	  $(SIGNOFF) sim $(CROSS_CONFIG) $$b --corner $$c --samples 0 --out build/crossings/$$b-$$c || rc=1; \
+	done; done; exit $$rc
+
 # Block benches at the typical corner (operating points; no locked rows).
 blocks:
 	@for b in $(BLOCK_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$b --corner tt || exit 1; done
