@@ -22,7 +22,8 @@ linearly with VG). At ff, -40 C, 0.2 uA needs VG = 0.81 V and 0.1 uA needs 0.73 
 1. Triode width and the gate's ceiling
 --------------------------------------
 
-* Every triode device doubles: M8 and M9 ten 1/10 um units each, M10 and M11 four each. At
+* Every triode device grows: M8 ten 1/10 um units (five before), M10 and M11 four each (two
+  before), M9 eight (section 2). At
   ss_hot full scale (I1 ~11.5 uA with R0 at bcs) a unit carries ~1.15 uA: VG ~2.1 V (DC run).
   With five units VG would need ~3.4 V.
 * The OTA's second-stage load, its bias diode and its tail keep their currents (1.6 I1 plus the
@@ -81,8 +82,9 @@ EN) and EN + 5 us. An offset of the comparison moves the peak, not the slope's l
 4. Output from 0 V
 ------------------
 
-ISLOPE leaves the macro only through the output PMOS cascode: the removal current (40 x I4/2
-in the new ratio) is sunk at the cascode's source, where an NMOS has ~1.3 V of headroom, and no
+ISLOPE leaves the macro only through the output PMOS cascode. The difference diode keeps
+carrying I3 - I4/2 (it never runs to zero), its x40 copy feeds the cascode's source, and the
+removal current 40 x I4/2 is sunk at that source, so the cascode carries 40 (I3 - I4); it is sunk where an NMOS has ~1.3 V of headroom, and no
 device sinks current from the output pin. At the ramp's start the cascode's current is the
 mismatch of its two paths (I3 = I4 at reset); a device that holds the cascode's source node
 when the net current is negative keeps it from collapsing, so the output restarts with the ramp
@@ -107,3 +109,35 @@ Budgets after the change (estimates)
   branch currents, about the same; the end loop ~2 uA. ~225 uA against 280 uA.
 * Servo: M8's drain node grows by the ten-unit M8 (~+40 fF), still under 0.15 pF.
 * Quad area: 10 + 8 + 4 + 4 = 26 units of 1/10 um, one common-centroid array with dummies.
+
+Review of this plan
+-------------------
+
+One fresh reviewer read this plan against the specification and the locked limits (reading, hand
+analysis and DC runs of single kit devices; no circuit of the project simulated). Findings, and
+what the plan took from them (doc/design_review.rst keeps them with the runs that cover them):
+
+* N1 (major): the end loop, starting from the first cut's Ir with a gain of 0.5, leaves 4 to 8%
+  of slope error after the three updates between the ramp's release and the first cycle that the
+  wake row measures. Taken: the loop's hold node starts at the new window's swing, and its gain
+  per cycle is held within 0.7 to 1.3 over the corners; the wake bench at every corner covers it.
+* N2 (major): the output's supply current. The plan's ratio of 40 on a pedestal of 0.3 I1 raises
+  the output's AVDD current; the reviewer's count (with the removal fed from the output copy)
+  reaches 285 to 312 uA against 280 uA. With the difference diode at I3 - I4/2 the copy carries
+  40 (I3 - I4/2), ~80 uA mean at tt full scale against ~50 uA in the first cut. Taken: the
+  supply bench at tt is rerun on the built change, and the ratio is kept as low as the window
+  allows.
+* N3 (minor): the plan gave M9 as ten units in one place and eight in another; ten would make
+  the peak 0.16 I1 and, at a ratio of 40, 64 uA. Taken: eight units, stated once; the quad bench
+  prints I4/I1.
+* N4 (minor): "40 x I4/2" read as the whole removal from 40 I3 would leave 60 uA at reset. The
+  plan's difference diode carries I3 - I4/2, so the removal is right, but the plan did not say
+  so. Taken: the text now says it; the quad bench prints the start current.
+
+Notes of the review without a shown fault: at low overdrive the pedestal sits at ~65 mV, not
+0.75 VREF, and the follower's logarithmic Vgs partly cancels the triode term (1.6% together at
+ff_cold, 0.5 V); the doubled gate load (~1.2 pF on VG) halves the OTA's output pole at low I1,
+so the servo is rerun at ff_cold and ss_cold, 0.2 V; with I4 three times the peak, the start
+offset is three times the paths' relative mismatch and a negative one clips the ramp's start
+(followers and mirrors need an offset sigma near 1 mV or below); leaving the clamp point the end
+loop over-compensates for 5 to 6 cycles, which no locked row measures.
