@@ -54,19 +54,19 @@ XSW  VR RST VP AVSS sg13_hv_nmos w=6u l=0.45u ng=2 as=2.04p ad=1.14p ps=13.36u p
 XDR  VR RSTD VR AVSS sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u    ; dummy, half of XSW: takes back the charge XSW leaves on VR
 XDP  VP RSTD VP AVSS sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u    ; dummy, half of XSW, on the VP side
 
-* ---- edge delay: X precharged high while CKA is low, discharged by 2 uA once CKA rises
-XPX  X  CKA AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; precharge within the 500 ns low phase
-XNX  X  CKA XM AVSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; switch of the starved pull-down
+* ---- edge delay: DL precharged high while CKA is low, discharged by 2 uA once CKA rises
+XPX  DL CKA AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; precharge within the 500 ns low phase
+XNX  DL CKA XM AVSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; switch of the starved pull-down
 XNM  XM NBF AVSS AVSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; 2 NB units = 2 uA: sets the delay with CX
-XCX  X AVSS cap_cmim w=4.2u l=4.2u                                                           ; 26.5 fF (+ ~13 fF of gates and junctions): ~32 ns to mid-rail at 2 uA
-XPXN XN X AVDD AVDD sg13_hv_pmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u      ; trip detector, PMOS 3x the NMOS: trips near AVDD/2; 1 um long limits the crowbar
-XNXN XN X AVSS AVSS sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       ; as XPXN; XN rises once X falls below ~AVDD/2
+XCX  DL AVSS cap_cmim w=4.2u l=4.2u                                                           ; 26.5 fF (+ ~13 fF of gates and junctions): ~32 ns to mid-rail at 2 uA
+XPXN XN DL AVDD AVDD sg13_hv_pmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u      ; trip detector, PMOS 3x the NMOS: trips near AVDD/2; 1 um long limits the crowbar
+XNXN XN DL AVSS AVSS sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       ; as XPXN; XN rises once DL falls below ~AVDD/2
 
 * ---- CKN = not CKA
 XPCK CKN CKA AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; small inverter, one gate of load
 XNCK CKN CKA AVSS AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as XPCK
 
-* ---- P = NOR(CKN, XN) = CKA and X: high from the CKA edge until the delay runs out
+* ---- P = NOR(CKN, XN) = CKA and DL: high from the CKA edge until the delay runs out
 XPP1 PS  CKN AVDD AVDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; series pair, 2x for the stack
 XPP2 P   XN  PS   AVDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; second of the pair
 XNP1 P   CKN AVSS AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; parallel pull-down
@@ -94,7 +94,7 @@ Cw_vp   VP   AVSS 40f ; wire-load estimate: CR's bottom plate (Metal5, ~5200 um2
 Cw_vc   VC   AVSS 5f  ; wire-load estimate
 Cw_vd   VD   AVSS 2f  ; wire-load estimate
 Cw_mi   MI   AVSS 1f  ; wire-load estimate
-Cw_x    X    AVSS 3f  ; wire-load estimate
+Cw_dl   DL   AVSS 3f  ; wire-load estimate
 Cw_xm   XM   AVSS 1f  ; wire-load estimate
 Cw_xn   XN   AVSS 2f  ; wire-load estimate
 Cw_ckn  CKN  AVSS 2f  ; wire-load estimate
