@@ -1,99 +1,197 @@
-blk_quad: triode quad and servo OTA operating point, with bench stand-ins for the clamp and the ramp
-* The clamp's I1 copies are bench current sources; the ramp block's pedestal driver (npn13G2
-* emitter follower) is stood in by the same kit device with a bench sink and collector source; VR is VP plus a bench offset (the ramp).
-* Prints, at I1 = 10 uA (full scale) and 2.2 uA (VOUT - VIN = 0.5 V): VG, the four triode Vds,
-* VP, DR, and the output current at the ramp's start and after a 60 mV ramp step.
+blk_quad: triode quad, servo OTA and output with the front end, a stand-in for the ramp block
+* The bias, level shift and clamp are the macro's own blocks, so I1 is the corner's own (R0 and the
+* level shift's k move it). The ramp block is stood in by its pedestal driver (npn13G2 emitter
+* follower on DR, collector held near VP + 0.8 V, emitter sink) and a bench ramp VR = VP + a
+* sawtooth of swing SW (reset 3 ns edge, 30 ns held, then rising until the next edge, 1 us).
+* ISLOPE drives the summing node (R_SUM rppd 20 kOhm, the comparator's gate) with no sense current.
+*
+* Figures (schematic; no locked row):
+*   i1_fs_ua, i1_lo_ua    I1 at VIN 1.0 / VOUT 3.3 V (full scale) and 1.8 / 2.3 V (0.5 V)
+*   vg_fs, vg_lo          the triode gate at those points (ramp held at VP)
+*   vdsN_fs_mv            Vds of the triode devices at full scale; vds8_lo_mv, vds9_lo_mv at 0.5 V
+*   vov_lo, vds8_vov_lo   M8's overdrive (VG - Vth) and Vds8/Vov at 0.5 V
+*   vg_ceil               the highest VG at which Vds8 stays within 0.2% of VREF of its value at
+*                         0.5 V (the OTA's offset taken out), found by adding bench current to
+*                         I1 (and 0.6 of it to the replica, all of it to the OTA's bias) in 1 uA, then 0.1 uA steps
+*   vg_margin             vg_ceil - vg_fs
+*   Transient, last of four cycles, at full scale (_fs) and at 0.5 V (_lo):
+*   istart_X_ua           ISLOPE at the end of the 30 ns reset (the start of the ramp)
+*   idump_X_ua            the dump device's current then: how far the net current into the
+*                         output cascode's source may fall below zero before that node is let go
+*   vpo_min_X             the lowest voltage of that node (PO) over the cycle
+*   iglitch_X_ua          the highest ISLOPE over the first 100 ns of the cycle
+*   ipk_X_ua              ISLOPE just before the next edge
+*   tlin_X_pct            ISLOPE's distance from its best-fit line over 10 to 90% of the cycle,
+*                         in % of ipk
 
-.param i1 = 10u
-.param dvr = 0
+.param vinv = 1.0
+.param voutv = 3.3
+.param ix = 0
+.param sw = 0.068
 
 VDD avdd 0 {vdd}
-VSS avss 0 0
 VENA ena 0 {vdd}
 VENB enb 0 0
+IBIAS avdd ibias 5u
+VVIN vin 0 {vinv}
+VVOUT vout 0 {voutv}
 
-* bias stand-ins: NB from a 5 uA diode, PB from an NB unit, a fixed PCAS
-IBIAS avdd nb 5u
-XMNB nb nb avss avss sg13_hv_nmos w=5u l=4u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMNP pb nb avss avss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPB pb pb avdd avdd sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-VPCAS pcas 0 {vdd-1.4}
+XBIAS  avdd 0 ibias ena enb nb pb pcas isu empas_bias
+XLS    avdd 0 vout vin ena enb nb pb io1 ii1 vo vi empas_ls
+XCLAMP avdd 0 vo vi ena enb pcas isu x1 dr1 ib1 io1 ii1 empas_clamp
+VAX x1 x 0
+VAR dr1 dr 0
 
-* clamp stand-ins: I1 into the servo node, 0.6*I1 into the replica, I1 into the OTA bias
-I1X avdd x {i1}
-I1R avdd dr {0.6*i1}
-I1O avdd ib1 {i1}
+* bench current added to I1 for the ceiling search
+IXX avdd x {ix}
+IXR avdd dr {0.6*ix}
+IXO avdd ib1 {ix}
 
 * VREF through 10 kOhm with 10 pF
 VREF0 vref0 0 0.1
 RREF vref0 vref 10k
 CREF vref 0 10p
 
-* ramp-block stand-ins: npn13G2 emitter follower on DR (collector held near VP + 0.8 V, as the
-* ramp block's collector clamp holds it), emitter sink; VR = VP + dvr
-VQC qc 0 1.4
-XQ qc dr vp avss npn13G2
-IQE vp avss 3u
-BVR vr 0 v = v(vp) + dvr
+* ramp-block stand-ins: pedestal driver and the ramp
+BQC qc 0 v = v(vp) + 0.8
+XQ qc dr vp 0 npn13G2 Nx=1 selft=0
+IQE vp 0 5.5u
+VRMP rmp 0 PULSE({sw} 0 0 3n 967n 30n 1u)
+BVR vr 0 v = v(vp) + v(rmp)
 
-XOTA avdd avss x vref vg ib1 nb ena enb empas_ota
-XQUAD avdd avss vg x vr vp dr islope nb pb pcas ena enb s3 empas_quad
+XOTA  avdd 0 x vref vg ib1 nb ena enb empas_ota
+XQUAD avdd 0 vg x vr vp dr islope nb pb pcas ena enb s3 empas_quad
 
-* output into the summing node: 0 V ammeter, R_SUM (rppd 20 kOhm), comparator gate, sense current
 VAM islope vsum 0
-XRSUM vsum avss avss rppd w=1u l=75.8u b=0
-XMCMP avss vsum avss avss sg13_hv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-ISENSE avdd vsum 10u
+XRSUM vsum 0 0 rppd w=1u l=75.8u b=0
+XMCMP 0 vsum 0 0 sg13_hv_nmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 
 .control
 set num_threads=1
+* ---- 0.5 V: operating point with the ramp at its end (VR = VP + SW at t = 0)
+alterparam vinv = 1.8
+alterparam voutv = 2.3
+reset
+save i(vam) i(vax) v(x) v(vg) v(xquad.sr) v(s3) v(xquad.s4) v(xquad.po) @n.xquad.xpk.nsg13_hv_pmos[ids] @n.xquad.xm8a.nsg13_hv_nmos[vgt]
 op
-let io0 = i(vam)
-echo "vg_fs = $&v(vg)"
+let i1lo = 1e6*i(vax)
+set vx_lo = $&v(x)
+let vglo = v(vg)
+let vov = @n.xquad.xm8a.nsg13_hv_nmos[vgt]
+let r = v(x)/vov
 let v8 = 1000*v(x)
 let v9 = 1000*v(xquad.sr)
-let v10 = 1000*v(xquad.s3)
+echo "i1_lo_ua = $&i1lo"
+echo "vg_lo = $&vglo"
+echo "vds8_lo_mv = $&v8"
+echo "vds9_lo_mv = $&v9"
+echo "vov_lo = $&vov"
+echo "vds8_vov_lo = $&r"
+tran 1n 4u 0 1n
+linearize
+let y = 1e6*i(vam)
+let tw = time[3100,3900]
+let yw = y[3100,3900]
+let mt = mean(tw)
+let my = mean(yw)
+let b = mean((tw - mt)*(yw - my))/mean((tw - mt)*(tw - mt))
+let dev = abs(yw - my - b*(tw - mt))
+let ipk = y[3999]
+let tl = 100*vecmax(dev)/ipk
+let ist = y[3033]
+let idp = 1e6*@n.xquad.xpk.nsg13_hv_pmos[ids]
+let idmp = idp[3033]
+let vpo = v(xquad.po)
+let vpomin = vecmin(vpo[3000,3999])
+let ig = vecmax(y[3000,3100])
+echo "istart_lo_ua = $&ist"
+echo "idump_lo_ua = $&idmp"
+echo "vpo_min_lo = $&vpomin"
+echo "iglitch_lo_ua = $&ig"
+echo "ipk_lo_ua = $&ipk"
+echo "tlin_lo_pct = $&tl"
+* ---- full scale
+alterparam vinv = 1.0
+alterparam voutv = 3.3
+reset
+save i(vam) i(vax) v(x) v(vg) v(xquad.sr) v(s3) v(xquad.s4) v(xquad.po) @n.xquad.xpk.nsg13_hv_pmos[ids] @n.xquad.xm8a.nsg13_hv_nmos[vgt]
+op
+let i1fs = 1e6*i(vax)
+let vgfs = v(vg)
+set vgfs_s = $&vgfs
+let v8 = 1000*v(x)
+let v9 = 1000*v(xquad.sr)
+let v10 = 1000*v(s3)
 let v11 = 1000*v(xquad.s4)
+echo "i1_fs_ua = $&i1fs"
+echo "vg_fs = $&vgfs"
 echo "vds8_fs_mv = $&v8"
 echo "vds9_fs_mv = $&v9"
 echo "vds10_fs_mv = $&v10"
 echo "vds11_fs_mv = $&v11"
-echo "vp_fs = $&v(vp)"
-echo "dr_fs = $&v(dr)"
-let io0u = 1e6*io0
-echo "iout_start_fs_ua = $&io0u"
-alterparam dvr = 0.06
-reset
-op
-let io1u = 1e6*i(vam)
-let v10 = 1000*v(xquad.s3)
-echo "iout_60mv_fs_ua = $&io1u"
-let i34 = 2e6*(@n.xquad.xm10a.nsg13_hv_nmos[ids] - @n.xquad.xm11a.nsg13_hv_nmos[ids])
-echo "i34_60mv_fs_ua = $&i34"
-echo "vds10_60mv_fs_mv = $&v10"
-alterparam dvr = 0
-alterparam i1 = 2.2u
-reset
-op
-echo "vg_lo = $&v(vg)"
-let v8 = 1000*v(x)
-let v11 = 1000*v(xquad.s4)
-echo "vds8_lo_mv = $&v8"
-echo "vds11_lo_mv = $&v11"
-let v9 = 1000*v(xquad.sr)
-echo "vds9_lo_mv = $&v9"
-let ib = 1e9*(0.6*2.2u - @n.xquad.xmr.nsg13_hv_nmos[ids])
-echo "dr_err_na = $&ib"
-let io0u = 1e6*i(vam)
-echo "iout_start_lo_ua = $&io0u"
-alterparam dvr = 0.06
-reset
-op
-let io1u = 1e6*i(vam)
-let v10 = 1000*v(xquad.s3)
-echo "iout_60mv_lo_ua = $&io1u"
-let i34 = 2e6*(@n.xquad.xm10a.nsg13_hv_nmos[ids] - @n.xquad.xm11a.nsg13_hv_nmos[ids])
-echo "i34_60mv_lo_ua = $&i34"
-echo "vds10_60mv_lo_mv = $&v10"
+tran 1n 4u 0 1n
+linearize
+let y = 1e6*i(vam)
+let tw = time[3100,3900]
+let yw = y[3100,3900]
+let mt = mean(tw)
+let my = mean(yw)
+let b = mean((tw - mt)*(yw - my))/mean((tw - mt)*(tw - mt))
+let dev = abs(yw - my - b*(tw - mt))
+let ipk = y[3999]
+let tl = 100*vecmax(dev)/ipk
+let ist = y[3033]
+let idp = 1e6*@n.xquad.xpk.nsg13_hv_pmos[ids]
+let idmp = idp[3033]
+let vpo = v(xquad.po)
+let vpomin = vecmin(vpo[3000,3999])
+let ig = vecmax(y[3000,3100])
+echo "istart_fs_ua = $&ist"
+echo "idump_fs_ua = $&idmp"
+echo "vpo_min_fs = $&vpomin"
+echo "iglitch_fs_ua = $&ig"
+echo "ipk_fs_ua = $&ipk"
+echo "tlin_fs_pct = $&tl"
+* ---- the ceiling: bench current added to I1 until Vds8 leaves 0.2% of VREF, in 1 uA steps,
+* ---- then in 0.1 uA steps from the last good one
+set ixv = 0
+set ceil = $vgfs_s
+set done = 0
+repeat 60
+  if $done = 0
+    let t1 = $ixv + 1e-6
+    set ixn = $&t1
+    alterparam ix = $ixn
+    reset
+    op
+    let dd = abs(v(x) - $vx_lo)
+    if dd > 0.0002
+      set done = 1
+    else
+      set ceil = $&v(vg)
+      set ixv = $ixn
+    end
+  end
+end
+set done = 0
+repeat 10
+  if $done = 0
+    let t1 = $ixv + 0.1e-6
+    set ixn = $&t1
+    alterparam ix = $ixn
+    reset
+    op
+    let dd = abs(v(x) - $vx_lo)
+    if dd > 0.0002
+      set done = 1
+    else
+      set ceil = $&v(vg)
+      set ixv = $ixn
+    end
+  end
+end
+let marg = $ceil - $vgfs_s
+echo "vg_ceil = $ceil"
+echo "vg_margin = $&marg"
 .endc
 .end

@@ -37,6 +37,7 @@ XM11B S4 VG AVSS AVSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 * ---- matching (an M12/M13 offset appears as an ISLOPE offset proportional to I1, not a slope error)
 XM12 D3  VR S3 AVSS sg13_hv_nmos w=200u l=2u ng=20 as=68p ad=38p ps=414u pd=207.6u   ; ramp follower, I3 = 0.24 to 0.4*I1
 XM13 D4C VP S4 AVSS sg13_hv_nmos w=200u l=2u ng=20 as=68p ad=38p ps=414u pd=207.6u   ; pedestal follower, I4 = 0.24*I1
+XMKD D4C VR D4C AVSS sg13_hv_nmos w=100u l=2u ng=10 as=19p ad=19p ps=207.6u pd=207.6u   ; off dummy (gate below its source and drain): both overlaps, equal to M12's drain overlap, from VR into the pedestal branch, so the reset step's kick reaches the I4 path as it reaches the I3 path and the two cancel in the output
 XMR  DR  VP SR AVSS sg13_hv_nmos w=500u l=2u ng=50 as=170p ad=95p ps=1020u pd=519u   ; replica follower: 2.5x M13 at 2.5x its current (same density)
 XCDR DR AVSS cap_cmim w=36u l=36u   ; ~2 pF: dominant pole of the replica loop, below the npn follower's pole at VP; charged by 0.6*I1 at wake-up
 
@@ -64,7 +65,8 @@ XP4C D4  PCAS P4C AVDD sg13_hv_pmos w=4u l=1u ng=2 as=0.96p ad=0.76p ps=6.76u pd
 XP4M P4D D4  AVDD AVDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; I4/2 onto D: one finger of the diode's two
 XP4MC D  PCAS P4D AVDD sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; its cascode
 XP4N P4E D4  AVDD AVDD sg13_hv_pmos w=4u l=4u ng=2 as=0.96p ad=0.76p ps=6.76u pd=4.76u   ; I4 copy for the output's removal sink
-XP4NC N4 PCAS P4E AVDD sg13_hv_pmos w=4u l=1u ng=2 as=0.96p ad=0.76p ps=6.76u pd=4.76u   ; its cascode
+XP4NC NT PCAS P4E AVDD sg13_hv_pmos w=4u l=1u ng=2 as=0.96p ad=0.76p ps=6.76u pd=4.76u   ; its cascode
+XN4C NT  NT  N4   AVSS sg13_hv_nmos w=4u l=1u ng=2 as=0.96p ad=0.76p ps=6.76u pd=4.76u   ; cascode diode over XN4: NT sets the removal's cascodes, so XNO and XNK see XN4's Vds
 XN4  N4  N4  AVSS AVSS sg13_hv_nmos w=4u l=1u ng=2 as=0.96p ad=0.76p ps=6.76u pd=4.76u   ; I4 diode, two 2/1 um fingers: small gate, so this path follows VP's reset kick as fast as the D node's
 XPD  PDC D   AVDD AVDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; difference diode, I4/2 to ~I3 - I4/2; short: the gate node D is small and settles in ~20 ns at I1 = 2 uA
 XPC  D   PCAS PDC AVDD sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; cascode: PD's Vsd equals PO's (wide-swing, gate at PCAS)
@@ -74,11 +76,15 @@ XPC  D   PCAS PDC AVDD sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 XPBW NBW PB  AVDD AVDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 1 uA PB unit
 XNBW NBW NBW AVSS AVSS sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; NBW diode: 0.1 uA per um of width
 
-* ---- output: x25 copy of the difference diode, cascoded, minus 25*I4/2
+* ---- output: x25 copy of the difference diode into PO, the cascode's source; 25 x I4/2 leaves PO
+* ---- through the removal sink and the dump path, so no device sinks current from ISLOPE
 XPO  PO  D   AVDD AVDD sg13_hv_pmos w=50u l=0.5u ng=25 as=9.8p ad=9.8p ps=61.8u pd=61.8u   ; M = 25: 25 fingers of PD's 2 um, for unit matching; its drain is held by XPOC like PD's by XPC
-XPOC ISLOPE PCAS PO AVDD sg13_hv_pmos w=50u l=1u ng=25 as=9.8p ad=9.8p ps=61.8u pd=61.8u   ; cascode (25 x PC, 2 um fingers): compliance to 1.75 V at AVDD 3.0 V
-XNO  ISLOPE N4 AVSS AVSS sg13_hv_nmos w=50u l=1u ng=25 as=9.8p ad=9.8p ps=61.8u pd=61.8u   ; removes 25 x I4/2 = 12.5 x XN4's current (25 fingers of 2 um); saturated from VSUM ~ 0.15 V at full scale
-
+XPOC ISLOPE PCAS PO AVDD sg13_hv_pmos w=50u l=1u ng=25 as=9.8p ad=9.8p ps=61.8u pd=61.8u   ; output cascode (25 x PC, 2 um fingers), the only device on ISLOPE: compliance to 1.75 V at AVDD 3.0 V
+XNOC PO  NT  NO   AVSS sg13_hv_nmos w=46u l=1u ng=23 as=8.74p ad=8.74p ps=57.52u pd=57.52u   ; its cascode: without it XNO's Vds (~1.7 V against XN4's 0.6 V) raised the removal by 18%
+XNO  NO  N4  AVSS AVSS sg13_hv_nmos w=46u l=1u ng=23 as=8.74p ad=8.74p ps=57.52u pd=57.52u   ; removal sink at PO: 23 fingers of XN4's 2 um, 23 x I4/2
+XNKC DK  NT  NKS  AVSS sg13_hv_nmos w=4u l=1u ng=2 as=0.96p ad=0.76p ps=6.76u pd=4.76u   ; its cascode, as XNOC
+XNK  NKS N4  AVSS AVSS sg13_hv_nmos w=4u l=1u ng=2 as=0.96p ad=0.76p ps=6.76u pd=4.76u   ; dump sink, 2 fingers: the last 2 x I4/2 of the removal, taken through XPK
+XPK  DK  PCAS PO PO sg13_hv_pmos w=8u l=1u ng=4 as=1.92p ad=1.52p ps=13.52u pd=9.52u   ; dump device: body on its source, so its threshold sits below XPOC's (body on AVDD); while PO carries less than XNK's I4 it takes nearly all of it and holds PO, above that XNK limits it and XPOC carries the rest
 * ---- power-down: mirror gates to AVDD (PMOS switches, on when ENA is low)
 XSW1 D4 ENA AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; I4 mirror off
 XSW2 D ENA AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; output mirror off
@@ -89,8 +95,12 @@ XSW11 P4D ENA AVDD AVDD sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.6
 XSW12 P4E ENA AVDD AVDD sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; as XSW8
 XSW13 D3  ENB AVSS AVSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; nodes between two off NMOS: defined at AVSS
 XSW14 D4C ENB AVSS AVSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; as XSW13
+XSW15 DK  ENB AVSS AVSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; as XSW13
 XSW6 VCN ENB AVSS AVSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; cascode bias to AVSS
 XSW7 N4 ENB AVSS AVSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; output sink off
+XSW16 NT ENB AVSS AVSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; its cascodes off
+XSW17 NO ENB AVSS AVSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; as XSW13
+XSW18 NKS ENB AVSS AVSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; as XSW13
 XSW5 NBW ENB AVSS AVSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; NBW to AVSS
 XSW4 DR ENB AVSS AVSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; npn base to AVSS
 
@@ -111,5 +121,9 @@ Cw_p4c P4C AVSS 3f ; wire-load estimate
 Cw_p4d P4D AVSS 3f ; wire-load estimate
 Cw_p4e P4E AVSS 3f ; wire-load estimate
 Cw_n4 N4 AVSS 5f ; wire-load estimate
+Cw_dk DK AVSS 3f ; wire-load estimate
+Cw_nt NT AVSS 5f ; wire-load estimate
+Cw_no NO AVSS 5f ; wire-load estimate
+Cw_nks NKS AVSS 2f ; wire-load estimate
 Cw_nbw NBW AVSS 10f ; wire-load estimate
 .ends empas_quad
