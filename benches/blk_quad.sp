@@ -23,6 +23,7 @@ blk_quad: triode quad, servo OTA and output with the front end, a stand-in for t
 *   ipk_X_ua              ISLOPE just before the next edge
 *   tlin_X_pct            ISLOPE's distance from its best-fit line over 10 to 90% of the cycle,
 *                         in % of ipk
+*   ioff_X_pct            that line's value at the ramp's start, in % of ipk: the output's offset
 
 .param vinv = 1.0
 .param voutv = 3.3
@@ -110,6 +111,8 @@ echo "vpo_min_lo = $&vpomin"
 echo "iglitch_lo_ua = $&ig"
 echo "ipk_lo_ua = $&ipk"
 echo "tlin_lo_pct = $&tl"
+let ioff = 100*(my + b*(3.033e-6 - mt))/ipk
+echo "ioff_lo_pct = $&ioff"
 * ---- full scale
 alterparam vinv = 1.0
 alterparam voutv = 3.3
@@ -152,6 +155,8 @@ echo "vpo_min_fs = $&vpomin"
 echo "iglitch_fs_ua = $&ig"
 echo "ipk_fs_ua = $&ipk"
 echo "tlin_fs_pct = $&tl"
+let ioff = 100*(my + b*(3.033e-6 - mt))/ipk
+echo "ioff_fs_pct = $&ioff"
 * ---- the ceiling: bench current added to I1 until Vds8 leaves 0.2% of VREF, in 1 uA steps,
 * ---- then in 0.1 uA steps from the last good one
 set ixv = 0
