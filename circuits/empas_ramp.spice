@@ -1,31 +1,4 @@
-* empas_ramp: pedestal driver, ramp capacitor and its reset, clock-edge reset pulse.
-*
-*   Pedestal: npn13G2 emitter follower, base DR (high-impedance node of the quad's replica loop),
-*   emitter VP, biased by a 6 uA sink from NB (through the local filter NBF). Its collector does
-*   not sit on AVDD: npn13G2 has BVceo ~1.7 V (model vce_max = 1.6 V) and at Vce = 2.5 V the
-*   model's avalanche current already reverses the base current, which a high-impedance base
-*   turns into an error in the replica loop. The collector node VC is fed 8 uA from PB (PBF) and
-*   clamped by a stack of an NMOS diode and an npn diode to AVSS, so VC ~ Vgs + Vbe tracks
-*   VP ~ Vgs + 60 mV and Vce stays ~0.5 to 1 V.
-*
-*   Ramp: CR (cap_cmim, VR to VP) charged by Ir = 0.5 uA from PB (two PB units in series).
-*   Swing = Ir * (cycle - reset) / (CR + C at VR) ~ 68 mV: CR's l sets the swing (swing ~ 1/l).
-*   The reset switch shorts CR (VR to VP): no charge is dumped into VP, and Ir flows into VP
-*   both while ramping and during reset, so VP carries a constant current. Two half-size
-*   dummies, driven in antiphase by an equal driver one fast inverter later, take back the
-*   switch's channel charge and gate feedthrough.
-*
-*   Reset: RST = (CKA rising-edge pulse) or HDA or ENB. The pulse is CKA and not(delayed CKA);
-*   the delay is a node precharged to AVDD and discharged by 2 uA from NB into ~40 fF down to
-*   the mid-rail trip of an inverter: t = C * AVDD/2 / I ~ 30 ns, 20 to 50 ns at every corner.
-*
-*   Power-down (ENA low, ENB high, NB at AVSS, PB at AVDD, CKA held low by the gated clock):
-*   Ir, the feed and the sinks carry no current, RST is held high (VR = VP), VP and VC are
-*   pulled to AVSS, the delay node sits precharged at AVDD: no node switches, no current flows.
-*   ENA is not used: with NB and PB at their off rails no source here conducts, and ENB alone
-*   drives the reset and the pulls.
-*
-* Ports: AVDD AVSS VR VP DR CKA HDA ENA ENB NB PB X S3
+* empas_ramp: pedestal driver, ramp capacitor with its reset, ramp end loop
 .subckt empas_ramp AVDD AVSS VR VP DR CKA HDA ENA ENB NB PB X S3
 
 * ---- local RC-filtered copies of the bias lines: the reset edges (through XNM and XMI2's
@@ -47,12 +20,61 @@ XPV  VP ENB AVSS AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68
 XPC  VC ENB AVSS AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; power-down: VC to AVSS
 
 * ---- ramp
-XMI1 MI PBF AVDD AVDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; Ir: two PB units in series = 0.5 uA, > 1.5 V of headroom over VR
-XMI2 VR PBF MI AVDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; second unit of the series pair
+XMI1 MI IRG AVDD AVDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; Ir: copy of MV's current, series pair as the diode, > 1.5 V of headroom over VR
+XMI2 VR IRG MI AVDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; second unit of the series pair
 XCR  VR VP cap_cmim w=73u l=62u                                                              ; 6.8 pF: swing = 0.5 uA * 0.97 us / 7.1 pF ~ 68 mV, which takes M10 from the 60 mV pedestal to ~VREF past the follower Vgs change (peak ~40 uA at full scale); l tunes the swing
 XSW  VR RST VP AVSS sg13_hv_nmos w=6u l=0.45u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u     ; reset switch: ~0.4 kOhm, tau ~3 ns with CR, settled within a 20 ns pulse
 XDR  VR RSTD VR AVSS sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u    ; dummy, half of XSW: takes back the charge XSW leaves on VR
 XDP  VP RSTD VP AVSS sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u    ; dummy, half of XSW, on the VP side
+
+* ---- end loop: S3 and X through matched PMOS followers (no switch touches S3 or X)
+XMFS AVSS S3 FS FS sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; S3 follower, body on its source: ~6 fF of gate on S3
+XMFX AVSS X FX FX sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u           ; X follower, equal to XMFS: their mismatch moves the peak only
+XBFS FS PBF AVDD AVDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u       ; 1 PB unit = 1 uA
+XBFX FX PBF AVDD AVDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u       ; as XBFS
+
+* ---- end loop: track while CKA is low, hold from the CKA edge (before the reset switch closes)
+XMSS FS CKN SH AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; track switch on S3's copy
+XMSX FX CKN XH AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; equal switch on X's copy: their charge cancels
+XCSH SH AVSS cap_cmim w=8u l=8u                                                               ; ~95 fF hold
+XCXH XH AVSS cap_cmim w=8u l=8u                                                               ; ~95 fF hold, equal to XCSH
+XMAH GA CKA SH AVSS sg13_hv_nmos w=0.8u l=0.45u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u   ; compare input on the held S3 while CKA is high
+XMAX GA CKN XH AVSS sg13_hv_nmos w=0.8u l=0.45u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u   ; on X while CKA is low: no error is integrated while tracking
+XMDS SH CKN SH AVSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; dummy on SH against XMAX's charge on XH (whole charge, so less than half of XMAX's width)
+XMDX XH CKA XH AVSS sg13_hv_nmos w=0.3u l=0.45u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u   ; dummy on XH against XMAH's charge on SH, as XMDS
+
+* ---- end loop: transconductor into the hold node VH, on for the whole cycle
+XMPA VH GA TL TL sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u           ; pair, weak inversion at 0.5 uA: Gm ~ 14 uS
+XMPB NMB XH TL TL sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u          ; pair, equal to XMPA
+XMTL TL PBF AVDD AVDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u       ; tail, 1 PB unit = 1 uA: also VH's slew limit, 1 V/us
+XMNB NMB NMB AVSS AVSS sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; mirror diode, long: its Vds (~0.6 V) differs from VH's (~1 V)
+XMNM VH NMB AVSS AVSS sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; mirror output: VH gets Gm*(XH - SH)
+XCH  VH AVSS cap_cmim w=15u l=15u                                                             ; 0.33 pF: gain per cycle ~0.75 with Gm, RS and CR
+
+* ---- end loop: VH to Ir through a degenerated NMOS, and the preset branch (the first cut's 0.5 uA)
+XMV  IRG VH VS AVSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; V-to-I, ~70 kOhm of 1/gm under RS
+XRS  VS AVSS AVSS rppd w=0.5u l=97u b=9                                                       ; ~500 kOhm: dIr/dVH ~ 1/570 kOhm
+XMD1 MD IRG AVDD AVDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u       ; Ir mirror diode, series pair equal to XMI1/XMI2
+XMD2 IRG IRG MD AVDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; second unit of the diode
+XMVR VHR VHR VSR AVSS sg13_hv_nmos w=8u l=2u ng=4 as=1.76p ad=1.36p ps=10.76u pd=8.68u     ; preset: four XMV as a diode, at four times the current: VHR settles in ~0.2 us after EN
+XRSR VSR AVSS AVSS rppd w=2u l=97u b=9                                                        ; XRS/4
+XMR1 VHR PBF AVDD AVDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; preset current: two PB units = 2 uA, four times the first cut's Ir of 0.5 uA
+XMR2 VHR PBF AVDD AVDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      ; second unit
+XMPS VH FRZ VHR AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; preset switch: VH held at VHR while frozen
+XPHR VHR ENB AVSS AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; power-down: VHR (and VH) to AVSS
+XPIR IRG ENA AVDD AVDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; power-down: Ir mirror off
+
+* ---- FRZ = HDA or ENB or (FRZ and CKA): set while held, cleared at the first CKA low after release
+XPF1 FF1 HDA AVDD AVDD sg13_hv_pmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; series stack, wider
+XPF2 FF2 ENB FF1 AVDD sg13_hv_pmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; series stack
+XPF3 FZN FRZ FF2 AVDD sg13_hv_pmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; parallel pair of the FRZ.CKA term
+XPF4 FZN CKA FF2 AVDD sg13_hv_pmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; as XPF3
+XNF1 FZN HDA AVSS AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; parallel pull-down
+XNF2 FZN ENB AVSS AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; parallel pull-down
+XNF3 FZN FRZ FF3 AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; series pair of the FRZ.CKA term
+XNF4 FF3 CKA AVSS AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as XNF3
+XPFI FRZ FZN AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; small inverter
+XNFI FRZ FZN AVSS AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as XPFI
 
 * ---- edge delay: DL precharged high while CKA is low, discharged by 2 uA once CKA rises
 XPX  DL CKA AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; precharge within the 500 ns low phase
@@ -106,4 +128,22 @@ Cw_rstn RSTN AVSS 3f  ; wire-load estimate
 Cw_rst  RST  AVSS 5f  ; wire-load estimate
 Cw_rstb RSTB AVSS 1f  ; wire-load estimate
 Cw_rstd RSTD AVSS 5f  ; wire-load estimate
+Cw_fs   FS   AVSS 3f  ; wire-load estimate
+Cw_fx   FX   AVSS 3f  ; wire-load estimate
+Cw_sh   SH   AVSS 2f  ; wire-load estimate
+Cw_xh   XH   AVSS 2f  ; wire-load estimate
+Cw_ga   GA   AVSS 2f  ; wire-load estimate
+Cw_tl   TL   AVSS 2f  ; wire-load estimate
+Cw_nmb  NMB  AVSS 2f  ; wire-load estimate
+Cw_vh   VH   AVSS 3f  ; wire-load estimate
+Cw_vs   VS   AVSS 5f  ; wire-load estimate: XRS
+Cw_irg  IRG  AVSS 3f  ; wire-load estimate
+Cw_md   MD   AVSS 1f  ; wire-load estimate
+Cw_vhr  VHR  AVSS 2f  ; wire-load estimate
+Cw_vsr  VSR  AVSS 5f  ; wire-load estimate: XRSR
+Cw_frz  FRZ  AVSS 3f  ; wire-load estimate
+Cw_fzn  FZN  AVSS 2f  ; wire-load estimate
+Cw_ff1  FF1  AVSS 1f  ; wire-load estimate
+Cw_ff2  FF2  AVSS 1f  ; wire-load estimate
+Cw_ff3  FF3  AVSS 1f  ; wire-load estimate
 .ends empas_ramp
