@@ -102,7 +102,7 @@ XNBW NBW NBW AVSS AVSS sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd
 XPO  PO  D   AVDD AVDD sg13_hv_pmos w=50u l=0.5u ng=25 as=9.8p ad=9.8p ps=61.8u pd=61.8u   ; M = 12.5: 25 fingers against PD's 2, for unit matching
 XPOC ISLOPE PCAS PO AVDD sg13_hv_pmos w=50u l=1u ng=25 as=9.8p ad=9.8p ps=61.8u pd=61.8u   ; output cascode (25 x PC, 2 um fingers), the only device on ISLOPE: compliance to 1.75 V at AVDD 3.0 V
 XNOC PO  NT  NO   AVSS sg13_hv_nmos w=4u l=1u ng=2 as=0.96p ad=0.76p ps=6.76u pd=4.76u   ; removal's cascode: narrow, to keep PO's capacitance small; without a cascode XNO's Vds (~1.7 V against XN4's 0.6 V) raised the removal by 18%
-XNO  NO  N4  AVSS AVSS sg13_hv_nmos w=16u l=8u ng=8 as=3.52p ad=2.72p ps=21.52u pd=14.72u   ; removal sink at PO: 8 fingers of I4/4; with the dump's 4 the removal is 3 I4 against the 3.125 I4 that PO carries at the ramp's start, so the output cascode starts each cycle at I4/8 (1.5% of the peak) and follows the ramp at once
+XNO  NO  N4  AVSS AVSS sg13_hv_nmos w=14u l=8u ng=7 as=3.12p ad=2.72p ps=18.92u pd=14.72u   ; removal sink at PO: 7 fingers of I4/4; with the dump.s 4 the removal is 2.75 I4 against the 3.125 I4 that PO carries at the ramp.s start, so the output cascode starts each cycle at 3 I4/8 (4.5% of the peak) and follows the ramp at once
 XNKC DK  NT  NKS  AVSS sg13_hv_nmos w=8u l=1u ng=4 as=1.76p ad=1.36p ps=12.4u pd=8.16u   ; dump sink's cascode, as XN4C
 XNK  NKS N4  AVSS AVSS sg13_hv_nmos w=8u l=8u ng=4 as=1.76p ad=1.36p ps=12.4u pd=8.16u   ; dump sink, four fingers: I4, the depth of negative mismatch that PO is held against
 XPK  DK  PCAS PO PO sg13_hv_pmos w=4u l=1u ng=2 as=0.96p ad=0.76p ps=6.76u pd=4.76u   ; dump device: body on its source, so its threshold sits below XPOC's (body on AVDD): while PO's net current is below XNK's I4 it takes nearly all of it and holds PO; above, XNK limits it and XPOC carries the rest; small, for PO's capacitance
