@@ -124,3 +124,50 @@ measured cycle came 3.2 us after the move, while the servo, on its floor current
 down at ~0.12 V/us. Cause: the bench's order of points, not the circuit. Fix (bench): the
 VIN 1.8 V points run from VOUT 3.3 V down to 2.3 V, so the clamp point comes from the nearest
 point, and it holds 14 us (R10: the measured cycle settles first).
+
+Output removal sink out of step with its diode
+----------------------------------------------
+Seen: ``sim blk_quad tt`` with the removal moved to the output cascode's source: at
+VOUT - VIN = 0.5 V the output stayed at zero until 45% of the cycle; an operating point at the
+ramp's start showed the removal sink carrying 7.44 uA against the 6.28 uA its diode asked for, and
+the cascode's source PO collapsed to 1.66 V. Cause: the sink's drain sat at PO (~1.7 to 2.6 V)
+and its diode at 0.6 V; at l = 1 um the drain voltage raised its current by 18%. Fix: NMOS
+cascodes on the removal and the dump sink, biased from a cascode diode over the I4 diode, and the
+I4 copies at l = 8 um: the removal within 0.2% at the ramp's start.
+
+Servo unstable once the triode width doubled
+--------------------------------------------
+Seen: ``sim blk_quad ff_cold``: the output swung 0 to 59 uA at full scale, VG oscillating between
+1.12 and 1.32 V at ~3.5 MHz; ``sim servo ff_cold``: pm_deg -12.9 (crossover 21 MHz at
+VOUT - VIN = 2.3 V). Cause: ten units double the plant gain gm8/gds8; above the nulling resistor's
+zero the OTA's gain flattens to about gm1*Rz, which at high I1 (tail ~15 uA) times the plant gain
+crossed over near 20 MHz, past the second stage's pole. A Cc of 4 pF alone left it there (-12.7
+deg). Fix: Cc 4 pF and ~10 kOhm rppd in each source of the input pair, which caps gm1 at high I1:
+``sim servo``: 51 deg at ff_cold (VOUT - VIN = 0.2 V), 60 at ss_cold, 66 at tt, 67 at ff_hot, 72
+at ss_hot.
+
+Output offset from the difference mirror
+----------------------------------------
+Seen: ``sim blk_quad tt --samples 10`` with the output at the cascode's source (ratio 25, the
+first cut's 2/0.5 um difference diode and 4/1 um I4 diode): the output's offset at the ramp's
+start (the best-fit line's value there) spread -28 to +3% of the peak, and ramp linearity reached
+20% in one sample at VOUT - VIN = 0.5 V: a unidirectional output clips a negative offset. Cause:
+the copies of the standing current (25 I4/2, 0.75 of the peak) ran in weak inversion on 1 to 4
+um2 of gate, ~7 to 12% mismatch each; disabling mismatch group by group put 6.7% (sigma) on the
+difference diode and its copy and 5.8% on the I4 copies. Fix: I4 copies long and near strong
+inversion (4/8 and 2/8 um fingers), the difference diode's standing current cut from I4/2 to I4/4,
+and the output ratio halved to 12.5 with the ramp and pedestal branches doubled (eight units
+each), which doubles the current at the difference diode against its gate area. The same run
+then gives a sigma of 4.5% of the peak at 0.5 V and 3.5% at full scale, and a designed start
+current of ~4% of the peak keeps the cascode conducting at the ramp's start.
+
+Output cascode's start: the dump path starved
+---------------------------------------------
+Seen: ``sim blk_quad ff_cold`` at VOUT - VIN = 0.5 V: the output stayed near zero for the first
+15% of the cycle although S3 was already above S4, and ramp linearity read 5.8%. Cause: with the
+removal equal to the net current at the ramp's start, the dump sink was a few % short of its
+limit; its drain DK fell to AVSS, and at the next ramp it had to be recharged by ~3 V before the
+cascode took any current, a dead band of ~50 ns. Fix: the removal made one I4/4 finger smaller,
+so the net current at the start exceeds the dump's limit by ~4% of the peak (the output cascode's
+start current) and DK stays up: ``sim blk_quad ff_cold`` ramp linearity 1.7% at 0.5 V, PO's
+lowest voltage 3.0 V.

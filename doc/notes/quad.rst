@@ -1,0 +1,201 @@
+Triode quad, servo OTA and output: design notes
+===============================================
+
+Blocks: ``empas_quad`` (``circuits/empas_quad.spice``) and ``empas_ota``
+(``circuits/empas_ota.spice``). Bench: ``benches/blk_quad.sp`` (bench ``blk_quad`` in
+``signoff/empas.toml``). Every figure here is from the schematic (kit devices with junction areas
+and estimated wire loads) and names its run: ``sim BENCH CORNER`` is
+``signoff sim signoff/empas.toml BENCH --corner CORNER --samples 0``.
+
+How the quad works
+------------------
+
+All triode devices are units of one hv NMOS, 1/10 um, on one gate VG. Long L keeps each unit in
+triode over the whole overdrive range (Vds <= 0.1 V) and makes the units match.
+
+* M8 (ten units): its drain X carries I1 from the clamp, and the servo OTA holds X at VREF, so
+  every unit has R = 10 VREF/I1. Ten units, twice the first cut's five, keep VG below the OTA's
+  ceiling at ss_hot full scale (below).
+* M9 (ten units): the replica. The replica follower MR carries 0.6 I1 (the clamp's copy into DR),
+  so its source SR sits at the Vds that M8's density gives 0.6 I1: about 0.6 VREF at high
+  overdrive, 50 to 53 mV at the lowest (VOUT - VIN = 0.5 V, cold). The ramp block's npn13G2
+  follower (base DR, emitter VP) closes the loop that sets VP to the gate level for it.
+* M11 (eight units) degenerates the pedestal follower M13 (gate VP, equal to MR in density), so
+  its source S4 equals SR: I4 = 0.48 I1.
+* M10 (eight units) degenerates the ramp follower M12 (gate VR). The ramp starts at VP, where
+  I3 = I4, and the ramp block's end loop ends it with S3 at X = VREF, where I3 = 0.8 I1 whatever
+  the overdrive. The peak of I3 - I4 is therefore 0.32 I1, and the output ratio is 12.5: 40 uA at
+  I1 = 10 uA.
+* The followers are 200/2 um (MR 250/2 um): weak inversion at the pedestal, moderate near the top
+  at full scale. Their drains sit under NMOS cascodes (gate VCN ~ 1.8 V), which keep the drains
+  near the replica follower's (DIBL) and keep M12's drain junction off the mirror node D.
+* XKA3 and XKA4 (~20 nA each) keep the followers' sources defined at the clamp point, where VG is
+  low; they cancel in I3 - I4.
+* XMXS (~60 nA from NB) holds the servo at rest below the clamp point (see doc/failures.rst,
+  "Servo limit cycle at the clamp point").
+
+The difference mirror
+---------------------
+
+I4 is copied by a PMOS diode XP4 (four 4/8 um fingers) whose copies are long and near strong
+inversion: their mismatch is ~0.5%, against ~10% for the first cut's weak-inversion 2/0.5 um
+devices. Three of XP4's four fingers (XP4M) put 3 I4/4 onto node D, where M12 draws I3, so the
+difference diode PD carries I3 - 3 I4/4: I4/4 (0.12 I1) at the ramp's start and up to 0.44 I1 at
+its end. It never runs to zero, and every term goes to zero with I1, so the clamp point carries
+no fixed standing current. PD is two 2/0.5 um fingers, its copy XPO 25 fingers (ratio 12.5): a
+small gate area for D, which has to fall back from the ramp's end to I4/4 within the first 10% of
+the cycle after each reset.
+
+Output from 0 V
+---------------
+
+Only the PMOS cascode XPOC (25 x 2/1 um, gate PCAS) reaches ISLOPE, so ISLOPE holds its value
+from VSUM = 0 V up to 1.75 V at AVDD 3.0 V; no device sinks current from the pin. The removal is
+made at XPOC's source PO, where an NMOS has more than 1.5 V of headroom:
+
+* XPO puts 12.5 (I3 - 3 I4/4) into PO: 3.125 I4 at the ramp's start.
+* XNO (seven 2/8 um fingers of the I4/4 unit of XN4) removes 1.75 I4 through its cascode XNOC;
+  the dump path XPK/XNK removes up to I4 more. XN4C and the cascodes put XNO and XNK at XN4's Vds:
+  without them XNO's drain sat at PO (~1.7 V against XN4's 0.6 V) and the removal ran 18% high.
+* The designed remainder, 3.125 - 2.75 = 0.375 I4 (0.18 I1, about 4% of the peak), is the output
+  cascode's start current: at the ramp's start XPOC carries it, is already conducting, and
+  follows the ramp at once. The offset of the two paths (below) adds to it.
+* XPK holds PO when the net current into PO is negative. It is a PMOS with its gate at PCAS like
+  XPOC, but with its body on its own source, so its threshold sits below XPOC's (the output
+  cascode's body is on AVDD). While PO's net current is below XNK's I4 (four I4/4 fingers), XPK
+  takes nearly all of it and PO stays within ~0.1 V of its working level; above I4 XNK limits it
+  and XPOC carries the rest. PO never collapses, so the output does not start late when a sample's
+  offset is negative: the quad bench prints PO's lowest voltage over the cycle (vpo_min_lo,
+  vpo_min_fs) and the dump's current at the ramp's start (idump_lo_ua, idump_fs_ua), which is how
+  far the net current may fall below zero before PO is let go.
+
+The offset of the two paths (I3 against I4 at the ramp's start, and every copy) is proportional
+to I1. Its spread is dominated by PD against XPO: ``sim blk_quad tt`` over ten mismatch samples
+(``--samples 10``) gives the output's offset (the best-fit line's value at the ramp's start,
+ioff_lo_pct, ioff_fs_pct) with a standard deviation of 4.5% of the peak at VOUT - VIN = 0.5 V and
+3.5% at full scale. With the 4% start current, a sample is clipped at the ramp's start only beyond
+about -2 sigma; XPK keeps PO from collapsing even then.
+
+The glitch after each clock edge and the kink at the sense current's fall
+------------------------------------------------------------------------
+
+The first cut's tran waveform showed a kink where the sense sawtooth falls: its removal sink sat on
+ISLOPE and left saturation when VSUM fell below ~0.15 V. No device sinks from ISLOPE now, and
+XPOC stays saturated down to VSUM = 0 V, so the kink is gone.
+
+The glitch right after each clock edge remains, smaller, and is not a mirror restarting. The reset
+switch takes VR down by the ramp's swing (~70 mV) in a few ns, and M12's gate-drain overlap
+(~28 fF for 200 um of width) pulls a charge of ~2 fC out of M12's drain node D3. The cascode XMC3
+restores D3 from D, so D dips, and XPO passes the charge to the output 12.5 times over: ~24 fC,
+a pulse of 1 to 3 uA above the ramp's end for ~10 ns, before the output falls back to its start
+level within ~50 ns (``sim blk_quad tt``: iglitch_fs_ua 40.0 uA against ipk_fs_ua 36.8 uA). The
+charge is set by the overlap and the swing, not by any bias, and it is the same in every cycle. It
+falls inside the comparator's leading-edge blanking, and it ends before 10% of the cycle, where the
+ramp linearity is measured. The first cut's ratio of 25 doubled it. Cancelling it through the
+pedestal path (a dummy overlap from VR into M13's drain) worked only while that path was as fast
+as D; with the I4 copies made long for matching it no longer cancels, and the dummy was removed.
+
+One consequence for the benches: the transfer and tran benches take a cycle's peak as its largest
+value, which at VOUT - VIN = 0.5 V is this glitch (``sim transfer tt``: 9.66 uA against 8.54 uA
+at the ramp's end), so ramp linearity in % of that peak reads ~12% lower than in % of the ramp's
+end (2.58% against 2.92% in that cycle), and ipk_fs_ua reads the glitch at full scale (``sim tran
+tt``: 40.5 uA; the ramp's end at full scale is 38.5 uA in ``sim transfer tt``). The tran bench's peak is to be read before the
+reset, as the plan asks; that measurement is not part of this block.
+
+Triode width and the gate's ceiling
+-----------------------------------
+
+The OTA's second stage drives VG with a PMOS load XMP3 carrying 1.6 I1 plus the floor. At 8/4 um
+it left saturation 0.6 to 0.9 V below AVDD at full scale; five 8/4 um fingers (with the bias
+diode XMPB and the tail XMT widened the same, so the currents stay) move that to ~0.35 V.
+
+The ceiling is found by the quad bench: bench current is added to I1 (and 0.6 of it to the replica,
+all of it to the OTA's bias) in 1 uA and then 0.1 uA steps until Vds8 moves by more than 0.2% of
+VREF from its value at VOUT - VIN = 0.5 V (the OTA's offset taken out). The highest VG that still
+holds is vg_ceil; vg_margin is vg_ceil - vg_fs, with I1 from the corner's own front end (R0 and
+the level shift move it).
+
+The width is chosen from ss_hot at full scale: with five units VG would need ~2.8 V, above the
+ceiling; with ten units VG = 1.95 V against a ceiling of 2.60 V (``sim blk_quad ss_hot``).
+
+Servo stability with the wider M8
+---------------------------------
+
+Doubling M8's width doubles the plant gain gm8/gds8 at every I1. With the first cut's OTA the
+servo bench gave -12.9 deg at ff_cold (``sim servo ff_cold``): above the nulling resistor's zero
+the OTA's gain flattens to about gm1 Rz, and at high I1 that flat gain times the doubled plant gain
+crossed over near 20 MHz, past the second stage's pole. Two changes restore it:
+
+* Cc from 2 to 4 pF (cap_cmim 51.5 x 51.5 um): the dominant-pole crossover stays where it was,
+  and the zero 1/(Cc (Rz - 1/gm2)) halves with it.
+* ~10 kOhm rppd in each source of the input pair: gm1 is capped near 1/Rs at high I1, where the
+  flat gain was the problem, while at the lowest I1 (gm1 Rs ~ 0.3) it hardly changes.
+
+The window
+----------
+
+The plan proposed a narrower window (pedestal 0.75 VREF, output ratio 40). It was not taken:
+
+* The output's offset scales with the standing current at the output against the peak. With the
+  pedestal at 0.75 VREF the pedestal current is three times the peak instead of 1.5 times, so
+  every mismatch of I3 against I4 and of the copies doubles in % of the peak, while the offset is
+  already the block's limiting figure (above).
+* The supply: with the difference formed at the output cascode's source, a ratio of 40 on the
+  standing current would have put the output's draw above the budget; with ratio 12.5 and a
+  standing current of I4/4 at D the macro draws 212 uA at tt (``sim supply tt``).
+* At the low end the wider width lowers the overdrive (Vov 0.25 V at ff_cold, VOUT - VIN = 0.5 V;
+  Vds8/Vov 0.39), which bends the ramp more; the figures below show what that costs.
+
+The pedestal stays at 0.6 VREF (M9 ten units at 0.6 I1), so the ramp block's end loop preset (the
+first cut's Ir) still fits.
+
+Quad bench
+----------
+
+``blk_quad`` instantiates the macro's own bias, level shift and clamp, so I1 is the corner's own,
+with the ramp block stood in by its pedestal driver and a bench ramp (VR = VP + a 68 mV sawtooth,
+3 ns reset edge, 30 ns held). It prints I1, VG and the triode Vds at full scale and at 0.5 V, M8's
+overdrive and Vds8/Vov at 0.5 V, the ceiling and the margin, and from a four-cycle transient at
+each point: the start current, the dump's current, PO's lowest voltage, the glitch, the peak, the
+ramp linearity and the offset. Its figures at the five corners are in the table below.
+
+Figures
+-------
+
+Quad bench, ``sim blk_quad CORNER`` (schematic; I1 from the corner's own front end; the ramp a
+68 mV bench sawtooth):
+
+=========================  ======  =======  =======  =======  =======
+figure                     tt      ss_cold  ff_hot   ss_hot   ff_cold
+=========================  ======  =======  =======  =======  =======
+i1_fs_ua                   10.03   9.20     10.85    10.68    9.35
+vg_fs (V)                  1.442   1.355    1.719    1.952    1.215
+vg_ceil (V)                2.632   2.142    3.063    2.604    2.278
+vg_margin (V)              1.190   0.787    1.344    0.651    1.063
+i1_lo_ua (0.5 V)           2.25    2.05     2.45     2.39     2.10
+vov_lo (V)                 0.298   0.266    0.375    0.396    0.254
+vds8_vov_lo                0.335   0.376    0.267    0.252    0.394
+vds9_lo_mv (pedestal)      52.4    50.6     54.7     54.4     50.3
+tlin_lo_pct                1.28    1.61     2.84     2.78     1.69
+tlin_fs_pct                0.31    0.06     0.39     0.48     0.13
+ioff_lo_pct (start)        3.2     5.1      3.1      2.5      5.2
+ioff_fs_pct (start)        3.5     3.8      3.6      3.4      3.9
+idump_lo_ua                1.06    0.96     1.16     1.12     0.99
+vpo_min_lo (V)             2.63    2.39     2.83     2.22     3.00
+iglitch_fs_ua / ipk_fs_ua  40.0/36.8  38.8/35.1  38.8/36.7  37.9/35.6  40.2/36.0
+=========================  ======  =======  =======  =======  =======
+
+The ceiling at ss_cold (2.14 V at AVDD 3.0 V) is lower than at ss_hot: cold, the OTA's DC gain
+runs out first (the 0.2% test is met by its finite gain, not by the load leaving saturation).
+The margin is positive at every corner. At ss_hot the brief's full-scale I1 of ~11.5 uA would
+put VG near 2.05 V, still 0.55 V below the ceiling.
+
+Macro, on the committed tree (schematic; the ramp block's end loop applied from its designer's
+patch): ``sim transfer``, ``sim tran``, ``sim servo``, ``sim wake``, ``sim supply`` at each corner.
+The table in the report of this change lists every figure; the rows still missed are the ramp
+linearity at ss_cold (3.13%, the 0.5 V point), the slope linearity at ss_hot (5.13%, with the
+end loop not settled at the point after the largest step: settle_pct 2.35%), everything at
+ff_cold (the npn13G2 stall in the ramp block), the wake rows at tt, ss_cold and ff_cold (the
+transient's operating point fails in the ramp block's npn13G2 with the end loop in; without it
+``sim wake tt`` gives err_pct 0.13, startup_us 1.80), and the ramp linearity over ten mismatch
+samples at tt (3.50, 3.72 and 4.17% in three samples, two samples stalled in the npn13G2).
