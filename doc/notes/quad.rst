@@ -187,15 +187,34 @@ iglitch_fs_ua / ipk_fs_ua  40.0/36.8  38.8/35.1  38.8/36.7  37.9/35.6  40.2/36.0
 
 The ceiling at ss_cold (2.14 V at AVDD 3.0 V) is lower than at ss_hot: cold, the OTA's DC gain
 runs out first (the 0.2% test is met by its finite gain, not by the load leaving saturation).
-The margin is positive at every corner. At ss_hot the brief's full-scale I1 of ~11.5 uA would
-put VG near 2.05 V, still 0.55 V below the ceiling.
+The margin is positive at every corner. At ss_hot a full-scale I1 of 11.5 uA (R0 at its lowest
+with the level shift's spread) would put VG near 2.05 V, still ~0.55 V below the ceiling.
 
 Macro, on the committed tree (schematic; the ramp block's end loop applied from its designer's
-patch): ``sim transfer``, ``sim tran``, ``sim servo``, ``sim wake``, ``sim supply`` at each corner.
-The table in the report of this change lists every figure; the rows still missed are the ramp
+patch): ``sim transfer``, ``sim tran``, ``sim servo``, ``sim wake``, ``sim supply`` at each corner
+(figures below). The rows still missed are the ramp
 linearity at ss_cold (3.13%, the 0.5 V point), the slope linearity at ss_hot (5.13%, with the
 end loop not settled at the point after the largest step: settle_pct 2.35%), everything at
 ff_cold (the npn13G2 stall in the ramp block), the wake rows at tt, ss_cold and ff_cold (the
 transient's operating point fails in the ramp block's npn13G2 with the end loop in; without it
 ``sim wake tt`` gives err_pct 0.13, startup_us 1.80), and the ramp linearity over ten mismatch
 samples at tt (3.50, 3.72 and 4.17% in three samples, two samples stalled in the npn13G2).
+
+=========================  ======  =======  =======  =======  ==========
+figure                     tt      ss_cold  ff_hot   ss_hot   ff_cold
+=========================  ======  =======  =======  =======  ==========
+transfer.lin_pctfs         0.84    0.29     2.85     5.13     stalls
+transfer.tlin_pct          2.44    3.13     1.72     2.89     stalls
+transfer.ineg_pctfs        0.0013  0.0017   0.0021   0.0014   stalls
+transfer.settle_pct        0.84    0.41     2.10     2.35     stalls
+transfer.fs_ua             41.5    37.9     44.5     43.8     stalls
+tran.ipk_fs_ua             40.5    37.2     43.2     42.4     stalls
+servo.pm_deg               62.4    56.2     63.9     69.4     46.9
+wake.err_pct               fails   fails    2.00     1.64     fails
+wake.startup_us            fails   fails    1.71     1.23     fails
+supply.iavdd_ua            217.7   -        233.0    -        -
+supply.ipd_ua              0.003   -        0.035    -        -
+=========================  ======  =======  =======  =======  ==========
+
+"stalls": timestep too small in the ramp block's npn13G2 (transfer at 53 us, tran at 30 us).
+"fails": the wake transient's operating point fails in the same device.
