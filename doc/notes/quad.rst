@@ -218,3 +218,22 @@ supply.ipd_ua              0.003   -        0.035    -        -
 
 "stalls": timestep too small in the ramp block's npn13G2 (transfer at 53 us, tran at 30 us).
 "fails": the wake transient's operating point fails in the same device.
+
+The same benches on a copy of this tree with the ramp block as it was before its end loop (the
+swing set by Ir T/C, ~68 mV, which suits the 0.6 VREF pedestal), to separate this block's figures
+from the end loop's settling and its comparison offset: ``sim transfer`` tt: lin_pctfs 0.46,
+tlin_pct 2.61, ineg_pctfs 0.0014; ss_cold: 0.48, 3.06, 0.0014; ss_hot: 1.15, 2.55, 0.0017;
+ff_hot: 0.92, 1.72, 0.0022. ``sim transfer tt --samples 10``: every sample holds (lin_pctfs 0.37
+to 0.59, tlin_pct 2.44 to 2.90, ineg_pctfs 0.0013 to 0.0016). ``sim wake``: tt err_pct 0.13,
+startup_us 1.80; ss_cold 0.13, 1.61; ff_cold stalls in the npn13G2 collector clamp at 6.2 us.
+With the end loop in, the ten samples' full-scale peaks spread from 28 to 58 uA (the loop's
+comparison offset moves the ramp's end), which widens the window and gives the three samples
+that miss the ramp linearity.
+
+The ramp linearity at ss_cold (3.06 and 3.13%) is the one figure of this block still missed; it
+comes from the VOUT - VIN = 0.5 V point, where the cycle's start lags (-0.3 uA at 10% of the
+cycle) and the triode bends the end (-0.2 uA at 90%), with Vov = 0.27 V.
+
+The planted fault ota_rz_short (Rz at 15 um) still fails the servo row with this OTA: ``sim
+servo`` on a patched copy gives pm_deg -23.5 (tt), -48.6 (ss_cold), 10.5 (ff_hot), 20.0 (ss_hot),
+-49.1 (ff_cold).
