@@ -171,3 +171,14 @@ cascode took any current, a dead band of ~50 ns. Fix: the removal made one I4/4 
 so the net current at the start exceeds the dump's limit by ~4% of the peak (the output cascode's
 start current) and DK stays up: ``sim blk_quad ff_cold`` ramp linearity 1.7% at 0.5 V, PO's
 lowest voltage 3.0 V.
+
+Ramp linearity at ss_cold, VOUT - VIN = 0.5 V (open)
+----------------------------------------------------
+Seen: ``sim transfer ss_cold``: tlin_pct 3.13 (limit 3) with the ramp block's end loop, 3.06 on
+a copy without it; tt, ss_hot and ff_hot hold (2.44 to 2.89). Cause: at Vov = 0.27 V the cycle's
+start lags (-0.3 uA at 10% of the cycle, the difference node settling after the reset and the
+output cascode taking over from its start current) and the triode's Vds^2 term bends the end
+(-0.2 uA at 90%). Tried: the output ratio halved (25 to 12.5) with the branch currents doubled,
+``sim blk_quad`` at 0.5 V tt 3.7 to 1.35%; the start current raised from 1.5 to 4.5% of the peak,
+ss_hot 3.2 to 2.8%; difference diode and copy at 1/0.5 um fingers, hot corners 3.2 to 1.9% but
+tt 1.35 to 2.35% and the offset's sigma 4.5 to 5.7%, so not kept. Not yet fixed.
