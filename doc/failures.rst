@@ -181,4 +181,7 @@ output cascode taking over from its start current) and the triode's Vds^2 term b
 (-0.2 uA at 90%). Tried: the output ratio halved (25 to 12.5) with the branch currents doubled,
 ``sim blk_quad`` at 0.5 V tt 3.7 to 1.35%; the start current raised from 1.5 to 4.5% of the peak,
 ss_hot 3.2 to 2.8%; difference diode and copy at 1/0.5 um fingers, hot corners 3.2 to 1.9% but
-tt 1.35 to 2.35% and the offset's sigma 4.5 to 5.7%, so not kept. Not yet fixed.
+tt 1.35 to 2.35% and the offset's sigma 4.5 to 5.7%, so not kept; the start current doubled to
+~8% of the peak (removal six fingers), on the copy without the end loop: ``sim transfer ss_cold``
+tlin_pct 2.71, tt 2.55, but ISLOPE then starts each cycle at ~3 uA at full scale, the start
+offset that the output from 0 V is meant to remove, so not kept either. Not yet fixed.
