@@ -37,6 +37,7 @@ XRPB PB PBF AVSS rppd w=0.5u l=40u b=3   ; ~200 kOhm
 XCPB PBF AVDD cap_cmim w=18u l=18u   ; ~0.5 pF to AVDD (PB's reference)
 
 * ---- pedestal driver
+XCVP VP AVSS cap_cmim w=36u l=36u                                                              ; 2 pF: the reset shares CR's charge between VR and VP; with it VP's bump is ~2x smaller
 XQF  VC DR VP AVSS npn13G2 Nx=1 selft=0                                                       ; self-heating off: at ~6 uW the model's rth (11.5 K/mW) heats it by 0.07 K, and its thermal node stalls ngspice at zero current in power-down; emitter follower: ~5.5 uA, beta ~700, base current ~8 nA from DR
 XMS  VP NBF AVSS AVSS sg13_hv_nmos w=6u l=4u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u      ; emitter sink, 6 NB units = 6 uA: npn keeps 5.5 uA after Ir; its gm sets the VP pole of the replica loop
 XMF  VC PBF AVDD AVDD sg13_hv_pmos w=16u l=4u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u    ; collector feed, 8 PB units = 8 uA > 5.5 uA collector current
@@ -61,6 +62,7 @@ XNM  XM NBF AVSS AVSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 XCX  DL AVSS cap_cmim w=4.2u l=4.2u                                                           ; 26.5 fF (+ ~13 fF of gates and junctions): ~32 ns to mid-rail at 2 uA
 XPXN XN DL AVDD AVDD sg13_hv_pmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u      ; trip detector, PMOS 3x the NMOS: trips near AVDD/2; 1 um long limits the crowbar
 XNXN XN DL AVSS AVSS sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       ; as XPXN; XN rises once DL falls below ~AVDD/2
+XCXN XN AVSS cap_cmim w=4.2u l=4.2u                                                          ; 26.5 fF, ~3x the gates and junctions on XN: the trip settles in ngspice at ff_cold
 
 * ---- CKN = not CKA
 XPCK CKN CKA AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; small inverter, one gate of load
