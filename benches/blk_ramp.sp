@@ -58,7 +58,7 @@ Rdr  drs dr 200k
 Cdr  dr 0 2p
 
 * ---- the ramp block and the follower gates it drives
-XR   avdd 0 vr vp dr cka hda ena enb nb pb xs s3s empas_ramp
+XR   avdd 0 vr vp dr cka hda ena enb nb pb empas_ramp
 XLR  0 vr 0 0 sg13_hv_nmos w=5u l=10u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XLP  0 vp 0 0 sg13_hv_nmos w=5u l=10u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 

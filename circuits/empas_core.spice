@@ -14,7 +14,7 @@ XCLAMP AVDD AVSS VO VI ENA ENB PCAS ISU X DR IB1 IO1 II1 empas_clamp
 * ---- servo, triode quad and output, ramp
 XOTA   AVDD AVSS X VREF VG IB1 NB ENA ENB empas_ota
 XQUAD  AVDD AVSS VG X VR VP DR ISLOPE NB PB PCAS ENA ENB S3 empas_quad
-XRAMP  AVDD AVSS VR VP DR CKA HDA ENA ENB NB PB X S3 empas_ramp
+XRAMP  AVDD AVSS VR VP DR CKA HDA ENA ENB NB PB empas_ramp
 
 * ---- wire-load estimates between blocks (schematic, until drawn)
 Cw_ena ENA AVSS 30f ; wire-load estimate: runs to every block

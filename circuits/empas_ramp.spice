@@ -1,32 +1,5 @@
-* empas_ramp: pedestal driver, ramp capacitor and its reset, clock-edge reset pulse.
-*
-*   Pedestal: npn13G2 emitter follower, base DR (high-impedance node of the quad's replica loop),
-*   emitter VP, biased by a 6 uA sink from NB (through the local filter NBF). Its collector does
-*   not sit on AVDD: npn13G2 has BVceo ~1.7 V (model vce_max = 1.6 V) and at Vce = 2.5 V the
-*   model's avalanche current already reverses the base current, which a high-impedance base
-*   turns into an error in the replica loop. The collector node VC is fed 8 uA from PB (PBF) and
-*   clamped by a stack of an NMOS diode and an npn diode to AVSS, so VC ~ Vgs + Vbe tracks
-*   VP ~ Vgs + 60 mV and Vce stays ~0.5 to 1 V.
-*
-*   Ramp: CR (cap_cmim, VR to VP) charged by Ir = 0.5 uA from PB (two PB units in series).
-*   Swing = Ir * (cycle - reset) / (CR + C at VR) ~ 68 mV: CR's l sets the swing (swing ~ 1/l).
-*   The reset switch shorts CR (VR to VP): no charge is dumped into VP, and Ir flows into VP
-*   both while ramping and during reset, so VP carries a constant current. Two half-size
-*   dummies, driven in antiphase by an equal driver one fast inverter later, take back the
-*   switch's channel charge and gate feedthrough.
-*
-*   Reset: RST = (CKA rising-edge pulse) or HDA or ENB. The pulse is CKA and not(delayed CKA);
-*   the delay is a node precharged to AVDD and discharged by 2 uA from NB into ~40 fF down to
-*   the mid-rail trip of an inverter: t = C * AVDD/2 / I ~ 30 ns, 20 to 50 ns at every corner.
-*
-*   Power-down (ENA low, ENB high, NB at AVSS, PB at AVDD, CKA held low by the gated clock):
-*   Ir, the feed and the sinks carry no current, RST is held high (VR = VP), VP and VC are
-*   pulled to AVSS, the delay node sits precharged at AVDD: no node switches, no current flows.
-*   ENA is not used: with NB and PB at their off rails no source here conducts, and ENB alone
-*   drives the reset and the pulls.
-*
-* Ports: AVDD AVSS VR VP DR CKA HDA ENA ENB NB PB X S3
-.subckt empas_ramp AVDD AVSS VR VP DR CKA HDA ENA ENB NB PB X S3
+* empas_ramp: pedestal driver, ramp capacitor and its reset, clock-edge reset pulse
+.subckt empas_ramp AVDD AVSS VR VP DR CKA HDA ENA ENB NB PB
 
 * ---- local RC-filtered copies of the bias lines: the reset edges (through XNM and XMI2's
 * ---- gate-drain overlaps) would otherwise kick NB and PB, which also bias the level shift and

@@ -185,3 +185,86 @@ tt 1.35 to 2.35% and the offset's sigma 4.5 to 5.7%, so not kept; the start curr
 ~8% of the peak (removal six fingers), on the copy without the end loop: ``sim transfer ss_cold``
 tlin_pct 2.71, tt 2.55, but ISLOPE then starts each cycle at ~3 uA at full scale, the start
 offset that the output from 0 V is meant to remove, so not kept either. Not yet fixed.
+
+Ramp: the new port X shorted to the edge delay's node
+-----------------------------------------------------
+Seen: ``sim transfer ff_cold`` ran to the end but gave fs_ua 163.8 uA and ineg_pctfs 100.7%.
+Cause: the servo node X was brought into ``empas_ramp`` as a port while the edge delay's
+precharged node inside the block was also named X, so the delay precharged the servo node to
+AVDD at every CKA low. Fix: the internal node is DL.
+
+Ramp end loop: unequal switch charge on the two hold nodes
+----------------------------------------------------------
+Seen: ``sim blk_ramp tt``: the ramp ended 22 mV below X (end_err_mv -22.1, window 43.8 mV). At
+each CKA edge XH fell 27 mV and SH 2.4 mV. Cause: XH had two switches opening on it (its track
+switch and the compare switch to GA), SH one opening and one closing. Fix: a dummy on each hold
+node (0.3/0.45 um, gated as the other node's compare switch), compare switches 0.8 um wide, the
+output mirror 1/8 um; end_err_mv -1.0 to -2.4 over tt, ss_hot and ff_cold.
+
+Ramp end loop: slow preset and a low gain per cycle
+---------------------------------------------------
+Seen: ``sim blk_ramp tt``: the first ramp after HOLD barely moved (S3 rose 3 mV), and the hold
+node's steps shrank by a factor 0.78 per cycle. Cause: the preset node charged from 0.5 uA into
+the 1 pF hold capacitor (~2 us), so VH was released at 0.59 V against ~0.98 V; Gm x 500 ns / CH
+was 2.5 and dS3/dVH 0.1, a gain of ~0.25. Fix: the preset is a 4.5x replica at 2 uA; the hold
+capacitor 0.25 pF; gain per cycle 0.77 to 1.3 in ``sim blk_ramp`` (tt, ss_cold, ff_hot).
+
+Ramp end loop: the first ramp after HOLD compared while the bias settles
+------------------------------------------------------------------------
+Seen: ``sim wake ss_cold``: err_pct 11.7% at VOUT - VIN = 0.5 V; the first ramp after HOLD gave no
+output (VP still rising), the loop took it as a -100% swing, and the next cycle came out +118%.
+Cause: the loop was frozen only until the first CKA low after HOLD. Fix: FRZ is held to the
+second CKA low (three latches), so the first ramp is not compared; err_pct 8.1% in the same run
+(the preset still rising with PB at -40 C, see the ramp notes), 0.91% at tt, 1.4% at ff_hot.
+
+Ramp end loop: power-down operating point
+-----------------------------------------
+Seen: ``sim wake tt``: runs c and d stopped at the operating point ("Transient op failed",
+gmin and source stepping failed). Cause: the followers' outputs and the pair's tail node were
+held by leakage alone in power-down. Fix: ENB pulls FS, FX and TL to AVSS.
+
+Ramp end loop: preset off by the corner
+---------------------------------------
+Seen: ``sim wake`` err_pct 4.12% (ss_cold), 5.15% (ss_hot), 3.52% (ff_cold) against 2%; 0.56% at
+tt and 1.60% at ff_hot. The first ramp after HOLD is off by -24 to -33% at ss_hot and +21 to +27%
+at ff_cold; the loop's two corrections before the first judged cycle leave a fifth to a quarter of
+that. Cause: the preset is a fixed current (the first cut's Ir), while the current that ends the
+ramp at X follows the MIM corner and, through the followers' n UT ln(ratio), the temperature (and,
+at ss_hot full scale, the first cut's servo on its rail). Tried: preset 0.5, 0.4, 0.44 and 0.47 uA;
+hold capacitor 1, 0.33 and 0.25 pF; freeze to the first and to the second CKA low; the end offset
+at tt from -3.3 to -0.7 mV. Not fixed: a preset that follows C and T, or an open-loop swing from
+VREF by a capacitor ratio with the loop as a trim, is the next step.
+
+Stall at the edge delay's trip, blamed on the npn, at ff_cold
+-------------------------------------------------------------
+Seen: ``sim transfer ff_cold`` and ``sim wake ff_cold`` stopped at 6.23 us, 30 ns after a clock
+edge, with "Timestep too small ... trouble with xdut.xramp.xqf" (one wake run named xqd); ``sim
+tran ff_cold`` at 3.23 us, the same way. Cause: not the npn. At the last accepted point the
+follower carried 5.47 uA (base 2.75 nA, Vbe 0.787 V, Vce 1.14 V) and DR, VP and VC were still; the
+edge delay's detector was entering its trip (DL 1.90 V, XN 0.29 V, RST still high). Decks of the
+same netlist stalled at the same point with the follower made an MOS (xqd then named), with both
+npn made MOS (nodes far away then named), and with the edge delay and reset logic alone (8 of 20
+step settings, node dl). XN carried ~9 fF of gates and junctions, little beside the detector's
+Miller coupling back into DL, which only a 2 uA source holds: a step of a few ns across the trip
+left ngspice's iteration unsettled, and on the shorter retries the npn, the one device with its own
+convergence test (the MOS and rppd models are OSDI), took the blame. Fix: a 26.5 fF cap_cmim on XN.
+The logic alone then stalls at 0 of 20 settings (also with 13.5 fF, and at -55 C), the macro's deck
+at 0 of 10 gear settings (5 of 10 before); ``sim transfer``, ``sim tran`` and ``sim wake`` at
+ff_cold run to the end. Under trap, which sign-off does not use, the macro's deck still stalls at 2
+of 2 settings: there the npn's base current rings by 0.1 to 0.2 uA from step to step.
+
+Ramp end loop withdrawn
+-----------------------
+Seen: with the end loop in the macro beside the whole-range quad (schematic, ``--samples 0``):
+``sim wake`` err_pct 3.80% at ss_hot and 2.24% at ff_cold (1.00 / 1.26 / 0.63% at tt / ss_cold /
+ff_hot); ``sim transfer ss_hot`` settle_pct ~5% (the loop had not settled in a 6 us grid point);
+over ten mismatch samples of ``sim transfer tt`` the full-scale peak spread from 28 to 58 uA, three
+samples missed ramp_linearity (3.50 to 4.17%) and two stopped in the edge delay's trip (before its
+fix). Cause: the loop ends S3 at X through two PMOS followers and a sampled comparison whose
+offset (a few mV, random) sets the window's end, so the peak follows the offset, not VREF; and a
+fixed preset with a gain per cycle of 0.65 to 1.5 leaves more than 2% after the corrections that
+fit between the ramp's release and EN + 5 us. Fix: none that holds yet. The ramp stays open-loop
+(Ir T / C, Ir from IBIAS), which keeps wake within 0.91% at ss_hot and 0.50% at ff_cold (same
+benches, open-loop ramp); the swing set from VREF stays on signoff/pending (ramp_swing_vref) with
+these attempts: the loop's preset (0.5, 0.4, 0.44, 0.47 uA), its hold capacitor (1, 0.33,
+0.25 pF), its freeze (first and second CKA low) and its end offset (-3.3 to -0.7 mV at tt).

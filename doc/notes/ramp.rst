@@ -26,6 +26,11 @@ the gate is on the DVDD side, so with EN low nothing on AVDD switches), HOLD (B 
 empas_ramp
 ----------
 
+Ports: AVDD AVSS VR VP DR CKA HDA ENA ENB NB PB. VR is the ramp (the ramp follower's gate in
+the quad), VP the pedestal (the pedestal follower's gate and the ramp's reset level), DR the
+quad's replica loop node that drives the pedestal, CKA and HDA the clock (gated by EN) and HOLD
+at AVDD level, NB and PB the bias lines.
+
 Pedestal driver
   ``XQF``, an npn13G2 emitter follower: base DR, emitter VP. Its emitter sink is ``XMS`` (hv NMOS
   3/4 um, three NB units, 3 uA). Ir flows into VP all the time, so the npn carries about 2.5 uA;
@@ -42,6 +47,12 @@ Pedestal driver
   therefore tracks VP ~ Vgs + 60 mV over process and temperature. The stack takes the 1.5 uA that
   the collector leaves. ``XCC`` (cap_cmim 26 x 26 um, 1 pF) holds VC while the follower answers
   the reset edges. Without it, VC fell to 0.62 V at the reset edge and the follower saturated.
+
+  ``XCVP`` (cap_cmim 36 x 36 um, 2 pF) on VP: the reset switch shares CR's charge between VR and
+  VP, and VP's share of the step is C(VR)/(C(VR) + C(VP)). With only the followers' gates on VP,
+  VP rose by ~11 mV at each reset (a deck of the first cut's transfer run at tt, schematic) and
+  the npn, which cannot sink, was cut back to ~3 uA until XMS pulled VP down again; with 2 pF the
+  bump is about half.
 
 Ramp
   ``XCR`` (cap_cmim, w = 73 um, l = 71 um, 7.8 pF) sits between VR (top plate) and VP (bottom
@@ -201,3 +212,68 @@ Made after the block bench, from runs of the macro (doc/failures.rst gives the r
   lines, and with them I1, at every clock edge.
 
 The figures in the sections above are those of the block bench before these changes.
+
+The reset glitch in ISLOPE
+--------------------------
+
+``sim tran tt`` on the first cut showed ISLOPE rising by ~2.3 uA for ~10 ns just after each clock
+edge. A deck of the first cut's transfer run at tt (VIN 1.4 V, VOUT 3.3 V, edge at 33.2 us;
+schematic) shows where it comes from. ISLOPE is 33.8 uA at the edge and 36.4 uA 7.5 ns later; by
+then the reset has already taken VR - VP from 75 mV to 12 mV (the switch closes ~3.5 ns after the
+CLK edge, tau ~2.7 ns). Over the same 7.5 ns:
+
+* VR falls by ~45 mV in ~4 ns. The ramp follower M12 (200/2 um) couples that step through its
+  gate-drain overlap into its drain; the cascode passes the disturbance to the difference diode's
+  node, so the diode and the output copy carry more for a few ns. This is the fast path.
+* VP rises by ~11 mV: the switch shares CR's charge between VR and VP, and the npn cannot sink.
+  The pedestal branch follows, and I4 rises; its removal answers ~5 to 10 ns later. This is the
+  slow path, and it pulls ISLOPE down only after the fast path has pushed it up.
+
+The glitch is therefore the ramp's reset step seen through the quad's output mirror, the two
+paths answering at different speeds. The ramp's share of it is the VP bump, which XCVP halves;
+the follower's coupling is the quad's (doc/notes/quad.rst). It comes after the edge, where the
+ramp has ended and before 10% of the next cycle: the benches read the ramp's peak before the edge
+and fit the ramp from 10% of the cycle, so no figure but the clamp point's (which counts any
+current of the whole cycle) takes it.
+
+The npn at -40 C
+----------------
+
+At ff_cold (ff MOS, 3.6 V, -40 C, hbt bcs) ``XQF`` carries about 5.5 uA with Vbe of about
+0.79 V and 2.7 nA of base current (beta about 2000). VC sits at 1.72 V and VP at 0.59 V, so Vce
+stays between 1.10 and 1.14 V over the cycle. Through the reset edges its collector current stays
+between 3.1 and 8.2 uA, so it never turns off. Self-heating stays off (``selft=0``). These figures
+are from the schematic: a deck of the ``sim transfer ff_cold`` netlist, 6.2 to 7.2 us.
+
+ngspice's VBIC takes its junction-limiting voltage from the 27 C saturation current. At -40 C that
+voltage is 0.69 V, below the follower's Vbe of 0.79 V. Any Newton move of more than 2 Vt on its
+junctions therefore counts as unconverged, and the npn is named. The MOS and rppd models are
+OSDI, and they bring no convergence test of their own. A stall anywhere in the macro is therefore
+likely to name ``XQF`` or ``XQD``.
+
+That is what the first cut showed at ff_cold. It stopped 30 ns after a clock edge, naming XQF,
+while the npn was quiet (doc/failures.rst). The trouble was the edge delay's detector output XN.
+It had too little capacitance of its own against its Miller coupling back into DL. ``XCXN``
+(cap_cmim 4.2 x 4.2 um, 26.5 fF, about three times the gates and junctions on XN) on XN cures it.
+The cap delays XN's crossing of mid-rail, and with it the end of the reset pulse, by 1.5 to 2 ns:
+
+* ``sim blk_ramp ff_cold``: reset_ns 37.08 (35.61 before), swing_mv 75.92 (76.03 before).
+* ``sim blk_ramp tt``: reset_ns 36.45 (34.33 before), swing_mv 67.84 (67.98 before).
+
+Both are schematic. The edge delay's node, named X in the first cut, is DL: X is the quad's servo
+node.
+
+The swing and VREF
+------------------
+
+The swing is still Ir x T / C: Ir from the bench's IBIAS through PB, C a cap_cmim. It moves with
+the MIM corner (-8.7% to +11% around tt in the block bench), and with it the window's top: at
+ff_cold (MIM bcs) the ramp branch's Vds ends past VREF, where the triode is most curved at the
+lowest overdrive (doc/notes/quad.rst). The specification sets the swing from VREF. A loop that
+ended the ramp at VREF (at each clock edge the ramp branch's triode drain S3 sampled against the
+servo node X, through two PMOS followers, and the difference integrated onto the node that set
+Ir) was built and withdrawn: its comparison's offset set the window's end, so the full-scale peak
+spread from 28 to 58 uA over ten mismatch samples of ``sim transfer tt``, and its fixed preset
+left 2.2 to 3.8% of slope error at ff_cold and ss_hot in ``sim wake`` (doc/failures.rst lists the
+attempts). The swing set from VREF stays on signoff/pending; a capacitor ratio charged from a
+buffered VREF, with a loop only as a trim of its residue, is the next route.
