@@ -23,9 +23,9 @@ triode over the whole overdrive range (Vds <= 0.1 V) and makes the units match.
 * M11 (eight units) degenerates the pedestal follower M13 (gate VP, equal to MR in density), so
   its source S4 equals SR: I4 = 0.48 I1.
 * M10 (eight units) degenerates the ramp follower M12 (gate VR). The ramp starts at VP, where
-  I3 = I4, and the ramp block's end loop ends it with S3 at X = VREF, where I3 = 0.8 I1 whatever
-  the overdrive. The peak of I3 - I4 is therefore 0.32 I1, and the output ratio is 12.5: 40 uA at
-  I1 = 10 uA.
+  I3 = I4, and its swing (Ir T / C in the ramp block, ~60 mV) ends it with S3 near X = VREF at
+  MIM bcs, where I3 = 0.8 I1, and ~10% short of it at MIM wcs. The peak of I3 - I4 is at most
+  0.32 I1, and the output ratio is 13.75: 39 uA at tt full scale (``sim transfer tt``).
 * The followers are 200/2 um (MR 250/2 um): weak inversion at the pedestal, moderate near the top
   at full scale. Their drains sit under NMOS cascodes (gate VCN ~ 1.8 V), which keep the drains
   near the replica follower's (DIBL) and keep M12's drain junction off the mirror node D.
@@ -39,25 +39,29 @@ The difference mirror
 
 I4 is copied by a PMOS diode XP4 (four 4/8 um fingers) whose copies are long and near strong
 inversion: their mismatch is ~0.5%, against ~10% for the first cut's weak-inversion 2/0.5 um
-devices. Three of XP4's four fingers (XP4M) put 3 I4/4 onto node D, where M12 draws I3, so the
-difference diode PD carries I3 - 3 I4/4: I4/4 (0.12 I1) at the ramp's start and up to 0.44 I1 at
+devices. Two of XP4's four fingers (XP4M) put I4/2 onto node D, where M12 draws I3, so the
+difference diode PD carries I3 - I4/2: I4/2 (0.24 I1) at the ramp's start and up to 0.56 I1 at
 its end. It never runs to zero, and every term goes to zero with I1, so the clamp point carries
-no fixed standing current. PD is two 2/0.5 um fingers, its copy XPO 25 fingers (ratio 12.5): a
-small gate area for D, which has to fall back from the ramp's end to I4/4 within the first 10% of
-the cycle after each reset.
+no fixed standing current. PD is four 1/0.45 um fingers, its copy XPO 55 fingers (ratio 13.75).
+D has to fall back from the ramp's end to its start level within the first 10% of the cycle
+after each reset; how fast it does is set by PD's current at the start against D's capacitance,
+which is mostly XPO's gate and its overlap to PO (PO rises by ~0.1 V over the ramp while D
+falls, so that overlap counts several times over). The section "The ramp's start" below gives
+the choice of I4/2 and of the 1 um fingers.
 
 Output from 0 V
 ---------------
 
-Only the PMOS cascode XPOC (25 x 2/1 um, gate PCAS) reaches ISLOPE, so ISLOPE holds its value
-from VSUM = 0 V up to 1.75 V at AVDD 3.0 V; no device sinks current from the pin. The removal is
+Only the PMOS cascode XPOC (8 x 2/0.5 um, gate PCAS) reaches ISLOPE, so ISLOPE holds its value
+from VSUM = 0 V up to ~1.7 V at AVDD 3.0 V; no device sinks current from the pin. The removal is
 made at XPOC's source PO, where an NMOS has more than 1.5 V of headroom:
 
-* XPO puts 12.5 (I3 - 3 I4/4) into PO: 3.125 I4 at the ramp's start.
-* XNO (seven 2/8 um fingers of the I4/4 unit of XN4) removes 1.75 I4 through its cascode XNOC;
-  the dump path XPK/XNK removes up to I4 more. XN4C and the cascodes put XNO and XNK at XN4's Vds:
-  without them XNO's drain sat at PO (~1.7 V against XN4's 0.6 V) and the removal ran 18% high.
-* The designed remainder, 3.125 - 2.75 = 0.375 I4 (0.18 I1, about 4% of the peak), is the output
+* XPO puts 13.75 (I3 - I4/2) into PO: 6.875 I4 at the ramp's start.
+* XNO (22 2/8 um fingers of the I4/4 unit of XN4) removes 5.5 I4 through its cascode XNOC
+  (6 x 2/1 um); the dump path XPK/XNK removes up to I4 more. XN4C and the cascodes put XNO and
+  XNK at XN4's Vds: without them XNO's drain sat at PO (~1.7 V against XN4's 0.6 V) and the
+  removal ran 18% high.
+* The designed remainder, 6.875 - 6.5 = 0.375 I4 (0.18 I1, about 4% of the peak), is the output
   cascode's start current: at the ramp's start XPOC carries it, is already conducting, and
   follows the ramp at once. The offset of the two paths (below) adds to it.
 * XPK holds PO when the net current into PO is negative. It is a PMOS with its gate at PCAS like
@@ -86,7 +90,7 @@ XPOC stays saturated down to VSUM = 0 V, so the kink is gone.
 The glitch right after each clock edge remains, smaller, and is not a mirror restarting. The reset
 switch takes VR down by the ramp's swing (~70 mV) in a few ns, and M12's gate-drain overlap
 (~28 fF for 200 um of width) pulls a charge of ~2 fC out of M12's drain node D3. The cascode XMC3
-restores D3 from D, so D dips, and XPO passes the charge to the output 12.5 times over: ~24 fC,
+restores D3 from D, so D dips, and XPO passes the charge to the output 12.5 times over (13.75 now): ~24 fC,
 a pulse of 1 to 3 uA above the ramp's end for ~10 ns, before the output falls back to its start
 level within ~50 ns (``sim blk_quad tt``: iglitch_fs_ua 40.0 uA against ipk_fs_ua 36.8 uA). The
 charge is set by the overlap and the swing, not by any bias, and it is the same in every cycle. It
@@ -149,12 +153,47 @@ The plan proposed a narrower window (pedestal 0.75 VREF, output ratio 40). It wa
 The pedestal stays at 0.6 VREF (M9 ten units at 0.6 I1), so the ramp block's end loop preset (the
 first cut's Ir) still fits.
 
+The ramp's start
+----------------
+
+With the difference diode at I4/4 the ramp linearity missed at the VOUT - VIN = 0.5 V point:
+``sim transfer`` gave 3.06% at ss_cold and 4.55% at ff_cold (limit 3%). The 0.5 V point of the
+transfer bench run alone at ff_cold (VIN 1.8 V, VOUT 2.3 V from power-up; the same 4.50%), with
+current probes in the mirror branches, splits the error in two:
+
+* The start: the line's distance at 10% of the cycle was -0.47 uA of a 9.0 uA peak. I3 itself was
+  within 5 nA of its own line there; the difference diode's current lagged I3 - 3 I4/4 by 28 nA,
+  which XPO passes on 12.5 times over. D settles with C/gm, and PD's gm at I4/4 (0.25 uA at this
+  point) is the lowest of any node in the path. An ideal buffer on the gate of M10 and M11 (to
+  take out the reset's kick on VG through M10's overlap) changed nothing (4.68%).
+* The end: the triode's Vds^2 term and M10 running past VREF at MIM bcs (S3 50 to 104 mV),
+  -0.30 uA at 90% of the cycle; a quadratic fitted over 30 to 90% of the cycle alone reads 3.1%.
+
+The changes, each tried on that run first:
+
+* PD carries I4/2 at the start (XP4M two fingers instead of three): twice the gm at the start.
+  The removal grows to match (XNO 22 fingers), and the start current stays ~0.375 I4.
+* PD and XPO at 1/0.45 um fingers (four and 55): half the overlap and gate on D of 2/0.5 um.
+  The ratio goes from 12.5 to 13.75, which keeps the start current at 0.375 I4 with whole I4/4
+  fingers in the removal (4 to 5% of the peak at the 0.5 V point).
+* XPOC 8 x 2/0.5 um instead of 25 x 2/1 um: PO's capacitance falls, so the output follows PO's
+  rise from the dump's level sooner.
+* The ramp block's reset pulse from ~30 to ~16 ns (XNM at 4 uA): the ramp starts sooner after the
+  edge, which mattered most at ss_cold (its pulse is the longest).
+* CR's l from 62 to 72 um: the swing ends near VREF at MIM bcs instead of ~4 mV past it.
+
+Not taken: M8 to M11 at l = 12.5 um (0.8 of the width, Vov up at ff_cold): the end's curvature
+fell (3.1 to 2.6%) but the start got worse (4.87% at ff_cold), the longer units' overlap slowing
+S3 after the reset; PD at 3 I4/4 (XP4M one finger): ff_cold 2.74% but the offset's spread at tt
+grew to a sigma of 7.9% of the peak and one of ten samples read 3.11% (the 0.5 V point run
+alone, ten mismatch samples at tt). Fewer M9 units (a higher pedestal) was not needed.
+
 Quad bench
 ----------
 
 ``blk_quad`` instantiates the macro's own bias, level shift and clamp, so I1 is the corner's own,
-with the ramp block stood in by its pedestal driver and a bench ramp (VR = VP + a 68 mV sawtooth,
-3 ns reset edge, 30 ns held). It prints I1, VG and the triode Vds at full scale and at 0.5 V, M8's
+with the ramp block stood in by its pedestal driver and a bench ramp (VR = VP + a 60 mV sawtooth,
+3 ns reset edge, 16 ns held). It prints I1, VG and the triode Vds at full scale and at 0.5 V, M8's
 overdrive and Vds8/Vov at 0.5 V, the ceiling and the margin, and from a four-cycle transient at
 each point: the start current, the dump's current, PO's lowest voltage, the glitch, the peak, the
 ramp linearity and the offset. Its figures at the five corners are in the table below.
