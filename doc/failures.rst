@@ -186,17 +186,37 @@ tt 1.35 to 2.35% and the offset's sigma 4.5 to 5.7%, so not kept; the start curr
 tlin_pct 2.71, tt 2.55, but ISLOPE then starts each cycle at ~3 uA at full scale, the start
 offset that the output from 0 V is meant to remove, so not kept either. Not yet fixed.
 
-Ramp linearity at the 0.5 V point: the difference node's start
---------------------------------------------------------------
+Ramp linearity at the 0.5 V point: the difference node's start (open)
+---------------------------------------------------------------------
 Seen: ``sim transfer``: tlin_pct 4.55 at ff_cold and 3.06 at ss_cold (limit 3), both at
 VOUT - VIN = 0.5 V. Cause: two parts of about equal weight. At the start, the difference diode PD
 (I4/4, 0.25 uA at ff_cold) settles D after each reset with a time constant of ~25 ns, so at 10%
 of the cycle its current still lagged I3 - 3 I4/4 by 28 nA, 0.35 uA at the output (the 0.5 V
 point of the transfer bench run alone at ff_cold, with current probes; I3 itself was within
 5 nA of its line). D's capacitance is mostly XPO's gate and its overlap to PO, which rises while D
-falls. At the end, M10 ran ~4 mV past VREF at MIM bcs, where the triode bends most. Tried on that
-run: M8 to M11 at l = 12.5 um (Vov up), 4.87% (the end better, the start worse); PD at 3 I4/4,
-2.74% but one of ten mismatch samples at tt 3.11%. Fix: PD at I4/2 (XP4M two fingers) with the
-removal at 22 fingers; PD and XPO at 1/0.45 um fingers (ratio 13.75, start current 0.375 I4);
-XPOC 8 x 2/0.5 um; the reset pulse ~16 ns (XNM 4 uA); CR l = 72 um. ``sim transfer``: tlin_pct
-2.71 (ff_cold), 2.32 (ss_cold), 2.40 (tt), 1.95 (ss_hot), 1.48 (ff_hot).
+falls. At the end, M10 ran ~4 mV past VREF at MIM bcs, where the triode bends most.
+
+Attempt 1 (kept on the tree): PD at I4/2 (XP4M two fingers) with the removal at 22 fingers; PD
+and XPO at 1/0.45 um fingers (ratio 13.75, start current 0.375 I4); XPOC 8 x 2/0.5 um; the reset
+pulse ~16 ns (XNM 4 uA); CR l = 72 um. ``sim transfer``: tlin_pct 2.71 (ff_cold), 2.32
+(ss_cold), 2.40 (tt), 1.95 (ss_hot), 1.48 (ff_hot), every other row held; but ``sim transfer tt
+--samples 10`` misses in two samples, 3.33 and 3.21, both at full scale (before: 2.44 to 2.90).
+Cause: the standing current at PO doubled (6.875 I4 against 3.125 I4), and every copy's offset
+with it; a sample whose offset is about -3% of the peak starts inside the dump's range, where XPK
+and XPOC share the net current, and the output rises at about half its slope until ~15% of the
+cycle.
+
+Attempt 2: the same with PD back at I4/4 (XP4M three fingers, XPO 54 fingers, XNO 8): full-scale
+point run alone, ten samples at tt, 0.71 to 1.85; but the 0.5 V point run alone at ff_cold 3.82.
+
+Attempt 3: PD at 3 I4/8 (XP4 and XP4N as eight 2/8 um fingers, XP4M five, XNO 15, start 0.406 I4):
+the 0.5 V point run alone at ff_cold 3.22 (ss_cold 2.06); the full-scale point run alone, ten
+samples at tt, 0.72 to 2.44.
+
+Also tried on the 0.5 V point run alone: M8 to M11 at l = 12.5 um (Vov up), 4.87% at ff_cold (the
+end better, the start worse); PD at 3 I4/4, 2.74% but one of ten samples at tt 3.11%.
+
+Not yet fixed: PD's current at the start sets both D's speed (ff_cold wants I4/2 or more) and the
+offset at full scale (the samples want 3 I4/8 or less). What is left to try is a faster D at the
+same standing current: less of PO's swing on D (a regulated cascode at PO), or a start current
+above 4% of the peak, which the output from 0 V does not allow.

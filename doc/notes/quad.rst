@@ -146,7 +146,8 @@ The plan proposed a narrower window (pedestal 0.75 VREF, output ratio 40). It wa
   already the block's limiting figure (above).
 * The supply: with the difference formed at the output cascode's source, a ratio of 40 on the
   standing current would have put the output's draw above the budget; with ratio 12.5 and a
-  standing current of I4/4 at D the macro draws 212 uA at tt (``sim supply tt``).
+  standing current of I4/4 at D the macro drew 212 uA at tt, and with 13.75 and I4/2 (the ramp's
+  start, above) it draws 230 uA (``sim supply tt``).
 * At the low end the wider width lowers the overdrive (Vov 0.25 V at ff_cold, VOUT - VIN = 0.5 V;
   Vds8/Vov 0.39), which bends the ramp more; the figures below show what that costs.
 
@@ -188,6 +189,38 @@ S3 after the reset; PD at 3 I4/4 (XP4M one finger): ff_cold 2.74% but the offset
 grew to a sigma of 7.9% of the peak and one of ten samples read 3.11% (the 0.5 V point run
 alone, ten mismatch samples at tt). Fewer M9 units (a higher pedestal) was not needed.
 
+The cost is the offset at full scale. The standing current at PO is now 6.875 I4 (3.125 I4
+before), and every copy's offset grows with it. ``sim transfer tt --samples 10``: ramp linearity
+2.09 to 3.33%, two samples above 3% (3.33 and 3.21), both at full scale; before the change the
+same run gave 2.44 to 2.90%. In those samples the offset is about -3% of the peak, so the cycle
+starts inside the dump's range, where XPK and XPOC share the net current, and the output rises at
+about half its slope until ~15% of the cycle. PD at 3 I4/8 holds the samples (full-scale point
+run alone, ten samples at tt: 0.72 to 2.44%) but not ff_cold (3.22% on the 0.5 V point run alone).
+The row is therefore still open: doc/failures.rst, "Ramp linearity at the 0.5 V point: the
+difference node's start".
+
+Macro with this change (schematic): ``sim transfer``, ``sim tran``, ``sim servo``, ``sim wake``,
+``sim supply`` at each corner; ``sim transfer tt --samples 10`` as above.
+
+=========================  ======  =======  =======  =======  =======
+figure                     tt      ss_cold  ff_hot   ss_hot   ff_cold
+=========================  ======  =======  =======  =======  =======
+transfer.lin_pctfs         0.55    0.47     0.71     1.29     0.39
+transfer.tlin_pct          2.40    2.32     1.48     1.95     2.71
+transfer.ineg_pctfs        0.0008  0.0005   0.0009   0.0007   0.0009
+transfer.settle_pct        0.11    0.05     0.15     0.39     0.06
+transfer.fs_ua             39.4    34.5     43.3     34.5     43.4
+tran.ipk_fs_ua             39.4    34.4     43.4     34.7     43.4
+servo.pm_deg               62.5    56.2     63.9     69.5     46.9
+wake.err_pct               0.11    0.21     0.20     0.97     0.20
+wake.startup_us            1.80    1.62     1.70     1.22     1.80
+supply.iavdd_ua            230.3   -        -        -        -
+supply.ipd_ua              0.0002  -        -        -        -
+=========================  ======  =======  =======  =======  =======
+
+The wake bench now runs at ff_cold (it stalled in the npn13G2 collector clamp before). The quad
+bench's table above is from the tree before this change; it was not rerun.
+
 Quad bench
 ----------
 
@@ -202,7 +235,7 @@ Figures
 -------
 
 Quad bench, ``sim blk_quad CORNER`` (schematic; I1 from the corner's own front end; the ramp a
-68 mV bench sawtooth):
+68 mV bench sawtooth; the tree before the start fix, ratio 12.5 with I4/4 at D):
 
 =========================  ======  =======  =======  =======  =======
 figure                     tt      ss_cold  ff_hot   ss_hot   ff_cold
@@ -229,8 +262,8 @@ runs out first (the 0.2% test is met by its finite gain, not by the load leaving
 The margin is positive at every corner. At ss_hot a full-scale I1 of 11.5 uA (R0 at its lowest
 with the level shift's spread) would put VG near 2.05 V, still ~0.55 V below the ceiling.
 
-Macro, on the committed tree (schematic; the ramp block's end loop applied from its designer's
-patch): ``sim transfer``, ``sim tran``, ``sim servo``, ``sim wake``, ``sim supply`` at each corner
+Macro, on the tree before the start fix (schematic; the ramp block's end loop applied from its
+designer's patch): ``sim transfer``, ``sim tran``, ``sim servo``, ``sim wake``, ``sim supply`` at each corner
 (figures below). The rows still missed are the ramp
 linearity at ss_cold (3.13%, the 0.5 V point), the slope linearity at ss_hot (5.13%, with the
 end loop not settled at the point after the largest step: settle_pct 2.35%), everything at
@@ -269,9 +302,10 @@ With the end loop in, the ten samples' full-scale peaks spread from 28 to 58 uA 
 comparison offset moves the ramp's end), which widens the window and gives the three samples
 that miss the ramp linearity.
 
-The ramp linearity at ss_cold (3.06 and 3.13%) is the one figure of this block still missed; it
-comes from the VOUT - VIN = 0.5 V point, where the cycle's start lags (-0.3 uA at 10% of the
-cycle) and the triode bends the end (-0.2 uA at 90%), with Vov = 0.27 V.
+The ramp linearity at ss_cold (3.06 and 3.13%) was the one figure of this block still missed
+then (the section "The ramp's start" has its fix); it came from the VOUT - VIN = 0.5 V point,
+where the cycle's start lagged (-0.3 uA at 10% of the cycle) and the triode bent the end
+(-0.2 uA at 90%), with Vov = 0.27 V.
 
 The planted fault ota_rz_short (Rz at 15 um) still fails the servo row with this OTA: ``sim
 servo`` on a patched copy gives pm_deg -23.5 (tt), -48.6 (ss_cold), 10.5 (ff_hot), 20.0 (ss_hot),
