@@ -204,14 +204,15 @@ pulse ~16 ns (XNM 4 uA); CR l = 72 um. ``sim transfer``: tlin_pct 2.71 (ff_cold)
 Cause: the standing current at PO doubled (6.875 I4 against 3.125 I4), and every copy's offset
 with it; a sample whose offset is about -3% of the peak starts inside the dump's range, where XPK
 and XPOC share the net current, and the output rises at about half its slope until ~15% of the
-cycle.
+cycle. The start offset grew too: ``sim blk_quad tt`` ioff_lo_pct 7.0 and ioff_fs_pct 5.9 (3.2
+and 3.5 before), above the ~4% the output from 0 V allows.
 
 Attempt 2: the same with PD back at I4/4 (XP4M three fingers, XPO 54 fingers, XNO 8): full-scale
 point run alone, ten samples at tt, 0.71 to 1.85; but the 0.5 V point run alone at ff_cold 3.82.
 
-Attempt 3: PD at 3 I4/8 (XP4 and XP4N as eight 2/8 um fingers, XP4M five, XNO 15, start 0.406 I4):
-the 0.5 V point run alone at ff_cold 3.22 (ss_cold 2.06); the full-scale point run alone, ten
-samples at tt, 0.72 to 2.44.
+Attempt 3: PD at 3 I4/8 (XP4 and XP4N as eight 2/8 um fingers, XP4M five, XNO 15, start 0.406 I4),
+on a copy of the tree: ``sim transfer ff_cold`` tlin_pct 3.23 (the 0.5 V point run alone: ff_cold
+3.22, ss_cold 2.06); the full-scale point run alone, ten samples at tt, 0.72 to 2.44.
 
 Also tried on the 0.5 V point run alone: M8 to M11 at l = 12.5 um (Vov up), 4.87% at ff_cold (the
 end better, the start worse); PD at 3 I4/4, 2.74% but one of ten samples at tt 3.11%.

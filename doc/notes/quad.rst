@@ -219,7 +219,11 @@ supply.ipd_ua              0.0002  -        -        -        -
 =========================  ======  =======  =======  =======  =======
 
 The wake bench now runs at ff_cold (it stalled in the npn13G2 collector clamp before). The quad
-bench's table above is from the tree before this change; it was not rerun.
+bench's table above is from the tree before this change; at tt only it was rerun (``sim blk_quad
+tt``, 60 mV bench sawtooth, 16 ns held): tlin_lo_pct 1.15, tlin_fs_pct 1.57, ioff_lo_pct 7.0,
+ioff_fs_pct 5.9, istart_fs_ua 2.85, vpo_min_lo 2.60 V, vg_margin 1.19 V. The start offset is
+above the ~4% of the peak that the output from 0 V allows (3.2 and 3.5% before): the removal is
+sized for 0.375 I4, as before, but reads ~1.5% of the peak higher than designed.
 
 Quad bench
 ----------
