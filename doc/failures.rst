@@ -196,7 +196,7 @@ point of the transfer bench run alone at ff_cold, with current probes; I3 itself
 5 nA of its line). D's capacitance is mostly XPO's gate and its overlap to PO, which rises while D
 falls. At the end, M10 ran ~4 mV past VREF at MIM bcs, where the triode bends most.
 
-Attempt 1 (kept on the tree): PD at I4/2 (XP4M two fingers) with the removal at 22 fingers; PD
+Attempt 1 (commit dd5a1c4, reverted): PD at I4/2 (XP4M two fingers) with the removal at 22 fingers; PD
 and XPO at 1/0.45 um fingers (ratio 13.75, start current 0.375 I4); XPOC 8 x 2/0.5 um; the reset
 pulse ~16 ns (XNM 4 uA); CR l = 72 um. ``sim transfer``: tlin_pct 2.71 (ff_cold), 2.32
 (ss_cold), 2.40 (tt), 1.95 (ss_hot), 1.48 (ff_hot), every other row held; but ``sim transfer tt

@@ -23,9 +23,9 @@ triode over the whole overdrive range (Vds <= 0.1 V) and makes the units match.
 * M11 (eight units) degenerates the pedestal follower M13 (gate VP, equal to MR in density), so
   its source S4 equals SR: I4 = 0.48 I1.
 * M10 (eight units) degenerates the ramp follower M12 (gate VR). The ramp starts at VP, where
-  I3 = I4, and its swing (Ir T / C in the ramp block, ~60 mV) ends it with S3 near X = VREF at
-  MIM bcs, where I3 = 0.8 I1, and ~10% short of it at MIM wcs. The peak of I3 - I4 is at most
-  0.32 I1, and the output ratio is 13.75: 39 uA at tt full scale (``sim transfer tt``).
+  I3 = I4, and the ramp block's end loop ends it with S3 at X = VREF, where I3 = 0.8 I1 whatever
+  the overdrive. The peak of I3 - I4 is therefore 0.32 I1, and the output ratio is 12.5: 40 uA at
+  I1 = 10 uA.
 * The followers are 200/2 um (MR 250/2 um): weak inversion at the pedestal, moderate near the top
   at full scale. Their drains sit under NMOS cascodes (gate VCN ~ 1.8 V), which keep the drains
   near the replica follower's (DIBL) and keep M12's drain junction off the mirror node D.
@@ -39,29 +39,25 @@ The difference mirror
 
 I4 is copied by a PMOS diode XP4 (four 4/8 um fingers) whose copies are long and near strong
 inversion: their mismatch is ~0.5%, against ~10% for the first cut's weak-inversion 2/0.5 um
-devices. Two of XP4's four fingers (XP4M) put I4/2 onto node D, where M12 draws I3, so the
-difference diode PD carries I3 - I4/2: I4/2 (0.24 I1) at the ramp's start and up to 0.56 I1 at
+devices. Three of XP4's four fingers (XP4M) put 3 I4/4 onto node D, where M12 draws I3, so the
+difference diode PD carries I3 - 3 I4/4: I4/4 (0.12 I1) at the ramp's start and up to 0.44 I1 at
 its end. It never runs to zero, and every term goes to zero with I1, so the clamp point carries
-no fixed standing current. PD is four 1/0.45 um fingers, its copy XPO 55 fingers (ratio 13.75).
-D has to fall back from the ramp's end to its start level within the first 10% of the cycle
-after each reset; how fast it does is set by PD's current at the start against D's capacitance,
-which is mostly XPO's gate and its overlap to PO (PO rises by ~0.1 V over the ramp while D
-falls, so that overlap counts several times over). The section "The ramp's start" below gives
-the choice of I4/2 and of the 1 um fingers.
+no fixed standing current. PD is two 2/0.5 um fingers, its copy XPO 25 fingers (ratio 12.5): a
+small gate area for D, which has to fall back from the ramp's end to I4/4 within the first 10% of
+the cycle after each reset.
 
 Output from 0 V
 ---------------
 
-Only the PMOS cascode XPOC (8 x 2/0.5 um, gate PCAS) reaches ISLOPE, so ISLOPE holds its value
-from VSUM = 0 V up to ~1.7 V at AVDD 3.0 V; no device sinks current from the pin. The removal is
+Only the PMOS cascode XPOC (25 x 2/1 um, gate PCAS) reaches ISLOPE, so ISLOPE holds its value
+from VSUM = 0 V up to 1.75 V at AVDD 3.0 V; no device sinks current from the pin. The removal is
 made at XPOC's source PO, where an NMOS has more than 1.5 V of headroom:
 
-* XPO puts 13.75 (I3 - I4/2) into PO: 6.875 I4 at the ramp's start.
-* XNO (22 2/8 um fingers of the I4/4 unit of XN4) removes 5.5 I4 through its cascode XNOC
-  (6 x 2/1 um); the dump path XPK/XNK removes up to I4 more. XN4C and the cascodes put XNO and
-  XNK at XN4's Vds: without them XNO's drain sat at PO (~1.7 V against XN4's 0.6 V) and the
-  removal ran 18% high.
-* The designed remainder, 6.875 - 6.5 = 0.375 I4 (0.18 I1, about 4% of the peak), is the output
+* XPO puts 12.5 (I3 - 3 I4/4) into PO: 3.125 I4 at the ramp's start.
+* XNO (seven 2/8 um fingers of the I4/4 unit of XN4) removes 1.75 I4 through its cascode XNOC;
+  the dump path XPK/XNK removes up to I4 more. XN4C and the cascodes put XNO and XNK at XN4's Vds:
+  without them XNO's drain sat at PO (~1.7 V against XN4's 0.6 V) and the removal ran 18% high.
+* The designed remainder, 3.125 - 2.75 = 0.375 I4 (0.18 I1, about 4% of the peak), is the output
   cascode's start current: at the ramp's start XPOC carries it, is already conducting, and
   follows the ramp at once. The offset of the two paths (below) adds to it.
 * XPK holds PO when the net current into PO is negative. It is a PMOS with its gate at PCAS like
@@ -90,7 +86,7 @@ XPOC stays saturated down to VSUM = 0 V, so the kink is gone.
 The glitch right after each clock edge remains, smaller, and is not a mirror restarting. The reset
 switch takes VR down by the ramp's swing (~70 mV) in a few ns, and M12's gate-drain overlap
 (~28 fF for 200 um of width) pulls a charge of ~2 fC out of M12's drain node D3. The cascode XMC3
-restores D3 from D, so D dips, and XPO passes the charge to the output 12.5 times over (13.75 now): ~24 fC,
+restores D3 from D, so D dips, and XPO passes the charge to the output 12.5 times over: ~24 fC,
 a pulse of 1 to 3 uA above the ramp's end for ~10 ns, before the output falls back to its start
 level within ~50 ns (``sim blk_quad tt``: iglitch_fs_ua 40.0 uA against ipk_fs_ua 36.8 uA). The
 charge is set by the overlap and the swing, not by any bias, and it is the same in every cycle. It
@@ -146,16 +142,15 @@ The plan proposed a narrower window (pedestal 0.75 VREF, output ratio 40). It wa
   already the block's limiting figure (above).
 * The supply: with the difference formed at the output cascode's source, a ratio of 40 on the
   standing current would have put the output's draw above the budget; with ratio 12.5 and a
-  standing current of I4/4 at D the macro drew 212 uA at tt, and with 13.75 and I4/2 (the ramp's
-  start, above) it draws 230 uA (``sim supply tt``).
+  standing current of I4/4 at D the macro draws 212 uA at tt (``sim supply tt``).
 * At the low end the wider width lowers the overdrive (Vov 0.25 V at ff_cold, VOUT - VIN = 0.5 V;
   Vds8/Vov 0.39), which bends the ramp more; the figures below show what that costs.
 
 The pedestal stays at 0.6 VREF (M9 ten units at 0.6 I1), so the ramp block's end loop preset (the
 first cut's Ir) still fits.
 
-The ramp's start
-----------------
+The ramp's start (tried, not kept)
+----------------------------------
 
 With the difference diode at I4/4 the ramp linearity missed at the VOUT - VIN = 0.5 V point:
 ``sim transfer`` gave 3.06% at ss_cold and 4.55% at ff_cold (limit 3%). The 0.5 V point of the
@@ -170,7 +165,7 @@ current probes in the mirror branches, splits the error in two:
 * The end: the triode's Vds^2 term and M10 running past VREF at MIM bcs (S3 50 to 104 mV),
   -0.30 uA at 90% of the cycle; a quadratic fitted over 30 to 90% of the cycle alone reads 3.1%.
 
-The changes, each tried on that run first:
+The changes tried (each on that run first, then as one change on the tree, later reverted):
 
 * PD carries I4/2 at the start (XP4M two fingers instead of three): twice the gm at the start.
   The removal grows to match (XNO 22 fingers), and the start current stays ~0.375 I4.
@@ -189,18 +184,19 @@ S3 after the reset; PD at 3 I4/4 (XP4M one finger): ff_cold 2.74% but the offset
 grew to a sigma of 7.9% of the peak and one of ten samples read 3.11% (the 0.5 V point run
 alone, ten mismatch samples at tt). Fewer M9 units (a higher pedestal) was not needed.
 
-The cost is the offset at full scale. The standing current at PO is now 6.875 I4 (3.125 I4
-before), and every copy's offset grows with it. ``sim transfer tt --samples 10``: ramp linearity
+It was not kept: its cost is the offset. The standing current at PO was 6.875 I4 (3.125 I4
+on the tree), and every copy's offset grows with it. ``sim transfer tt --samples 10``: ramp linearity
 2.09 to 3.33%, two samples above 3% (3.33 and 3.21), both at full scale; before the change the
 same run gave 2.44 to 2.90%. In those samples the offset is about -3% of the peak, so the cycle
 starts inside the dump's range, where XPK and XPOC share the net current, and the output rises at
 about half its slope until ~15% of the cycle. PD at 3 I4/8 holds the samples (full-scale point
 run alone, ten samples at tt: 0.72 to 2.44%) but not ff_cold (3.22% on the 0.5 V point run alone).
-The row is therefore still open: doc/failures.rst, "Ramp linearity at the 0.5 V point: the
-difference node's start".
+The row is therefore still open and the tree keeps PD at I4/4: doc/failures.rst, "Ramp
+linearity at the 0.5 V point: the difference node's start".
 
-Macro with this change (schematic): ``sim transfer``, ``sim tran``, ``sim servo``, ``sim wake``,
-``sim supply`` at each corner; ``sim transfer tt --samples 10`` as above.
+Macro with that change (schematic, before the revert): ``sim transfer``, ``sim tran``,
+``sim servo``, ``sim wake``, ``sim supply`` at each corner; ``sim transfer tt --samples 10`` as
+above.
 
 =========================  ======  =======  =======  =======  =======
 figure                     tt      ss_cold  ff_hot   ss_hot   ff_cold
@@ -218,9 +214,8 @@ supply.iavdd_ua            230.3   -        -        -        -
 supply.ipd_ua              0.0002  -        -        -        -
 =========================  ======  =======  =======  =======  =======
 
-The wake bench now runs at ff_cold (it stalled in the npn13G2 collector clamp before). The quad
-bench's table above is from the tree before this change; at tt only it was rerun (``sim blk_quad
-tt``, 60 mV bench sawtooth, 16 ns held): tlin_lo_pct 1.15, tlin_fs_pct 1.57, ioff_lo_pct 7.0,
+With that change the wake bench also ran at ff_cold. The quad bench at tt with that change
+(``sim blk_quad tt``, 60 mV bench sawtooth, 16 ns held): tlin_lo_pct 1.15, tlin_fs_pct 1.57, ioff_lo_pct 7.0,
 ioff_fs_pct 5.9, istart_fs_ua 2.85, vpo_min_lo 2.60 V, vg_margin 1.19 V. The start offset is
 above the ~4% of the peak that the output from 0 V allows (3.2 and 3.5% before): the removal is
 sized for 0.375 I4, as before, but reads ~1.5% of the peak higher than designed.
@@ -229,8 +224,8 @@ Quad bench
 ----------
 
 ``blk_quad`` instantiates the macro's own bias, level shift and clamp, so I1 is the corner's own,
-with the ramp block stood in by its pedestal driver and a bench ramp (VR = VP + a 60 mV sawtooth,
-3 ns reset edge, 16 ns held). It prints I1, VG and the triode Vds at full scale and at 0.5 V, M8's
+with the ramp block stood in by its pedestal driver and a bench ramp (VR = VP + a 68 mV sawtooth,
+3 ns reset edge, 30 ns held). It prints I1, VG and the triode Vds at full scale and at 0.5 V, M8's
 overdrive and Vds8/Vov at 0.5 V, the ceiling and the margin, and from a four-cycle transient at
 each point: the start current, the dump's current, PO's lowest voltage, the glitch, the peak, the
 ramp linearity and the offset. Its figures at the five corners are in the table below.
@@ -239,7 +234,7 @@ Figures
 -------
 
 Quad bench, ``sim blk_quad CORNER`` (schematic; I1 from the corner's own front end; the ramp a
-68 mV bench sawtooth; the tree before the start fix, ratio 12.5 with I4/4 at D):
+68 mV bench sawtooth):
 
 =========================  ======  =======  =======  =======  =======
 figure                     tt      ss_cold  ff_hot   ss_hot   ff_cold
@@ -266,8 +261,8 @@ runs out first (the 0.2% test is met by its finite gain, not by the load leaving
 The margin is positive at every corner. At ss_hot a full-scale I1 of 11.5 uA (R0 at its lowest
 with the level shift's spread) would put VG near 2.05 V, still ~0.55 V below the ceiling.
 
-Macro, on the tree before the start fix (schematic; the ramp block's end loop applied from its
-designer's patch): ``sim transfer``, ``sim tran``, ``sim servo``, ``sim wake``, ``sim supply`` at each corner
+Macro, on the committed tree (schematic; the ramp block's end loop applied from its designer's
+patch): ``sim transfer``, ``sim tran``, ``sim servo``, ``sim wake``, ``sim supply`` at each corner
 (figures below). The rows still missed are the ramp
 linearity at ss_cold (3.13%, the 0.5 V point), the slope linearity at ss_hot (5.13%, with the
 end loop not settled at the point after the largest step: settle_pct 2.35%), everything at
@@ -306,10 +301,9 @@ With the end loop in, the ten samples' full-scale peaks spread from 28 to 58 uA 
 comparison offset moves the ramp's end), which widens the window and gives the three samples
 that miss the ramp linearity.
 
-The ramp linearity at ss_cold (3.06 and 3.13%) was the one figure of this block still missed
-then (the section "The ramp's start" has its fix); it came from the VOUT - VIN = 0.5 V point,
-where the cycle's start lagged (-0.3 uA at 10% of the cycle) and the triode bent the end
-(-0.2 uA at 90%), with Vov = 0.27 V.
+The ramp linearity at ss_cold (3.06 and 3.13%) is the one figure of this block still missed; it
+comes from the VOUT - VIN = 0.5 V point, where the cycle's start lags (-0.3 uA at 10% of the
+cycle) and the triode bends the end (-0.2 uA at 90%), with Vov = 0.27 V.
 
 The planted fault ota_rz_short (Rz at 15 um) still fails the servo row with this OTA: ``sim
 servo`` on a patched copy gives pm_deg -23.5 (tt), -48.6 (ss_cold), 10.5 (ff_hot), 20.0 (ss_hot),
