@@ -196,8 +196,8 @@ point of the transfer bench run alone at ff_cold, with current probes; I3 itself
 5 nA of its line). D's capacitance is mostly XPO's gate and its overlap to PO, which rises while D
 falls. At the end, M10 ran ~4 mV past VREF at MIM bcs, where the triode bends most.
 
-Attempt 1 (commit dd5a1c4, reverted): PD at I4/2 (XP4M two fingers) with the removal at 22 fingers; PD
-and XPO at 1/0.45 um fingers (ratio 13.75, start current 0.375 I4); XPOC 8 x 2/0.5 um; the reset
+Attempt 1 (commit dd5a1c4, reverted): PD at I4/2 (XP4M two fingers) with the removal at 22
+fingers; PD and XPO at 1/0.45 um fingers (ratio 13.75, start current 0.375 I4); XPOC 8 x 2/0.5 um; the reset
 pulse ~16 ns (XNM 4 uA); CR l = 72 um. ``sim transfer``: tlin_pct 2.71 (ff_cold), 2.32
 (ss_cold), 2.40 (tt), 1.95 (ss_hot), 1.48 (ff_hot), every other row held; but ``sim transfer tt
 --samples 10`` misses in two samples, 3.33 and 3.21, both at full scale (before: 2.44 to 2.90).
@@ -210,8 +210,8 @@ and 3.5 before), above the ~4% the output from 0 V allows.
 Attempt 2: the same with PD back at I4/4 (XP4M three fingers, XPO 54 fingers, XNO 8): full-scale
 point run alone, ten samples at tt, 0.71 to 1.85; but the 0.5 V point run alone at ff_cold 3.82.
 
-Attempt 3: PD at 3 I4/8 (XP4 and XP4N as eight 2/8 um fingers, XP4M five, XNO 15, start 0.406 I4),
-on a copy of the tree: ``sim transfer ff_cold`` tlin_pct 3.23 (the 0.5 V point run alone: ff_cold
+Attempt 3: the rest as attempt 1, PD at 3 I4/8 (XP4 and XP4N as eight 2/8 um fingers, XP4M
+five, XNO 15, start 0.406 I4), on a copy of attempt 1's tree: ``sim transfer ff_cold`` tlin_pct 3.23 (the 0.5 V point run alone: ff_cold
 3.22, ss_cold 2.06); the full-scale point run alone, ten samples at tt, 0.72 to 2.44.
 
 Also tried on the 0.5 V point run alone: M8 to M11 at l = 12.5 um (Vov up), 4.87% at ff_cold (the
