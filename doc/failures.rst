@@ -211,8 +211,9 @@ Attempt 2: the same with PD back at I4/4 (XP4M three fingers, XPO 54 fingers, XN
 point run alone, ten samples at tt, 0.71 to 1.85; but the 0.5 V point run alone at ff_cold 3.82.
 
 Attempt 3: the rest as attempt 1, PD at 3 I4/8 (XP4 and XP4N as eight 2/8 um fingers, XP4M
-five, XNO 15, start 0.406 I4), on a copy of attempt 1's tree: ``sim transfer ff_cold`` tlin_pct 3.23 (the 0.5 V point run alone: ff_cold
-3.22, ss_cold 2.06); the full-scale point run alone, ten samples at tt, 0.72 to 2.44.
+five, XNO 15, start 0.406 I4), on a copy of attempt 1's tree: ``sim transfer ff_cold`` tlin_pct
+3.23 (the 0.5 V point run alone: ff_cold 3.22, ss_cold 2.06); ``sim transfer tt --samples 10``
+holds (tlin_pct 2.13 to 2.54, nominal 2.43).
 
 Also tried on the 0.5 V point run alone: M8 to M11 at l = 12.5 um (Vov up), 4.87% at ff_cold (the
 end better, the start worse); PD at 3 I4/4, 2.74% but one of ten samples at tt 3.11%.

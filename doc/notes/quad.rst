@@ -189,8 +189,8 @@ on the tree), and every copy's offset grows with it. ``sim transfer tt --samples
 2.09 to 3.33%, two samples above 3% (3.33 and 3.21), both at full scale; before the change the
 same run gave 2.44 to 2.90%. In those samples the offset is about -3% of the peak, so the cycle
 starts inside the dump's range, where XPK and XPOC share the net current, and the output rises at
-about half its slope until ~15% of the cycle. PD at 3 I4/8 holds the samples (full-scale point
-run alone, ten samples at tt: 0.72 to 2.44%) but not ff_cold (3.22% on the 0.5 V point run alone).
+about half its slope until ~15% of the cycle. PD at 3 I4/8 holds the samples (``sim transfer tt
+--samples 10`` on a copy: 2.13 to 2.54%) but not ff_cold (``sim transfer ff_cold``: 3.23%).
 The row is therefore still open and the tree keeps PD at I4/4: doc/failures.rst, "Ramp
 linearity at the 0.5 V point: the difference node's start".
 
