@@ -188,8 +188,8 @@ offset that the output from 0 V is meant to remove, so not kept either. Not yet 
 
 Ramp linearity at the 0.5 V point: the difference node's start (open)
 ---------------------------------------------------------------------
-Seen: ``sim transfer``: tlin_pct 4.55 at ff_cold and 3.06 at ss_cold (limit 3), both at
-VOUT - VIN = 0.5 V. Cause: two parts of about equal weight. At the start, the difference diode PD
+Seen: ``sim transfer``: tlin_pct 4.55 at ff_cold and 3.52 at ss_cold (limit 3; 3.06 on the copy
+without the ramp block's end loop), both at VOUT - VIN = 0.5 V. Cause: two parts of about equal weight. At the start, the difference diode PD
 (I4/4, 0.25 uA at ff_cold) settles D after each reset with a time constant of ~25 ns, so at 10%
 of the cycle its current still lagged I3 - 3 I4/4 by 28 nA, 0.35 uA at the output (the 0.5 V
 point of the transfer bench run alone at ff_cold, with current probes; I3 itself was within
