@@ -268,3 +268,40 @@ fit between the ramp's release and EN + 5 us. Fix: none that holds yet. The ramp
 benches, open-loop ramp); the swing set from VREF stays on signoff/pending (ramp_swing_vref) with
 these attempts: the loop's preset (0.5, 0.4, 0.44, 0.47 uA), its hold capacitor (1, 0.33,
 0.25 pF), its freeze (first and second CKA low) and its end offset (-3.3 to -0.7 mV at tt).
+
+Ramp linearity at the 0.5 V point: the difference node's start (open)
+---------------------------------------------------------------------
+Seen: ``sim transfer``: tlin_pct 4.55 at ff_cold and 3.52 at ss_cold (limit 3; 3.06 on the copy
+without the ramp block's end loop), both at VOUT - VIN = 0.5 V. Cause: two parts of about equal weight. At the start, the difference diode PD
+(I4/4, 0.25 uA at ff_cold) settles D after each reset with a time constant of ~25 ns, so at 10%
+of the cycle its current still lagged I3 - 3 I4/4 by 28 nA, 0.35 uA at the output (the 0.5 V
+point of the transfer bench run alone at ff_cold, with current probes; I3 itself was within
+5 nA of its line). D's capacitance is mostly XPO's gate and its overlap to PO, which rises while D
+falls. At the end, M10 ran ~4 mV past VREF at MIM bcs, where the triode bends most.
+
+Attempt 1 (commit dd5a1c4, reverted): PD at I4/2 (XP4M two fingers) with the removal at 22
+fingers; PD and XPO at 1/0.45 um fingers (ratio 13.75, start current 0.375 I4); XPOC 8 x 2/0.5 um; the reset
+pulse ~16 ns (XNM 4 uA); CR l = 72 um. ``sim transfer``: tlin_pct 2.71 (ff_cold), 2.32
+(ss_cold), 2.40 (tt), 1.95 (ss_hot), 1.48 (ff_hot), every other row held; but ``sim transfer tt
+--samples 10`` misses in two samples, 3.33 and 3.21, both at full scale (before: 2.44 to 2.90).
+Cause: the standing current at PO doubled (6.875 I4 against 3.125 I4), and every copy's offset
+with it; a sample whose offset is about -3% of the peak starts inside the dump's range, where XPK
+and XPOC share the net current, and the output rises at about half its slope until ~15% of the
+cycle. The start offset grew too: ``sim blk_quad tt`` ioff_lo_pct 7.0 and ioff_fs_pct 5.9 (3.2
+and 3.5 before), above the ~4% the output from 0 V allows.
+
+Attempt 2: the same with PD back at I4/4 (XP4M three fingers, XPO 54 fingers, XNO 8): full-scale
+point run alone, ten samples at tt, 0.71 to 1.85; but the 0.5 V point run alone at ff_cold 3.82.
+
+Attempt 3: the rest as attempt 1, PD at 3 I4/8 (XP4 and XP4N as eight 2/8 um fingers, XP4M
+five, XNO 15, start 0.406 I4), on a copy of attempt 1's tree: ``sim transfer ff_cold`` tlin_pct
+3.23 (the 0.5 V point run alone: ff_cold 3.22, ss_cold 2.06); ``sim transfer tt --samples 10``
+holds (tlin_pct 2.13 to 2.54, nominal 2.43).
+
+Also tried on the 0.5 V point run alone: M8 to M11 at l = 12.5 um (Vov up), 4.87% at ff_cold (the
+end better, the start worse); PD at 3 I4/4, 2.74% but one of ten samples at tt 3.11%.
+
+Not yet fixed: PD's current at the start sets both D's speed (ff_cold wants I4/2 or more) and the
+offset at full scale (the samples want 3 I4/8 or less). What is left to try is a faster D at the
+same standing current: less of PO's swing on D (a regulated cascode at PO), or a start current
+above 4% of the peak, which the output from 0 V does not allow.

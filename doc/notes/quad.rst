@@ -149,6 +149,77 @@ The plan proposed a narrower window (pedestal 0.75 VREF, output ratio 40). It wa
 The pedestal stays at 0.6 VREF (M9 ten units at 0.6 I1), so the ramp block's end loop preset (the
 first cut's Ir) still fits.
 
+The ramp's start (tried, not kept)
+----------------------------------
+
+With the difference diode at I4/4 the ramp linearity missed at the VOUT - VIN = 0.5 V point:
+``sim transfer`` gave 3.06% at ss_cold and 4.55% at ff_cold (limit 3%). The 0.5 V point of the
+transfer bench run alone at ff_cold (VIN 1.8 V, VOUT 2.3 V from power-up; the same 4.50%), with
+current probes in the mirror branches, splits the error in two:
+
+* The start: the line's distance at 10% of the cycle was -0.47 uA of a 9.0 uA peak. I3 itself was
+  within 5 nA of its own line there; the difference diode's current lagged I3 - 3 I4/4 by 28 nA,
+  which XPO passes on 12.5 times over. D settles with C/gm, and PD's gm at I4/4 (0.25 uA at this
+  point) is the lowest of any node in the path. An ideal buffer on the gate of M10 and M11 (to
+  take out the reset's kick on VG through M10's overlap) changed nothing (4.68%).
+* The end: the triode's Vds^2 term and M10 running past VREF at MIM bcs (S3 50 to 104 mV),
+  -0.30 uA at 90% of the cycle; a quadratic fitted over 30 to 90% of the cycle alone reads 3.1%.
+
+The changes tried (each on that run first, then as one change on the tree, later reverted):
+
+* PD carries I4/2 at the start (XP4M two fingers instead of three): twice the gm at the start.
+  The removal grows to match (XNO 22 fingers), and the start current stays ~0.375 I4.
+* PD and XPO at 1/0.45 um fingers (four and 55): half the overlap and gate on D of 2/0.5 um.
+  The ratio goes from 12.5 to 13.75, which keeps the start current at 0.375 I4 with whole I4/4
+  fingers in the removal (4 to 5% of the peak at the 0.5 V point).
+* XPOC 8 x 2/0.5 um instead of 25 x 2/1 um: PO's capacitance falls, so the output follows PO's
+  rise from the dump's level sooner.
+* The ramp block's reset pulse from ~30 to ~16 ns (XNM at 4 uA): the ramp starts sooner after the
+  edge, which mattered most at ss_cold (its pulse is the longest).
+* CR's l from 62 to 72 um: the swing ends near VREF at MIM bcs instead of ~4 mV past it.
+
+Not taken: M8 to M11 at l = 12.5 um (0.8 of the width, Vov up at ff_cold): the end's curvature
+fell (3.1 to 2.6%) but the start got worse (4.87% at ff_cold), the longer units' overlap slowing
+S3 after the reset; PD at 3 I4/4 (XP4M one finger): ff_cold 2.74% but the offset's spread at tt
+grew to a sigma of 7.9% of the peak and one of ten samples read 3.11% (the 0.5 V point run
+alone, ten mismatch samples at tt). Fewer M9 units (a higher pedestal) was not needed.
+
+It was not kept: its cost is the offset. The standing current at PO was 6.875 I4 (3.125 I4
+on the tree), and every copy's offset grows with it. ``sim transfer tt --samples 10``: ramp linearity
+2.09 to 3.33%, two samples above 3% (3.33 and 3.21), both at full scale; before the change the
+same run gave 2.44 to 2.90%. In those samples the offset is about -3% of the peak, so the cycle
+starts inside the dump's range, where XPK and XPOC share the net current, and the output rises at
+about half its slope until ~15% of the cycle. PD at 3 I4/8 holds the samples (``sim transfer tt
+--samples 10`` on a copy: 2.13 to 2.54%) but not ff_cold (``sim transfer ff_cold``: 3.23%).
+The row is therefore still open and the tree keeps PD at I4/4: doc/failures.rst, "Ramp
+linearity at the 0.5 V point: the difference node's start".
+
+Macro with that change (schematic, before the revert): ``sim transfer``, ``sim tran``,
+``sim servo``, ``sim wake``, ``sim supply`` at each corner; ``sim transfer tt --samples 10`` as
+above.
+
+=========================  ======  =======  =======  =======  =======
+figure                     tt      ss_cold  ff_hot   ss_hot   ff_cold
+=========================  ======  =======  =======  =======  =======
+transfer.lin_pctfs         0.55    0.47     0.71     1.29     0.39
+transfer.tlin_pct          2.40    2.32     1.48     1.95     2.71
+transfer.ineg_pctfs        0.0008  0.0005   0.0009   0.0007   0.0009
+transfer.settle_pct        0.11    0.05     0.15     0.39     0.06
+transfer.fs_ua             39.4    34.5     43.3     34.5     43.4
+tran.ipk_fs_ua             39.4    34.4     43.4     34.7     43.4
+servo.pm_deg               62.5    56.2     63.9     69.5     46.9
+wake.err_pct               0.11    0.21     0.20     0.97     0.20
+wake.startup_us            1.80    1.62     1.70     1.22     1.80
+supply.iavdd_ua            230.3   -        -        -        -
+supply.ipd_ua              0.0002  -        -        -        -
+=========================  ======  =======  =======  =======  =======
+
+With that change the wake bench also ran at ff_cold. The quad bench at tt with that change
+(``sim blk_quad tt``, 60 mV bench sawtooth, 16 ns held): tlin_lo_pct 1.15, tlin_fs_pct 1.57, ioff_lo_pct 7.0,
+ioff_fs_pct 5.9, istart_fs_ua 2.85, vpo_min_lo 2.60 V, vg_margin 1.19 V. The start offset is
+above the ~4% of the peak that the output from 0 V allows (3.2 and 3.5% before): the removal is
+sized for 0.375 I4, as before, but reads ~1.5% of the peak higher than designed.
+
 Quad bench
 ----------
 
