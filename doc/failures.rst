@@ -265,7 +265,7 @@ offset (a few mV, random) sets the window's end, so the peak follows the offset,
 fixed preset with a gain per cycle of 0.65 to 1.5 leaves more than 2% after the corrections that
 fit between the ramp's release and EN + 5 us. Fix: none that holds yet. The ramp stays open-loop
 (Ir T / C, Ir from IBIAS), which keeps wake within 0.91% at ss_hot and 0.50% at ff_cold (same
-benches, open-loop ramp); the swing set from VREF stays on signoff/pending (ramp_swing_vref) with
+benches, open-loop ramp, then with a 2 pF cap on VP that was later removed); the swing set from VREF stays on signoff/pending (ramp_swing_vref) with
 these attempts: the loop's preset (0.5, 0.4, 0.44, 0.47 uA), its hold capacitor (1, 0.33,
 0.25 pF), its freeze (first and second CKA low) and its end offset (-3.3 to -0.7 mV at tt).
 

@@ -23,9 +23,11 @@ triode over the whole overdrive range (Vds <= 0.1 V) and makes the units match.
 * M11 (eight units) degenerates the pedestal follower M13 (gate VP, equal to MR in density), so
   its source S4 equals SR: I4 = 0.48 I1.
 * M10 (eight units) degenerates the ramp follower M12 (gate VR). The ramp starts at VP, where
-  I3 = I4, and the ramp block's end loop ends it with S3 at X = VREF, where I3 = 0.8 I1 whatever
-  the overdrive. The peak of I3 - I4 is therefore 0.32 I1, and the output ratio is 12.5: 40 uA at
-  I1 = 10 uA.
+  I3 = I4, and its swing (Ir T / C, ~68 mV of VR at tt) takes S3 from the pedestal to about VREF,
+  where I3 = 0.8 I1 whatever the overdrive. The peak of I3 - I4 is therefore about 0.32 I1, and
+  the output ratio is 12.5: 40 uA at I1 = 10 uA. The swing follows the MIM corner, not VREF
+  (doc/notes/ramp.rst, "The swing and VREF"), so S3 ends a few mV short of VREF at MIM wcs and
+  past it at MIM bcs.
 * The followers are 200/2 um (MR 250/2 um): weak inversion at the pedestal, moderate near the top
   at full scale. Their drains sit under NMOS cascodes (gate VCN ~ 1.8 V), which keep the drains
   near the replica follower's (DIBL) and keep M12's drain junction off the mirror node D.
@@ -95,12 +97,11 @@ ramp linearity is measured. The first cut's ratio of 25 doubled it. Cancelling i
 pedestal path (a dummy overlap from VR into M13's drain) worked only while that path was as fast
 as D; with the I4 copies made long for matching it no longer cancels, and the dummy was removed.
 
-One consequence for the benches: the transfer and tran benches take a cycle's peak as its largest
-value, which at VOUT - VIN = 0.5 V is this glitch (``sim transfer tt``: 9.66 uA against 8.54 uA
-at the ramp's end), so ramp linearity in % of that peak reads ~12% lower than in % of the ramp's
-end (2.58% against 2.92% in that cycle), and ipk_fs_ua reads the glitch at full scale (``sim tran
-tt``: 40.5 uA; the ramp's end at full scale is 38.5 uA in ``sim transfer tt``). The tran bench's peak is to be read before the
-reset, as the plan asks; that measurement is not part of this block.
+A cycle's largest value at VOUT - VIN = 0.5 V is this glitch (9.66 uA against 8.54 uA at the
+ramp's end in a ``sim transfer tt`` run whose script still took the largest value). The benches
+now read the ramp's peak before the reset (meas/cycle.tcl, ``rampend``: the largest sample of
+the cycle's last 10%), for tran's peak, transfer's full scale and the ramp linearity's
+denominator; only the clamp point still counts the whole cycle, glitch included.
 
 Triode width and the gate's ceiling
 -----------------------------------
@@ -146,8 +147,8 @@ The plan proposed a narrower window (pedestal 0.75 VREF, output ratio 40). It wa
 * At the low end the wider width lowers the overdrive (Vov 0.25 V at ff_cold, VOUT - VIN = 0.5 V;
   Vds8/Vov 0.39), which bends the ramp more; the figures below show what that costs.
 
-The pedestal stays at 0.6 VREF (M9 ten units at 0.6 I1), so the ramp block's end loop preset (the
-first cut's Ir) still fits.
+The pedestal stays at 0.6 VREF (M9 ten units at 0.6 I1), so the ramp's swing of the first cut
+(~68 mV at tt) still fits the window.
 
 The ramp's start (tried, not kept)
 ----------------------------------

@@ -48,11 +48,11 @@ Pedestal driver
   the collector leaves. ``XCC`` (cap_cmim 26 x 26 um, 1 pF) holds VC while the follower answers
   the reset edges. Without it, VC fell to 0.62 V at the reset edge and the follower saturated.
 
-  ``XCVP`` (cap_cmim 36 x 36 um, 2 pF) on VP: the reset switch shares CR's charge between VR and
-  VP, and VP's share of the step is C(VR)/(C(VR) + C(VP)). With only the followers' gates on VP,
-  VP rose by ~11 mV at each reset (a deck of the first cut's transfer run at tt, schematic) and
-  the npn, which cannot sink, was cut back to ~3 uA until XMS pulled VP down again; with 2 pF the
-  bump is about half.
+  VP carries only the followers' gates and CR's bottom plate: the reset switch shares CR's charge
+  between VR and VP, and VP rises by ~11 mV at each reset (a deck of the first cut's transfer run
+  at tt, schematic) until XMS pulls it down again. A 2 pF cap_cmim on VP halves that bump; it was
+  tried and not kept: it raised ``sim transfer ss_cold``'s tlin_pct from 3.35 to 3.52% (the
+  0.5 V point) and left ff_cold at 4.55% (4.53% without it).
 
 Ramp
   ``XCR`` (cap_cmim, w = 73 um, l = 71 um, 7.8 pF) sits between VR (top plate) and VP (bottom
@@ -230,8 +230,8 @@ CLK edge, tau ~2.7 ns). Over the same 7.5 ns:
   slow path, and it pulls ISLOPE down only after the fast path has pushed it up.
 
 The glitch is therefore the ramp's reset step seen through the quad's output mirror, the two
-paths answering at different speeds. The ramp's share of it is the VP bump, which XCVP halves;
-the follower's coupling is the quad's (doc/notes/quad.rst). It comes after the edge, where the
+paths answering at different speeds. The ramp's share of it is the VP bump (a 2 pF cap on VP
+halves it, above); the follower's coupling is the quad's (doc/notes/quad.rst). It comes after the edge, where the
 ramp has ended and before 10% of the next cycle: the benches read the ramp's peak before the edge
 and fit the ramp from 10% of the cycle, so no figure but the clamp point's (which counts any
 current of the whole cycle) takes it.
