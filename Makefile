@@ -20,9 +20,10 @@ test: unit signoff
 unit:
 	tclsh tests/all.tcl
 
+# Every configuration runs, whatever the verdict of the one before; the target fails if any did.
 signoff: servo-core
-	@set -e; for c in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-	  echo "== $(SIGNOFF) run $$c"; $(SIGNOFF) run $$c; done
+	@rc=0; for c in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  echo "== $(SIGNOFF) run $$c"; $(SIGNOFF) run $$c || rc=1; done; exit $$rc
 
 # Crossings of the specification's ranges (outside CI, run once and recorded in
 # doc/notes/crossings.rst): every block bench at each corner of crossings/crossings.toml that

@@ -10,7 +10,10 @@ turn a ramp of fixed swing into a current whose peak scales with I1 at any overd
 "The design of a dynamic slope compensation circuit for boost DC-DC converter", section 3.3).
 
 Every block is a hand-written SPICE subcircuit on the kit's hv MOS, rppd, cap_cmim and npn13G2
-(`circuits/`), with estimated wire loads; nothing is drawn yet. The benches are plain ngspice decks
+(`circuits/`), with estimated wire loads; nothing is drawn yet. HOLD, a port of the core
+`empas_core`, holds the ramp in reset; the wake-up sequencer will drive it inside the macro, and
+until it exists the benches drive it (from t = 0 to the first clock edge, and in the wake bench
+to the second clock edge after EN). The benches are plain ngspice decks
 (`benches/`), the measurements Tcl with tcltest tests (`meas/`, `tests/`).
 
 ## Block diagram
@@ -22,13 +25,14 @@ Every block is a hand-written SPICE subcircuit on the kit's hv MOS, rppd, cap_cm
         NMOS pair + self-cascoded PMOS mirror: I1 = (V_O − V_I)/R0, 0 if < 0      empas_clamp
         copies: I1 → X, 0.6·I1 → DR, I1 → OTA bias, I1 → both follower sinks
                                                              │
- VREF ──► servo OTA (Miller, bias 1.6·I1 + floor) ──► VG ──┬─ M8 (5 units): drain X at VREF
-                                         empas_ota         ├─ M9 (5): replica, follower at 0.6·I1 → DR
-                                                           ├─ M10 (2) under the ramp follower (gate VR)
-                                                           └─ M11 (2) under the pedestal follower (gate VP)
+ VREF ──► servo OTA (Miller, bias 1.6·I1 + floor) ──► VG ──┬─ M8 (10 units of 1/10 um): drain X at VREF
+                                         empas_ota         ├─ M9 (10): replica, follower at 0.6·I1 → DR
+                                                           ├─ M10 (8) under the ramp follower (gate VR)
+                                                           └─ M11 (8) under the pedestal follower (gate VP)
  DR ─► npn13G2 emitter follower ─► VP        VR = VP + ramp (cap_cmim, reset to VP)  empas_ramp
- CLK·EN ─[empas_lvl]─► edge pulse (34 ns) ─► reset;  HOLD, EN ─[empas_lvl]─► reset, power-down
- ISLOPE = 25·(I3 − I4/2) − 25·I4/2  (cascoded followers and mirrors)             empas_quad
+ CLK·EN ─[empas_lvl]─► edge pulse (~36 ns) ─► reset;  HOLD, EN ─[empas_lvl]─► reset, power-down
+ difference diode I3 − 3·I4/4, ×12.5 copy into PO; removal of the rest at PO;
+ only the PMOS cascode from PO reaches ISLOPE (no sink on the pin)               empas_quad
  IBIAS (5 uA, switched by EN), NB, PB, PCAS, 30 nA start-up current              empas_bias
 ```
 
@@ -70,6 +74,8 @@ the schematic until the quad is drawn.
                   # configuration in signoff/
 
 `make blocks` runs the block benches (level shift and clamp, ramp, quad and OTA) at typical.
+`make crossings` runs them once at the crossings of the specification's ranges
+(`crossings/crossings.toml`, outside CI; figures in `doc/notes/crossings.rst`).
 `.ci/run` installs what the project uses and calls `make test`.
 
 ## Tools
@@ -81,8 +87,11 @@ failed is listed in `signoff/pending`.
 
 ## Documents
 
-- `doc/design_review.rst`: the review findings R1 to R10, what was built for each, the run that
-  covers it and what it gave.
+- `doc/design_review.rst`: the review findings (R1 to R19 of the plan's two rounds, S1 from a
+  second reading of the plan, N1 to N4 from the review of the whole-range change), what was built
+  for each, the run that covers it and what it gave.
 - `doc/failures.rst`: each design failure met, its cause and its fix; what is still open.
-- `doc/notes/`: block notes (front end; ramp and level shifter).
+- `doc/notes/`: block notes (front end; quad, OTA and output; ramp and level shifter), the plan
+  of the whole-range change with its review (`whole_range.rst`) and the crossings
+  (`crossings.rst`).
 - `doc/cpu.rst`: wall time of CI and ngspice's CPU time per simulated microsecond.
