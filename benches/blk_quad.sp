@@ -2,7 +2,7 @@ blk_quad: triode quad, servo OTA and output with the front end, a stand-in for t
 * The bias, level shift and clamp are the macro's own blocks, so I1 is the corner's own (R0 and the
 * level shift's k move it). The ramp block is stood in by its pedestal driver (npn13G2 emitter
 * follower on DR, collector held near VP + 0.8 V, emitter sink) and a bench ramp VR = VP + a
-* sawtooth of swing SW (reset 3 ns edge, 30 ns held, then rising until the next edge, 1 us).
+* sawtooth of swing SW (reset 3 ns edge, 16 ns held, then rising until the next edge, 1 us).
 * ISLOPE drives the summing node (R_SUM rppd 20 kOhm, the comparator's gate) with no sense current.
 *
 * Figures (schematic; no locked row):
@@ -15,7 +15,7 @@ blk_quad: triode quad, servo OTA and output with the front end, a stand-in for t
 *                         I1 (and 0.6 of it to the replica, all of it to the OTA's bias) in 1 uA, then 0.1 uA steps
 *   vg_margin             vg_ceil - vg_fs
 *   Transient, last of four cycles, at full scale (_fs) and at 0.5 V (_lo):
-*   istart_X_ua           ISLOPE at the end of the 30 ns reset (the start of the ramp)
+*   istart_X_ua           ISLOPE at the end of the 16 ns reset (the start of the ramp)
 *   idump_X_ua            the dump device's current then: how far the net current into the
 *                         output cascode's source may fall below zero before that node is let go
 *   vpo_min_X             the lowest voltage of that node (PO) over the cycle
@@ -28,7 +28,7 @@ blk_quad: triode quad, servo OTA and output with the front end, a stand-in for t
 .param vinv = 1.0
 .param voutv = 3.3
 .param ix = 0
-.param sw = 0.068
+.param sw = 0.060
 
 VDD avdd 0 {vdd}
 VENA ena 0 {vdd}
@@ -57,7 +57,7 @@ CREF vref 0 10p
 BQC qc 0 v = v(vp) + 0.8
 XQ qc dr vp 0 npn13G2 Nx=1 selft=0
 IQE vp 0 5.5u
-VRMP rmp 0 PULSE({sw} 0 0 3n 967n 30n 1u)
+VRMP rmp 0 PULSE({sw} 0 0 3n 981n 16n 1u)
 BVR vr 0 v = v(vp) + v(rmp)
 
 XOTA  avdd 0 x vref vg ib1 nb ena enb empas_ota
@@ -99,9 +99,9 @@ let b = mean((tw - mt)*(yw - my))/mean((tw - mt)*(tw - mt))
 let dev = abs(yw - my - b*(tw - mt))
 let ipk = y[3999]
 let tl = 100*vecmax(dev)/ipk
-let ist = y[3033]
+let ist = y[3019]
 let idp = 1e6*@n.xquad.xpk.nsg13_hv_pmos[ids]
-let idmp = idp[3033]
+let idmp = idp[3019]
 let vpo = v(xquad.po)
 let vpomin = vecmin(vpo[3000,3999])
 let ig = vecmax(y[3000,3100])
@@ -143,9 +143,9 @@ let b = mean((tw - mt)*(yw - my))/mean((tw - mt)*(tw - mt))
 let dev = abs(yw - my - b*(tw - mt))
 let ipk = y[3999]
 let tl = 100*vecmax(dev)/ipk
-let ist = y[3033]
+let ist = y[3019]
 let idp = 1e6*@n.xquad.xpk.nsg13_hv_pmos[ids]
-let idmp = idp[3033]
+let idmp = idp[3019]
 let vpo = v(xquad.po)
 let vpomin = vecmin(vpo[3000,3999])
 let ig = vecmax(y[3000,3100])

@@ -58,15 +58,15 @@ XKA3 S3 NBW AVSS AVSS sg13_hv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 XKA4 S4 NBW AVSS AVSS sg13_hv_nmos w=1u l=20u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; ~20 nA, equal to XKA3: the two cancel in I3 - I4
 
 * ---- I4 copies and the difference diode
-XP4  P4C D4  AVDD AVDD sg13_hv_pmos w=16u l=8u ng=4 as=3.52p ad=2.72p ps=21.52u pd=14.72u   ; I4 diode, four 4/8 um fingers of I4/4: long and near strong inversion (Vov 0.2 to 0.5 V), so its copies match to ~0.5%
+XP4  P4C D4  AVDD AVDD sg13_hv_pmos w=16u l=8u ng=8 as=3.12p ad=2.72p ps=24u pd=18.72u   ; I4 diode, eight 2/8 um fingers of I4/8: long and near strong inversion, so its copies match to ~0.5%
 XP4C D4  PCAS P4C AVDD sg13_hv_pmos w=8u l=1u ng=4 as=1.76p ad=1.36p ps=12.4u pd=8.16u   ; its cascode: equal Vsd in the I4 copies
-XP4M P4D D4  AVDD AVDD sg13_hv_pmos w=12u l=8u ng=3 as=2.72p ad=2.72p ps=16.72u pd=12.72u   ; 3 I4/4 onto D: three of the diode's four fingers, so PD keeps I4/4 at the ramp's start
-XP4MC D  PCAS P4D AVDD sg13_hv_pmos w=6u l=1u ng=3 as=1.36p ad=1.36p ps=9.36u pd=6.72u   ; its cascode, at XP4C's density
-XP4N P4E D4  AVDD AVDD sg13_hv_pmos w=16u l=8u ng=4 as=3.52p ad=2.72p ps=21.52u pd=14.72u   ; I4 copy for the output's removal
+XP4M P4D D4  AVDD AVDD sg13_hv_pmos w=10u l=8u ng=5 as=2.04p ad=2.04p ps=14.04u pd=14.04u   ; 5 I4/8 onto D: five of the diode's eight fingers, so PD keeps 3 I4/8 at the ramp's start
+XP4MC D  PCAS P4D AVDD sg13_hv_pmos w=5u l=1u ng=5 as=1.02p ad=1.02p ps=8.04u pd=8.04u   ; its cascode, at XP4C's density
+XP4N P4E D4  AVDD AVDD sg13_hv_pmos w=16u l=8u ng=8 as=3.12p ad=2.72p ps=24u pd=18.72u   ; I4 copy for the output's removal, as XP4
 XP4NC NT PCAS P4E AVDD sg13_hv_pmos w=8u l=1u ng=4 as=1.76p ad=1.36p ps=12.4u pd=8.16u   ; its cascode
 XN4C NT  NT  N4   AVSS sg13_hv_nmos w=8u l=1u ng=4 as=1.76p ad=1.36p ps=12.4u pd=8.16u   ; cascode diode over XN4: NT biases the removal's cascodes, so XNO and XNK see about XN4's Vds
 XN4  N4  N4  AVSS AVSS sg13_hv_nmos w=8u l=8u ng=4 as=1.76p ad=1.36p ps=12.4u pd=8.16u   ; I4 diode, four 2/8 um fingers of I4/4: long, near strong inversion, ~1% matching of the removal
-XPD  PDC D   AVDD AVDD sg13_hv_pmos w=4u l=0.5u ng=2 as=0.96p ad=0.76p ps=6.76u pd=4.76u   ; difference diode, two 2/0.5 um fingers, I4/4 (0.12 I1) to I3 - 3 I4/4: small gate area, so D settles after the reset
+XPD  PDC D   AVDD AVDD sg13_hv_pmos w=4u l=0.45u ng=4 as=0.86p ad=0.76p ps=7.72u pd=5.52u   ; difference diode, four 1/0.45 um fingers, 3 I4/8 (0.18 I1) to I3 - 5 I4/8: narrow, short fingers keep D's capacitance (mostly PO's gate and its overlap to PO) small, so D settles after the reset
 XPC  D   PCAS PDC AVDD sg13_hv_pmos w=4u l=1u ng=2 as=0.96p ad=0.76p ps=6.76u pd=4.76u   ; its cascode: PD's Vsd near PO's (gate at PCAS)
 
 * ---- NBW bias line
@@ -74,10 +74,10 @@ XPBW NBW PB  AVDD AVDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 XNBW NBW NBW AVSS AVSS sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u   ; NBW diode: 0.1 uA per um of width
 
 * ---- output
-XPO  PO  D   AVDD AVDD sg13_hv_pmos w=50u l=0.5u ng=25 as=9.8p ad=9.8p ps=61.8u pd=61.8u   ; M = 12.5: 25 fingers against PD's 2, for unit matching
-XPOC ISLOPE PCAS PO AVDD sg13_hv_pmos w=50u l=1u ng=25 as=9.8p ad=9.8p ps=61.8u pd=61.8u   ; output cascode, 25 x 2/1 um, the only device on ISLOPE: saturated for VSUM from 0 to 1.75 V at AVDD 3.0 V
-XNOC PO  NT  NO   AVSS sg13_hv_nmos w=4u l=1u ng=2 as=0.96p ad=0.76p ps=6.76u pd=4.76u   ; removal's cascode: narrow, for PO's capacitance; XNO at XN4's Vds (without it the removal ran 18% high)
-XNO  NO  N4  AVSS AVSS sg13_hv_nmos w=14u l=8u ng=7 as=3.12p ad=2.72p ps=18.92u pd=14.72u   ; removal at PO: 7 fingers of I4/4; with XNK's 4 the removal is 2.75 I4 against PO's 3.125 I4 at the ramp's start, so XPOC starts each cycle at ~4% of the peak
+XPO  PO  D   AVDD AVDD sg13_hv_pmos w=55u l=0.45u ng=55 as=10.5p ad=10.5p ps=77u pd=77u   ; M = 13.75: 55 fingers against PD's 4, for unit matching; 1 um wide, half the overlap on D of 2 um fingers
+XPOC ISLOPE PCAS PO AVDD sg13_hv_pmos w=16u l=0.5u ng=8 as=3.24p ad=3.04p ps=20u pd=19.04u   ; output cascode, 8 x 2/0.5 um, the only device on ISLOPE: a third of the gate on PO of 25 x 2/1 um, so PO follows the ramp's start sooner; saturated for VSUM from 0 to ~1.7 V at AVDD 3.0 V
+XNOC PO  NT  NO   AVSS sg13_hv_nmos w=12u l=1u ng=6 as=2.48p ad=2.28p ps=16.28u pd=14.28u   ; removal's cascode, 6 x 2/1 um for up to ~30 uA at full scale; XNO at XN4's Vds (without it the removal ran 18% high)
+XNO  NO  N4  AVSS AVSS sg13_hv_nmos w=30u l=8u ng=15 as=5.44p ad=5.44p ps=37.44u pd=37.44u   ; removal at PO: 15 fingers of I4/4; with XNK's 4 the removal is 4.75 I4 against XPO's 13.75 x 3 I4/8 = 5.16 I4 at the ramp's start, which leaves the cascode a start current of ~0.41 I4 (~4% of the peak)
 XNKC DK  NT  NKS  AVSS sg13_hv_nmos w=8u l=1u ng=4 as=1.76p ad=1.36p ps=12.4u pd=8.16u   ; dump sink's cascode, as XNOC
 XNK  NKS N4  AVSS AVSS sg13_hv_nmos w=8u l=8u ng=4 as=1.76p ad=1.36p ps=12.4u pd=8.16u   ; dump sink, four fingers: I4, the depth of negative mismatch at PO that XPK holds
 XPK  DK  PCAS PO PO sg13_hv_pmos w=4u l=1u ng=2 as=0.96p ad=0.76p ps=6.76u pd=4.76u   ; dump device: body on its source, so its threshold is below XPOC's; while PO's net current is below I4 it takes nearly all of it and holds PO; small, for PO's capacitance

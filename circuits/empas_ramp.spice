@@ -5,7 +5,7 @@
 * ---- gate-drain overlaps) would otherwise kick NB and PB, which also bias the level shift and
 * ---- the clamp, and show up as a glitch in I1 at every clock edge
 XRNB NB NBF AVSS rppd w=0.5u l=40u b=3   ; ~200 kOhm
-XCNB NBF AVSS cap_cmim w=18u l=18u   ; ~0.5 pF: 100 ns, far above the 20 to 50 ns edges and far below the 5 us wake-up
+XCNB NBF AVSS cap_cmim w=18u l=18u   ; ~0.5 pF: 100 ns, far above the 10 to 25 ns pulse and far below the 5 us wake-up
 XRPB PB PBF AVSS rppd w=0.5u l=40u b=3   ; ~200 kOhm
 XCPB PBF AVDD cap_cmim w=18u l=18u   ; ~0.5 pF to AVDD (PB's reference)
 
@@ -22,7 +22,7 @@ XPC  VC ENB AVSS AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68
 * ---- ramp
 XMI1 MI PBF AVDD AVDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; Ir: two PB units in series = 0.5 uA, > 1.5 V of headroom over VR
 XMI2 VR PBF MI AVDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; second unit of the series pair
-XCR  VR VP cap_cmim w=73u l=62u                                                              ; 6.8 pF: swing = 0.5 uA * 0.97 us / 7.1 pF ~ 68 mV, which takes M10 from the 60 mV pedestal to ~VREF past the follower Vgs change (peak ~40 uA at full scale); l tunes the swing
+XCR  VR VP cap_cmim w=73u l=72u                                                              ; 7.9 pF: swing = 0.5 uA * 0.98 us / 8.2 pF ~ 60 mV, which takes M10 from the ~50 mV pedestal to ~VREF at MIM bcs (the triode bends most past VREF) and ~10% short of it at MIM wcs; l tunes the swing
 XSW  VR RST VP AVSS sg13_hv_nmos w=6u l=0.45u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u     ; reset switch: ~0.4 kOhm, tau ~3 ns with CR, settled within a 20 ns pulse
 XDR  VR RSTD VR AVSS sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u    ; dummy, half of XSW: takes back the charge XSW leaves on VR
 XDP  VP RSTD VP AVSS sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u    ; dummy, half of XSW, on the VP side
@@ -30,8 +30,8 @@ XDP  VP RSTD VP AVSS sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u p
 * ---- edge delay: DL precharged high while CKA is low, discharged by 2 uA once CKA rises
 XPX  DL CKA AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; precharge within the 500 ns low phase
 XNX  DL CKA XM AVSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; switch of the starved pull-down
-XNM  XM NBF AVSS AVSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; 2 NB units = 2 uA: sets the delay with CX
-XCX  DL AVSS cap_cmim w=4.2u l=4.2u                                                           ; 26.5 fF (+ ~13 fF of gates and junctions): ~32 ns to mid-rail at 2 uA
+XNM  XM NBF AVSS AVSS sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u        ; 4 NB units = 4 uA: sets the delay with CX, ~16 ns (10 to 25 ns over the corners): the ramp starts sooner after the edge, so the output mirror has settled by 10% of the cycle
+XCX  DL AVSS cap_cmim w=4.2u l=4.2u                                                           ; 26.5 fF (+ ~13 fF of gates and junctions): ~16 ns to mid-rail at 4 uA
 XPXN XN DL AVDD AVDD sg13_hv_pmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u      ; trip detector, PMOS 3x the NMOS: trips near AVDD/2; 1 um long limits the crowbar
 XNXN XN DL AVSS AVSS sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       ; as XPXN; XN rises once DL falls below ~AVDD/2
 XCXN XN AVSS cap_cmim w=4.2u l=4.2u                                                          ; 26.5 fF, ~3x the gates and junctions on XN: the trip settles in ngspice at ff_cold
