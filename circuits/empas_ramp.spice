@@ -32,9 +32,9 @@ XPX  DL CKA AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u 
 XNX  DL CKA XM AVSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; switch of the starved pull-down
 XNM  XM NBF AVSS AVSS sg13_hv_nmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u        ; 4 NB units = 4 uA: sets the delay with CX, ~16 ns (10 to 25 ns over the corners): the ramp starts sooner after the edge, so the output mirror has settled by 10% of the cycle
 XCX  DL AVSS cap_cmim w=4.2u l=4.2u                                                           ; 26.5 fF (+ ~13 fF of gates and junctions): ~16 ns to mid-rail at 4 uA
-XPXN XN DL AVDD AVDD sg13_hv_pmos w=1.5u l=1u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u      ; trip detector, PMOS 3x the NMOS: trips near AVDD/2; 1 um long limits the crowbar
-XNXN XN DL AVSS AVSS sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u       ; as XPXN; XN rises once DL falls below ~AVDD/2
-XCXN XN AVSS cap_cmim w=4.2u l=4.2u                                                          ; 26.5 fF, ~3x the gates and junctions on XN: the trip settles in ngspice at ff_cold
+XPXN XN DL AVDD AVDD sg13_hv_pmos w=1.5u l=0.45u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u     ; trip detector, PMOS 3x the NMOS: trips near AVDD/2; short, for little gate-drain overlap back into DL
+XNXN XN DL AVSS AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; as XPXN; XN rises once DL falls below ~AVDD/2
+XCXN XN AVSS cap_cmim w=6u l=6u                                                              ; ~54 fF, several times the gates and junctions on XN: the detector's output outweighs its coupling back into the high-impedance DL, so the trip settles in ngspice (ff_cold, mismatch samples)
 
 * ---- CKN = not CKA
 XPCK CKN CKA AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; small inverter, one gate of load

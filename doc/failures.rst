@@ -305,3 +305,21 @@ Not yet fixed: PD's current at the start sets both D's speed (ff_cold wants I4/2
 offset at full scale (the samples want 3 I4/8 or less). What is left to try is a faster D at the
 same standing current: less of PO's swing on D (a regulated cascode at PO), or a start current
 above 4% of the peak, which the output from 0 V does not allow.
+
+Taken in the end: attempt 3, on the tree without the 2 pF capacitor on VP (removed before for
+ss_cold; attempt 3 had it). ``sim transfer``: tlin_pct 2.73 (tt), 2.28 (ss_cold), 1.65 (ff_hot),
+2.12 (ss_hot), 3.39 (ff_cold); ``sim transfer tt --samples 10``: 2.58 to 2.97%. The row stays
+open at ff_cold alone, at 3.39% of peak.
+
+Stall in a mismatch sample at tt
+--------------------------------
+Seen: the sign-off run of the tree before attempt 3 was taken: ``transfer`` at tt, sample 9
+(seed 9), stopped at 73.24 us, 37 ns after a clock edge, "Timestep too small" named in
+xramp.xqf, with the 26.5 fF on the detector's output in place. Cause: the edge delay's trip, as in
+the stall entry above; that capacitor made it rarer, not impossible. Tried on that sample's deck:
+the detector at 0.45 um instead of 1 um, or its output capacitor at 6 x 6 um, or both: each runs to
+the end (tlin_pct 2.97, 2.95, 2.97). Attempt 3's edge delay at 4 uA (XNM 4/4 um), which moves DL through the trip
+twice as fast, let that sample run to its end (``sim transfer tt --samples 10``, tlin_pct 2.97),
+but the sign-off run of that tree stopped ``tran`` at ff_cold at 84.22 us, 18 ns after an edge,
+the same way. The three changes above, tried on that deck, each ran it to its end (ipk_fs_ua 43.59,
+43.26, 43.55). Fix: both, the detector at 0.45 um and ~54 fF (cap_cmim 6 x 6 um) on its output.

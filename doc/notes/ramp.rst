@@ -211,6 +211,17 @@ Made after the block bench, from runs of the macro (doc/failures.rst gives the r
   NBF and PBF, which bias XMS, XNM, XMF and the Ir pair: the reset edges had kicked the shared
   lines, and with them I1, at every clock edge.
 
+* For the ramp linearity at the VOUT - VIN = 0.5 V point (doc/notes/quad.rst, "The ramp's
+  start"): ``XNM`` is 4/4 um (four NB units, 4 uA), which halves the edge delay: the reset pulse
+  is ~16 ns instead of ~34 ns, so the ramp starts sooner after the edge. That is below the plan's
+  20 to 50 ns; the switch's time constant with CR (~3 ns) still settles five times over within
+  it. ``XCR``'s l is 72 um (~7.9 pF, a swing of ~60 mV at tt), so that the ramp branch's Vds ends
+  near VREF at MIM bcs instead of ~4 mV past it.
+* ``XCXN`` on the detector's output (section "The npn at -40 C" below) is ~54 fF (6 x 6 um) and
+  the detector ``XPXN``/``XNXN`` is 0.45 um long: with 26.5 fF and 1 um the trip still stopped
+  ngspice once in a mismatch sample at tt and once in ``tran`` at ff_cold (doc/failures.rst,
+  "Stall in a mismatch sample at tt").
+
 The figures in the sections above are those of the block bench before these changes.
 
 The reset glitch in ISLOPE
