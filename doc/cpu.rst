@@ -24,9 +24,15 @@ The plan held at up to 2 s/us and the review's budget at up to 5 s/us: the macro
 CI
 --
 
-``bash .ci/run`` on a clean clone, with an empty HOME: ``make test`` took 730 s of wall time
-(the 151 measurement tests take ~12 s; ``signoff run signoff/empas.toml`` the rest). The sign-off
-run before it, in the work tree, took 11 min 34 s of wall time and 77 min of CPU: the transfer
-bench at three corners and ten mismatch samples (13 runs of 100 us), tran at three corners, wake
-(four transients, 44 us) at three corners, servo and supply, and the planted fault's reruns of
-the servo bench at three corners. On a 2-core machine the same run would take roughly 40 minutes.
+``bash .ci/run`` on a clean clone (with shared/ beside it and an empty HOME), on the tree of
+2026-12-22: ``make test`` took 696 s of wall time on 8 cores (the 157 measurement tests take
+~12 s; ``signoff run signoff/empas.toml`` ~12.5 min, its spec group 744 s in the run before;
+``signoff run signoff/empas_quad.toml`` seconds, since the drawn core has no layout yet). The spec
+group now has five corners: the transfer bench at five corners and ten mismatch samples (15 runs
+of 100 us), tran at five corners, wake (four transients, 44 us) at five, servo and supply, and
+the planted fault's reruns of the servo bench at five corners. That is within the plan's 30
+minutes on 8 cores; on a 2-core machine the same run would take roughly an hour.
+
+The first cut's CI, with three corners, took 730 s of ``make test`` on a clean clone: the two
+added corners cost less than their share because the quad's wider devices and the faster edge
+delay let ngspice take longer steps.

@@ -1,10 +1,15 @@
 Design review
 =============
 
-The plan's review found R1 to R10 (failing case, severity and the plan's fix as in the
-specification's review). This table keeps, for each, what was built, the run that covers it and
-what that run gave. All figures are from the schematic (kit devices with junction areas and
-estimated wire loads; nothing is drawn yet). ``sim BENCH CORNER`` is
+The plan's review found R1 to R10 in its first round and R11 to R19 in its second, on the first
+cut run over the whole range (failing case, severity and the plan's fix as in the specification's
+review). S1 is a case from a second reading of the plan, and N1 to N4 are the findings of one fresh
+reviewer on the whole-range change before it was built (doc/notes/whole_range.rst). This table
+keeps, for each, what was built, the run that covers it and what that run gave. All figures are
+from the schematic (kit devices with junction areas and estimated wire loads; nothing is drawn
+yet). The five corners are tt, ss_cold, ff_hot, ss_hot and ff_cold, in that order where five
+figures are given. Rows R1 to R10 keep the first cut's figures (three corners); the whole-range
+change moved several of them, and rows R11 on, the README and the notes give the present ones. ``sim BENCH CORNER`` is
 ``signoff sim signoff/empas.toml BENCH --corner CORNER``; ``run`` is the whole
 ``signoff run signoff/empas.toml`` of CI (its figures are in build/signoff/empas/report.json and
 in the README's table).
@@ -63,8 +68,8 @@ in the README's table).
      - ``sim blk_quad`` at ss_cold (-40 C), tt and ff_hot (125 C) printing Vds9 and Vds11;
        transfer tlin and peak at ss_cold and ff_hot in ``run``
      - Vds11 = 57.7 / 58.5 / 59.3 mV at full scale and 52.9 / 54.2 / 55.8 mV at I1 = 2.2 uA
-       (ss_cold / tt / ff_hot), within 0.7 mV of the replica's Vds9. The runs at 125 C on other
-       corners were not made
+       (ss_cold / tt / ff_hot), within 0.7 mV of the replica's Vds9. At 125 C on the slow corner:
+       ss_hot, a locked corner since R11
    * - R5
      - the difference mirror falls to zero at every reset and recovers slowly: 4.6 to 6.1% of
        peak at ff_hot
@@ -97,7 +102,9 @@ in the README's table).
        run below
      - ``sim blk_quad ff_hot --at vdd=3.0`` (outside CI, bench I1 = 10 uA)
      - VG reaches 2.94 V with Vds8 = 101.9 mV (1.9% low) at AVDD 3.0 V: the OTA runs out of
-       headroom there; at ff_hot, AVDD 3.6 V, VG = 3.01 V and Vds8 = 100.05 mV. Open
+       headroom there; at ff_hot, AVDD 3.6 V, VG = 3.01 V and Vds8 = 100.05 mV. Closed by R11 and
+       R13 (wider triode devices, the OTA's ceiling); the crossing ff, 125 C, AVDD 3.0 V is in
+       doc/notes/crossings.rst
    * - R9
      - power-down: 0.36 uA through the bench's 10 MOhm and 0.34 to 0.7 uA of CLK switching
      - major
@@ -115,3 +122,110 @@ in the README's table).
      - settle_pct 0.09 / 0.02 / 0.18% of FS (tt / ss_cold / ff_hot; ``sim transfer``), within
        0.2%; the clamp point comes from the nearest point and holds 14 us, as the servo runs on
        its floor current there
+   * - R11
+     - the first cut at ss, 125 C, AVDD 3.0 V: VG on the rail, Vds8 120 mV, peak 27.4 uA, ramp
+       linearity 5.9%
+     - blocker
+     - corner ss_hot locked; every triode device widened (M8, M9 ten 1/10 um units, M10, M11
+       eight) and the OTA's bias, tail and load five times wider (doc/notes/quad.rst)
+     - every locked row at ss_hot; ``sim blk_quad ss_hot``
+     - ``run`` at ss_hot: slope_linearity 1.33% of FS, ramp_linearity 1.47%, function 35.6 uA, servo 69.4 deg, wake 1.20%; ``sim blk_quad ss_hot``: VG 1.95 V at full scale against a ceiling of 2.60 V
+   * - R12
+     - zero sense current: the NMOS removal sink on ISLOPE leaves saturation below VSUM ~0.15 V;
+       ramp linearity 3.06 / 4.43% (tt / ff_hot), ISLOPE 2.7 uA at each cycle's start
+     - blocker
+     - no device sinks from the pin: the removal is made at the output cascode's source PO, where
+       an NMOS has > 1.5 V of headroom; every macro bench runs with zero sense current (tran: a 0
+       to 40 uA sawtooth)
+     - transfer at zero sense current, every corner; tran
+     - ``run``: ramp_linearity 2.82 / 2.59 / 1.75 / 1.47 / 3.34% (ff_cold open, R14), clamp 0.0009 / 0.0006 / 0.0008 / 0.0006 / 0.0011% of FS, all with no sense current; ISLOPE starts each cycle at the designed ~4% of the peak
+   * - R13
+     - the VG ceiling is the OTA's linear range: its 8/4 um load at 1.6 I1 leaves saturation 0.6
+       to 0.9 V below AVDD
+     - blocker
+     - the OTA's load, tail and bias diode five 8/4 um fingers (same currents); the quad bench
+       finds the ceiling (the highest VG with Vds8 within 0.2% of VREF) by raising its I1
+     - ``sim blk_quad`` at every corner (vg_ceil, vg_margin)
+     - ``sim blk_quad``: ceiling 2.63 / 2.14 / 3.06 / 2.60 / 2.28 V, margin 1.19 / 0.79 / 1.34 / 0.65 / 1.06 V, positive at every corner
+   * - R14
+     - the overdrive spans 16 to 19x; width and window must be chosen as a pair; a wider M8 nears
+       saturation at ff_cold, 0.2 V
+     - major
+     - width from ss_hot against the ceiling (ten units), window kept at the 0.6 VREF pedestal
+       with the branches doubled and the output ratio at 13.75; OTA Cc 4 pF and degenerated
+       input pair for the wider M8
+     - corner ff_cold locked; transfer and servo at ss_hot and ff_cold
+     - ``run``: servo_stability 62.4 / 56.2 / 63.9 / 69.4 / 46.9 deg (ff_cold lowest); ramp_linearity at ff_cold 3.34% of peak: open, on signoff/pending after three recorded attempts (doc/failures.rst)
+   * - R15
+     - the ramp's swing is Ir T / C, not set from VREF; at MIM bcs the window widens
+     - major
+     - not built: an end loop (S3 against X at each edge) was built and withdrawn, its offset
+       spreading the peak 28 to 58 uA over mismatch samples and its preset missing wake at
+       ss_hot and ff_cold (doc/failures.rst); on signoff/pending as ramp_swing_vref
+     - transfer at ff_cold; wake at every corner
+     - open: signoff/pending (ramp_swing_vref)
+   * - R16
+     - an output cascode carrying I3 - I4 has a designed zero at reset and restarts late
+     - major
+     - the removal one finger short: the cascode starts each cycle at ~4% of the peak, and a dump
+       path (XPK/XNK) holds its source node PO when the net current is negative
+     - ``sim blk_quad`` at every corner (ioff, vpo_min), over ten mismatch samples at tt
+     - ``sim blk_quad``: PO's lowest voltage 2.61 / 2.37 / 2.81 / 2.21 / 2.97 V (it never collapses); the output's start 5.8 / 6.3 / 6.8 / 6.5 / 5.8% of the peak at full scale, above the ~4% designed: the start near zero is open
+   * - R17
+     - the drawn core's row (slope against I1) could hardly fail
+     - major
+     - the core's row is now ramp linearity in time (locked); the drawn core and its bench are
+       not built yet: signoff/empas_quad.toml runs with no layout and its rows are pending
+     - ``signoff run signoff/empas_quad.toml``
+     - SIGNOFF OPEN: core_ramp_linearity and its mismatch row pending (not built)
+   * - R18
+     - the tran peak was each cycle's maximum, the reset glitch after the edge
+     - minor
+     - the ramp's peak is read before the reset (cycle::rampend: the largest sample of the
+       cycle's last 10%), in tran, transfer's full scale and tlin; the clamp point still counts
+       any current of the cycle
+     - tran at every corner; tests cycle-5.3 to 5.6, post_tran-1.5, post_transfer-1.7 (a glitch
+       twice the ramp's height after each edge)
+     - ``run``: function 39.6 / 34.6 / 43.8 / 35.6 / 43.5 uA (ramp read before the reset); the tests pass
+   * - R19
+     - ff, -40 C: the transient stops with a timestep too small named in the npn13G2
+     - major
+     - cause: the edge delay's trip detector output XN (too little capacitance against its
+       Miller coupling into the high-impedance DL), not the npn; a 26.5 fF cap_cmim on XN
+     - every bench at ff_cold
+     - ``run``: every bench runs to its end at ff_cold and over the ten samples at tt (ff_cold: slope_linearity 0.43%, wake 0.18%, function 43.5 uA); three stalls of the same kind met on the way, the last two in a mismatch sample and in tran at ff_cold, each fixed at the detector (doc/failures.rst)
+   * - S1
+     - (second reading of the plan) zero sense current: both permitted output schemes need a sink
+       at ISLOPE, which cannot hold near 0 V (16 uA at VSUM = 17 mV in one case)
+     - blocker
+     - as R12: the difference is formed at the cascode's source; transfer runs with no sense
+       current
+     - transfer at every corner with zero sense current
+     - as R12
+   * - N1
+     - (review of the whole-range change) the end loop from a fixed preset does not settle by
+       EN + 5 us
+     - major
+     - confirmed in ``sim wake`` (3.80% at ss_hot, 2.24% at ff_cold with the loop); the loop was
+       withdrawn (R15)
+     - wake at every corner
+     - ``run`` (open-loop ramp): wake 0.18 / 0.01 / 0.21 / 1.20 / 0.18%
+   * - N2
+     - a ratio of 40 on a 0.3 I1 pedestal raises the output's AVDD current past 280 uA
+     - major
+     - ratio 13.75 with the 0.6 VREF pedestal kept (the branches doubled instead)
+     - supply at tt
+     - ``run``: supply_current 222.5 uA at tt
+   * - N3
+     - the plan gave M9 as ten units and as eight
+     - minor
+     - M9 ten units with the pedestal at 0.6 VREF; the plan's text corrected
+     - ``sim tran`` (peak at every corner)
+     - see R11 and R14
+   * - N4
+     - "40 x I4/2" read as the whole removal would leave 60 uA at reset
+     - minor
+     - the plan now says that the difference diode carries I3 - I4/2 (built: I3 - 5 I4/8 with the
+       removal at PO); the quad bench prints the start current
+     - ``sim blk_quad`` (ioff)
+     - see R16

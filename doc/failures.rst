@@ -308,8 +308,10 @@ above 4% of the peak, which the output from 0 V does not allow.
 
 Taken in the end: attempt 3, on the tree without the 2 pF capacitor on VP (removed before for
 ss_cold; attempt 3 had it). ``sim transfer``: tlin_pct 2.73 (tt), 2.28 (ss_cold), 1.65 (ff_hot),
-2.12 (ss_hot), 3.39 (ff_cold); ``sim transfer tt --samples 10``: 2.58 to 2.97%. The row stays
-open at ff_cold alone, at 3.39% of peak.
+2.12 (ss_hot), 3.39 (ff_cold); ``sim transfer tt --samples 10``: 2.58 to 2.97%. With the edge
+delay's detector changed after it (next entry), the sign-off run of 2026-12-22 gives 2.82 / 2.59 /
+1.75 / 1.47 / 3.34% (tt / ss_cold / ff_hot / ss_hot / ff_cold) and 2.71 to 2.97% over the ten
+samples at tt. The row stays open at ff_cold alone, at 3.34% of peak.
 
 Stall in a mismatch sample at tt
 --------------------------------

@@ -153,7 +153,7 @@ The plan proposed a narrower window (pedestal 0.75 VREF, output ratio 40). It wa
   Vds8/Vov 0.39), which bends the ramp more; the figures below show what that costs.
 
 The pedestal stays at 0.6 VREF (M9 ten units at 0.6 I1), so the ramp's swing of the first cut
-(~68 mV at tt) still fits the window.
+(~68 mV at tt; ~60 mV since CR's l is 72 um) still fits the window.
 
 The ramp's start
 ----------------
@@ -200,7 +200,10 @@ about half its slope until ~15% of the cycle. PD at 3 I4/8 holds the samples (``
 The tree takes that last form: every change above with PD at 3 I4/8 (XP4 and XP4N eight 2/8 um
 fingers, XP4M five, XNO fifteen). On the tree, with the edge delay's detector capacitor: ``sim
 transfer`` tlin_pct 2.73 (tt), 2.28 (ss_cold), 1.65 (ff_hot), 2.12 (ss_hot), 3.39 (ff_cold);
-``sim transfer tt --samples 10``: 2.58 to 2.97%. The row stays open at ff_cold alone
+``sim transfer tt --samples 10``: 2.58 to 2.97%. After the ramp block's last change (its edge
+delay's detector), the sign-off run of 2026-12-22: 2.82 / 2.59 / 1.75 / 1.47 / 3.34% (tt /
+ss_cold / ff_hot / ss_hot / ff_cold), 2.71 to 2.97% over the ten samples at tt. The row stays open
+at ff_cold alone
 (signoff/pending; doc/failures.rst, "Ramp linearity at the 0.5 V point: the difference node's
 start").
 
@@ -234,8 +237,8 @@ Quad bench
 ----------
 
 ``blk_quad`` instantiates the macro's own bias, level shift and clamp, so I1 is the corner's own,
-with the ramp block stood in by its pedestal driver and a bench ramp (VR = VP + a 68 mV sawtooth,
-3 ns reset edge, 30 ns held). It prints I1, VG and the triode Vds at full scale and at 0.5 V, M8's
+with the ramp block stood in by its pedestal driver and a bench ramp (VR = VP + a 60 mV sawtooth,
+3 ns reset edge, 16 ns held). It prints I1, VG and the triode Vds at full scale and at 0.5 V, M8's
 overdrive and Vds8/Vov at 0.5 V, the ceiling and the margin, and from a four-cycle transient at
 each point: the start current, the dump's current, PO's lowest voltage, the glitch, the peak, the
 ramp linearity and the offset. Its figures at the five corners are in the table below.
@@ -243,78 +246,52 @@ ramp linearity and the offset. Its figures at the five corners are in the table 
 Figures
 -------
 
-Quad bench, ``sim blk_quad CORNER`` (schematic; I1 from the corner's own front end; the ramp a
-68 mV bench sawtooth):
+Quad bench, ``sim blk_quad CORNER`` on the final tree (schematic; I1 from the corner's own
+front end; the ramp a 60 mV bench sawtooth with a 16 ns reset):
 
 =========================  ======  =======  =======  =======  =======
 figure                     tt      ss_cold  ff_hot   ss_hot   ff_cold
 =========================  ======  =======  =======  =======  =======
-i1_fs_ua                   10.03   9.20     10.85    10.68    9.35
-vg_fs (V)                  1.442   1.355    1.719    1.952    1.215
-vg_ceil (V)                2.632   2.142    3.063    2.604    2.278
-vg_margin (V)              1.190   0.787    1.344    0.651    1.063
-i1_lo_ua (0.5 V)           2.25    2.05     2.45     2.39     2.10
-vov_lo (V)                 0.298   0.266    0.375    0.396    0.254
-vds8_vov_lo                0.335   0.376    0.267    0.252    0.394
-vds9_lo_mv (pedestal)      52.4    50.6     54.7     54.4     50.3
-tlin_lo_pct                1.28    1.61     2.84     2.78     1.69
-tlin_fs_pct                0.31    0.06     0.39     0.48     0.13
-ioff_lo_pct (start)        3.2     5.1      3.1      2.5      5.2
-ioff_fs_pct (start)        3.5     3.8      3.6      3.4      3.9
-idump_lo_ua                1.06    0.96     1.16     1.12     0.99
-vpo_min_lo (V)             2.63    2.39     2.83     2.22     3.00
-iglitch_fs_ua / ipk_fs_ua  40.0/36.8  38.8/35.1  38.8/36.7  37.9/35.6  40.2/36.0
+i1_fs_ua                   10.03    9.20     10.85    10.67    9.35
+vg_fs                      1.442    1.355    1.719    1.952    1.215
+vg_ceil                    2.632    2.142    3.063    2.604    2.278
+vg_margin                  1.190    0.787    1.344    0.651    1.063
+i1_lo_ua                   2.25     2.05     2.45     2.39     2.10
+vov_lo                     0.298    0.266    0.375    0.396    0.254
+vds8_vov_lo                0.335    0.376    0.267    0.252    0.394
+vds9_lo_mv                 52.4     50.6     54.7     54.4     50.3
+tlin_lo_pct                1.13     1.08     0.81     0.72     1.21
+tlin_fs_pct                1.42     0.49     2.26     0.48     2.76
+ioff_lo_pct                6.7      7.8      8.1      6.7      8.0
+ioff_fs_pct                5.8      6.3      6.8      6.5      5.8
+idump_lo_ua                1.02     0.91     1.14     1.09     0.94
+vpo_min_lo                 2.61     2.37     2.81     2.21     2.97
+iglitch_fs_ua              39.4     38.2     38.4     37.2     39.8
+ipk_fs_ua                  35.9     34.3     36.0     34.7     35.4
 =========================  ======  =======  =======  =======  =======
+
+ioff is the best-fit line's value at the ramp's start in % of the peak: the designed start
+current (0.41 I4, ~4%) plus the paths' offset and the line's extrapolation over the first 10%;
+it is above the ~4% aimed at, and the output's start near zero stays open.
 
 The ceiling at ss_cold (2.14 V at AVDD 3.0 V) is lower than at ss_hot: cold, the OTA's DC gain
 runs out first (the 0.2% test is met by its finite gain, not by the load leaving saturation).
 The margin is positive at every corner. At ss_hot a full-scale I1 of 11.5 uA (R0 at its lowest
 with the level shift's spread) would put VG near 2.05 V, still ~0.55 V below the ceiling.
 
-Macro, on the committed tree (schematic; the ramp block's end loop applied from its designer's
-patch): ``sim transfer``, ``sim tran``, ``sim servo``, ``sim wake``, ``sim supply`` at each corner
-(figures below). The rows still missed are the ramp
-linearity at ss_cold (3.13%, the 0.5 V point), the slope linearity at ss_hot (5.13%, with the
-end loop not settled at the point after the largest step: settle_pct 2.35%), everything at
-ff_cold (the npn13G2 stall in the ramp block), the wake rows at tt, ss_cold and ff_cold (the
-transient's operating point fails in the ramp block's npn13G2 with the end loop in; without it
-``sim wake tt`` gives err_pct 0.13, startup_us 1.80), and the ramp linearity over ten mismatch
-samples at tt (3.50, 3.72 and 4.17% in three samples, two samples stalled in the npn13G2).
+Macro, the sign-off run of 2026-12-22 (``signoff run signoff/empas.toml``, schematic; the ramp
+open-loop, Ir T / C), five figures in the order tt / ss_cold / ff_hot / ss_hot / ff_cold:
 
-=========================  ======  =======  =======  =======  ==========
-figure                     tt      ss_cold  ff_hot   ss_hot   ff_cold
-=========================  ======  =======  =======  =======  ==========
-transfer.lin_pctfs         0.84    0.29     2.85     5.13     stalls
-transfer.tlin_pct          2.44    3.13     1.72     2.89     stalls
-transfer.ineg_pctfs        0.0013  0.0017   0.0021   0.0014   stalls
-transfer.settle_pct        0.84    0.41     2.10     2.35     stalls
-transfer.fs_ua             41.5    37.9     44.5     43.8     stalls
-tran.ipk_fs_ua             40.5    37.2     43.2     42.4     stalls
-servo.pm_deg               62.4    56.2     63.9     69.4     46.9
-wake.err_pct               fails   fails    2.00     1.64     fails
-wake.startup_us            fails   fails    1.71     1.23     fails
-supply.iavdd_ua            217.7   -        233.0    -        -
-supply.ipd_ua              0.003   -        0.035    -        -
-=========================  ======  =======  =======  =======  ==========
+* transfer.lin_pctfs 0.50 / 0.47 / 0.70 / 1.33 / 0.43; tlin_pct 2.82 / 2.59 / 1.75 / 1.47 / 3.34 (ff_cold open); ineg_pctfs 0.0009 / 0.0006 / 0.0008 / 0.0006 / 0.0011
+* ten mismatch samples at tt: lin_pctfs 0.38 to 0.63, tlin_pct 2.71 to 2.97, ineg_pctfs 0.0008 to 0.0010
+* tran.ipk_fs_ua 39.6 / 34.6 / 43.8 / 35.6 / 43.5; servo.pm_deg 62.4 / 56.2 / 63.9 / 69.4 / 46.9
+* wake.err_pct 0.18 / 0.01 / 0.21 / 1.20 / 0.18; wake.startup_us 1.80 / 1.62 / 1.70 / 1.22 / 1.80
+* supply.iavdd_ua 222.5 (tt); supply.ipd_ua 0.034 (ff_hot)
 
-"stalls": timestep too small in the ramp block's npn13G2 (transfer at 53 us, tran at 30 us).
-"fails": the wake transient's operating point fails in the same device.
+Earlier trees of this block, with the ramp block's end loop in (since withdrawn: doc/notes/ramp.rst,
+"The swing and VREF"), missed wake and the mismatch samples and stalled at ff_cold; their figures
+are in doc/failures.rst.
 
-The same benches on a copy of this tree with the ramp block as it was before its end loop (the
-swing set by Ir T/C, ~68 mV, which suits the 0.6 VREF pedestal), to separate this block's figures
-from the end loop's settling and its comparison offset: ``sim transfer`` tt: lin_pctfs 0.46,
-tlin_pct 2.61, ineg_pctfs 0.0014; ss_cold: 0.48, 3.06, 0.0014; ss_hot: 1.15, 2.55, 0.0017;
-ff_hot: 0.92, 1.72, 0.0022. ``sim transfer tt --samples 10``: every sample holds (lin_pctfs 0.37
-to 0.59, tlin_pct 2.44 to 2.90, ineg_pctfs 0.0013 to 0.0016). ``sim wake``: tt err_pct 0.13,
-startup_us 1.80; ss_cold 0.13, 1.61; ff_cold stalls in the npn13G2 collector clamp at 6.2 us.
-With the end loop in, the ten samples' full-scale peaks spread from 28 to 58 uA (the loop's
-comparison offset moves the ramp's end), which widens the window and gives the three samples
-that miss the ramp linearity.
-
-The ramp linearity at ss_cold (3.06 and 3.13%) is the one figure of this block still missed; it
-comes from the VOUT - VIN = 0.5 V point, where the cycle's start lags (-0.3 uA at 10% of the
-cycle) and the triode bends the end (-0.2 uA at 90%), with Vov = 0.27 V.
-
-The planted fault ota_rz_short (Rz at 15 um) still fails the servo row with this OTA: ``sim
-servo`` on a patched copy gives pm_deg -23.5 (tt), -48.6 (ss_cold), 10.5 (ff_hot), 20.0 (ss_hot),
--49.1 (ff_cold).
+The planted fault ota_rz_short (Rz at 15 um) still fails the servo row with this OTA: the
+sign-off run's fault rerun gives pm_deg -23.5 (tt), -48.6 (ss_cold), 10.5 (ff_hot), 20.0
+(ss_hot), -49.0 (ff_cold).

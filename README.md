@@ -38,34 +38,55 @@ to the second clock edge after EN). The benches are plain ngspice decks
 
 ## Results
 
-The sign-off run of CI (`signoff run signoff/empas.toml`, kind models): every figure below is from
-the schematic (transistors with junction areas and estimated wire loads, no layout), at the
-corners of the locked limits: tt (27 C, 3.3 V), ss_cold (−40 C, 3.0 V), ff_hot (125 C, 3.6 V).
-Rows not met stand in `signoff/pending` with their reasons.
+The sign-off run of CI (`signoff run signoff/empas.toml`, kind models) of 2026-12-22, on the committed
+circuits: every figure below is from the schematic (transistors with junction areas and estimated
+wire loads, no layout), at the five corners of the locked limits: tt (27 C, 3.3 V), ss_cold
+(−40 C, 3.0 V), ff_hot (125 C, 3.6 V), ss_hot (125 C, 3.0 V, R0 low, MIM high) and ff_cold
+(−40 C, 3.6 V, R0 high, MIM low). The benches drive ISLOPE with no sense current, except tran's
+0 to 40 uA sawtooth. Rows not met stand in `signoff/pending` with their reasons.
 
-Run: `signoff run signoff/empas.toml` of 2026-12-21 on the committed circuits, schematic.
-
-| row | limit | tt | ss_cold | ff_hot | 10 mismatch samples at tt | status |
-|---|---|---|---|---|---|---|
-| slope_linearity (transfer.lin_pctfs) | ≤ 5% of FS | 0.78 | 0.86 | 1.36 | 0.76 to 1.01 | met (schematic) |
-| slope_linearity_stretch | ≤ 2.5% of FS | 0.78 | 0.86 | 1.36 | | met (stretch) |
-| ramp_linearity (transfer.tlin_pct) | ≤ 3% of peak | 1.58 | 1.08 | 2.05 | 1.18 to 2.03 | met (schematic) |
-| clamp (transfer.ineg_pctfs) | < 1% of FS | 0.32 | 0.57 | 0.37 | 0.21 to 0.57 | met (schematic) |
-| wake (wake.err_pct), HOLD from the bench | ≤ 2% | 0.06 | 0.004 | 0.31 | | met (schematic, no sequencer yet) |
-| startup (wake.startup_us) | ≤ 2 us | 1.52 | 1.73 | 1.12 | | met (schematic) |
-| pd_current (supply.ipd_ua) | ≤ 0.5 uA | | | 0.032 | | met (schematic) |
-| supply_current (supply.iavdd_ua) | ≤ 280 uA | 219.5 | | | | met (schematic) |
-| function_typical (tran.ipk_fs_ua) | 36 to 44 uA | 41.7 | | | | met (schematic) |
-| function (tran.ipk_fs_ua) | 28 to 52 uA | 41.7 | 37.1 | 44.4 | | met (schematic) |
-| servo_stability (servo.pm_deg) | ≥ 45 deg | 62.3 | 60.3 | 65.0 | | met (schematic) |
-| model_agreement, boost_compensated, boost_uncompensated | | | | | | pending: model not built |
-| sequencer_bench, sequencer_reset, sequencer_routed, sequencer_slack | | | | | | pending: sequencer not built |
+| row (figure) | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | 10 mismatch samples at tt | status |
+|---|---|---|---|---|---|---|---|---|
+| slope_linearity (transfer.lin_pctfs) | ≤ 5% of FS | 0.50 | 0.47 | 0.70 | 1.33 | 0.43 | 0.38 to 0.63 | met (schematic) |
+| slope_linearity_stretch | ≤ 2.5% of FS | 0.50 | 0.47 | 0.70 | 1.33 | 0.43 | | met (stretch) |
+| ramp_linearity (transfer.tlin_pct) | ≤ 3% of peak | 2.82 | 2.59 | 1.75 | 1.47 | 3.34 | 2.71 to 2.97 | missed at ff_cold; pending after three attempts |
+| clamp (transfer.ineg_pctfs) | < 1% of FS | 0.0009 | 0.0006 | 0.0008 | 0.0006 | 0.0011 | 0.0008 to 0.0010 | met (schematic) |
+| wake (wake.err_pct), HOLD from the bench | ≤ 2% | 0.18 | 0.01 | 0.21 | 1.20 | 0.18 | | met (schematic, no sequencer yet) |
+| startup (wake.startup_us) | ≤ 2 us | 1.80 | 1.62 | 1.70 | 1.22 | 1.80 | | met (schematic) |
+| pd_current (supply.ipd_ua) | ≤ 0.5 uA | | | 0.034 | | | | met (schematic) |
+| supply_current (supply.iavdd_ua) | ≤ 280 uA | 222.5 | | | | | | met (schematic) |
+| function_typical (tran.ipk_fs_ua) | 36 to 44 uA | 39.6 | | | | | | met (schematic) |
+| function (tran.ipk_fs_ua) | 28 to 52 uA | 39.6 | 34.6 | 43.8 | 35.6 | 43.5 | | met (schematic) |
+| servo_stability (servo.pm_deg) | ≥ 45 deg | 62.4 | 56.2 | 63.9 | 69.4 | 46.9 | | met (schematic) |
+| model_agreement, boost_compensated, boost_uncompensated | | | | | | | | pending: model not built |
+| sequencer_bench, sequencer_reset, sequencer_routed, sequencer_slack | | | | | | | | pending: sequencer not built |
 
 The planted fault `ota_rz_short` (the servo OTA's nulling resistor at a tenth of its length) is
-caught by servo_stability (−14.5 deg at ss_cold). The verdict is SIGNOFF OPEN: what fails is the
-model and the sequencer, not built yet, listed in `signoff/pending` with the layout, the crossings
-and the faults still to come. The rows marked "Extracted core" in the limits are judged here on
-the schematic until the quad is drawn.
+caught by servo_stability (pm_deg −23.5 / −48.6 / 10.5 / 20.0 / −49.0 deg at the five corners). The verdict is SIGNOFF OPEN: what fails is the ramp linearity at
+ff_cold (three attempts recorded in `doc/failures.rst`), the model and the sequencer, not built
+yet, listed in `signoff/pending` with the layout, the ramp's swing set from VREF and the faults
+still to come. The rows marked "Extracted core" in the limits are judged here on the schematic
+until the quad is drawn; the drawn core's own configuration (`signoff/empas_quad.toml`, kind
+analog) runs with no layout and its rows pending.
+
+The quad bench (`signoff sim signoff/empas.toml blk_quad --corner CORNER`, schematic) prints the
+gate's ceiling (the highest VG with Vds8 within 0.2% of VREF) and VG's margin to it at full scale:
+
+| figure | tt | ss_cold | ff_hot | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| I1 at full scale (uA) | 10.03 | 9.20 | 10.85 | 10.67 | 9.35 |
+| VG at full scale (V) | 1.44 | 1.36 | 1.72 | 1.95 | 1.22 |
+| ceiling (V) | 2.63 | 2.14 | 3.06 | 2.60 | 2.28 |
+| margin (V) | 1.19 | 0.79 | 1.34 | 0.65 | 1.06 |
+| overdrive at 0.5 V (V) | 0.298 | 0.266 | 0.375 | 0.396 | 0.254 |
+| Vds8/Vov at 0.5 V | 0.34 | 0.38 | 0.27 | 0.25 | 0.39 |
+| output at the ramp's start, 0.5 V (% of peak) | 6.7 | 7.8 | 8.1 | 6.7 | 8.0 |
+| the same at full scale (% of peak) | 5.8 | 6.3 | 6.8 | 6.5 | 5.8 |
+| lowest voltage of the cascode's source PO (V) | 2.61 | 2.37 | 2.81 | 2.21 | 2.97 |
+
+The output's start is the best-fit line's value at the ramp's start: the designed start current
+(~4% of the peak, so that the output cascode never carries a designed zero) plus the paths'
+offset; it is not yet the "near zero" that the output from 0 V aims at (doc/notes/quad.rst).
 
 ## Commands
 
