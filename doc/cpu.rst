@@ -33,6 +33,5 @@ of 100 us), tran at five corners, wake (four transients, 44 us) at five, servo a
 the planted fault's reruns of the servo bench at five corners. That is within the plan's 30
 minutes on 8 cores; on a 2-core machine the same run would take roughly an hour.
 
-The first cut's CI, with three corners, took 730 s of ``make test`` on a clean clone: the two
-added corners cost less than their share because the quad's wider devices and the faster edge
-delay let ngspice take longer steps.
+The first cut's CI, with three corners, took 730 s of ``make test`` on a clean clone. Why five
+corners did not take longer was not looked into (the two runs had other loads on the machine).

@@ -30,16 +30,16 @@ to the second clock edge after EN). The benches are plain ngspice decks
                                                            ├─ M10 (8) under the ramp follower (gate VR)
                                                            └─ M11 (8) under the pedestal follower (gate VP)
  DR ─► npn13G2 emitter follower ─► VP        VR = VP + ramp (cap_cmim, reset to VP)  empas_ramp
- CLK·EN ─[empas_lvl]─► edge pulse (~36 ns) ─► reset;  HOLD, EN ─[empas_lvl]─► reset, power-down
- difference diode I3 − 3·I4/4, ×12.5 copy into PO; removal of the rest at PO;
+ CLK·EN ─[empas_lvl]─► edge pulse (~16 ns) ─► reset;  HOLD, EN ─[empas_lvl]─► reset, power-down
+ difference diode I3 − 5·I4/8, ×13.75 copy into PO; removal of the rest at PO;
  only the PMOS cascode from PO reaches ISLOPE (no sink on the pin)               empas_quad
  IBIAS (5 uA, switched by EN), NB, PB, PCAS, 30 nA start-up current              empas_bias
 ```
 
 ## Results
 
-The sign-off run of CI (`signoff run signoff/empas.toml`, kind models) of 2026-12-22, on the committed
-circuits: every figure below is from the schematic (transistors with junction areas and estimated
+The sign-off run of CI (`signoff run signoff/empas.toml`, kind models) of 2026-12-22, on the
+committed circuits: every figure below is from the schematic (transistors with junction areas and estimated
 wire loads, no layout), at the five corners of the locked limits: tt (27 C, 3.3 V), ss_cold
 (−40 C, 3.0 V), ff_hot (125 C, 3.6 V), ss_hot (125 C, 3.0 V, R0 low, MIM high) and ff_cold
 (−40 C, 3.6 V, R0 high, MIM low). The benches drive ISLOPE with no sense current, except tran's
@@ -62,8 +62,8 @@ wire loads, no layout), at the five corners of the locked limits: tt (27 C, 3.3 
 | sequencer_bench, sequencer_reset, sequencer_routed, sequencer_slack | | | | | | | | pending: sequencer not built |
 
 The planted fault `ota_rz_short` (the servo OTA's nulling resistor at a tenth of its length) is
-caught by servo_stability (pm_deg −23.5 / −48.6 / 10.5 / 20.0 / −49.0 deg at the five corners). The verdict is SIGNOFF OPEN: what fails is the ramp linearity at
-ff_cold (three attempts recorded in `doc/failures.rst`), the model and the sequencer, not built
+caught by servo_stability (pm_deg −23.5 / −48.6 / 10.5 / 20.0 / −49.0 deg at the five
+corners). The verdict is SIGNOFF OPEN: what fails is the ramp linearity at ff_cold (three attempts recorded in `doc/failures.rst`), the model and the sequencer, not built
 yet, listed in `signoff/pending` with the layout, the ramp's swing set from VREF and the faults
 still to come. The rows marked "Extracted core" in the limits are judged here on the schematic
 until the quad is drawn; the drawn core's own configuration (`signoff/empas_quad.toml`, kind
