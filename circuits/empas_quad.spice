@@ -44,7 +44,6 @@ XM11H S4 VG AVSS AVSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 XM12 D3  VR S3 AVSS sg13_hv_nmos w=200u l=2u ng=20 as=68p ad=38p ps=414u pd=207.6u   ; ramp follower, I3 = 0.48 to 0.8 I1: weak to moderate inversion up to full scale; 400 um2 for a small Vgs offset
 XM13 D4C VP S4 AVSS sg13_hv_nmos w=200u l=2u ng=20 as=68p ad=38p ps=414u pd=207.6u   ; pedestal follower, I4 = 0.48 I1, equal to M12
 XMR  DR  VP SR AVSS sg13_hv_nmos w=250u l=2u ng=25 as=85p ad=47.5p ps=517u pd=259.5u   ; replica follower: 1.25x M13 at 1.25x its current (same density)
-XCDR DR AVSS cap_cmim w=36u l=36u   ; ~2 pF: dominant pole of the replica loop, below the npn follower's pole at VP; charged by 0.6 I1 at wake-up
 
 * ---- followers' cascodes and their bias
 XMC3 D   VCN D3  AVSS sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; M12's cascode, up to 9 uA: keeps D3's junction and most of the reset kick off D

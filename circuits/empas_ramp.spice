@@ -23,6 +23,7 @@ XPC  VC ENB AVSS AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68
 XMI1 MI PBF AVDD AVDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; Ir: two PB units in series = 0.5 uA, > 1.5 V of headroom over VR
 XMI2 VR PBF MI AVDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; second unit of the series pair
 XCR  VR VP cap_cmim w=73u l=72u                                                              ; 7.9 pF: swing = 0.5 uA * 0.98 us / 8.2 pF ~ 60 mV, which takes M10 from the ~50 mV pedestal to ~VREF at MIM bcs (the triode bends most past VREF) and ~10% short of it at MIM wcs; l tunes the swing
+XCDR DR AVSS cap_cmim w=36u l=36u   ; ~2 pF: dominant pole of the replica loop, below the npn follower's pole at VP; charged by 0.6 I1 at wake-up; drawn with the ramp's capacitors, outside the matched core
 XSW  VR RST VP AVSS sg13_hv_nmos w=6u l=0.45u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u     ; reset switch: ~0.4 kOhm, tau ~3 ns with CR, settled within a 20 ns pulse
 XDR  VR RSTD VR AVSS sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u    ; dummy, half of XSW: takes back the charge XSW leaves on VR
 XDP  VP RSTD VP AVSS sg13_hv_nmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u    ; dummy, half of XSW, on the VP side
