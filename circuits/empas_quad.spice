@@ -39,6 +39,10 @@ XM11E S4 VG AVSS AVSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 XM11F S4 VG AVSS AVSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; pedestal branch, unit 6 of 8
 XM11G S4 VG AVSS AVSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; pedestal branch, unit 7 of 8
 XM11H S4 VG AVSS AVSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; pedestal branch, unit 8 of 8
+XQDM1 AVSS AVSS AVSS AVSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; end dummies of the two triode rows, off
+XQDM2 AVSS AVSS AVSS AVSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; dummy
+XQDM3 AVSS AVSS AVSS AVSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; dummy
+XQDM4 AVSS AVSS AVSS AVSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; dummy
 
 * ---- followers and the replica follower
 XM12 D3  VR S3 AVSS sg13_hv_nmos w=200u l=2u ng=20 as=68p ad=38p ps=414u pd=207.6u   ; ramp follower, I3 = 0.48 to 0.8 I1: weak to moderate inversion up to full scale; 400 um2 for a small Vgs offset
@@ -62,6 +66,8 @@ XP4C D4  PCAS P4C AVDD sg13_hv_pmos w=8u l=1u ng=4 as=1.76p ad=1.36p ps=12.4u pd
 XP4M P4D D4  AVDD AVDD sg13_hv_pmos w=10u l=8u ng=5 as=2.04p ad=2.04p ps=14.04u pd=14.04u   ; 5 I4/8 onto D: five of the diode's eight fingers, so PD keeps 3 I4/8 at the ramp's start
 XP4MC D  PCAS P4D AVDD sg13_hv_pmos w=5u l=1u ng=5 as=1.02p ad=1.02p ps=8.04u pd=8.04u   ; its cascode, at XP4C's density
 XP4N P4E D4  AVDD AVDD sg13_hv_pmos w=16u l=8u ng=8 as=3.12p ad=2.72p ps=24u pd=18.72u   ; I4 copy for the output's removal, as XP4
+XP4DL P4D D4 P4D AVDD sg13_hv_pmos w=2u l=8u ng=1 as=0.39p ad=0.39p ps=2.78u pd=2.78u   ; end dummy finger of the I4 mirror's array (shared gate D4, both sides on one net)
+XP4DR AVDD D4 AVDD AVDD sg13_hv_pmos w=2u l=8u ng=1 as=0.39p ad=0.39p ps=2.78u pd=2.78u   ; end dummy finger at the other end
 XP4NC NT PCAS P4E AVDD sg13_hv_pmos w=8u l=1u ng=4 as=1.76p ad=1.36p ps=12.4u pd=8.16u   ; its cascode
 XN4C NT  NT  N4   AVSS sg13_hv_nmos w=8u l=1u ng=4 as=1.76p ad=1.36p ps=12.4u pd=8.16u   ; cascode diode over XN4: NT biases the removal's cascodes, so XNO and XNK see about XN4's Vds
 XN4  N4  N4  AVSS AVSS sg13_hv_nmos w=8u l=8u ng=4 as=1.76p ad=1.36p ps=12.4u pd=8.16u   ; I4 diode, four 2/8 um fingers of I4/4: long, near strong inversion, ~1% matching of the removal
@@ -74,9 +80,13 @@ XNBW NBW NBW AVSS AVSS sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd
 
 * ---- output
 XPO  PO  D   AVDD AVDD sg13_hv_pmos w=55u l=0.45u ng=55 as=10.5p ad=10.5p ps=77u pd=77u   ; M = 13.75: 55 fingers against PD's 4, for unit matching; 1 um wide, half the overlap on D of 2 um fingers
+XPODL AVDD D AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.38u pd=1.38u   ; end dummy finger of the output mirror's array (shared gate D)
+XPODR PO D PO AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.38u pd=1.38u   ; end dummy finger at the other end, both sides on PO
 XPOC ISLOPE PCAS PO AVDD sg13_hv_pmos w=16u l=0.5u ng=8 as=3.24p ad=3.04p ps=20u pd=19.04u   ; output cascode, 8 x 2/0.5 um, the only device on ISLOPE: a third of the gate on PO of 25 x 2/1 um, so PO follows the ramp's start sooner; saturated for VSUM from 0 to ~1.7 V at AVDD 3.0 V
 XNOC PO  NT  NO   AVSS sg13_hv_nmos w=12u l=1u ng=6 as=2.48p ad=2.28p ps=16.28u pd=14.28u   ; removal's cascode, 6 x 2/1 um for up to ~30 uA at full scale; XNO at XN4's Vds (without it the removal ran 18% high)
 XNO  NO  N4  AVSS AVSS sg13_hv_nmos w=30u l=8u ng=15 as=5.44p ad=5.44p ps=37.44u pd=37.44u   ; removal at PO: 15 fingers of I4/4; with XNK's 4 the removal is 4.75 I4 against XPO's 13.75 x 3 I4/8 = 5.16 I4 at the ramp's start, which leaves the cascode a start current of ~0.41 I4 (~4% of the peak)
+XNDL AVSS N4 AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1 as=0.39p ad=0.39p ps=2.78u pd=2.78u   ; end dummy finger of the removal mirror's array (shared gate N4)
+XNDR NO N4 NO AVSS sg13_hv_nmos w=2u l=8u ng=1 as=0.39p ad=0.39p ps=2.78u pd=2.78u   ; end dummy finger at the other end, both sides on NO
 XNKC DK  NT  NKS  AVSS sg13_hv_nmos w=8u l=1u ng=4 as=1.76p ad=1.36p ps=12.4u pd=8.16u   ; dump sink's cascode, as XNOC
 XNK  NKS N4  AVSS AVSS sg13_hv_nmos w=8u l=8u ng=4 as=1.76p ad=1.36p ps=12.4u pd=8.16u   ; dump sink, four fingers: I4, the depth of negative mismatch at PO that XPK holds
 XPK  DK  PCAS PO PO sg13_hv_pmos w=4u l=1u ng=2 as=0.96p ad=0.76p ps=6.76u pd=4.76u   ; dump device: body on its source, so its threshold is below XPOC's; while PO's net current is below I4 it takes nearly all of it and holds PO; small, for PO's capacitance

@@ -1,0 +1,309 @@
+# empas_quad layout: Magic Tcl, sourced by `make layout` (magic -dnull -noconsole with the kit's
+# magicrc); writes build/layout/empas_quad.gds. Units are microns.
+#
+# Every device is one instance of the kit's generator (sg13g2::sg13_hv_nmos/pmos), channel length
+# along x, its contacts as M2 strips across the width. The core is a stack of rows; in a row each
+# contact and each gate is taken by a vertical M2 stub to a horizontal M3 strap of its net, above
+# or below the row. Straps of nets that leave the row run right to a vertical M4 line of their net
+# (the spine), which carries the ports' labels at the top. Each row has a tap strip under its
+# devices, on the row's supply where the supply's stubs cross it.
+# The matching (doc/notes/quad.rst): the triode units in two rows of 18 whose second row is the
+# first reversed (a common centroid in x and y), a dummy at each end; the followers as 2-finger
+# units in ABBA order; the I4 mirror, the removal mirror and the output mirror each one
+# shared-diffusion array with its branches' drain contacts interleaved and a dummy finger at
+# each end.
+
+set out_dir [expr {[info exists ::env(LAYOUT_OUT)] ? $::env(LAYOUT_OUT) : "build/layout"}]
+file mkdir $out_dir
+
+drc off
+snap internal
+units microns
+
+# ---- rules used below (IHP SG13G2 layout rules, as the kit's Magic deck gives them)
+set CP    0.38   ;# contact pitch added to L in a generated multi-finger device
+set PITCH 0.6    ;# strap pitch: M3 0.3 wide, 0.3 apart (M3.a 0.2, M3.b 0.21)
+set GAP   1.0    ;# diffusion gap between two instances in a row
+set SPG   0.7    ;# spine pitch (M4)
+
+# ---- device cells, one per size (the generator's parameters; w is a finger's width)
+array set cellof {}
+proc devcell {type w l nf} {
+    global cellof
+    set key "$type/$w/$l/$nf"
+    if {![info exists cellof($key)]} {
+        set cellof($key) [magic::gencell_makecell sg13g2::$type w $w l $l nf $nf \
+            conn_gates 1 viagate 0 guard 0]
+    }
+    return $cellof($key)
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+proc via {layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+# vertical M2 stub centred on x from y1 to y2, ending 0.15 past each end point
+proc stub {x y1 y2} {
+    set lo [expr {min($y1, $y2) - 0.15}]
+    set hi [expr {max($y1, $y2) + 0.15}]
+    rect metal2 [expr {$x - 0.1}] $lo [expr {$x + 0.1}] $hi
+}
+
+# ---- rows
+# A row: name, kind (n or p), items, the nets whose straps lie above (up) and below (down).
+# An item: {type w l nf contacts gate [gap]}: contacts lists the nf+1 contacts' nets from the
+# left; gap (default 1.0) is the space left of it.
+proc ext {it} {
+    lassign $it type w l nf
+    return [expr {$nf * ($l + $::CP) / 2.0 + 0.15}]
+}
+
+set rows {}
+proc row {name kind items up down} {
+    lappend ::rows [list $name $kind $items $up $down]
+}
+
+# triode quad: 18 units a row, 1/10 um; row B is row A reversed
+set seqA {8 9 10 11 8 9 10 11 8 9 8 11 10 9 8 11 10 9}
+array set qnet {8 X 9 SR 10 S3 11 S4}
+proc triode_row {name seq} {
+    set items [list [list sg13_hv_nmos 1 10 1 {AVSS AVSS} AVSS]]
+    foreach u $seq { lappend items [list sg13_hv_nmos 1 10 1 [list $::qnet($u) AVSS] VG] }
+    lappend items [list sg13_hv_nmos 1 10 1 {AVSS AVSS} AVSS]
+    row $name n $items {X SR S3 S4 VG} {AVSS}
+}
+triode_row quadA $seqA
+triode_row quadB [lreverse $seqA]
+
+# followers: M12 (A) and M13 (B) as ten 2-finger units each, ABBA; then the replica MR
+set items {}
+foreach u {A B B A A B B A A B B A A B B A A B B A} {
+    if {$u eq "A"} {
+        lappend items {sg13_hv_nmos 10 2 2 {S3 D3 S3} VR}
+    } else {
+        lappend items {sg13_hv_nmos 10 2 2 {S4 D4C S4} VP}
+    }
+}
+set c {}
+for {set i 0} {$i <= 25} {incr i} { lappend c [expr {$i % 2 ? "DR" : "SR"}] }
+lappend items [list sg13_hv_nmos 10 2 25 $c VP 2.0]
+row follow n $items {VR VP D3 D4C DR} {S3 S4 SR AVSS}
+
+# removal mirror, gate N4: XN4 (2 contacts), XNK (2) and XNO (7 and an end finger), 2/8 um
+set c {AVSS AVSS}
+foreach d {NO NKS NO N4 NO NO NO N4 NO NKS NO} { lappend c $d AVSS }
+lappend c NO NO
+row removal n [list [list sg13_hv_nmos 2 8 25 $c N4]] {N4 NO NKS} {AVSS}
+
+# NMOS cascodes, biases, keep-alive sinks and power-down switches
+row nmisc n {
+    {sg13_hv_nmos 2 120 1 {X AVSS} NB}
+    {sg13_hv_nmos 1 20 1 {S3 AVSS} NBW}
+    {sg13_hv_nmos 1 20 1 {S4 AVSS} NBW}
+    {sg13_hv_nmos 10 4 1 {NBW AVSS} NBW}
+    {sg13_hv_nmos 1 4 1 {VCN VCM} VCN}
+    {sg13_hv_nmos 1 4 1 {VCM AVSS} VCM}
+    {sg13_hv_nmos 4 1 1 {D D3} VCN}
+    {sg13_hv_nmos 4 1 1 {D4 D4C} VCN}
+    {sg13_hv_nmos 0.5 0.5 1 {D3 AVSS} ENB}
+    {sg13_hv_nmos 0.5 0.5 1 {D4C AVSS} ENB}
+    {sg13_hv_nmos 1 0.5 1 {VCN AVSS} ENB}
+    {sg13_hv_nmos 1 0.5 1 {NBW AVSS} ENB}
+    {sg13_hv_nmos 1 0.5 1 {DR AVSS} ENB}
+    {sg13_hv_nmos 1 0.5 1 {N4 AVSS} ENB}
+    {sg13_hv_nmos 1 0.5 1 {NT AVSS} ENB}
+    {sg13_hv_nmos 0.5 0.5 1 {NO AVSS} ENB}
+    {sg13_hv_nmos 0.5 0.5 1 {NKS AVSS} ENB}
+    {sg13_hv_nmos 0.5 0.5 1 {DK AVSS} ENB}
+    {sg13_hv_nmos 2 1 4 {NT N4 NT N4 NT} NT}
+    {sg13_hv_nmos 2 1 4 {DK NKS DK NKS DK} NT}
+    {sg13_hv_nmos 2 1 6 {PO NO PO NO PO NO PO} NT}
+} {NT N4 NO NKS DK PO D D3 D4 D4C VCN VCM S3 S4 NBW} {AVSS ENB X NB DR}
+
+# I4 mirror, gate D4: XP4 (P4C), XP4M (P4D, its fifth finger at the left end), XP4N (P4E), 2/8 um
+set c {P4D P4D AVDD}
+foreach d {P4C P4E P4D P4C P4E P4E P4C P4D P4E P4C} { lappend c $d AVDD }
+lappend c AVDD
+row i4mirror p [list [list sg13_hv_pmos 2 8 23 $c D4]] {D4 P4C P4D P4E} {AVDD}
+
+# output mirror, gate D: XPD (PDC, two contacts) inside XPO (PO), 1/0.45 um
+set c {AVDD AVDD}
+for {set i 0} {$i < 29} {incr i} { lappend c [expr {$i == 7 || $i == 21 ? "PDC" : "PO"}] AVDD }
+lappend c PO PO
+row outmirror p [list [list sg13_hv_pmos 1 0.45 61 $c D]] {D PO PDC} {AVDD}
+
+# PMOS cascodes, bias units and power-down switches; the dump device XPK in its own well on PO
+set c {}
+for {set i 0} {$i <= 8} {incr i} { lappend c [expr {$i % 2 ? "PO" : "ISLOPE"}] }
+row pmisc p [list \
+    {sg13_hv_pmos 2 4 1 {VCN AVDD} PB} \
+    {sg13_hv_pmos 2 4 1 {NBW AVDD} PB} \
+    {sg13_hv_pmos 1 0.5 1 {D4 AVDD} ENA} \
+    {sg13_hv_pmos 1 0.5 1 {D AVDD} ENA} \
+    {sg13_hv_pmos 0.5 0.5 1 {PDC AVDD} ENA} \
+    {sg13_hv_pmos 0.5 0.5 1 {P4C AVDD} ENA} \
+    {sg13_hv_pmos 0.5 0.5 1 {P4D AVDD} ENA} \
+    {sg13_hv_pmos 0.5 0.5 1 {P4E AVDD} ENA} \
+    {sg13_hv_pmos 0.5 0.5 1 {PO AVDD} ENA} \
+    {sg13_hv_pmos 2 1 4 {D4 P4C D4 P4C D4} PCAS} \
+    {sg13_hv_pmos 1 1 5 {D P4D D P4D D P4D} PCAS} \
+    {sg13_hv_pmos 2 1 4 {NT P4E NT P4E NT} PCAS} \
+    {sg13_hv_pmos 2 1 2 {D PDC D} PCAS} \
+    [list sg13_hv_pmos 2 0.5 8 $c PCAS] \
+    {sg13_hv_pmos 2 1 2 {PO DK PO} PCAS 6.0} \
+] {PCAS ENA PB D4 P4C D P4D NT P4E PDC ISLOPE NBW VCN DK} {AVDD PO}
+# the dump device's well is PO: the last item of pmisc
+set wellnet(pmisc) [list AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD PO]
+
+# ---- generate the device cells, then draw the top cell
+foreach r $rows {
+    foreach it [lindex $r 2] { devcell {*}[lrange $it 0 3] }
+}
+load empas_quad -silent
+box 0 0 0 0
+
+set PORTS {AVDD AVSS VG X VR VP DR ISLOPE NB PB PCAS ENA ENB S3}
+# spine order: the output's nets nearest the rows
+set SPINE {ISLOPE PO D PDC NT N4 NO NKS DK D4 P4C P4D P4E D3 D4C S3 S4 SR X VG VR VP DR
+           VCN NBW NB PB PCAS ENA ENB AVDD AVSS}
+
+# pass 1: x of every item, the rows' widths
+set xmax 0
+foreach r $rows {
+    set x 0
+    set xs {}
+    foreach it [lindex $r 2] {
+        set g [expr {[llength $it] > 6 ? [lindex $it 6] : $::GAP}]
+        set e [ext $it]
+        if {$xs ne {}} { set x [expr {$x + $g}] }
+        set x [expr {$x + $e}]
+        lappend xs $x
+        set x [expr {$x + $e}]
+    }
+    set rowx([lindex $r 0]) $xs
+    set xmax [expr {max($xmax, $x)}]
+}
+set XSP [expr {$xmax + 2.0}]
+set i 0
+foreach n $SPINE { set spx($n) [expr {$XSP + $i * $SPG}]; incr i }
+
+# pass 2: rows from the bottom; each strap's y, stubs, vias, taps and wells
+set y 0.0
+array set spy {}
+foreach r $rows {
+    lassign $r name kind items up down
+    set wmax 0
+    foreach it $items { set wmax [expr {max($wmax, [lindex $it 1])}] }
+    set yc [expr {$y + [llength $down] * $PITCH + 0.9 + $wmax / 2.0}]
+    array unset sy
+    set k 0
+    foreach n $up { set sy($n) [expr {$yc + $wmax / 2.0 + 1.0 + $k * $PITCH}]; incr k }
+    set k 0
+    foreach n $down { set sy($n) [expr {$yc - $wmax / 2.0 - 1.0 - $k * $PITCH}]; incr k }
+    set ytap [expr {$yc - $wmax / 2.0 - 0.9}]
+    set supply [expr {$kind eq "n" ? "AVSS" : "AVDD"}]
+    array unset sx
+    set xs $rowx($name)
+    set idx 0
+    set taps {}
+    foreach it $items x $xs {
+        lassign $it type w l nf contacts gate
+        box values $x $yc $x $yc
+        getcell [devcell $type $w $l $nf] child 0 0
+        set tnet $supply
+        if {[info exists wellnet($name)]} { set tnet [lindex $wellnet($name) $idx] }
+        set e [ext $it]
+        lappend taps [list [expr {$x - $e}] [expr {$x + $e}] $tnet]
+        # contacts
+        for {set i 0} {$i <= $nf} {incr i} {
+            set n [lindex $contacts $i]
+            set cx [expr {$x + ($i - $nf / 2.0) * ($l + $CP)}]
+            if {![info exists sy($n)]} { error "row $name: net $n has no strap" }
+            stub $cx $yc $sy($n)
+            via via2 $cx $sy($n)
+            lappend sx($n) $cx
+            if {$n eq $tnet && $sy($n) < $yc} { via via1 $cx $ytap }
+        }
+        # gate: one stub from the middle gap, on the top or bottom gate strip
+        if {![info exists sy($gate)]} { error "row $name: gate net $gate has no strap" }
+        set gx [expr {$x + (int($nf / 2) + 0.5 - $nf / 2.0) * ($l + $CP)}]
+        set gy [expr {$sy($gate) > $yc ? $yc + $w / 2.0 + 0.22 : $yc - $w / 2.0 - 0.22}]
+        via via1 $gx $gy
+        rect metal1 [expr {$gx - 0.2}] [expr {$gy - 0.105}] [expr {$gx + 0.2}] [expr {$gy + 0.105}]
+        stub $gx $gy $sy($gate)
+        via via2 $gx $sy($gate)
+        lappend sx($gate) $gx
+        incr idx
+    }
+    # taps: one strip per run of items on the same well net, 0.2 um contact, 0.07 diffusion around
+    set runs {}
+    foreach t $taps {
+        lassign $t x1 x2 tn
+        if {$runs ne {} && [lindex $runs end 2] eq $tn} {
+            lset runs end 1 $x2
+        } else {
+            lappend runs [list $x1 $x2 $tn]
+        }
+    }
+    foreach t $runs {
+        lassign $t x1 x2 tn
+        # the strip starts 1 um left of the run, where a stub takes it to its net's strap
+        set x1 [expr {$x1 - 1.0}]
+        via via1 [expr {$x1 + 0.3}] $ytap
+        rect metal2 [expr {$x1 + 0.1}] [expr {min($ytap, $sy($tn)) - 0.25}] [expr {$x1 + 0.5}] \
+            [expr {max($ytap, $sy($tn)) + 0.25}]
+        via via2 [expr {$x1 + 0.3}] $sy($tn)
+        lappend sx($tn) [expr {$x1 + 0.3}]
+        if {$kind eq "n"} {
+            set ct hvpsc; set dt hvpsd
+        } else {
+            set ct hvnsc; set dt hvnsd
+        }
+        rect $ct $x1 [expr {$ytap - 0.1}] $x2 [expr {$ytap + 0.1}]
+        rect $dt [expr {$x1 - 0.07}] [expr {$ytap - 0.17}] [expr {$x2 + 0.07}] [expr {$ytap + 0.17}]
+        rect metal1 [expr {$x1 - 0.05}] [expr {$ytap - 0.15}] [expr {$x2 + 0.05}] [expr {$ytap + 0.15}]
+        if {$kind eq "p"} {
+            rect nwell [expr {$x1 - 0.8}] [expr {$ytap - 0.9}] [expr {$x2 + 1.2}] \
+                [expr {$yc + $wmax / 2.0 + 0.8}]
+        }
+    }
+    # straps: M3 from the net's first stub to its last, or on to its spine line
+    foreach n [array names sy] {
+        if {![info exists sx($n)]} { continue }
+        set x1 [expr {[tcl::mathfunc::min {*}$sx($n)] - 0.15}]
+        set x2 [expr {[tcl::mathfunc::max {*}$sx($n)] + 0.15}]
+        if {[info exists spx($n)]} {
+            set x2 [expr {$spx($n) + 0.15}]
+            via via3 $spx($n) $sy($n)
+            lappend spy($n) $sy($n)
+        }
+        rect metal3 $x1 [expr {$sy($n) - 0.15}] $x2 [expr {$sy($n) + 0.15}]
+    }
+    set ytop [expr {$yc + $wmax / 2.0 + 1.0 + ([llength $up] - 1) * $PITCH + 0.15}]
+    set y [expr {$ytop + 1.6}]
+}
+
+# spine lines, ports labelled on their top ends
+set YTOP [expr {$y + 1.0}]
+foreach n $SPINE {
+    if {![info exists spy($n)]} { error "spine net $n has no strap" }
+    set y1 [expr {[tcl::mathfunc::min {*}$spy($n)] - 0.15}]
+    set y2 [expr {[tcl::mathfunc::max {*}$spy($n)] + 0.15}]
+    if {$n in $PORTS} { set y2 $YTOP }
+    rect metal4 [expr {$spx($n) - 0.15}] $y1 [expr {$spx($n) + 0.15}] $y2
+}
+set pi 1
+foreach n $PORTS {
+    box values [expr {$spx($n) - 0.15}] [expr {$YTOP - 0.3}] [expr {$spx($n) + 0.15}] $YTOP
+    label $n c metal4
+    port make $pi
+    incr pi
+}
+
+select top cell
+puts "empas_quad: [box values]"
+gds write $out_dir/empas_quad.gds
+quit -noprompt
