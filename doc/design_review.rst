@@ -174,8 +174,9 @@ in the README's table).
    * - R17
      - the drawn core's row (slope against I1) could hardly fail
      - major
-     - the core's row is now ramp linearity in time (locked); the drawn core and its bench are
-       not built yet: signoff/empas_quad.toml runs with no layout and its rows are pending
+     - the core's row is now ramp linearity in time (locked); its bench (benches/quad.sp, bench
+       quad) runs on the schematic, tlin_pct 1.42 at tt and 2.76 at ff_cold; the drawn core is not
+       built yet: signoff/empas_quad.toml runs with no layout and its rows are pending
      - ``signoff run signoff/empas_quad.toml``
      - SIGNOFF OPEN: core_ramp_linearity and its mismatch row pending (not built)
    * - R18

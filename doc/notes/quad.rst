@@ -72,8 +72,9 @@ made at XPOC's source PO, where an NMOS has more than 1.5 V of headroom:
   takes nearly all of it and PO stays within ~0.1 V of its working level; above I4 XNK limits it
   and XPOC carries the rest. PO never collapses, so the output does not start late when a sample's
   offset is negative: the quad bench prints PO's lowest voltage over the cycle (vpo_min_lo,
-  vpo_min_fs) and the dump's current at the ramp's start (idump_lo_ua, idump_fs_ua), which is how
-  far the net current may fall below zero before PO is let go.
+  vpo_min_fs). It printed the dump's current at the ramp's start too (idump_lo_ua, idump_fs_ua,
+  how far the net current may fall below zero before PO is let go) until its benches came to
+  probe nets only (below, "Quad bench").
 
 The offset of the two paths (I3 against I4 at the ramp's start, and every copy) is proportional
 to I1. Its spread is dominated by PD against XPO: ``sim blk_quad tt`` over ten mismatch samples
@@ -237,11 +238,28 @@ Quad bench
 ----------
 
 ``blk_quad`` instantiates the macro's own bias, level shift and clamp, so I1 is the corner's own,
-with the ramp block stood in by its pedestal driver and a bench ramp (VR = VP + a 60 mV sawtooth,
-3 ns reset edge, 16 ns held). It prints I1, VG and the triode Vds at full scale and at 0.5 V, M8's
-overdrive and Vds8/Vov at 0.5 V, the ceiling and the margin, and from a four-cycle transient at
-each point: the start current, the dump's current, PO's lowest voltage, the glitch, the peak, the
-ramp linearity and the offset. Its figures at the five corners are in the table below.
+with the ramp block stood in by its pedestal driver, the replica loop's 2 pF MIM on DR (drawn in
+the ramp block) and a bench ramp (VR = VP + a 60 mV sawtooth, 3 ns reset edge, 16 ns held). It
+prints I1, VG and the triode Vds at full scale and at 0.5 V, M8's overdrive and Vds8/Vov at 0.5 V,
+the ceiling and the margin, and from a four-cycle transient at each point: the start current, PO's
+lowest voltage, the glitch, the peak, the ramp linearity and the offset. Its figures at the five
+corners are in the table below.
+
+The drawn core will be simulated from its extraction, whose devices are renumbered, so both quad
+benches probe the core's nets only. M8's overdrive is read on a bench copy of one M8 unit, its
+gate and drain held at VG and X by ideal sources (it loads neither; ``sim blk_quad tt`` gives
+vov_lo 0.298 V and vds8_vov_lo 0.335, as the probe inside the core did). The dump's current had no
+net to read it from and is no longer printed; PO's lowest voltage shows whether PO is held.
+
+``quad`` (``benches/quad.sp``, in ``signoff/empas_quad.toml``, where empas_quad is the only cell)
+is the same circuit without the ceiling search: it reads the other blocks from ``circuits/`` and
+prints the ramp linearity, the peak, the offset and PO's lowest voltage at each point, VG at full
+scale and tlin_pct, the worse of the two linearities, for the rows core_ramp_linearity and
+core_ramp_linearity_mismatch. On the schematic (``signoff sim signoff/empas_quad.toml quad
+--corner CORNER --samples 0``) it gives blk_quad's figures (the table below): tlin_pct 1.42 at tt (tlin_lo_pct
+1.13, ipk_fs_ua 35.9) and 2.76 at ff_cold (tlin_lo_pct 1.21, ipk_fs_ua 35.4). These are below the
+macro's tlin_pct (2.82 at tt, 3.34 at ff_cold: the transfer bench, with the ramp block's own ramp
+on VR and its own measurement script); what makes the difference is not traced yet.
 
 Figures
 -------
@@ -264,13 +282,15 @@ tlin_lo_pct                1.13     1.08     0.81     0.72     1.21
 tlin_fs_pct                1.42     0.49     2.26     0.48     2.76
 ioff_lo_pct                6.7      7.8      8.1      6.7      8.0
 ioff_fs_pct                5.8      6.3      6.8      6.5      5.8
-idump_lo_ua                1.02     0.91     1.14     1.09     0.94
+idump_lo_ua (1)            1.02     0.91     1.14     1.09     0.94
 vpo_min_lo                 2.61     2.37     2.81     2.21     2.97
 iglitch_fs_ua              39.4     38.2     38.4     37.2     39.8
 ipk_fs_ua                  35.9     34.3     36.0     34.7     35.4
 =========================  ======  =======  =======  =======  =======
 
-ioff is the best-fit line's value at the ramp's start in % of the peak: the designed start
+(1) From the dump device's current probe, before the benches came to probe nets only.
+
+ioff is the best-fit line's value near the ramp's start (14 ns after it) in % of the peak: the designed start
 current (0.41 I4, ~4%) plus the paths' offset and the line's extrapolation over the first 10%;
 it is above the ~4% aimed at, and the output's start near zero stays open.
 

@@ -67,7 +67,7 @@ corners). The verdict is SIGNOFF OPEN: what fails is the ramp linearity at ff_co
 yet, listed in `signoff/pending` with the layout, the ramp's swing set from VREF and the faults
 still to come. The rows marked "Extracted core" in the limits are judged here on the schematic
 until the quad is drawn; the drawn core's own configuration (`signoff/empas_quad.toml`, kind
-analog) runs with no layout and its rows pending.
+analog, bench `quad`) runs with no layout and its rows pending.
 
 The quad bench (`signoff sim signoff/empas.toml blk_quad --corner CORNER`, schematic) prints the
 gate's ceiling (the highest VG with Vds8 within 0.2% of VREF) and VG's margin to it at full scale:
