@@ -4,9 +4,9 @@ blk_ramp: ramp generator and level shifters, power-down, wake-up and settled cyc
 *   NB, PB: a 5 uA source into a diode NMOS 5/4 um (NB), a diode PMOS 2/4 um fed by one NB unit
 *           (PB); the source opens in power-down and the lines are pulled to their off rails, as
 *           the bias block does.
-*   DR:     a source through 200 kOhm with 2 pF (the replica loop's pole capacitor), set to
-*           vpset + Vbe(T) so that VP sits near vpset = 0.75 V; 0 V in power-down (the quad pulls
-*           DR low).
+*   DR:     a source through 200 kOhm (the replica loop's pole capacitor is the ramp block's
+*           own XCDR), set to vpset + Vbe(T) so that VP sits near vpset = 0.75 V; 0 V in
+*           power-down (the quad pulls DR low).
 *   VR, VP: each loaded by an hv NMOS gate 5/10 um (the followers in the quad).
 * Timeline: EN low 0 to 3 us (CLK running), EN high at 3 us; HOLD high until the second rising
 * CLK edge after EN (4.25 us); settled cycle 9.25 to 10.25 us; CLK then stopped high (to
@@ -55,7 +55,6 @@ XBPO pb ena avddb avddb sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68
 .param vpset = 0.75
 Bdr  drs 0 V = (v(ens)/{dvdd}) * ({vpset} + 0.689 - 1.42e-3*(temper - 27))
 Rdr  drs dr 200k
-Cdr  dr 0 2p
 
 * ---- the ramp block and the follower gates it drives
 XR   avdd 0 vr vp dr cka hda ena enb nb pb empas_ramp
