@@ -84,11 +84,11 @@ XPODL AVDD D AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.38u
 XPODR PO D PO AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.38u pd=1.38u   ; end dummy finger at the other end, both sides on PO
 XPOC ISLOPE PCAS PO AVDD sg13_hv_pmos w=16u l=0.5u ng=8 as=3.24p ad=3.04p ps=20u pd=19.04u   ; output cascode, 8 x 2/0.5 um, the only device on ISLOPE: a third of the gate on PO of 25 x 2/1 um, so PO follows the ramp's start sooner; saturated for VSUM from 0 to ~1.7 V at AVDD 3.0 V
 XNOC PO  NT  NO   AVSS sg13_hv_nmos w=12u l=1u ng=6 as=2.48p ad=2.28p ps=16.28u pd=14.28u   ; removal's cascode, 6 x 2/1 um for up to ~30 uA at full scale; XNO at XN4's Vds (without it the removal ran 18% high)
-XNO  NO  N4  AVSS AVSS sg13_hv_nmos w=30u l=8u ng=15 as=5.44p ad=5.44p ps=37.44u pd=37.44u   ; removal at PO: 15 fingers of I4/4; with XNK's 4 the removal is 4.75 I4 against XPO's 13.75 x 3 I4/8 = 5.16 I4 at the ramp's start, which leaves the cascode a start current of ~0.41 I4 (~4% of the peak)
-XNDL AVSS N4 AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1 as=0.39p ad=0.39p ps=2.78u pd=2.78u   ; end dummy finger of the removal mirror's array (shared gate N4)
-XNDR NO N4 NO AVSS sg13_hv_nmos w=2u l=8u ng=1 as=0.39p ad=0.39p ps=2.78u pd=2.78u   ; end dummy finger at the other end, both sides on NO
-XNKC DK  NT  NKS  AVSS sg13_hv_nmos w=8u l=1u ng=4 as=1.76p ad=1.36p ps=12.4u pd=8.16u   ; dump sink's cascode, as XNOC
-XNK  NKS N4  AVSS AVSS sg13_hv_nmos w=8u l=8u ng=4 as=1.76p ad=1.36p ps=12.4u pd=8.16u   ; dump sink, four fingers: I4, the depth of negative mismatch at PO that XPK holds
+XNO  NO  N4  AVSS AVSS sg13_hv_nmos w=36u l=8u ng=18 as=6.68p ad=6.68p ps=44.88u pd=44.88u   ; removal at PO: 18 fingers of I4/4; with XNK's one the removal is 4.75 I4 against XPO's 13.75 x 3 I4/8 = 5.16 I4 at the ramp's start, which leaves the cascode a start current of ~0.41 I4 (~4% of the peak)
+XNDL NKS N4 NKS AVSS sg13_hv_nmos w=2u l=8u ng=1 as=0.39p ad=0.39p ps=2.78u pd=2.78u   ; end dummy finger of the removal mirror's array (shared gate N4), both sides on NKS
+XNDR AVSS N4 AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1 as=0.39p ad=0.39p ps=2.78u pd=2.78u   ; end dummy finger at the other end
+XNKC DK  NT  NKS  AVSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; dump sink's cascode, one 2/1 um finger at XN4C's density: small, for DK's capacitance
+XNK  NKS N4  AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1 as=0.39p ad=0.39p ps=2.78u pd=2.78u   ; dump sink, one finger: I4/4. With the start current it holds PO down to 0.66 I4 (~9% of the peak) of negative mismatch, and it is small enough that XPK, which takes about half of PO's current while both it and XPOC are saturated, delivers it at the ramp's start: the output starts with the dump released (with four fingers the release came up to 300 ns into the ramp at ff_cold, a kink in the ramp)
 XPK  DK  PCAS PO PO sg13_hv_pmos w=4u l=1u ng=2 as=0.96p ad=0.76p ps=6.76u pd=4.76u   ; dump device: body on its source, so its threshold is below XPOC's; while PO's net current is below I4 it takes nearly all of it and holds PO; small, for PO's capacitance
 
 * ---- power-down
@@ -110,26 +110,4 @@ XSW18 NKS ENB AVSS AVSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.6
 XSW5 NBW ENB AVSS AVSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; NBW to AVSS
 XSW4 DR ENB AVSS AVSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; npn base to AVSS
 
-* ---- wire-load estimates (schematic, until drawn)
-Cw_x X AVSS 20f   ; wire-load estimate: M8's drain node kept short
-Cw_sr SR AVSS 5f   ; wire-load estimate
-Cw_s3 S3 AVSS 5f   ; wire-load estimate
-Cw_s4 S4 AVSS 5f   ; wire-load estimate
-Cw_d D AVSS 20f   ; wire-load estimate
-Cw_d3 D3 AVSS 5f   ; wire-load estimate
-Cw_d4c D4C AVSS 5f   ; wire-load estimate
-Cw_vcn VCN AVSS 5f   ; wire-load estimate
-Cw_vcm VCM AVSS 2f   ; wire-load estimate
-Cw_d4 D4 AVSS 10f   ; wire-load estimate
-Cw_po PO AVSS 10f   ; wire-load estimate
-Cw_pdc PDC AVSS 5f   ; wire-load estimate
-Cw_p4c P4C AVSS 3f   ; wire-load estimate
-Cw_p4d P4D AVSS 3f   ; wire-load estimate
-Cw_p4e P4E AVSS 3f   ; wire-load estimate
-Cw_n4 N4 AVSS 5f   ; wire-load estimate
-Cw_dk DK AVSS 3f   ; wire-load estimate
-Cw_nt NT AVSS 5f   ; wire-load estimate
-Cw_no NO AVSS 5f   ; wire-load estimate
-Cw_nks NKS AVSS 2f   ; wire-load estimate
-Cw_nbw NBW AVSS 10f   ; wire-load estimate
 .ends empas_quad

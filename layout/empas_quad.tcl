@@ -22,9 +22,9 @@ units microns
 
 # ---- rules used below (IHP SG13G2 layout rules, as the kit's Magic deck gives them)
 set CP    0.38   ;# contact pitch added to L in a generated multi-finger device
-set PITCH 0.6    ;# strap pitch: M3 0.3 wide, 0.3 apart (M3.a 0.2, M3.b 0.21)
+set PITCH 0.8    ;# strap pitch: M3 0.3 wide, 0.5 apart (M3.b 0.21; wider for less coupling)
 set GAP   1.0    ;# diffusion gap between two instances in a row
-set SPG   0.7    ;# spine pitch (M4)
+set SPG   1.0    ;# spine pitch (M4)
 
 # ---- device cells, one per size (the generator's parameters; w is a finger's width)
 array set cellof {}
@@ -53,7 +53,8 @@ proc stub {x y1 y2} {
 }
 
 # ---- rows
-# A row: name, kind (n or p), items, the nets whose straps lie above (up) and below (down).
+# A row: name, kind (n or p), items, the nets whose straps lie above (up) and below (down);
+# a "-" in those lists leaves a track empty, to keep a net's strap away from its neighbours.
 # An item: {type w l nf contacts gate [gap]}: contacts lists the nf+1 contacts' nets from the
 # left; gap (default 1.0) is the space left of it.
 proc ext {it} {
@@ -73,7 +74,9 @@ proc triode_row {name seq} {
     set items [list [list sg13_hv_nmos 1 10 1 {AVSS AVSS} AVSS]]
     foreach u $seq { lappend items [list sg13_hv_nmos 1 10 1 [list $::qnet($u) AVSS] VG] }
     lappend items [list sg13_hv_nmos 1 10 1 {AVSS AVSS} AVSS]
-    row $name n $items {X SR S3 S4 VG} {AVSS}
+    # S3 and S4 are the followers' sources: their straps get empty tracks beside them (their
+    # capacitance slows the ramp's start at low current); S3 carries the ramp, away from VG and X
+    row $name n $items {VG SR X - S4} {AVSS - S3}
 }
 triode_row quadA $seqA
 triode_row quadB [lreverse $seqA]
@@ -90,12 +93,13 @@ foreach u {A B B A A B B A A B B A A B B A A B B A} {
 set c {}
 for {set i 0} {$i <= 25} {incr i} { lappend c [expr {$i % 2 ? "DR" : "SR"}] }
 lappend items [list sg13_hv_nmos 10 2 25 $c VP 2.0]
-row follow n $items {VR VP D3 D4C DR} {S3 S4 SR AVSS}
+row follow n $items {VR VP D3 D4C DR} {S3 - AVSS - S4 - SR}
 
-# removal mirror, gate N4: XN4 (2 contacts), XNK (2) and XNO (7 and an end finger), 2/8 um
-set c {AVSS AVSS}
-foreach d {NO NKS NO N4 NO NO NO N4 NO NKS NO} { lappend c $d AVSS }
-lappend c NO NO
+# removal mirror, gate N4: XN4 (2 contacts), XNO (9) and the dump sink XNK (one finger at the
+# left end), 2/8 um
+set c {NKS NKS AVSS}
+foreach d {NO NO NO N4 NO NO NO N4 NO NO NO} { lappend c $d AVSS }
+lappend c AVSS
 row removal n [list [list sg13_hv_nmos 2 8 25 $c N4]] {N4 NO NKS} {AVSS}
 
 # NMOS cascodes, biases, keep-alive sinks and power-down switches
@@ -106,8 +110,6 @@ row nmisc n {
     {sg13_hv_nmos 10 4 1 {NBW AVSS} NBW}
     {sg13_hv_nmos 1 4 1 {VCN VCM} VCN}
     {sg13_hv_nmos 1 4 1 {VCM AVSS} VCM}
-    {sg13_hv_nmos 4 1 1 {D D3} VCN}
-    {sg13_hv_nmos 4 1 1 {D4 D4C} VCN}
     {sg13_hv_nmos 0.5 0.5 1 {D3 AVSS} ENB}
     {sg13_hv_nmos 0.5 0.5 1 {D4C AVSS} ENB}
     {sg13_hv_nmos 1 0.5 1 {VCN AVSS} ENB}
@@ -119,21 +121,25 @@ row nmisc n {
     {sg13_hv_nmos 0.5 0.5 1 {NKS AVSS} ENB}
     {sg13_hv_nmos 0.5 0.5 1 {DK AVSS} ENB}
     {sg13_hv_nmos 2 1 4 {NT N4 NT N4 NT} NT}
-    {sg13_hv_nmos 2 1 4 {DK NKS DK NKS DK} NT}
+    {sg13_hv_nmos 2 1 1 {DK NKS} NT}
+    {sg13_hv_nmos 4 1 1 {D4 D4C} VCN}
+    {sg13_hv_nmos 4 1 1 {D D3} VCN}
     {sg13_hv_nmos 2 1 6 {PO NO PO NO PO NO PO} NT}
-} {NT N4 NO NKS DK PO D D3 D4 D4C VCN VCM S3 S4 NBW} {AVSS ENB X NB DR}
+} {NT N4 NO NKS DK D VCM D3 D4 D4C - S4 - NBW} {PO AVSS - S3 - ENB VCN NB X DR}
 
 # I4 mirror, gate D4: XP4 (P4C), XP4M (P4D, its fifth finger at the left end), XP4N (P4E), 2/8 um
 set c {P4D P4D AVDD}
 foreach d {P4C P4E P4D P4C P4E P4E P4C P4D P4E P4C} { lappend c $d AVDD }
 lappend c AVDD
-row i4mirror p [list [list sg13_hv_pmos 2 8 23 $c D4]] {D4 P4C P4D P4E} {AVDD}
+# the mirror's gate and its three drains are kept a track apart: D4 settles slowly at low current
+row i4mirror p [list [list sg13_hv_pmos 2 8 23 $c D4]] {D4 - P4C - P4D - P4E} {AVDD}
 
 # output mirror, gate D: XPD (PDC, two contacts) inside XPO (PO), 1/0.45 um
 set c {AVDD AVDD}
 for {set i 0} {$i < 29} {incr i} { lappend c [expr {$i == 7 || $i == 21 ? "PDC" : "PO"}] AVDD }
 lappend c PO PO
-row outmirror p [list [list sg13_hv_pmos 1 0.45 61 $c D]] {D PO PDC} {AVDD}
+# D's strap above the array, PO's and PDC's below it, the supply's strap between those two
+row outmirror p [list [list sg13_hv_pmos 1 0.45 61 $c D]] {D} {PO AVDD PDC}
 
 # PMOS cascodes, bias units and power-down switches; the dump device XPK in its own well on PO
 set c {}
@@ -142,19 +148,19 @@ row pmisc p [list \
     {sg13_hv_pmos 2 4 1 {VCN AVDD} PB} \
     {sg13_hv_pmos 2 4 1 {NBW AVDD} PB} \
     {sg13_hv_pmos 1 0.5 1 {D4 AVDD} ENA} \
-    {sg13_hv_pmos 1 0.5 1 {D AVDD} ENA} \
-    {sg13_hv_pmos 0.5 0.5 1 {PDC AVDD} ENA} \
     {sg13_hv_pmos 0.5 0.5 1 {P4C AVDD} ENA} \
     {sg13_hv_pmos 0.5 0.5 1 {P4D AVDD} ENA} \
     {sg13_hv_pmos 0.5 0.5 1 {P4E AVDD} ENA} \
-    {sg13_hv_pmos 0.5 0.5 1 {PO AVDD} ENA} \
     {sg13_hv_pmos 2 1 4 {D4 P4C D4 P4C D4} PCAS} \
-    {sg13_hv_pmos 1 1 5 {D P4D D P4D D P4D} PCAS} \
     {sg13_hv_pmos 2 1 4 {NT P4E NT P4E NT} PCAS} \
+    {sg13_hv_pmos 0.5 0.5 1 {PDC AVDD} ENA} \
+    {sg13_hv_pmos 1 0.5 1 {D AVDD} ENA} \
+    {sg13_hv_pmos 1 1 5 {D P4D D P4D D P4D} PCAS} \
     {sg13_hv_pmos 2 1 2 {D PDC D} PCAS} \
+    {sg13_hv_pmos 0.5 0.5 1 {PO AVDD} ENA} \
     [list sg13_hv_pmos 2 0.5 8 $c PCAS] \
     {sg13_hv_pmos 2 1 2 {PO DK PO} PCAS 6.0} \
-] {PCAS ENA PB D4 P4C D P4D NT P4E PDC ISLOPE NBW VCN DK} {AVDD PO}
+] {ISLOPE ENA PCAS PB VCN NBW - D4 - P4C - P4D - D - P4E - NT PDC DK} {AVDD PO}
 # the dump device's well is PO: the last item of pmisc
 set wellnet(pmisc) [list AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD PO]
 
@@ -167,8 +173,8 @@ box 0 0 0 0
 
 set PORTS {AVDD AVSS VG X VR VP DR ISLOPE NB PB PCAS ENA ENB S3}
 # spine order: the output's nets nearest the rows
-set SPINE {ISLOPE PO D PDC NT N4 NO NKS DK D4 P4C P4D P4E D3 D4C S3 S4 SR X VG VR VP DR
-           VCN NBW NB PB PCAS ENA ENB AVDD AVSS}
+set SPINE {ISLOPE AVSS PO AVDD D PCAS PDC NT N4 NO NKS DK D4 P4C P4D P4E D3 D4C S3 VG S4 SR X
+           VR VP DR VCN NBW NB PB ENA ENB}
 
 # pass 1: x of every item, the rows' widths
 set xmax 0
@@ -184,7 +190,15 @@ foreach r $rows {
         set x [expr {$x + $e}]
     }
     set rowx([lindex $r 0]) $xs
+    set roww([lindex $r 0]) $x
     set xmax [expr {max($xmax, $x)}]
+}
+# rows are aligned on the right, next to the spine
+foreach r $rows {
+    set n [lindex $r 0]
+    set xs {}
+    foreach x $rowx($n) { lappend xs [expr {$x + $xmax - $roww($n)}] }
+    set rowx($n) $xs
 }
 set XSP [expr {$xmax + 2.0}]
 set i 0
@@ -200,9 +214,15 @@ foreach r $rows {
     set yc [expr {$y + [llength $down] * $PITCH + 0.9 + $wmax / 2.0}]
     array unset sy
     set k 0
-    foreach n $up { set sy($n) [expr {$yc + $wmax / 2.0 + 1.0 + $k * $PITCH}]; incr k }
+    foreach n $up {
+        if {$n ne "-"} { set sy($n) [expr {$yc + $wmax / 2.0 + 1.0 + $k * $PITCH}] }
+        incr k
+    }
     set k 0
-    foreach n $down { set sy($n) [expr {$yc - $wmax / 2.0 - 1.0 - $k * $PITCH}]; incr k }
+    foreach n $down {
+        if {$n ne "-"} { set sy($n) [expr {$yc - $wmax / 2.0 - 1.0 - $k * $PITCH}] }
+        incr k
+    }
     set ytap [expr {$yc - $wmax / 2.0 - 0.9}]
     set supply [expr {$kind eq "n" ? "AVSS" : "AVDD"}]
     array unset sx
