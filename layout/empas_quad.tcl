@@ -95,12 +95,12 @@ for {set i 0} {$i <= 25} {incr i} { lappend c [expr {$i % 2 ? "DR" : "SR"}] }
 lappend items [list sg13_hv_nmos 10 2 25 $c VP 2.0]
 row follow n $items {VR VP D3 D4C DR} {S3 - AVSS - S4 - SR}
 
-# removal mirror, gate N4: XN4 (2 contacts), XNO (9) and the dump sink XNK (one finger at the
+# removal mirror, gate N4: XN4 (2 contacts), XNO (8) and the dump sink XNK (one finger at the
 # left end), 2/8 um
 set c {NKS NKS AVSS}
-foreach d {NO NO NO N4 NO NO NO N4 NO NO NO} { lappend c $d AVSS }
+foreach d {NO NO NO N4 NO NO N4 NO NO NO} { lappend c $d AVSS }
 lappend c AVSS
-row removal n [list [list sg13_hv_nmos 2 8 25 $c N4]] {N4 NO NKS} {AVSS}
+row removal n [list [list sg13_hv_nmos 2 8 23 $c N4]] {N4 NO NKS} {AVSS}
 
 # NMOS cascodes, biases, keep-alive sinks and power-down switches
 row nmisc n {
