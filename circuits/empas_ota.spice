@@ -21,7 +21,7 @@ XMN3 OUT N1 AVSS AVSS sg13_hv_nmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=
 XMP3 OUT PBO AVDD AVDD sg13_hv_pmos w=40u l=4u ng=5 as=8.16p ad=8.16p ps=26.04u pd=26.04u   ; load, five 8/4 um fingers at 1.6 I1: saturated up to ~AVDD - 0.35 V at ss_hot full scale, where VG is highest
 
 * ---- compensation
-XCC  OUT NZ cap_cmim w=51.5u l=51.5u   ; ~4 pF: twice M8's width doubles the plant gain gm8/gds8, so Cc doubles and the crossover stays
+XCC  OUT NZ cap_cmim w=55u l=55u   ; ~4.6 pF: twice M8's width doubles the plant gain gm8/gds8, so Cc doubles and the crossover stays; 55 um (from 51.5) for the drawn triode gates' poly and metal on VG (~170 fF), which cost the loop ~3 deg at ff_cold
 XRZ  NZ N1 AVSS rppd w=0.5u l=150u b=0   ; ~80 kOhm > 1/gm2 at the lowest I2 (~1 uA): left-half-plane zero over the whole I1 range
 
 * ---- power-down

@@ -26,17 +26,21 @@ set PITCH 0.8    ;# strap pitch: M3 0.3 wide, 0.5 apart (M3.b 0.21; wider for le
 set GAP   1.0    ;# diffusion gap between two instances in a row
 set SPG   1.0    ;# spine pitch (M4)
 
-# ---- device cells, one per size (the generator's parameters; w is a finger's width)
+# ---- device cells, one per size (the generator's parameters; w is a finger's width). The gate
+# is contacted on one side only, the side of its strap (t or b): half the gate's poly and metal
+# over the field. The generator then centres the cell 0.095 um off the channel.
 array set cellof {}
-proc devcell {type w l nf} {
+proc devcell {type w l nf side} {
     global cellof
-    set key "$type/$w/$l/$nf"
+    set key "$type/$w/$l/$nf/$side"
     if {![info exists cellof($key)]} {
+        set c [expr {$side eq "t" ? "topc 1 botc 0" : "topc 0 botc 1"}]
         set cellof($key) [magic::gencell_makecell sg13g2::$type w $w l $l nf $nf \
-            conn_gates 1 viagate 0 guard 0]
+            conn_gates 1 viagate 0 guard 0 {*}$c]
     }
     return $cellof($key)
 }
+proc gateside {gate up} { return [expr {$gate in $up ? "t" : "b"}] }
 
 proc rect {layer x1 y1 x2 y2} {
     box values $x1 $y1 $x2 $y2
@@ -55,6 +59,8 @@ proc stub {x y1 y2} {
 # ---- rows
 # A row: name, kind (n or p), items, the nets whose straps lie above (up) and below (down);
 # a "-" in those lists leaves a track empty, to keep a net's strap away from its neighbours.
+# A row may have a second line of items (items2) above its up straps, which it shares: the
+# second line reaches them from above, and its other nets (up2) have straps above it.
 # An item: {type w l nf contacts gate [gap]}: contacts lists the nf+1 contacts' nets from the
 # left; gap (default 1.0) is the space left of it.
 proc ext {it} {
@@ -63,26 +69,32 @@ proc ext {it} {
 }
 
 set rows {}
-proc row {name kind items up down} {
-    lappend ::rows [list $name $kind $items $up $down]
+proc row {name kind items up down {items2 {}} {up2 {}}} {
+    lappend ::rows [list $name $kind $items $up $down $items2 $up2]
 }
 
-# triode quad: 18 units a row, 1/10 um; row B is row A reversed
+# triode quad: two lines of 18 units, 1/10 um, sharing one channel of straps between them; the
+# upper line is the lower one reversed (a common centroid in x and y) and mirrored (drains on the
+# right), so no drain stub of one line meets one of the other. A dummy at each end of each line.
 set seqA {8 9 10 11 8 9 10 11 8 9 8 11 10 9 8 11 10 9}
 array set qnet {8 X 9 SR 10 S3 11 S4}
-proc triode_row {name seq} {
-    set items [list [list sg13_hv_nmos 1 10 1 {AVSS AVSS} AVSS]]
-    foreach u $seq { lappend items [list sg13_hv_nmos 1 10 1 [list $::qnet($u) AVSS] VG] }
-    lappend items [list sg13_hv_nmos 1 10 1 {AVSS AVSS} AVSS]
-    # S3 and S4 are the followers' sources: their straps get empty tracks beside them (their
-    # capacitance slows the ramp's start at low current); S3 carries the ramp, away from VG and X
-    row $name n $items {VG SR X - S4} {AVSS - S3}
-}
-triode_row quadA $seqA
-triode_row quadB [lreverse $seqA]
+set dummy {sg13_hv_nmos 1 10 1 {AVSS AVSS} AVSS}
+set qa [list $dummy]
+foreach u $seqA { lappend qa [list sg13_hv_nmos 1 10 1 [list $qnet($u) AVSS] VG] }
+lappend qa $dummy
+set qb [list $dummy]
+foreach u [lreverse $seqA] { lappend qb [list sg13_hv_nmos 1 10 1 [list AVSS $qnet($u)] VG] }
+lappend qb $dummy
+# S3 and S4 are the followers' sources and X the servo node: empty tracks beside their straps
+# (their capacitance slows the ramp's start at low current and the servo); S3 carries the ramp
+row quad n $qa {S3 - VG - SR - X - S4} {AVSS} $qb {AVSS}
 
-# followers: M12 (A) and M13 (B) as ten 2-finger units each, ABBA; then the replica MR
-set items {}
+# followers: the keep-alive sinks of S3 and S4 and the replica MR at the left, then M12 (A) and
+# M13 (B) as ten 2-finger units each, ABBA, nearest the spine (VR's strap spans only them)
+set items {{sg13_hv_nmos 1 20 1 {S3 AVSS} NBW} {sg13_hv_nmos 1 20 1 {S4 AVSS} NBW}}
+set c {}
+for {set i 0} {$i <= 25} {incr i} { lappend c [expr {$i % 2 ? "DR" : "SR"}] }
+lappend items [list sg13_hv_nmos 10 2 25 $c VP]
 foreach u {A B B A A B B A A B B A A B B A A B B A} {
     if {$u eq "A"} {
         lappend items {sg13_hv_nmos 10 2 2 {S3 D3 S3} VR}
@@ -90,10 +102,7 @@ foreach u {A B B A A B B A A B B A A B B A A B B A} {
         lappend items {sg13_hv_nmos 10 2 2 {S4 D4C S4} VP}
     }
 }
-set c {}
-for {set i 0} {$i <= 25} {incr i} { lappend c [expr {$i % 2 ? "DR" : "SR"}] }
-lappend items [list sg13_hv_nmos 10 2 25 $c VP 2.0]
-row follow n $items {VR VP D3 D4C DR} {S3 - AVSS - S4 - SR}
+row follow n $items {VR VP D3 D4C DR NBW} {S3 - AVSS - S4 - SR}
 
 # removal mirror, gate N4: XN4 (2 contacts), XNO (8) and the dump sink XNK (one finger at the
 # left end), 2/8 um
@@ -105,8 +114,6 @@ row removal n [list [list sg13_hv_nmos 2 8 23 $c N4]] {N4 NO NKS} {AVSS}
 # NMOS cascodes, biases, keep-alive sinks and power-down switches
 row nmisc n {
     {sg13_hv_nmos 2 120 1 {X AVSS} NB}
-    {sg13_hv_nmos 1 20 1 {S3 AVSS} NBW}
-    {sg13_hv_nmos 1 20 1 {S4 AVSS} NBW}
     {sg13_hv_nmos 10 4 1 {NBW AVSS} NBW}
     {sg13_hv_nmos 1 4 1 {VCN VCM} VCN}
     {sg13_hv_nmos 1 4 1 {VCM AVSS} VCM}
@@ -125,7 +132,7 @@ row nmisc n {
     {sg13_hv_nmos 4 1 1 {D4 D4C} VCN}
     {sg13_hv_nmos 4 1 1 {D D3} VCN}
     {sg13_hv_nmos 2 1 6 {PO NO PO NO PO NO PO} NT}
-} {NT N4 NO NKS DK D VCM D3 D4 D4C - S4 - NBW} {PO AVSS - S3 - ENB VCN NB X DR}
+} {NT N4 NO NKS DK D VCM D3 D4 D4C NBW} {PO AVSS ENB VCN NB - X - DR}
 
 # I4 mirror, gate D4: XP4 (P4C), XP4M (P4D, its fifth finger at the left end), XP4N (P4E), 2/8 um
 set c {P4D P4D AVDD}
@@ -166,7 +173,8 @@ set wellnet(pmisc) [list AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD 
 
 # ---- generate the device cells, then draw the top cell
 foreach r $rows {
-    foreach it [lindex $r 2] { devcell {*}[lrange $it 0 3] }
+    foreach it [lindex $r 2] { devcell {*}[lrange $it 0 3] [gateside [lindex $it 5] [lindex $r 3]] }
+    foreach it [lindex $r 5] { devcell {*}[lrange $it 0 3] [gateside [lindex $it 5] [lindex $r 6]] }
 }
 load empas_quad -silent
 box 0 0 0 0
@@ -176,12 +184,11 @@ set PORTS {AVDD AVSS VG X VR VP DR ISLOPE NB PB PCAS ENA ENB S3}
 set SPINE {ISLOPE AVSS PO AVDD D PCAS PDC NT N4 NO NKS DK D4 P4C P4D P4E D3 D4C S3 VG S4 SR X
            VR VP DR VCN NBW NB PB ENA ENB}
 
-# pass 1: x of every item, the rows' widths
-set xmax 0
-foreach r $rows {
+# pass 1: x of every item, the lines' widths
+proc place_x {items} {
     set x 0
     set xs {}
-    foreach it [lindex $r 2] {
+    foreach it $items {
         set g [expr {[llength $it] > 6 ? [lindex $it 6] : $::GAP}]
         set e [ext $it]
         if {$xs ne {}} { set x [expr {$x + $g}] }
@@ -189,55 +196,48 @@ foreach r $rows {
         lappend xs $x
         set x [expr {$x + $e}]
     }
-    set rowx([lindex $r 0]) $xs
-    set roww([lindex $r 0]) $x
-    set xmax [expr {max($xmax, $x)}]
+    return [list $xs $x]
 }
-# rows are aligned on the right, next to the spine
+set xmax 0
 foreach r $rows {
     set n [lindex $r 0]
-    set xs {}
-    foreach x $rowx($n) { lappend xs [expr {$x + $xmax - $roww($n)}] }
-    set rowx($n) $xs
+    lassign [place_x [lindex $r 2]] rowx($n) roww($n)
+    lassign [place_x [lindex $r 5]] rowx2($n) roww2($n)
+    set xmax [expr {max($xmax, $roww($n), $roww2($n))}]
+}
+# lines are aligned on the right, next to the spine
+foreach r $rows {
+    set n [lindex $r 0]
+    foreach a {rowx rowx2} b {roww roww2} {
+        set xs {}
+        foreach x [set ${a}($n)] { lappend xs [expr {$x + $xmax - [set ${b}($n)]}] }
+        set ${a}($n) $xs
+    }
 }
 set XSP [expr {$xmax + 2.0}]
 set i 0
 foreach n $SPINE { set spx($n) [expr {$XSP + $i * $SPG}]; incr i }
 
 # pass 2: rows from the bottom; each strap's y, stubs, vias, taps and wells
-set y 0.0
-array set spy {}
-foreach r $rows {
-    lassign $r name kind items up down
-    set wmax 0
-    foreach it $items { set wmax [expr {max($wmax, [lindex $it 1])}] }
-    set yc [expr {$y + [llength $down] * $PITCH + 0.9 + $wmax / 2.0}]
-    array unset sy
-    set k 0
-    foreach n $up {
-        if {$n ne "-"} { set sy($n) [expr {$yc + $wmax / 2.0 + 1.0 + $k * $PITCH}] }
-        incr k
-    }
-    set k 0
-    foreach n $down {
-        if {$n ne "-"} { set sy($n) [expr {$yc - $wmax / 2.0 - 1.0 - $k * $PITCH}] }
-        incr k
-    }
-    set ytap [expr {$yc - $wmax / 2.0 - 0.9}]
-    set supply [expr {$kind eq "n" ? "AVSS" : "AVDD"}]
-    array unset sx
-    set xs $rowx($name)
+# drawline: one line of items centred on yc, its tap strip at ytap; straps' y in sy, the stubs'
+# x gathered in sx (both the caller's arrays). Returns the tap runs {x1 x2 net}.
+proc drawline {name items xs yc ytap up supply} {
+    upvar sy sy sx sx
+    global CP wellnet
     set idx 0
     set taps {}
     foreach it $items x $xs {
         lassign $it type w l nf contacts gate
-        box values $x $yc $x $yc
-        getcell [devcell $type $w $l $nf] child 0 0
+        set side [gateside $gate $up]
+        set yo [expr {$side eq "t" ? $yc + 0.095 : $yc - 0.095}]
+        box values $x $yo $x $yo
+        getcell [devcell $type $w $l $nf $side] child 0 0
         set tnet $supply
         if {[info exists wellnet($name)]} { set tnet [lindex $wellnet($name) $idx] }
         set e [ext $it]
         lappend taps [list [expr {$x - $e}] [expr {$x + $e}] $tnet]
-        # contacts
+        # contacts: a stub to the net's strap, and a via onto the tap strip where the well's
+        # net crosses it
         for {set i 0} {$i <= $nf} {incr i} {
             set n [lindex $contacts $i]
             set cx [expr {$x + ($i - $nf / 2.0) * ($l + $CP)}]
@@ -245,9 +245,9 @@ foreach r $rows {
             stub $cx $yc $sy($n)
             via via2 $cx $sy($n)
             lappend sx($n) $cx
-            if {$n eq $tnet && $sy($n) < $yc} { via via1 $cx $ytap }
+            if {$n eq $tnet && ($ytap - $yc) * ($sy($n) - $yc) > 0} { via via1 $cx $ytap }
         }
-        # gate: one stub from the middle gap, on the top or bottom gate strip
+        # gate: one stub from the middle gap, on the gate strip on its strap's side
         if {![info exists sy($gate)]} { error "row $name: gate net $gate has no strap" }
         set gx [expr {$x + (int($nf / 2) + 0.5 - $nf / 2.0) * ($l + $CP)}]
         set gy [expr {$sy($gate) > $yc ? $yc + $w / 2.0 + 0.22 : $yc - $w / 2.0 - 0.22}]
@@ -258,7 +258,13 @@ foreach r $rows {
         lappend sx($gate) $gx
         incr idx
     }
-    # taps: one strip per run of items on the same well net, 0.2 um contact, 0.07 diffusion around
+    return $taps
+}
+# drawtaps: one strip per run of items on the same well net, 0.2 um contact, 0.07 diffusion
+# around; the strip starts 1 um left of the run, where a stub takes it to its net's strap. PMOS
+# lines get their well from the strip to wellend.
+proc drawtaps {taps kind ytap wellend} {
+    upvar sy sy sx sx
     set runs {}
     foreach t $taps {
         lassign $t x1 x2 tn
@@ -270,7 +276,6 @@ foreach r $rows {
     }
     foreach t $runs {
         lassign $t x1 x2 tn
-        # the strip starts 1 um left of the run, where a stub takes it to its net's strap
         set x1 [expr {$x1 - 1.0}]
         via via1 [expr {$x1 + 0.3}] $ytap
         rect metal2 [expr {$x1 + 0.1}] [expr {min($ytap, $sy($tn)) - 0.25}] [expr {$x1 + 0.5}] \
@@ -286,12 +291,17 @@ foreach r $rows {
         rect $dt [expr {$x1 - 0.07}] [expr {$ytap - 0.17}] [expr {$x2 + 0.07}] [expr {$ytap + 0.17}]
         rect metal1 [expr {$x1 - 0.05}] [expr {$ytap - 0.15}] [expr {$x2 + 0.05}] [expr {$ytap + 0.15}]
         if {$kind eq "p"} {
-            rect nwell [expr {$x1 - 0.8}] [expr {$ytap - 0.9}] [expr {$x2 + 1.2}] \
-                [expr {$yc + $wmax / 2.0 + 0.8}]
+            set lo [expr {min($ytap - 0.9, $wellend)}]
+            set hi [expr {max($ytap + 0.9, $wellend)}]
+            rect nwell [expr {$x1 - 0.8}] $lo [expr {$x2 + 1.2}] $hi
         }
     }
-    # straps: M3 from the net's first stub to its last, or on to its spine line
-    foreach n [array names sy] {
+}
+# drawstraps NETS: M3 from the net's first stub to its last, or on to its spine line
+proc drawstraps {nets} {
+    upvar sy sy sx sx
+    global spx spy
+    foreach n $nets {
         if {![info exists sx($n)]} { continue }
         set x1 [expr {[tcl::mathfunc::min {*}$sx($n)] - 0.15}]
         set x2 [expr {[tcl::mathfunc::max {*}$sx($n)] + 0.15}]
@@ -302,22 +312,71 @@ foreach r $rows {
         }
         rect metal3 $x1 [expr {$sy($n) - 0.15}] $x2 [expr {$sy($n) + 0.15}]
     }
-    set ytop [expr {$yc + $wmax / 2.0 + 1.0 + ([llength $up] - 1) * $PITCH + 0.15}]
+}
+proc wmax {items} {
+    set m 0
+    foreach it $items { set m [expr {max($m, [lindex $it 1])}] }
+    return $m
+}
+set y 0.0
+array set spy {}
+foreach r $rows {
+    lassign $r name kind items up down items2 up2
+    set wm [wmax $items]
+    set yc [expr {$y + [llength $down] * $PITCH + 0.9 + $wm / 2.0}]
+    array unset sy
+    array unset sx
+    set k 0
+    foreach n $up {
+        if {$n ne "-"} { set sy($n) [expr {$yc + $wm / 2.0 + 1.0 + $k * $PITCH}] }
+        incr k
+    }
+    set ytop [expr {$yc + $wm / 2.0 + 1.0 + ([llength $up] - 1) * $PITCH + 0.15}]
+    set k 0
+    foreach n $down {
+        if {$n ne "-"} { set sy($n) [expr {$yc - $wm / 2.0 - 1.0 - $k * $PITCH}] }
+        incr k
+    }
+    set supply [expr {$kind eq "n" ? "AVSS" : "AVDD"}]
+    set ytap [expr {$yc - $wm / 2.0 - 0.9}]
+    set taps [drawline $name $items $rowx($name) $yc $ytap $up $supply]
+    drawtaps $taps $kind $ytap [expr {$yc + $wm / 2.0 + 0.8}]
+    if {$items2 ne {}} {
+        # the first line's own straps below it first; the shared ones wait for the second line
+        set own {}
+        foreach n [array names sy] { if {$n ni $up} { lappend own $n } }
+        drawstraps $own
+        foreach n $own { unset sy($n); catch {unset sx($n)} }
+        # the second line: its nearest shared strap (the last up) 1 um below its devices
+        set wm2 [wmax $items2]
+        set yc2 [expr {$ytop - 0.15 + 1.0 + $wm2 / 2.0}]
+        set k 0
+        set s2 {}
+        foreach n $up2 {
+            if {$n ne "-"} { set sy($n) [expr {$yc2 + $wm2 / 2.0 + 1.0 + $k * $PITCH}] }
+            incr k
+        }
+        set ytap2 [expr {$yc2 + $wm2 / 2.0 + 0.9}]
+        set taps [drawline $name $items2 $rowx2($name) $yc2 $ytap2 $up2 $supply]
+        drawtaps $taps $kind $ytap2 [expr {$yc2 - $wm2 / 2.0 - 0.8}]
+        set ytop [expr {$yc2 + $wm2 / 2.0 + 1.0 + ([llength $up2] - 1) * $PITCH + 0.15}]
+    }
+    drawstraps [array names sy]
     set y [expr {$ytop + 1.6}]
 }
 
-# spine lines, ports labelled on their top ends
-set YTOP [expr {$y + 1.0}]
+# spine lines, ports labelled on their top ends (each line ends at its net's last strap)
 foreach n $SPINE {
     if {![info exists spy($n)]} { error "spine net $n has no strap" }
     set y1 [expr {[tcl::mathfunc::min {*}$spy($n)] - 0.15}]
-    set y2 [expr {[tcl::mathfunc::max {*}$spy($n)] + 0.15}]
-    if {$n in $PORTS} { set y2 $YTOP }
+    set y2 [expr {max([tcl::mathfunc::max {*}$spy($n)] + 0.15, $y1 + 0.6)}]
+    set spt($n) $y2
     rect metal4 [expr {$spx($n) - 0.15}] $y1 [expr {$spx($n) + 0.15}] $y2
 }
 set pi 1
 foreach n $PORTS {
-    box values [expr {$spx($n) - 0.15}] [expr {$YTOP - 0.3}] [expr {$spx($n) + 0.15}] $YTOP
+    set y2 $spt($n)
+    box values [expr {$spx($n) - 0.15}] [expr {$y2 - 0.3}] [expr {$spx($n) + 0.15}] $y2
     label $n c metal4
     port make $pi
     incr pi
