@@ -325,3 +325,53 @@ twice as fast, let that sample run to its end (``sim transfer tt --samples 10``,
 but the sign-off run of that tree stopped ``tran`` at ff_cold at 84.22 us, 18 ns after an edge,
 the same way. The three changes above, tried on that deck, each ran it to its end (ipk_fs_ua 43.59,
 43.26, 43.55). Fix: both, the detector at 0.45 um and ~54 fF (cap_cmim 6 x 6 um) on its output.
+
+The drawn core: the ramp's start on the first extraction
+--------------------------------------------------------
+Seen: the first drawn core (``signoff sim signoff/empas_quad.toml quad``, extracted) gave tlin_pct
+7.13 at tt and 9.90 at ff_cold, against 1.42 and 2.76 on the schematic. Cause: every strap ran to
+the spine at the far right, so the rows drawn at the left (the output mirror, the I4 mirror) had
+straps up to 230 um long, 0.3 um apart: D carried 60 fF of wiring, S3 and S4 124 fF of coupling
+to each other, and the output's recovery after each reset took twice as long. Fix, in steps, each
+on the extracted core: the rows aligned on the right beside the spine, straps 0.5 um apart (2.02 /
+3.26%); S3's strap next to the supply's only, away from VG and X (1.56 / 2.61% at the 0.5 V point);
+VCN routed among quiet lines only (D3 had followed a 5 mV kick on VCN through the cascode, and
+C_D3 dV/dt went straight into D). The rest came from the circuit (the next two entries) and from a
+tighter drawing (empty tracks beside S3, S4, X, D4 and the mirror drains; the two triode lines
+sharing one channel of straps; the gates contacted on one side only; the port lines ending at
+their last strap): the sign-off run's figures are in doc/notes/quad.rst, "The drawn core".
+
+The dump's release inside the ramp at full scale
+------------------------------------------------
+Seen: ``signoff sim signoff/empas_quad.toml quad --corner ff_cold`` (schematic and extracted):
+tlin_fs_pct 2.84 and 3.35, a kink in ISLOPE ~290 ns after each reset. Cause: XNK sank I4, which
+XPK had to deliver before the dump node DK could rise; while both XPK and XPOC are saturated they
+share PO's current about evenly, so the dump held until PO's current reached about twice XNK's,
+and its release bent the ramp inside the 10 to 90% window. Fix: XNK one 2/8 um finger (I4/4) and
+XNO three fingers more, so the removal and the start current stay the same and the dump is
+released at the ramp's start: tlin_fs_pct 0.09 (schematic) and 0.07 (extracted) at ff_cold.
+
+The start current against the output mirror's mismatch at low current
+---------------------------------------------------------------------
+Seen: the first sign-off run of ``signoff/empas_quad.toml`` (extracted): core_ramp_linearity met
+at the five corners (1.85 to 3.06% before the last drawing changes), but ten mismatch samples at
+ff_cold gave 1.33 to 5.24%, four above 3%, at VOUT - VIN = 0.5 V. The samples fell in the order of
+their start (ioff_lo_pct 0.48 → tlin 5.24; 2.9 → 4.03; 16.8 → 1.33): a sample whose start current
+is near zero starts inside the dump's range and bends the ramp. Cause: the start current's spread
+is ~6% of the peak (1 sigma) at the 0.5 V point cold, the difference diode's four 1/0.45 um
+fingers in weak inversion against XPO; the designed 0.41 I4 (~6% of the peak there) is one sigma.
+Fix: the start current the plan names for this case (above the paths' mismatch), 0.91 I4: XNO
+sixteen fingers (12% of the peak at the 0.5 V point, 6% at full scale). Schematic, ten samples at
+ff_cold: tlin_lo_pct 1.00 to 1.23 (0.41 I4: 1.05 to 3.51). The ramp's offset at the start grows by
+~6% of the peak at the 0.5 V point; it scales with I1, so the clamp point is unchanged.
+
+Servo phase margin lost to the drawn triode gates
+-------------------------------------------------
+Seen: the sign-off run of ``signoff/empas.toml`` with the extracted core: servo_stability 43.6 deg
+at ff_cold (limit 45; 46.9 on the schematic). Cause: the triode units' gates are 10 um long, and
+the generator's contact strip and poly head run their whole length: ~170 fF on VG over the field,
+the OTA's output, where it lowers the second pole (the servo bench's point at the lowest I1 with
+VG's wiring removed from the extraction: 46.5 deg; with X's removed: 45.4). Contacting each gate
+on one side only took VG from 199 to 172 fF (44.3 deg). Fix: Cc from 51.5 to 55 um a side
+(~4.6 pF): ``sim servo ff_cold`` on the extracted core 48.5 deg (58 um: 51.8 deg, kept smaller
+for the servo's speed at the lowest I1).

@@ -58,7 +58,9 @@ proc stub {x y1 y2} {
 
 # ---- rows
 # A row: name, kind (n or p), items, the nets whose straps lie above (up) and below (down);
-# a "-" in those lists leaves a track empty, to keep a net's strap away from its neighbours.
+# a "-" in those lists leaves a track empty, to keep a net's strap away from its neighbours. The
+# first net of a list has the strap nearest the devices (the shortest stubs): the nodes whose
+# capacitance bends the ramp's start (D, PO, S3, VR) come first.
 # A row may have a second line of items (items2) above its up straps, which it shares: the
 # second line reaches them from above, and its other nets (up2) have straps above it.
 # An item: {type w l nf contacts gate [gap]}: contacts lists the nf+1 contacts' nets from the
@@ -132,7 +134,7 @@ row nmisc n {
     {sg13_hv_nmos 4 1 1 {D4 D4C} VCN}
     {sg13_hv_nmos 4 1 1 {D D3} VCN}
     {sg13_hv_nmos 2 1 6 {PO NO PO NO PO NO PO} NT}
-} {NT N4 NO NKS DK D VCM D3 D4 D4C NBW} {PO AVSS ENB VCN NB - X - DR}
+} {D NT N4 NO NKS DK VCM D3 D4 D4C NBW} {PO AVSS ENB VCN NB - X - DR}
 
 # I4 mirror, gate D4: XP4 (P4C), XP4M (P4D, its fifth finger at the left end), XP4N (P4E), 2/8 um
 set c {P4D P4D AVDD}
@@ -167,7 +169,7 @@ row pmisc p [list \
     {sg13_hv_pmos 0.5 0.5 1 {PO AVDD} ENA} \
     [list sg13_hv_pmos 2 0.5 8 $c PCAS] \
     {sg13_hv_pmos 2 1 2 {PO DK PO} PCAS 6.0} \
-] {ISLOPE ENA PCAS PB VCN NBW - D4 - P4C - P4D - D - P4E - NT PDC DK} {AVDD PO}
+] {D - PDC ISLOPE ENA PCAS PB VCN NBW - D4 - P4C - P4D - P4E - NT DK} {PO AVDD}
 # the dump device's well is PO: the last item of pmisc
 set wellnet(pmisc) [list AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD PO]
 
