@@ -60,28 +60,36 @@ from VSUM = 0 V up to 1.75 V at AVDD 3.0 V; no device sinks current from the pin
 made at XPOC's source PO, where an NMOS has more than 1.5 V of headroom:
 
 * XPO puts 13.75 (I3 - 5 I4/8) into PO: 5.16 I4 at the ramp's start.
-* XNO (fifteen 2/8 um fingers of the I4/4 unit of XN4) removes 3.75 I4 through its cascode XNOC
-  (6 x 2/1 um); the dump path XPK/XNK removes up to I4 more. XN4C and the cascodes put XNO and XNK at XN4's Vds:
-  without them XNO's drain sat at PO (~1.7 V against XN4's 0.6 V) and the removal ran 18% high.
-* The designed remainder, 5.16 - 4.75 = 0.41 I4 (0.2 I1, about 4% of the peak), is the output
-  cascode's start current: at the ramp's start XPOC carries it, is already conducting, and
-  follows the ramp at once. The offset of the two paths (below) adds to it.
+* XNO (sixteen 2/8 um fingers of the I4/4 unit of XN4) removes 4 I4 through its cascode XNOC
+  (6 x 2/1 um); the dump path XPK/XNK removes I4/4 more. XN4C and the cascodes put XNO and XNK at
+  XN4's Vds: without them XNO's drain sat at PO (~1.7 V against XN4's 0.6 V) and the removal ran
+  18% high.
+* The designed remainder, 5.16 - 4.25 = 0.91 I4 (~12% of the peak at VOUT - VIN = 0.5 V, ~6% at
+  full scale), is the output cascode's start current: at the ramp's start XPOC carries it, is
+  already conducting, and follows the ramp at once. The offset of the two paths (below) adds to
+  it. It was 0.41 I4 until the drawn core's mismatch samples at ff_cold showed a spread of ~6% of
+  the peak (1 sigma) at the 0.5 V point: samples near a zero start bent the ramp (doc/failures.rst,
+  "The start current against the output mirror's mismatch at low current"). 0.91 I4 is the plan's
+  remedy for this case, a start current above the paths' mismatch; it scales with I1, so the clamp
+  point carries none.
 * XPK holds PO when the net current into PO is negative. It is a PMOS with its gate at PCAS like
   XPOC, but with its body on its own source, so its threshold sits below XPOC's (the output
-  cascode's body is on AVDD). While PO's net current is below XNK's I4 (four I4/4 fingers), XPK
-  takes nearly all of it and PO stays within ~0.1 V of its working level; above I4 XNK limits it
-  and XPOC carries the rest. PO never collapses, so the output does not start late when a sample's
-  offset is negative: the quad bench prints PO's lowest voltage over the cycle (vpo_min_lo,
-  vpo_min_fs). It printed the dump's current at the ramp's start too (idump_lo_ua, idump_fs_ua,
-  how far the net current may fall below zero before PO is let go) until its benches came to
-  probe nets only (below, "Quad bench").
+  cascode's body is on AVDD). XNK (one I4/4 finger) sinks through it: while PO's net current is
+  small XPK and XPOC share it and DK sits low; once XPK delivers XNK's I4/4, DK rises and XPOC
+  carries the rest. With the start current above I4/4 that happens at the ramp's start. XNK was
+  four fingers (I4) until the quad bench showed the release ~290 ns into the ramp at ff_cold full
+  scale, a kink (doc/failures.rst, "The dump's release inside the ramp at full scale"). PO never
+  collapses, so the output does not start late when a sample's offset is negative: the quad bench
+  prints PO's lowest voltage over the cycle (vpo_min_lo, vpo_min_fs).
 
 The offset of the two paths (I3 against I4 at the ramp's start, and every copy) is proportional
 to I1. Its spread is dominated by PD against XPO: ``sim blk_quad tt`` over ten mismatch samples
 (``--samples 10``) gives the output's offset (the best-fit line's value at the ramp's start,
 ioff_lo_pct, ioff_fs_pct) with a standard deviation of 4.5% of the peak at VOUT - VIN = 0.5 V and
-3.5% at full scale. With the 4% start current, a sample is clipped at the ramp's start only beyond
-about -2 sigma; XPK keeps PO from collapsing even then.
+3.5% at full scale; cold it is wider (the quad bench at ff_cold, ten samples: ioff_lo_pct from
+-1.6 to 19.3% with the 0.41 I4 start, 6.5 to 23.2% with 0.91 I4, schematic). With the 0.91 I4
+start a sample starts near zero only beyond about -2 sigma; XPK keeps PO from collapsing even
+then.
 
 The glitch after each clock edge and the kink at the sense current's fall
 ------------------------------------------------------------------------
