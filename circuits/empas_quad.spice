@@ -84,7 +84,7 @@ XPODL AVDD D AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.38u
 XPODR PO D PO AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.38u pd=1.38u   ; end dummy finger at the other end, both sides on PO
 XPOC ISLOPE PCAS PO AVDD sg13_hv_pmos w=16u l=0.5u ng=8 as=3.24p ad=3.04p ps=20u pd=19.04u   ; output cascode, 8 x 2/0.5 um, the only device on ISLOPE: a third of the gate on PO of 25 x 2/1 um, so PO follows the ramp's start sooner; saturated for VSUM from 0 to ~1.7 V at AVDD 3.0 V
 XNOC PO  NT  NO   AVSS sg13_hv_nmos w=12u l=1u ng=6 as=2.48p ad=2.28p ps=16.28u pd=14.28u   ; removal's cascode, 6 x 2/1 um for up to ~30 uA at full scale; XNO at XN4's Vds (without it the removal ran 18% high)
-XNO  NO  N4  AVSS AVSS sg13_hv_nmos w=32u l=8u ng=16 as=5.96p ad=5.96p ps=41.96u pd=41.96u   ; removal at PO: 16 fingers of I4/4; with XNK's one the removal is 4.25 I4 against XPO's 13.75 x 3 I4/8 = 5.16 I4 at the ramp's start, which leaves the cascode a start current of ~0.91 I4 (~12% of the peak at VOUT - VIN = 0.5 V, ~6% at full scale): the output mirror's mismatch moves the start by ~6% of the peak (1 sigma) at low current, and a start near zero engages the dump and bends the ramp's first half
+XNO  NO  N4  AVSS AVSS sg13_hv_nmos w=32u l=8u ng=16 as=5.96p ad=5.96p ps=41.96u pd=41.96u   ; removal at PO: 16 fingers of I4/4; with XNK's one the removal is 4.25 I4 against XPO's 13.75 x 3 I4/8 = 5.16 I4 at the ramp's start, which leaves the cascode a start current of ~0.91 I4 (~12% of the peak at every I1): the output mirror's mismatch moves the start by ~6% of the peak (1 sigma) at low current, and a start near zero engages the dump and bends the ramp's first half
 XNDL NKS N4 NKS AVSS sg13_hv_nmos w=2u l=8u ng=1 as=0.39p ad=0.39p ps=2.78u pd=2.78u   ; end dummy finger of the removal mirror's array (shared gate N4), both sides on NKS
 XNDR AVSS N4 AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1 as=0.39p ad=0.39p ps=2.78u pd=2.78u   ; end dummy finger at the other end
 XNKC DK  NT  NKS  AVSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; dump sink's cascode, one 2/1 um finger at XN4C's density: small, for DK's capacitance

@@ -4,10 +4,12 @@ Design review
 The plan's review found R1 to R10 in its first round and R11 to R19 in its second, on the first
 cut run over the whole range (failing case, severity and the plan's fix as in the specification's
 review). S1 is a case from a second reading of the plan, and N1 to N4 are the findings of one fresh
-reviewer on the whole-range change before it was built (doc/notes/whole_range.rst). This table
-keeps, for each, what was built, the run that covers it and what that run gave. All figures are
-from the schematic (kit devices with junction areas and estimated wire loads; nothing is drawn
-yet). The five corners are tt, ss_cold, ff_hot, ss_hot and ff_cold, in that order where five
+reviewer on the whole-range change before it was built (doc/notes/whole_range.rst). L1 is the
+slip in the drawn core's script that the layout fault plants. This table
+keeps, for each, what was built, the run that covers it and what that run gave. Figures up to
+the whole-range change are from the schematic (kit devices with junction areas and estimated wire
+loads); since the core empas_quad was drawn, ``sim`` and ``run`` simulate its extraction, and the
+rows R16, R17 and L1 say which they give. The five corners are tt, ss_cold, ff_hot, ss_hot and ff_cold, in that order where five
 figures are given. Rows R1 to R10 keep the first cut's figures (three corners); the whole-range
 change moved several of them, and rows R11 on, the README and the notes give the present ones. ``sim BENCH CORNER`` is
 ``signoff sim signoff/empas.toml BENCH --corner CORNER``; ``run`` is the whole
@@ -167,18 +169,24 @@ in the README's table).
    * - R16
      - an output cascode carrying I3 - I4 has a designed zero at reset and restarts late
      - major
-     - the removal one finger short: the cascode starts each cycle at ~4% of the peak, and a dump
-       path (XPK/XNK) holds its source node PO when the net current is negative
-     - ``sim blk_quad`` at every corner (ioff, vpo_min), over ten mismatch samples at tt
-     - ``sim blk_quad``: PO's lowest voltage 2.61 / 2.37 / 2.81 / 2.21 / 2.97 V (it never collapses); the output's start 5.8 / 6.3 / 6.8 / 6.5 / 5.8% of the peak at full scale, above the ~4% designed: the start near zero is open
+     - a start current above the paths' mismatch: the removal leaves the cascode 0.91 I4 (~12% of
+       the peak) at each cycle's start (0.41 I4 until the drawn core's mismatch samples at ff_cold
+       bent the ramp where a sample started near zero); a dump path (XPK, one-finger XNK) holds its
+       source node PO when the net current is negative and is released at the ramp's start
+     - ``sim blk_quad`` at every corner (ioff, vpo_min); the quad bench over ten samples at tt and
+       ff_cold in ``signoff run signoff/empas_quad.toml``
+     - extracted: PO's lowest voltage 2.63 / 2.38 / 2.83 / 2.23 / 2.98 V (it never collapses); the
+       output's start 12.1 / 12.0 / 13.4 / 12.8 / 12.0% of the peak at full scale; every sample
+       of the core's row holds (1.06 to 1.39%)
    * - R17
      - the drawn core's row (slope against I1) could hardly fail
      - major
-     - the core's row is now ramp linearity in time (locked); its bench (benches/quad.sp, bench
-       quad) runs on the schematic, tlin_pct 1.42 at tt and 2.76 at ff_cold; the drawn core is not
-       built yet: signoff/empas_quad.toml runs with no layout and its rows are pending
+     - the core's row is ramp linearity in time (locked); its bench (benches/quad.sp, bench quad)
+       drives the core's VR with a ramp and runs on the extracted layout (layout/empas_quad.tcl)
      - ``signoff run signoff/empas_quad.toml``
-     - SIGNOFF OPEN: core_ramp_linearity and its mismatch row pending (not built)
+     - SIGNOFF PASS: zero DRC errors, LVS match; core_ramp_linearity 1.28 / 1.07 / 1.14 / 1.16 /
+       1.14% (extracted), 1.11 to 1.39% over ten samples at tt and 1.06 to 1.23% at ff_cold.
+       The first drawing read 9.9% at ff_cold (doc/failures.rst, "The drawn core")
    * - R18
      - the tran peak was each cycle's maximum, the reset glitch after the edge
      - minor
@@ -230,3 +238,12 @@ in the README's table).
        removal at PO); the quad bench prints the start current
      - ``sim blk_quad`` (ioff)
      - see R16
+   * - L1
+     - a slip in the layout script: a triode unit wired to the wrong branch, so the quad's devices
+       no longer have the schematic's widths while the layout still draws and passes DRC
+     - major
+     - the planted fault quad_unit_branch (tests/faults/quad_unit_branch.patch: one unit of each
+       triode line on S4 instead of S3, M10 drawn with six units and M11 with ten), rebuilt by
+       ``make layout`` on a copy
+     - ``signoff run signoff/empas_quad.toml`` (faults: the lvs check)
+     - caught: LVS fails on the patched layout and passes on the clean one

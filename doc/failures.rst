@@ -359,11 +359,12 @@ ff_cold gave 1.33 to 5.24%, four above 3%, at VOUT - VIN = 0.5 V. The samples fe
 their start (ioff_lo_pct 0.48 → tlin 5.24; 2.9 → 4.03; 16.8 → 1.33): a sample whose start current
 is near zero starts inside the dump's range and bends the ramp. Cause: the start current's spread
 is ~6% of the peak (1 sigma) at the 0.5 V point cold, the difference diode's four 1/0.45 um
-fingers in weak inversion against XPO; the designed 0.41 I4 (~6% of the peak there) is one sigma.
+fingers in weak inversion against XPO; the designed 0.41 I4 (~5% of the peak) is one sigma.
 Fix: the start current the plan names for this case (above the paths' mismatch), 0.91 I4: XNO
-sixteen fingers (12% of the peak at the 0.5 V point, 6% at full scale). Schematic, ten samples at
+sixteen fingers (~12% of the peak at every I1: I4 and the peak both scale with I1). Schematic, ten samples at
 ff_cold: tlin_lo_pct 1.00 to 1.23 (0.41 I4: 1.05 to 3.51). The ramp's offset at the start grows by
-~6% of the peak at the 0.5 V point; it scales with I1, so the clamp point is unchanged.
+~6% of the peak (``sim blk_quad``: ioff_lo_pct 13.0, ioff_fs_pct 12.1 at tt); it scales with I1,
+so the clamp point is unchanged.
 
 Servo phase margin lost to the drawn triode gates
 -------------------------------------------------
@@ -375,3 +376,39 @@ VG's wiring removed from the extraction: 46.5 deg; with X's removed: 45.4). Cont
 on one side only took VG from 199 to 172 fF (44.3 deg). Fix: Cc from 51.5 to 55 um a side
 (~4.6 pF): ``sim servo ff_cold`` on the extracted core 48.5 deg (58 um: 51.8 deg, kept smaller
 for the servo's speed at the lowest I1).
+
+Ramp linearity of the macro on the extracted core (open)
+--------------------------------------------------------
+Seen: the sign-off run of ``signoff/empas.toml`` with the drawn core, after the changes above:
+ramp_linearity 2.83 / 2.24 / 2.23 / 1.91 / 3.28% (tt / ss_cold / ff_hot / ss_hot / ff_cold), and
+over ten samples at tt 2.68 to 3.09%, one sample above 3%; all at VOUT - VIN = 0.5 V. The same
+tree on the schematic: ``sim transfer --schematic`` 2.56 (tt), 1.74 (ss_cold), 2.91 (ff_cold).
+Cause: at the 0.5 V point the output is still recovering from the reset at 10% of the cycle
+(ISLOPE's dip after the edge ends ~100 ns in), so the figure is set by the recovery's speed, which
+each femtofarad on S3, VR, D and PO slows. With the extraction's capacitance on the quad's nets
+removed, one at a time (the 0.5 V point run alone at ff_cold, 8.3 us from power-up; 3.95% with
+all of it in the first drawing): S3 -0.65, VR -0.63, X -0.36, S4 -0.25, VG -0.22, VP -0.10
+points; D, PDC and PO together -0.67; all of it, 2.01%.
+
+Attempt 1: straps closer and apart (rows beside the spine, empty tracks, VCN among quiet lines,
+the dump sink and start current of the entries above): ``sim transfer``, extracted, 3.01 (tt),
+3.15 (ss_cold), 3.80 (ff_cold); ten samples at tt 2.84 to 3.33.
+
+Attempt 2: the triode lines sharing one channel, gates contacted on one side, port lines ending
+at their last strap, the follow row reordered so VR's strap spans only the followers, Cc 4.6 pF
+(the servo): 3.09 (tt), 2.88 (ss_cold), 3.77 (ff_cold) in ``sim transfer`` before the follow row's
+order; the 0.5 V point run alone at ff_cold 3.95 → 3.33.
+
+Attempt 3: D and PDC straps nearest their devices (D's wiring 40 → 33 fF): the sign-off run
+above (2.83 at tt, 3.28 at ff_cold, one sample of ten at tt 3.09).
+
+Also tried, not kept: PD at I4/2 at the start (XP4M four fingers, XNO 23, start current 0.875 I4),
+on the extracted core: 3.00 (tt), 3.00 (ff_cold), ten samples at tt 2.59 to 3.12 (one above 3%);
+on the schematic 2.36 (tt) and 2.25 (ff_cold), so its start is faster but the drawn core loses it
+again, and its standing current at PO (6.875 I4) doubles the offset at full scale (the quad bench
+at ff_cold: ioff_fs_pct 12.1).
+
+Not yet fixed: the row stays open at ff_cold (3.28%) and in one sample at tt (3.09%). Left to
+try: a faster recovery after the reset at the same standing current (a regulated cascode at PO,
+or the balanced drive among the plan's window directions), or a shorter triode array, whose
+channel of straps sets most of S3's and S4's capacitance.

@@ -3,9 +3,11 @@ Triode quad, servo OTA and output: design notes
 
 Blocks: ``empas_quad`` (``circuits/empas_quad.spice``) and ``empas_ota``
 (``circuits/empas_ota.spice``). Bench: ``benches/blk_quad.sp`` (bench ``blk_quad`` in
-``signoff/empas.toml``). Every figure here is from the schematic (kit devices with junction areas
-and estimated wire loads) and names its run: ``sim BENCH CORNER`` is
-``signoff sim signoff/empas.toml BENCH --corner CORNER --samples 0``.
+``signoff/empas.toml``); the drawn core's ``layout/empas_quad.tcl`` and ``benches/quad.sp``
+(``signoff/empas_quad.toml``). Every figure names its run and says schematic or extracted: ``sim
+BENCH CORNER`` is ``signoff sim signoff/empas.toml BENCH --corner CORNER --samples 0``, which since
+the core was drawn simulates its extraction (``--schematic`` the schematic); figures from before
+the drawing are schematic (kit devices with junction areas and estimated wire loads).
 
 How the quad works
 ------------------
@@ -64,8 +66,8 @@ made at XPOC's source PO, where an NMOS has more than 1.5 V of headroom:
   (6 x 2/1 um); the dump path XPK/XNK removes I4/4 more. XN4C and the cascodes put XNO and XNK at
   XN4's Vds: without them XNO's drain sat at PO (~1.7 V against XN4's 0.6 V) and the removal ran
   18% high.
-* The designed remainder, 5.16 - 4.25 = 0.91 I4 (~12% of the peak at VOUT - VIN = 0.5 V, ~6% at
-  full scale), is the output cascode's start current: at the ramp's start XPOC carries it, is
+* The designed remainder, 5.16 - 4.25 = 0.91 I4 (~12% of the peak; I4 and the peak both scale
+  with I1), is the output cascode's start current: at the ramp's start XPOC carries it, is
   already conducting, and follows the ramp at once. The offset of the two paths (below) adds to
   it. It was 0.41 I4 until the drawn core's mismatch samples at ff_cold showed a spread of ~6% of
   the peak (1 sigma) at the 0.5 V point: samples near a zero start bent the ramp (doc/failures.rst,
@@ -242,6 +244,90 @@ ioff_fs_pct 5.9, istart_fs_ua 2.85, vpo_min_lo 2.60 V, vg_margin 1.19 V. The sta
 above the ~4% of the peak that the output from 0 V allows (3.2 and 3.5% before): the removal is
 sized for 0.375 I4, as before, but reads ~1.5% of the peak higher than designed.
 
+The drawn core
+--------------
+
+``layout/empas_quad.tcl`` draws ``empas_quad`` in Magic from the kit's generators
+(``sg13g2::sg13_hv_nmos`` and ``sg13_hv_pmos``, one instance per unit or array); ``make layout``
+writes build/layout/empas_quad.gds, and ``make layout-png`` the picture in the README
+(doc/img/empas_quad_layout.png, by ``layout/png.py``). ``signoff run signoff/empas_quad.toml``
+checks it (the kit's KLayout DRC deck, Magic's extraction and netgen's match) and simulates its
+extraction (capacitance only) in the quad bench; ``signoff/empas.toml`` gives the macro's benches
+the same extraction. The core is 265.8 x 114.2 um (signoff's area figure: 30392 um2).
+
+Every device lies with its channel along x and its source and drain contacts as M2 strips across
+the width. The core is a stack of rows; in each row every contact and every gate goes by a vertical
+M2 stub to a horizontal M3 strap of its net, above or below the row, and the straps of nets that
+leave the row run right to a vertical M4 line of their net (the spine, at the right edge, where
+the ports are labelled). Each row has a tap strip on its supply (an n-well strip on AVDD under the
+PMOS rows, in its own well on PO for the dump device XPK). The matching that each part needs:
+
+* The triode units (M8 to M11, 36 units of 1/10 um): two lines of 18 with a dummy at each end,
+  sharing one channel of straps between them. The upper line is the lower one reversed, so every
+  device's units have their centroid at the array's centre in x and in y, and mirrored (drains on
+  the right), so no drain stub of one line meets one of the other. The dummies are off (gate,
+  source and drain on AVSS).
+* The followers M12 and M13: ten 2-finger units each (10/2 um fingers) in ABBA order, each unit
+  its own diffusion, their drains in the middle. The replica MR is one 25-finger instance beside
+  them.
+* The I4 mirror (XP4, XP4M, XP4N: 21 fingers of 2/8 um, gate D4): one shared-diffusion array whose
+  drain contacts are assigned to the three branches in a centred order (P4C, P4E, P4D, P4C, P4E /
+  E, C, D, E, C), XP4M's fifth finger at the left end; a dummy finger at each end.
+* The output mirror (XPD and XPO: 59 fingers of 1/0.45 um, gate D): one array, XPD's two drain
+  contacts at a quarter and three quarters of it, a dummy finger at each end.
+* The removal mirror (XN4, XNO, XNK: 2/8 um fingers, gate N4): one array, XN4's two drain contacts
+  placed symmetrically among XNO's, XNK's one finger at the left end, a dummy at each end.
+
+The arrays' end dummies are in the schematic (XQDM1 to XQDM4, XP4DL/XP4DR, XPODL/XPODR,
+XNDL/XNDR) so that LVS compares them and the schematic carries their gate capacitance. The replica
+loop's 2 pF capacitor moved to the ramp block, beside the ramp's capacitors: it is the only MIM of
+the core and matches nothing.
+
+What the extraction moves, and what was done about it (doc/failures.rst, "The drawn core: the
+ramp's start on the first extraction", and the three entries after it):
+
+* The output's recovery after each reset, at VOUT - VIN = 0.5 V. Its time constants are the node
+  capacitances of D, PO, S3, S4 and VR over sub-microamp conductances, and the first drawing
+  added 40 to 150 fF to each (straps up to 230 um long, 0.3 um apart). Rows aligned beside the
+  spine, empty tracks beside the followers' sources, the servo node and the mirror drains, the two
+  triode lines sharing their straps, the gates contacted on their strap's side only and the
+  port lines ending at their last strap brought the wiring to its present figures (fF, each net's total in the extraction; the
+  schematic had estimates of 5 to 20 fF): X 43, S3 76, S4 77, SR 70, VG 154, VR 88, VP 185, DR 68,
+  D 33, PDC 15, PO 39, D4 117; the core's total is 1281 fF (signoff's wiring figure).
+* The cascode bias VCN: a few fF from D or DK kicked it at every reset, and D3 followed; it is
+  routed among quiet lines only.
+* The servo: the triode gates' contact strips and poly heads run their 10 um length and put
+  ~155 fF on VG, the OTA's output; Cc grew from ~4 to ~4.6 pF to keep 45 deg at ff_cold.
+* The start current and the dump (a circuit change found on the drawn core, kept on the
+  schematic too): XNK one finger, XNO sixteen (above, "Output from 0 V").
+
+Schematic against extracted, the same tree. The quad bench (``sim blk_quad CORNER``, extracted,
+and ``--schematic``; a bench ramp of 60 mV with a 16 ns reset on VR, I1 from the corner's own
+front end) and the macro's transfer bench (``sim transfer CORNER``; the sign-off run of
+2026-12-22 for the extracted figures):
+
+=================================  =============  =============  =============  =============  =============
+figure (schematic / extracted)     tt             ss_cold        ff_hot         ss_hot         ff_cold
+=================================  =============  =============  =============  =============  =============
+blk_quad vg_margin (V)             1.19 / 1.19    0.79 / 0.79    1.34 / 1.34    0.65 / 0.65    1.06 / 1.06
+blk_quad ioff_lo_pct               13.0 / 12.6    13.7 / 13.6    14.5 / 14.2    13.4 / 12.9    13.9 / 13.9
+blk_quad ioff_fs_pct               12.1 / 12.1    12.0 / 12.0    13.6 / 13.4    13.0 / 12.8    12.1 / 12.0
+blk_quad vpo_min_lo (V)            2.63 / 2.63    2.39 / 2.38    2.83 / 2.83    2.23 / 2.23    2.98 / 2.98
+blk_quad tlin_lo_pct               1.02 / 1.28    0.99 / 1.07    0.15 / 1.14    0.20 / 1.16    1.12 / 1.14
+blk_quad tlin_fs_pct               0.37 / 0.42    0.09 / 0.10    0.54 / 0.54    0.56 / 0.54    0.07 / 0.06
+transfer tlin_pct                  2.56 / 2.83    1.74 / 2.24    - / 2.23       - / 1.91       2.91 / 3.28
+=================================  =============  =============  =============  =============  =============
+
+VG's ceiling is an operating point, which a capacitance-only extraction does not move. The output's
+start and PO's lowest voltage barely move either. The ramp linearity does: the quad bench's figure
+at the 0.5 V point grows by up to ~1 point at the hot corners (where the schematic's is lowest), and
+the macro's by 0.3 to 0.5, enough to miss at ff_cold (3.28%) and in one of ten samples at tt
+(3.09%); the core's own row, on the quad bench's ramp, holds with margin (signoff/empas_quad.toml:
+1.07 to 1.28% at the five corners, 1.06 to 1.39% over the samples). The macro's transfer bench
+has the ramp block's own reset (VP's kick and recovery), which the quad bench's ideal ramp does
+not (below, "Quad bench"); doc/failures.rst, "Ramp linearity of the macro on the extracted core",
+keeps the attempts.
+
 Quad bench
 ----------
 
@@ -267,13 +353,17 @@ core_ramp_linearity_mismatch. On the schematic (``signoff sim signoff/empas_quad
 --corner CORNER --samples 0``) it gives blk_quad's figures (the table below): tlin_pct 1.42 at tt (tlin_lo_pct
 1.13, ipk_fs_ua 35.9) and 2.76 at ff_cold (tlin_lo_pct 1.21, ipk_fs_ua 35.4). These are below the
 macro's tlin_pct (2.82 at tt, 3.34 at ff_cold: the transfer bench, with the ramp block's own ramp
-on VR and its own measurement script); what makes the difference is not traced yet.
+on VR and its own measurement script). The difference lies at the ramp's start: in the macro VP jumps
+by ~15 mV at each reset and settles over ~100 ns (the 0.5 V point at ff_cold, extracted, run
+alone), while the bench's ideal ramp (VR = VP + a sawtooth) leaves VP still; the output is still
+recovering at 10% of the cycle. How much of the difference each part makes is not traced.
 
 Figures
 -------
 
-Quad bench, ``sim blk_quad CORNER`` on the final tree (schematic; I1 from the corner's own
-front end; the ramp a 60 mV bench sawtooth with a 16 ns reset):
+Quad bench, ``sim blk_quad CORNER`` on the tree before the core was drawn (schematic, start
+current 0.41 I4, a four-finger dump sink; I1 from the corner's own front end; the ramp a 60 mV bench
+sawtooth with a 16 ns reset). The present figures are in "The drawn core" above:
 
 =========================  ======  =======  =======  =======  =======
 figure                     tt      ss_cold  ff_hot   ss_hot   ff_cold
@@ -307,8 +397,9 @@ runs out first (the 0.2% test is met by its finite gain, not by the load leaving
 The margin is positive at every corner. At ss_hot a full-scale I1 of 11.5 uA (R0 at its lowest
 with the level shift's spread) would put VG near 2.05 V, still ~0.55 V below the ceiling.
 
-Macro, the sign-off run of 2026-12-22 (``signoff run signoff/empas.toml``, schematic; the ramp
-open-loop, Ir T / C), five figures in the order tt / ss_cold / ff_hot / ss_hot / ff_cold:
+Macro before the core was drawn, the first sign-off run of 2026-12-22 (``signoff run
+signoff/empas.toml``, schematic; the ramp open-loop, Ir T / C), five figures in the order tt /
+ss_cold / ff_hot / ss_hot / ff_cold (the present ones, extracted, are in the README):
 
 * transfer.lin_pctfs 0.50 / 0.47 / 0.70 / 1.33 / 0.43; tlin_pct 2.82 / 2.59 / 1.75 / 1.47 / 3.34 (ff_cold open); ineg_pctfs 0.0009 / 0.0006 / 0.0008 / 0.0006 / 0.0011
 * ten mismatch samples at tt: lin_pctfs 0.38 to 0.63, tlin_pct 2.71 to 2.97, ineg_pctfs 0.0008 to 0.0010

@@ -10,11 +10,14 @@ turn a ramp of fixed swing into a current whose peak scales with I1 at any overd
 "The design of a dynamic slope compensation circuit for boost DC-DC converter", section 3.3).
 
 Every block is a hand-written SPICE subcircuit on the kit's hv MOS, rppd, cap_cmim and npn13G2
-(`circuits/`), with estimated wire loads; nothing is drawn yet. HOLD, a port of the core
-`empas_core`, holds the ramp in reset; the wake-up sequencer will drive it inside the macro, and
-until it exists the benches drive it (from t = 0 to the first clock edge, and in the wake bench
-to the second clock edge after EN). The benches are plain ngspice decks
-(`benches/`), the measurements Tcl with tcltest tests (`meas/`, `tests/`).
+(`circuits/`). The core `empas_quad` (the triode quad, the followers and the output mirrors) is
+drawn: `layout/empas_quad.tcl` builds it in Magic from the kit's generators (`make layout`), and
+the macro's benches simulate its extraction; the other blocks are simulated from their schematics
+with estimated wire loads. HOLD, a port of the core `empas_core`, holds the ramp in reset; the
+wake-up sequencer will drive it inside the macro, and until it exists the benches drive it (from
+t = 0 to the first clock edge, and in the wake bench to the second clock edge after EN). The
+benches are plain ngspice decks (`benches/`), the measurements Tcl with tcltest tests (`meas/`,
+`tests/`).
 
 ## Block diagram
 
@@ -36,41 +39,57 @@ to the second clock edge after EN). The benches are plain ngspice decks
  IBIAS (5 uA, switched by EN), NB, PB, PCAS, 30 nA start-up current              empas_bias
 ```
 
+The drawn core (`make layout-png`; the two triode lines at the bottom, then the followers, the
+removal mirror, the NMOS cascodes and switches, the I4 mirror, the output mirror and the PMOS
+cascodes; the spine of M4 lines at the right; 265.8 x 114.2 um):
+
+![empas_quad layout](doc/img/empas_quad_layout.png)
+
 ## Results
 
-The sign-off run of CI (`signoff run signoff/empas.toml`, kind models) of 2026-12-22, on the
-committed circuits: every figure below is from the schematic (transistors with junction areas and estimated
-wire loads, no layout), at the five corners of the locked limits: tt (27 C, 3.3 V), ss_cold
-(−40 C, 3.0 V), ff_hot (125 C, 3.6 V), ss_hot (125 C, 3.0 V, R0 low, MIM high) and ff_cold
-(−40 C, 3.6 V, R0 high, MIM low). The benches drive ISLOPE with no sense current, except tran's
-0 to 40 uA sawtooth. Rows not met stand in `signoff/pending` with their reasons.
+The sign-off run of `signoff run signoff/empas.toml` (kind models) of 2026-12-22 on the committed
+tree: every transfer, tran, servo, wake and supply figure below simulates the **extracted** core
+(`empas_quad` from its layout, capacitance only) with the other blocks from their schematics, at
+the five corners of the locked limits: tt (27 C, 3.3 V), ss_cold (−40 C, 3.0 V), ff_hot (125 C,
+3.6 V), ss_hot (125 C, 3.0 V, R0 low, MIM high) and ff_cold (−40 C, 3.6 V, R0 high, MIM low). The
+benches drive ISLOPE with no sense current, except tran's 0 to 40 uA sawtooth. Rows not met stand
+in `signoff/pending` with their reasons.
 
 | row (figure) | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | 10 mismatch samples at tt | status |
 |---|---|---|---|---|---|---|---|---|
-| slope_linearity (transfer.lin_pctfs) | ≤ 5% of FS | 0.50 | 0.47 | 0.70 | 1.33 | 0.43 | 0.38 to 0.63 | met (schematic) |
-| slope_linearity_stretch | ≤ 2.5% of FS | 0.50 | 0.47 | 0.70 | 1.33 | 0.43 | | met (stretch) |
-| ramp_linearity (transfer.tlin_pct) | ≤ 3% of peak | 2.82 | 2.59 | 1.75 | 1.47 | 3.34 | 2.71 to 2.97 | missed at ff_cold; pending after three attempts |
-| clamp (transfer.ineg_pctfs) | < 1% of FS | 0.0009 | 0.0006 | 0.0008 | 0.0006 | 0.0011 | 0.0008 to 0.0010 | met (schematic) |
-| wake (wake.err_pct), HOLD from the bench | ≤ 2% | 0.18 | 0.01 | 0.21 | 1.20 | 0.18 | | met (schematic, no sequencer yet) |
-| startup (wake.startup_us) | ≤ 2 us | 1.80 | 1.62 | 1.70 | 1.22 | 1.80 | | met (schematic) |
-| pd_current (supply.ipd_ua) | ≤ 0.5 uA | | | 0.034 | | | | met (schematic) |
-| supply_current (supply.iavdd_ua) | ≤ 280 uA | 222.5 | | | | | | met (schematic) |
-| function_typical (tran.ipk_fs_ua) | 36 to 44 uA | 39.6 | | | | | | met (schematic) |
-| function (tran.ipk_fs_ua) | 28 to 52 uA | 39.6 | 34.6 | 43.8 | 35.6 | 43.5 | | met (schematic) |
-| servo_stability (servo.pm_deg) | ≥ 45 deg | 62.4 | 56.2 | 63.9 | 69.4 | 46.9 | | met (schematic) |
+| slope_linearity (transfer.lin_pctfs) | ≤ 5% of FS | 0.57 | 0.49 | 1.03 | 1.60 | 0.54 | 0.48 to 0.68 | met (extracted) |
+| slope_linearity_stretch | ≤ 2.5% of FS | 0.57 | 0.49 | 1.03 | 1.60 | 0.54 | | met (stretch, extracted) |
+| ramp_linearity (transfer.tlin_pct) | ≤ 3% of peak | 2.83 | 2.24 | 2.23 | 1.91 | 3.28 | 2.68 to 3.09 | missed at ff_cold and in one sample at tt; pending (extracted) |
+| clamp (transfer.ineg_pctfs) | < 1% of FS | 0.0031 | 0.0050 | 0.0032 | 0.0037 | 0.0046 | 0.0029 to 0.0032 | met (extracted) |
+| wake (wake.err_pct), HOLD from the bench | ≤ 2% | 0.02 | 0.05 | 0.38 | 1.37 | 0.24 | | met (extracted core, no sequencer yet) |
+| startup (wake.startup_us) | ≤ 2 us | 1.84 | 1.47 | 1.73 | 1.23 | 1.87 | | met (extracted core) |
+| pd_current (supply.ipd_ua) | ≤ 0.5 uA | | | 0.034 | | | | met (extracted core) |
+| supply_current (supply.iavdd_ua) | ≤ 280 uA | 222.4 | | | | | | met (extracted core) |
+| function_typical (tran.ipk_fs_ua) | 36 to 44 uA | 41.8 | | | | | | met (extracted core) |
+| function (tran.ipk_fs_ua) | 28 to 52 uA | 41.8 | 36.6 | 46.1 | 37.9 | 45.5 | | met (extracted core) |
+| servo_stability (servo.pm_deg) | ≥ 45 deg | 65.4 | 58.5 | 66.4 | 71.4 | 49.1 | | met (extracted core) |
 | model_agreement, boost_compensated, boost_uncompensated | | | | | | | | pending: model not built |
 | sequencer_bench, sequencer_reset, sequencer_routed, sequencer_slack | | | | | | | | pending: sequencer not built |
 
-The planted fault `ota_rz_short` (the servo OTA's nulling resistor at a tenth of its length) is
-caught by servo_stability (pm_deg −23.5 / −48.6 / 10.5 / 20.0 / −49.0 deg at the five
-corners). The verdict is SIGNOFF OPEN: what fails is the ramp linearity at ff_cold (three attempts recorded in `doc/failures.rst`), the model and the sequencer, not built
-yet, listed in `signoff/pending` with the layout, the ramp's swing set from VREF and the faults
-still to come. The rows marked "Extracted core" in the limits are judged here on the schematic
-until the quad is drawn; the drawn core's own configuration (`signoff/empas_quad.toml`, kind
-analog, bench `quad`) runs with no layout and its rows pending.
+The drawn core's own configuration (`signoff run signoff/empas_quad.toml`, kind analog) checks the
+layout (zero DRC errors in the kit's KLayout deck, an LVS match) and judges its extraction in the
+quad bench (`benches/quad.sp`: the core's output against time for a bench ramp on VR, at the I1 of
+VOUT − VIN = 0.5 and 2.3 V):
 
-The quad bench (`signoff sim signoff/empas.toml blk_quad --corner CORNER`, schematic) prints the
-gate's ceiling (the highest VG with Vds8 within 0.2% of VREF) and VG's margin to it at full scale:
+| row (figure) | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | 10 samples at tt | 10 samples at ff_cold | status |
+|---|---|---|---|---|---|---|---|---|---|
+| core_ramp_linearity (quad.tlin_pct) | ≤ 3% of peak | 1.28 | 1.07 | 1.14 | 1.16 | 1.14 | 1.11 to 1.39 | 1.06 to 1.23 | met (extracted) |
+
+Two planted faults: `ota_rz_short` (the servo OTA's nulling resistor at a tenth of its length) is
+caught by servo_stability, and `quad_unit_branch` (one triode unit of each line wired to the
+pedestal branch in the layout script) by LVS. The verdicts are SIGNOFF OPEN for
+`signoff/empas.toml` (what fails is the ramp linearity at ff_cold and in one sample at tt, three
+attempts recorded in `doc/failures.rst`, and the model and the sequencer, not built yet) and
+SIGNOFF PASS for `signoff/empas_quad.toml`.
+
+The quad bench (`signoff sim signoff/empas.toml blk_quad --corner CORNER`) prints the gate's
+ceiling (the highest VG with Vds8 within 0.2% of VREF), VG's margin to it at full scale and the
+output's start, on the extracted core:
 
 | figure | tt | ss_cold | ff_hot | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -80,13 +99,15 @@ gate's ceiling (the highest VG with Vds8 within 0.2% of VREF) and VG's margin to
 | margin (V) | 1.19 | 0.79 | 1.34 | 0.65 | 1.06 |
 | overdrive at 0.5 V (V) | 0.298 | 0.266 | 0.375 | 0.396 | 0.254 |
 | Vds8/Vov at 0.5 V | 0.34 | 0.38 | 0.27 | 0.25 | 0.39 |
-| output at the ramp's start, 0.5 V (% of peak) | 6.7 | 7.8 | 8.1 | 6.7 | 8.0 |
-| the same at full scale (% of peak) | 5.8 | 6.3 | 6.8 | 6.5 | 5.8 |
-| lowest voltage of the cascode's source PO (V) | 2.61 | 2.37 | 2.81 | 2.21 | 2.97 |
+| output at the ramp's start, 0.5 V (% of peak) | 12.6 | 13.6 | 14.2 | 12.9 | 13.9 |
+| the same at full scale (% of peak) | 12.1 | 12.0 | 13.4 | 12.8 | 12.0 |
+| lowest voltage of the cascode's source PO (V) | 2.63 | 2.38 | 2.83 | 2.23 | 2.98 |
 
 The output's start is the best-fit line's value at the ramp's start: the designed start current
-(~4% of the peak, so that the output cascode never carries a designed zero) plus the paths'
-offset; it is not yet the "near zero" that the output from 0 V aims at (doc/notes/quad.rst).
+(0.91 I4, ~12% of the peak at every I1, above the paths' mismatch
+so that the output cascode never carries a designed zero) plus the paths' offset
+(doc/notes/quad.rst, "Output from 0 V"). Schematic against extracted, side by side:
+doc/notes/quad.rst, "The drawn core".
 
 ## Commands
 
@@ -94,7 +115,8 @@ offset; it is not yet the "near zero" that the output from 0 V aims at (doc/note
     make test     # the test command: the measurement tests, then `signoff run` on every
                   # configuration in signoff/
 
-`make blocks` runs the block benches (level shift and clamp, ramp, quad and OTA) at typical.
+`make layout` builds the drawn core into build/layout/ (Magic and the kit's set-up), and `make
+layout-png` draws its picture. `make blocks` runs the block benches (level shift and clamp, ramp, quad and OTA) at typical.
 `make crossings` runs them once at the crossings of the specification's ranges
 (`crossings/crossings.toml`, outside CI; figures in `doc/notes/crossings.rst`).
 `.ci/run` installs what the project uses and calls `make test`.
@@ -102,17 +124,19 @@ offset; it is not yet the "near zero" that the output from 0 V aims at (doc/note
 ## Tools
 
 The project needs the sign-off command `signoff` (on PATH on this kind of machine), ngspice 45
-with the IHP SG13G2 kit under `$PDK_ROOT`, tclsh with tcllib, and make. `signoff run` ends with
+with the IHP SG13G2 kit under `$PDK_ROOT`, Magic (the layout; KLayout's Python module for its
+picture), tclsh with tcllib, and make. `signoff run` ends with
 one verdict line; only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every check that
 failed is listed in `signoff/pending`.
 
 ## Documents
 
 - `doc/design_review.rst`: the review findings (R1 to R19 of the plan's two rounds, S1 from a
-  second reading of the plan, N1 to N4 from the review of the whole-range change), what was built
-  for each, the run that covers it and what it gave.
+  second reading of the plan, N1 to N4 from the review of the whole-range change, L1 the layout
+  fault), what was built for each, the run that covers it and what it gave.
 - `doc/failures.rst`: each design failure met, its cause and its fix; what is still open.
-- `doc/notes/`: block notes (front end; quad, OTA and output; ramp and level shifter), the plan
+- `doc/notes/`: block notes (front end; quad, OTA, output and the drawn core; ramp and level
+  shifter), the plan
   of the whole-range change with its review (`whole_range.rst`) and the crossings
   (`crossings.rst`).
 - `doc/cpu.rst`: wall time of CI and ngspice's CPU time per simulated microsecond.
