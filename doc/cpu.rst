@@ -25,16 +25,17 @@ CI
 --
 
 ``bash .ci/run`` on a clean clone (with shared/ beside it and an empty HOME), on the tree of
-2026-12-22: ``make test`` took 696 s of wall time on 8 cores (the 157 measurement tests take
-~12 s; ``signoff run signoff/empas.toml`` ~12.5 min, its spec group 744 s in the run before;
-``signoff run signoff/empas_quad.toml`` seconds, since the drawn core had no layout and no bench
-yet). The spec group of signoff/empas.toml now has five corners: the transfer bench at five
-corners and ten mismatch samples (15 runs of 100 us), tran at five corners, wake (four
-transients, 44 us) at five, servo and supply, and the planted fault's reruns of the servo bench
-at five corners. That is within the plan's 30 minutes on 8 cores; on a 2-core machine the same
-run would take roughly an hour. The quad bench of signoff/empas_quad.toml now runs 25 times
-there (five corners, ten mismatch samples at tt and ff_cold), ~16 s a run on one thread
-(``signoff sim signoff/empas_quad.toml quad --corner tt``).
+2026-12-22 with the drawn core: ``make test`` took 1510 s of wall time on 8 cores (the 157
+measurement tests ~12 s; ``make layout`` ~2 s; ``signoff run signoff/empas.toml`` ~22 min, its
+spec group 1292 s and the planted fault's reruns of the servo bench 46 s; ``signoff run
+signoff/empas_quad.toml`` ~3 min, its 25 quad bench runs 152 s, DRC 7 s, LVS 2 s). The macro's
+benches now simulate the extracted core: 275 devices where the schematic has about 110 (Magic
+extracts every finger of a shared-diffusion array as its own device) and ~300 capacitors, which
+took the spec group from 744 s (schematic) to 1292 s. That is within the plan's 30 minutes on 8
+cores, with ~5 minutes to spare; on a 2-core machine the same run would take about 1.5 hours.
+
+Before the core was drawn, ``make test`` took 696 s on a clean clone (spec group 744 s in the run
+before), with ``signoff run signoff/empas_quad.toml`` taking seconds.
 
 The first cut's CI, with three corners, took 730 s of ``make test`` on a clean clone. Why five
 corners did not take longer was not looked into (the two runs had other loads on the machine).
