@@ -353,7 +353,6 @@ foreach r $rows {
         set wm2 [wmax $items2]
         set yc2 [expr {$ytop - 0.15 + 1.0 + $wm2 / 2.0}]
         set k 0
-        set s2 {}
         foreach n $up2 {
             if {$n ne "-"} { set sy($n) [expr {$yc2 + $wm2 / 2.0 + 1.0 + $k * $PITCH}] }
             incr k
