@@ -1,0 +1,48 @@
+// EMPAS real-number model: ISLOPE from VOUT, VIN, CLK, EN and HOLD.
+//   I1      = max(0, K (VOUT - VIN) - VOFF) / R0            level shift and clamp
+//   I1(t)   follows I1 with the time constant TAU_EN        start-up and servo after EN
+//   ISLOPE  = I1 (A0 + SQ (t - t_edge - T_RST))             ramp from each rising CLK edge
+//   ISLOPE  = A0 I1 during the reset pulse and while HOLD is high; 0 while EN is low
+// The parameters are per corner, from block simulations (model/model.tcl); the defaults are the
+// typical corner's.
+`timescale 1ns / 1ps
+module empas_model #(
+  parameter real K      = 0.3355,   // (V_O - V_I) / (VOUT - VIN) of the level shift
+  parameter real VOFF   = 0.0,      // V, offset of level shift and clamp, at V_O - V_I
+  parameter real R0     = 76.0e3,   // Ohm, the clamp's resistor
+  parameter real SQ     = 5.0e6,    // 1/s, ISLOPE's rate of rise per ampere of I1
+  parameter real A0     = 0.5,      // ISLOPE at the ramp's start per ampere of I1
+  parameter real T_RST  = 16.0,     // ns, reset pulse from each rising CLK edge
+  parameter real TAU_EN = 400.0,    // ns, settling of I1 and the servo after EN
+  parameter real T_STEP = 1.0       // ns, output update step
+) (
+  input  real  vout,    // V
+  input  real  vin,     // V
+  input  logic clk,     // 1 MHz; the ramp resets at each rising edge
+  input  logic en,      // low: power-down
+  input  logic hold,    // high: ramp held in reset
+  output real  islope   // A, sourced into the summing node
+);
+  real i1_final, i1, t_edge;
+
+  initial begin
+    i1     = 0.0;
+    t_edge = 0.0;
+    islope = 0.0;
+  end
+
+  always @(posedge clk) t_edge = $realtime;
+
+  always #(T_STEP) begin
+    i1_final = (K * (vout - vin) - VOFF) / R0;
+    if (i1_final < 0.0) i1_final = 0.0;
+    if (en !== 1'b1) i1 = 0.0;
+    else             i1 = i1 + (i1_final - i1) * (1.0 - $exp(-T_STEP / TAU_EN));
+    if (en !== 1'b1)
+      islope = 0.0;
+    else if (hold !== 1'b0 || $realtime - t_edge < T_RST)
+      islope = A0 * i1;
+    else
+      islope = i1 * (A0 + SQ * ($realtime - t_edge - T_RST) * 1.0e-9);
+  end
+endmodule
