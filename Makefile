@@ -6,7 +6,7 @@ CONFIG  := signoff/empas.toml
 TT_BENCHES := transfer tran servo wake supply
 BLOCK_BENCHES := blk_lsclamp blk_ramp blk_quad
 
-.PHONY: all main test unit signoff blocks servo-core crossings layout layout-png clean
+.PHONY: all main test unit signoff blocks servo-core rtl crossings layout layout-png clean
 
 # The main job: the whole macro, every block as transistors, at the typical corner; prints the
 # table of results of each bench (figures and the rows they meet or miss).
@@ -21,7 +21,7 @@ unit:
 	tclsh tests/all.tcl
 
 # Every configuration runs, whatever the verdict of the one before; the target fails if any did.
-signoff: servo-core layout
+signoff: servo-core layout rtl
 	@rc=0; for c in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  echo "== $(SIGNOFF) run $$c"; $(SIGNOFF) run $$c || rc=1; done; exit $$rc
 
@@ -38,6 +38,15 @@ crossings:
 # Block benches at the typical corner (operating points; no locked rows).
 blocks:
 	@for b in $(BLOCK_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$b --corner tt || exit 1; done
+
+# The wake-up sequencer compiled for Icarus: the wake bench co-simulates it through d_cosim
+# (simulation="ivlng"), reading $(RTL_VVP) from the project's root.
+IVERILOG ?= iverilog
+RTL_VVP  := build/rtl/empas_seq.vvp
+rtl: $(RTL_VVP)
+$(RTL_VVP): rtl/empas_seq.sv
+	@mkdir -p build/rtl
+	$(IVERILOG) -g2012 -o $@ rtl/empas_seq.sv
 
 # benches/servo_core.spice is generated from circuits/empas_core.spice.
 servo-core: benches/servo_core.spice
