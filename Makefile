@@ -6,7 +6,7 @@ CONFIG  := signoff/empas.toml
 TT_BENCHES := transfer tran servo wake supply
 BLOCK_BENCHES := blk_lsclamp blk_ramp blk_quad
 
-.PHONY: all main test unit signoff blocks servo-core crossings layout layout-png clean
+.PHONY: all main test unit signoff blocks servo-core crossings layout layout-png seq flow clean
 
 # The main job: the whole macro, every block as transistors, at the typical corner; prints the
 # table of results of each bench (figures and the rows they meet or miss).
@@ -38,6 +38,13 @@ crossings:
 # Block benches at the typical corner (operating points; no locked rows).
 blocks:
 	@for b in $(BLOCK_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$b --corner tt || exit 1; done
+
+# The wake-up sequencer: its bench in Icarus (benches/seq.sh), and the stock OpenROAD flow with
+# its slack at the slow and fast corners (flow/run.sh, into build/flow).
+seq:
+	benches/seq.sh
+flow:
+	flow/run.sh
 
 # benches/servo_core.spice is generated from circuits/empas_core.spice.
 servo-core: benches/servo_core.spice

@@ -22,7 +22,7 @@ fi
 res=$work/results/ihp-sg13g2/empas_seq/base
 rep=$work/reports/ihp-sg13g2/empas_seq/base
 logs=$work/logs/ihp-sg13g2/empas_seq/base
-for f in "$res/6_final.odb" "$res/6_final.sdc" "$rep/5_route_drc.rpt" "$rep/drt_antennas.log" "$logs/5_2_route.json"; do
+for f in "$res/6_final.odb" "$res/6_final.sdc" "$rep/5_route_drc.rpt" "$logs/5_2_route.log" "$logs/5_2_route.json"; do
   [ -f "$f" ] || { echo "flow: $f not written" >&2; exit 1; }
 done
 
@@ -35,9 +35,9 @@ print(m["detailedroute__route__drc_errors"], m["detailedroute__antenna__violatin
 PY
 ) || { echo "flow: route metrics unread" >&2; exit 1; }
 [ "$drc_rpt" -eq "$drc_json" ] || { echo "flow: DRC report ($drc_rpt) and metrics ($drc_json) differ" >&2; exit 1; }
-# Antennas: check_antennas after routing ends its log with its count of violating nets.
-ant_log=$(sed -nE 's/.*Found ([0-9]+) net violations.*/\1/p' "$rep/drt_antennas.log" | tail -n 1)
-ant_log=${ant_log:-$ant_json}
+# Antennas: the last check_antennas of the route's log (ANT-0002) counts the violating nets.
+ant_log=$(sed -nE 's/.*ANT-0002\] Found ([0-9]+) net violations.*/\1/p' "$logs/5_2_route.log" | tail -n 1)
+[ -n "$ant_log" ] || { echo "flow: no antenna count in 5_2_route.log" >&2; exit 1; }
 [ "$ant_log" -eq "$ant_json" ] || { echo "flow: antenna log ($ant_log) and metrics ($ant_json) differ" >&2; exit 1; }
 echo "routing drc = $drc_json, antenna nets = $ant_json"
 
