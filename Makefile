@@ -6,7 +6,7 @@ CONFIG  := signoff/empas.toml
 TT_BENCHES := transfer tran servo wake supply
 BLOCK_BENCHES := blk_lsclamp blk_ramp blk_quad
 
-.PHONY: all main test unit signoff blocks servo-core rtl crossings layout layout-png clean
+.PHONY: all main test unit signoff blocks servo-core rtl crossings layout layout-png seq flow clean
 
 # The main job: the whole macro, every block as transistors, at the typical corner; prints the
 # table of results of each bench (figures and the rows they meet or miss).
@@ -47,6 +47,13 @@ rtl: $(RTL_VVP)
 $(RTL_VVP): rtl/empas_seq.sv
 	@mkdir -p build/rtl
 	$(IVERILOG) -g2012 -o $@ rtl/empas_seq.sv
+
+# The wake-up sequencer: its bench in Icarus (benches/seq.sh), and the stock OpenROAD flow with
+# its slack at the slow and fast corners (flow/run.sh, into build/flow).
+seq:
+	benches/seq.sh
+flow:
+	flow/run.sh
 
 # benches/servo_core.spice is generated from circuits/empas_core.spice.
 servo-core: benches/servo_core.spice
