@@ -2,7 +2,7 @@
 # The wake-up sequencer through the stock OpenROAD flow (ORFS at $FLOW_HOME, flow/config.mk),
 # into build/flow (WORK_HOME); then its figures, from the flow's reports and from OpenSTA:
 #     violations = N   detailed routing's DRC violations plus antenna violations
-#     slack_ns = X     worst setup or hold slack, slow and fast corner each in its own session
+#     slack_ns = X     worst setup or hold slack, slow and fast corner each in its own OpenROAD process
 # Exits non-zero if the flow fails or a report is missing or unread.
 set -euo pipefail
 cd "$(dirname "$0")/.."

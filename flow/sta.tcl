@@ -1,4 +1,4 @@
-# One corner's timing of the routed sequencer, in its own OpenROAD session: the corner's Liberty
+# One corner's timing of the routed sequencer, in its own OpenROAD process: the corner's Liberty
 # alone, parasitics extracted by OpenRCX from the routed database, propagated clock, 5% derate.
 # Prints `setup_slack_ns = X` and `hold_slack_ns = X`. Env: SEQ_LIB, SEQ_ODB, SEQ_SDC, SEQ_RCX.
 read_liberty $::env(SEQ_LIB)

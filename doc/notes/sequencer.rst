@@ -39,7 +39,7 @@ CTS_CLUSTER_SIZE = 8, CTS_BUF_DISTANCE = 100, tracks at 0.48 / 0.42 um on Metal1
 layer adjustment 0.3, filler cells without decaps. ``flow/constraint.sdc``: 1000 ns on clk,
 0.1 ns uncertainty, en a false path (above), hold with a 200 ns output delay. Then OpenSTA on
 the routed design, the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty each in its own
-session, OpenRCX parasitics, propagated clock, derate 0.95 early / 1.05 late.
+OpenROAD process, OpenRCX parasitics, propagated clock, derate 0.95 early / 1.05 late.
 
 Figures (``signoff sim signoff/empas.toml seq|flow --corner tt --samples 0``, branch ``logic``,
 commit 3c0aa3d): failures = 0, x_outputs = 0; violations = 0 (routing DRC 0, antenna nets 0);
