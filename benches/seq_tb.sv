@@ -5,8 +5,6 @@ module seq_tb;
   parameter int  N_HOLD = 2;         // the sequencer's count, as built
   localparam real P      = 1000.0;   // ns, 1 MHz CLK
   localparam real T_STEP = 1.0;      // ns, the model's update step (its default)
-  localparam real A0     = 0.5;      // the model's ISLOPE per I1 at the ramp's start (its default)
-  localparam real T_RST  = 16.0;     // ns, the model's reset pulse (its default)
   localparam int  K_REL  = 2 + N_HOLD;  // HOLD falls at this rising edge after EN rises
 
   logic clk, en;
@@ -94,11 +92,11 @@ module seq_tb;
         end else if (hold === 1'b1) begin
           n_held++;
           if (model.i1 <= 0.0) fail("I1 not positive with EN high");
-          if (islope != A0 * model.i1) fail("ISLOPE off its reset level while HOLD is high");
-        end else if (t_posedge > t_release + 1.5 && $realtime - t_posedge > T_RST + 1.5) begin
+          if (islope != model.A0 * model.i1) fail("ISLOPE off its reset level while HOLD is high");
+        end else if (t_posedge > t_release + 1.5 && $realtime - t_posedge > model.T_RST + 1.5) begin
           // a whole cycle after the release: the ramp rises from its reset level
           n_ramp++;
-          if (!(islope > A0 * model.i1)) fail("ISLOPE not above its reset level after release");
+          if (!(islope > model.A0 * model.i1)) fail("ISLOPE not above its reset level after release");
           if (t_posedge == last_edge_seen && !(islope > last_islope))
             fail("ISLOPE not rising after release");
           last_islope    = islope;

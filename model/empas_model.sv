@@ -3,17 +3,18 @@
 //   I1(t)   follows I1 with the time constant TAU_EN        start-up and servo after EN
 //   ISLOPE  = I1 (A0 + SQ (t - t_edge - T_RST))             ramp from each rising CLK edge
 //   ISLOPE  = A0 I1 during the reset pulse and while HOLD is high; 0 while EN is low
-// The parameters are per corner, from block simulations (model/model.tcl); the defaults are the
-// typical corner's.
+// I1 is the current that the servo node X carries (the clamp's copy into M8). The parameters
+// are per corner, from block runs (benches/model.tcl, bench `model`); the defaults are the
+// typical corner's from that bench (extracted core).
 `timescale 1ns / 1ps
 module empas_model #(
-  parameter real K      = 0.3355,   // (V_O - V_I) / (VOUT - VIN) of the level shift
-  parameter real VOFF   = 0.0,      // V, offset of level shift and clamp, at V_O - V_I
-  parameter real R0     = 76.0e3,   // Ohm, the clamp's resistor
-  parameter real SQ     = 5.0e6,    // 1/s, ISLOPE's rate of rise per ampere of I1
-  parameter real A0     = 0.5,      // ISLOPE at the ramp's start per ampere of I1
-  parameter real T_RST  = 16.0,     // ns, reset pulse from each rising CLK edge
-  parameter real TAU_EN = 400.0,    // ns, settling of I1 and the servo after EN
+  parameter real K      = 0.3238,   // (V_O - V_I) / (VOUT - VIN) of the level shift
+  parameter real VOFF   = -6.69e-3, // V, offset of level shift and clamp, at V_O - V_I
+  parameter real R0     = 74.9e3,   // Ohm, the clamp's resistance, (V_O - V_I) / I1
+  parameter real SQ     = 3.744e6,  // 1/s, ISLOPE's rate of rise per ampere of I1
+  parameter real A0     = 0.454,    // ISLOPE at the ramp's start per ampere of I1
+  parameter real T_RST  = 16.85,    // ns, from each rising CLK edge to the reset's end
+  parameter real TAU_EN = 111.0,    // ns, settling of I1 after EN
   parameter real T_STEP = 1.0       // ns, output update step
 ) (
   input  real  vout,    // V
