@@ -3,16 +3,30 @@
 
 SIGNOFF ?= signoff
 CONFIG  := signoff/empas.toml
-TT_BENCHES := transfer tran servo wake supply
 BLOCK_BENCHES := blk_lsclamp blk_ramp blk_quad
 
 .PHONY: all main test unit signoff blocks servo-core rtl crossings layout layout-png seq flow clean
 
-# The main job: the whole macro, every block as transistors, at the typical corner; prints the
-# table of results of each bench (figures and the rows they meet or miss).
+# The main job: the whole macro at the typical corner, every bench of a locked row side by side
+# (one run folder each in build/main/, no mismatch samples), then one table of their rows with
+# the run that made each. Builds what it simulates first (the drawn core, the sequencer).
+MAIN_BENCHES := transfer tran servo wake supply model
 all: main
-main: servo-core
-	@for b in $(TT_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$b --corner tt || exit 1; done
+main: servo-core layout rtl
+	@rm -rf build/main; mkdir -p build/main
+	@echo "main: $(MAIN_BENCHES) at tt, side by side, into build/main/"
+	@for b in $(MAIN_BENCHES); do \
+	  ( $(SIGNOFF) sim $(CONFIG) $$b --corner tt --samples 0 --out build/main/$$b \
+	      > build/main/$$b.log 2>&1; echo $$? > build/main/$$b.rc ) & \
+	done; wait
+	@rc=0; echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Run |"; \
+	echo "|---|---|---|---|---|---|---|---|---|"; \
+	for b in $(MAIN_BENCHES); do \
+	  t=build/main/$$b/spec/table.md; \
+	  if [ "$$(cat build/main/$$b.rc)" != 0 ] || [ ! -f $$t ]; then \
+	    echo "| bench $$b failed: see build/main/$$b.log |||||||| |"; rc=1; continue; fi; \
+	  tail -n +3 $$t | sed "s,\$$, signoff sim $$b --corner tt (build/main/$$b) |,"; \
+	done; exit $$rc
 
 # The test command: the measurement tests, then `signoff run` on every configuration in signoff/.
 test: unit signoff
@@ -39,14 +53,15 @@ crossings:
 blocks:
 	@for b in $(BLOCK_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$b --corner tt || exit 1; done
 
-# The wake-up sequencer compiled for Icarus: the wake bench co-simulates it through d_cosim
-# (simulation="ivlng"), reading $(RTL_VVP) from the project's root.
+# The wake-up sequencer compiled for Icarus: two copies in benches/wake_seq.sv, which
+# benches/wake.sp co-simulates through d_cosim (simulation="ivlng"), reading $(WAKE_VVP) from the
+# project's root.
 IVERILOG ?= iverilog
-RTL_VVP  := build/rtl/empas_seq.vvp
-rtl: $(RTL_VVP)
-$(RTL_VVP): rtl/empas_seq.sv
+WAKE_VVP := build/rtl/wake_seq.vvp
+rtl: $(WAKE_VVP)
+$(WAKE_VVP): benches/wake_seq.sv rtl/empas_seq.sv
 	@mkdir -p build/rtl
-	$(IVERILOG) -g2012 -o $@ rtl/empas_seq.sv
+	$(IVERILOG) -g2012 -Wall -s wake_seq -o $@ benches/wake_seq.sv rtl/empas_seq.sv
 
 # The wake-up sequencer: its bench in Icarus (benches/seq.sh), and the stock OpenROAD flow with
 # its slack at the slow and fast corners (flow/run.sh, into build/flow).
@@ -74,5 +89,41 @@ build/layout/empas_quad.gds: layout/empas_quad.tcl
 layout-png: build/layout/empas_quad.gds
 	$(PYTHON_EXE) layout/png.py build/layout/empas_quad.gds doc/img/empas_quad_layout.png
 
+# The datasheet's plots (doc/img/*.png) from a sign-off run's folder: doc/plots/plots.tcl reads
+# RUN/spec/BENCH/CORNER and runs gnuplot on doc/plots/*.gp.
+.PHONY: plots
+RUN ?= build/signoff/empas
+plots:
+	@test -d $(RUN)/spec || { echo "plots: no run in $(RUN): it reads a sign-off run's folder (run make test or signoff run signoff/empas.toml first)" >&2; exit 1; }
+	tclsh doc/plots/plots.tcl $(RUN)
+
 clean:
 	rm -rf build
+
+# Long records on the real-number model (outside CI, recorded in doc/notes/boost.rst), into
+# build/model/: the compensated boost loop (model/boost_tb.sv) over the whole VIN and VOUT range,
+# and the model alone (model/transfer_tb.sv), the slope of ISLOPE against VOUT - VIN at 1.4 V.
+.PHONY: boost-range model-transfer
+BOOST_VIN  := 1.0 1.4 1.8
+BOOST_VOUT := 2.0 2.3 2.6 2.9 3.3
+boost-range:
+	@mkdir -p build/model
+	$(IVERILOG) -g2012 -Wall -s boost_tb -o build/model/boost_range.vvp \
+	  rtl/empas_seq.sv model/empas_model.sv model/boost_tb.sv
+	@echo "VIN_V VOUT_V duty IL_min_before_A p2_before_pct p2_after_pct p2_pct" > build/model/boost_range.txt
+	@for vi in $(BOOST_VIN); do for vo in $(BOOST_VOUT); do \
+	  awk "BEGIN { exit !($$vo > $$vi + 0.2) }" || continue; \
+	  log=build/model/boost_range_$${vi}_$${vo}.log; \
+	  vvp -n build/model/boost_range.vvp +vin=$$vi +vout=$$vo > $$log 2>&1 || { cat $$log; exit 1; }; \
+	  awk -v vi=$$vi -v vo=$$vo '/^before the step/ { i0 = $$10; p0 = $$23 } \
+	    /^after the step/ { p1 = $$23 } /^p2_pct = / { p = $$3 } \
+	    END { if (p == "") exit 1; printf "%s %s %.3f %s %s %s %s\n", vi, vo, 1 - vi / vo, i0, p0, p1, p }' \
+	    $$log >> build/model/boost_range.txt || { cat $$log; exit 1; }; \
+	done; done
+	@cat build/model/boost_range.txt
+model-transfer:
+	@mkdir -p build/model
+	$(IVERILOG) -g2012 -Wall -s transfer_tb -o build/model/transfer.vvp \
+	  model/empas_model.sv model/transfer_tb.sv
+	vvp -n build/model/transfer.vvp > build/model/transfer.txt
+	@cat build/model/transfer.txt

@@ -60,14 +60,18 @@ proc failure {script dir} {
     return $out
 }
 
-# wake_slope_file PATH TEN SLOPES ?PULSE?: 0 to 19.9 us every 5 ns; the clock (0 to 1.2 V,
-# 2 ns edges) rises at 0.3 us + k us; EN rises at TEN (after a high pulse from 0 to 0.5 us
-# if PULSE); in cycle k islope ramps with the slope dict SLOPES gives for k (A/s; 0 if none),
-# up to 20 ns before the cycle's end, then falls to 0.
-proc wake_slope_file {path ten slopes {pulse 0}} {
+# wake_slope_file PATH TEN SLOPES ?PULSE? ?TREL?: 0 to 19.9 us every 5 ns; the clock (0 to
+# 1.2 V, 2 ns edges) rises at 0.3 us + k us; EN rises at TEN (after a high pulse from 0 to 0.5 us
+# if PULSE); HOLD (1.2 V) falls through 0.6 V at TREL over 2 ns, by default 5 ns after the
+# fourth rising edge after TEN, as the sequencer releases it; in cycle k islope ramps with the
+# slope dict SLOPES gives for k (A/s; 0 if none), up to 20 ns before the cycle's end, then falls
+# to 0.
+proc wake_slope_file {path ten slopes {pulse 0} {trel ""}} {
     set P 1e-6
-    set cols {{} {} {} {}}
-    set T {}; set I {}; set C {}; set E {}
+    if {$trel eq ""} {
+        set trel [expr {0.3e-6 + (ceil(($ten - 0.3e-6) / $P) + 3) * $P + 5e-9}]
+    }
+    set T {}; set I {}; set C {}; set E {}; set H {}
     for {set j 0} {$j <= 3980} {incr j} {
         set t [expr {$j * 5e-9}]
         set u [expr {$t - 0.3e-6}]
@@ -88,9 +92,10 @@ proc wake_slope_file {path ten slopes {pulse 0}} {
         if {$ph < 1e-9} {set c [expr {0.6 + 0.6 * $ph / 1e-9}]}
         set e [expr {min(1.2, max(0.0, 1.2 * ($t - $ten + 1e-9) / 2e-9))}]
         if {$pulse && $t < 0.5e-6} {set e 1.2}
-        lappend T $t; lappend I $i; lappend C $c; lappend E $e
+        set h [expr {min(1.2, max(0.0, 1.2 * ($trel + 1e-9 - $t) / 2e-9))}]
+        lappend T $t; lappend I $i; lappend C $c; lappend E $e; lappend H $h
     }
-    empas::wrdata::write $path {time islope clk en} [list $T $I $C $E]
+    empas::wrdata::write $path {time islope clk en hold} [list $T $I $C $E $H]
 }
 
 # wake_start_file PATH TEV TAU FINAL ?EV0 EV1?: 0 to 10 us every 2 ns; ev steps from EV0 to
@@ -107,11 +112,14 @@ proc wake_start_file {path tev tau final {ev0 0.0} {ev1 1.2}} {
 }
 
 # Final slope 40.25 A/s from cycle 9 on; EN at 3.05 us, so cycles 7 on (ending 8.3 us and
-# later) are judged. Case A: cycle 7 is 1.5% high, 8 is 0.8% low (err 1.5%); case B: 0.5% and
-# 0.7% (err 0.7%). Cycle 6, 10% off, ends 7.3 us: before EN + 5 us, not judged.
-proc slopes {e7 e8} {
+# later) are judged, and HOLD falls at 6.305 us, 3.255 us after EN, after the fourth edge
+# (6.3 us). Case A: cycle 7 is 1.5% high, 8 is 0.8% low (err 1.5%); case B: 0.5% and 0.7% (err
+# 0.7%). Cycle 6, the first after the release, 10% off (or E6), ends 7.3 us: before EN + 5 us,
+# not judged, but within the wake peak's span (3.05 to 8.3 us): 110% of the settled peak
+# (40.25 A/s over 0.98 us), or 100*(1 + E6).
+proc slopes {e7 e8 {e6 0.1}} {
     set s 40.25
-    set d [dict create 4 20.0 5 35.0 6 [expr {$s * 1.1}] 7 [expr {$s * (1 + $e7)}] \
+    set d [dict create 6 [expr {$s * (1 + $e6)}] 7 [expr {$s * (1 + $e7)}] \
         8 [expr {$s * (1 + $e8)}]]
     for {set k 9} {$k <= 19} {incr k} {
         dict set d $k $s
@@ -171,6 +179,48 @@ test post_wake-1.5 {EN 1 us later: cycle 7 is no longer judged} -body {
     wake_start_file [file join $dir wake_start_a.dat] 1e-6 0.3e-6 10e-6
     near [dict get [figures post_wake.tcl $dir] err_pct] 0.8 1e-6
 } -result 1
+
+test post_wake-1.6 {release and wake peak: known answers} -body {
+    set dir [newcase]
+    wake_slope_file [file join $dir wake_slope_a.dat] 3.05e-6 $slopesA
+    wake_start_file [file join $dir wake_start_a.dat] 1e-6 0.3e-6 10e-6
+    set f [figures post_wake.tcl $dir]
+    list [near [dict get $f release_us] 3.255 1e-6] [dict get $f release_edge] \
+        [near [dict get $f wake_peak_pct] 110.0 1e-6]
+} -result {1 4 1}
+
+test post_wake-1.7 {worse wake peak and later release in the first file} -body {
+    set dir [newcase]
+    wake_slope_file [file join $dir wake_slope_a.dat] 3.05e-6 [slopes 0.015 -0.008 0.25] 0 7.305e-6
+    wake_slope_file [file join $dir wake_slope_b.dat] 3.05e-6 $slopesB
+    wake_start_file [file join $dir wake_start_a.dat] 1e-6 0.3e-6 10e-6
+    set f [figures post_wake.tcl $dir]
+    list [near [dict get $f wake_peak_pct] 125.0 1e-6] [near [dict get $f release_us] 4.255 1e-6] \
+        [dict get $f release_edge] [near [dict get $f err_pct] 1.5 1e-6]
+} -result {1 1 5 1}
+
+test post_wake-1.8 {worse wake peak and later release in the last file} -body {
+    set dir [newcase]
+    wake_slope_file [file join $dir wake_slope_a.dat] 3.05e-6 $slopesB
+    wake_slope_file [file join $dir wake_slope_b.dat] 3.05e-6 [slopes 0.015 -0.008 0.25] 0 7.305e-6
+    wake_start_file [file join $dir wake_start_a.dat] 1e-6 0.3e-6 10e-6
+    set f [figures post_wake.tcl $dir]
+    list [near [dict get $f wake_peak_pct] 125.0 1e-6] [near [dict get $f release_us] 4.255 1e-6] \
+        [dict get $f release_edge] [near [dict get $f err_pct] 1.5 1e-6]
+} -result {1 1 5 1}
+
+test post_wake-1.9 {EN 1 us later: the wake peak's span ends a cycle later} -body {
+    set peaks {}
+    foreach ten {3.05e-6 4.05e-6} {
+        set dir [newcase]
+        wake_slope_file [file join $dir wake_slope_a.dat] $ten [slopes 0.0 0.3 0.0]
+        wake_start_file [file join $dir wake_start_a.dat] 1e-6 0.3e-6 10e-6
+        set f [figures post_wake.tcl $dir]
+        lappend peaks [near [dict get $f wake_peak_pct] [expr {$ten < 4e-6 ? 100.0 : 130.0}] 1e-6] \
+            [near [dict get $f release_us] 3.255 1e-6] [dict get $f release_edge]
+    }
+    set peaks
+} -result {1 1 4 1 1 4}
 
 test post_wake-2.1 {EN that never rises fails} -body {
     set dir [newcase]
@@ -234,6 +284,54 @@ test post_wake-2.9 {a garbled start-up file fails} -body {
     close $f
     failure post_wake.tcl $dir
 } -match glob -result {*non-numeric field '--'*}
+
+test post_wake-2.10 {a garbled slope file fails} -body {
+    set dir [newcase]
+    wake_start_file [file join $dir wake_start_a.dat] 1e-6 0.3e-6 10e-6
+    set f [open [file join $dir wake_slope_a.dat] w]
+    puts $f " time islope clk en hold\n 0.0 0.0 0.0 0.0 1.2\n 1e-6 0.0 1.2 x 1.2\n"
+    close $f
+    failure post_wake.tcl $dir
+} -match glob -result {*wake_slope_a.dat: *non-numeric field 'x'*}
+
+test post_wake-2.11 {a slope file without HOLD fails} -body {
+    set dir [newcase]
+    wake_start_file [file join $dir wake_start_a.dat] 1e-6 0.3e-6 10e-6
+    set data [empas::wrdata::read [file join $dir wake_start_a.dat]]
+    set T [dict get $data time]
+    empas::wrdata::write [file join $dir wake_slope_a.dat] {time islope clk en} \
+        [list $T [dict get $data i1] [dict get $data ev] [dict get $data ev]]
+    failure post_wake.tcl $dir
+} -match glob -result {*wake_slope_a.dat: *no column hold*}
+
+test post_wake-2.12 {HOLD that never moves fails} -body {
+    set dir [newcase]
+    wake_slope_file [file join $dir wake_slope_a.dat] 3.05e-6 $slopesA 1 30e-6
+    wake_start_file [file join $dir wake_start_a.dat] 1e-6 0.3e-6 10e-6
+    failure post_wake.tcl $dir
+} -match glob -result {*wake_slope_a.dat: HOLD never moves*}
+
+test post_wake-2.13 {HOLD released before EN rises fails} -body {
+    set dir [newcase]
+    wake_slope_file [file join $dir wake_slope_a.dat] 3.05e-6 $slopesA 0 1.005e-6
+    wake_start_file [file join $dir wake_start_a.dat] 1e-6 0.3e-6 10e-6
+    failure post_wake.tcl $dir
+} -match glob -result {*wake_slope_a.dat: HOLD is low when EN rises*}
+
+test post_wake-2.14 {HOLD that falls before EN and rises again after it, never falling, fails} -body {
+    set dir [newcase]
+    set path [file join $dir wake_slope_a.dat]
+    wake_slope_file $path 3.05e-6 $slopesA 0 1.005e-6
+    set data [empas::wrdata::read $path]
+    set H {}
+    foreach t [dict get $data time] h [dict get $data hold] {
+        lappend H [expr {$t >= 3.0e-6 ? 1.2 : $h}]
+    }
+    dict set data hold $H
+    empas::wrdata::write $path [dict keys $data] [dict values $data]
+    wake_start_file [file join $dir wake_start_a.dat] 1e-6 0.3e-6 10e-6
+    failure post_wake.tcl $dir
+} -match glob -result {*wake_slope_a.dat: HOLD never falls after EN*}
 
 file delete -force $tmp
 cleanupTests

@@ -1,0 +1,86 @@
+Real-number model
+=================
+
+``model/empas_model.sv`` is EMPAS as a real-number SystemVerilog module: ISLOPE (A) from VOUT,
+VIN (V), CLK, EN and HOLD, for the converter's own simulations and for records too long for the
+transistors (the boost loop, a fine transfer). It reads as its equations:
+
+* I1 = max(0, K·(VOUT − VIN) − VOFF)/R0: the level shift's gain K, the clamp's resistance R0 and
+  the offset of both, referred to V_O − V_I. I1 is the current that the servo node X carries (the
+  clamp's copy into M8), the quad's reference.
+* I1 follows that value with the time constant TAU_EN once EN is high, and is 0 while EN is low.
+* ISLOPE = I1·(A0 + SQ·(t − t_edge − T_RST)) from each rising CLK edge, where T_RST is the time
+  from the edge to the end of the ramp's reset and A0·I1 the ramp's start (the output's start
+  current and offset); ISLOPE = A0·I1 during the reset and while HOLD is high, 0 while EN is low.
+
+What it leaves out, each shown by the transistor benches: the slope's curvature against
+VOUT − VIN and the ramp's against time (slope_linearity, ramp_linearity), the glitch and dip
+at each clock edge, the output's overshoot while HOLD holds the ramp after EN, and the mismatch
+of the paths (a gain error). With the clock stopped it ramps on, as the transistors do.
+
+Parameters from block runs
+--------------------------
+
+The command bench ``model`` (``benches/model.tcl``) takes the parameters at the corner that
+signoff gives, from runs of the blocks listed in its ``cell`` through ``$SIGNOFF_HEADER`` and
+``$SIGNOFF_NETLIST`` (the quad extracted from its layout):
+
+1. ``benches/model_fe.sp``, the front end (``empas_bias``, ``empas_ls``, ``empas_clamp``) with
+   the core's loads: DC sweeps of VOUT from 2.0 to 3.3 V at VIN = 1.0, 1.4, 1.8 V. Over the
+   transfer grid's span (0.5 ≤ VOUT − VIN ≤ 2.3 V) K is the best-fit slope of V_O − V_I, and the
+   best-fit line of I1 (the X copy) against VOUT − VIN gives R0 = K/slope and VOFF. The copies'
+   ratios into DR and the OTA's bias are read too. A transient from power-down at
+   VOUT − VIN = 1.15 V gives TAU_EN = (I1's 2% settling after EN)/ln 50.
+2. ``benches/model_core.sp``, the core without its front end (the level shifters, bias, OTA, the
+   drawn quad and the ramp) with the clamp's copies stood in by bench sources at the front end's
+   I1 for VOUT − VIN = 2.3, 1.4 and 0.5 V (six cycles each, the fifth measured): SQ is the
+   least-squares line through the origin of the three ramp slopes (fitted over 10 to 90% of the
+   cycle) against I1, A0 the mean of the fitted lines' values at the ramp's start per I1, T_RST
+   the mean time from the CLK edge to the reset line's fall.
+3. ``benches/model_macro.sp``, the whole macro at VOUT − VIN = 1.15 V (VIN 1.4 V, VOUT 2.55 V;
+   the transfer deck's bench and load), and ``model/model_tb.sv``, the model with those
+   parameters at the same point in Icarus: ``slope_err_pct`` = 100·|model/transistors − 1|, each
+   slope fitted over 10 to 90% of the second-to-last of six cycles (row model_agreement, ≤ 4%).
+4. ``model/boost.sh`` with the parameter file: the boost loop (doc/notes/boost.rst),
+   ``p2_comp_pct`` and ``p2_nocomp_pct``.
+
+The parameter file (``model_params.txt`` in the run's folder, ``NAME = value`` lines) is what
+``iverilog -P`` takes; the model's defaults are the typical corner's. meas/model.tcl holds the
+fits, with tests in tests/model.test. One run takes about 95 s of CPU (the core's 18 us of
+transient about 64 s, the macro's 6 us about 25 s).
+
+Figures
+-------
+
+``signoff sim signoff/empas.toml model --corner CORNER --samples 0`` on the tree of 2026-12-22
+(extracted core, the other blocks from their schematics; model runs in Icarus):
+
+=================  =======  ========  =======  =======  ========
+figure             tt       ss_cold   ff_hot   ss_hot   ff_cold
+=================  =======  ========  =======  =======  ========
+K                  0.3238   0.3245    0.3210   0.3171   0.3283
+R0 (kOhm)          74.90    81.69     68.74    68.90    81.50
+VOFF (mV)          −6.69    −5.43     −8.33    −6.62    −7.46
+SQ (1/us)          3.744    3.574     3.799    3.037    4.455
+A0                 0.454    0.480     0.481    0.548    0.502
+T_RST (ns)         16.85    18.27     16.04    18.76    15.44
+TAU_EN (ns)        111      124       96       117      107
+slope, transistors 19.07    16.60     21.22    16.57    20.93
+(uA/us)
+slope, model       18.95    16.56     20.86    16.37    21.05
+(uA/us)
+slope_err_pct      0.64     0.25      1.70     1.23     0.54
+=================  =======  ========  =======  =======  ========
+
+SQ per I1 at the three points varies by 1.2% at tt (3.738, 3.766, 3.720 per us at 2.3, 1.4 and
+0.5 V): the quad's ratio holds over the range, and most of the model's error is the front end's
+line against the grid and the core's bench sources against the clamp's own copies.
+
+Using the model
+---------------
+
+Compile it with the converter's bench (``iverilog -g2012 model/empas_model.sv ...``) and give
+each corner's parameters with ``-P TOP.INSTANCE_PARAMETER=value`` or in the instance, from the
+model bench's ``model_params.txt`` of that corner. Drive HOLD from ``rtl/empas_seq.sv`` as the
+macro does. The model's output is a current in A; the converter's summing resistor turns it into
+the compensation voltage.
