@@ -247,3 +247,54 @@ in the README's table).
        ``make layout`` on a copy
      - ``signoff run signoff/empas_quad.toml`` (faults: the lvs check)
      - caught: LVS fails on the patched layout and passes on the clean one
+   * - R20
+     - ``make`` on a clean clone simulated the drawn core before anything built it
+     - major
+     - ``make`` (the main job) builds the layout and the sequencer first, then runs the six
+       benches of the locked rows at tt side by side, one run folder each (build/main/), and ends
+       with one table of their rows and runs
+     - ``make`` on a clean clone
+     - see doc/cpu.rst (its time on a clean clone)
+   * - R21
+     - the ramp's swing is Ir T / CR with Ir from IBIAS: peak/I1 spreads ±16% over the corners and
+       follows IBIAS one to one
+     - blocker
+     - open: the window's end from VREF is not built (signoff/pending: ramp_swing_vref)
+     - the project's peak/I1 rows, once built
+     - open
+   * - R22
+     - wake-up: while HOLD holds the ramp, ISLOPE reaches about twice the settled peak for 1 to
+       2 us
+     - major
+     - open (signoff/pending: wake_overshoot); the wake bench now prints the overshoot,
+       wake_peak_pct, with the sequencer co-simulated
+     - wake at every corner
+     - ``run``: wake_peak_pct 145 to 206% of the settled peak (doc/notes/wake.rst); not yet a row
+   * - R23
+     - each clock edge: a glitch before the reset and a dip after it, recovered over 100 to 150 ns
+     - major
+     - open (signoff/pending: edge_glitch; the ramp-linearity rows' misses are this recovery)
+     - tran and transfer, once built
+     - open
+   * - R24
+     - a stopped clock lets the ramp run on to about 4x full scale
+     - major
+     - open (signoff/pending: stopped_clock)
+     - a short tran variant with the clock stopped, once built
+     - open
+   * - R25 to R28
+     - the sampled loop and the end replica of the window's end from VREF (integrator, VP
+       loading, VG's load and the clamp's copy, the comparison's load on X and S3)
+     - major
+     - open, with R21
+     - as R21
+     - open
+   * - R29
+     - a wake overshoot window that ends at a bench source's early release misses the overshoot
+     - minor
+     - the sequencer drives HOLD in the wake bench (d_cosim, its own release at the fourth
+       rising edge after EN, printed as release_edge); the overshoot's window runs from EN to the
+       end of the first judged cycle
+     - wake at every corner
+     - ``run``: release_edge 4 at every corner; wake row met with the co-simulated sequencer
+       (doc/notes/wake.rst)

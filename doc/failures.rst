@@ -412,3 +412,35 @@ Not yet fixed: the row stays open at ff_cold (3.28%) and in one sample at tt (3.
 try: a faster recovery after the reset at the same standing current (a regulated cascode at PO,
 or the balanced drive among the plan's window directions), or a shorter triode array, whose
 channel of straps sets most of S3's and S4's capacitance.
+
+The model's defaults were not the typical corner's
+--------------------------------------------------
+Seen: the first cut of model/empas_model.sv carried defaults written before any block run (K
+0.3355, R0 76 kOhm, SQ 5.0 per us, A0 0.5): a 55 uA peak at full scale against the transistors'
+41.8 uA, and a boost loop whose sense gain, derived from them, would have put the compensation
+at 0.56 of the down-slope at typical, not 0.75. Cause: the parameters had no source. Fix: the
+model bench (``benches/model.tcl``) takes every parameter from the front end's and the core's
+runs at the corner; the defaults are the tt run's (``signoff sim signoff/empas.toml model
+--corner tt``: K 0.3238, R0 74.9 kOhm, VOFF -6.69 mV, SQ 3.744 per us, A0 0.454, T_RST
+16.85 ns, TAU_EN 111 ns), and the boost bench stops if the model's defaults leave the typical
+constants its sense gain is derived from (doc/notes/boost.rst).
+
+The sequencer with EN high at power-up (integration limit)
+----------------------------------------------------------
+Seen: model/boost_tb.sv with EN high from t = 0: HOLD stays unknown in Icarus, and the model,
+which takes an unknown HOLD as held, never ramps. Cause: EN is the sequencer's only reset
+(asynchronous, active low); with EN high from power-up no reset comes, and in silicon the
+registers start at random: HOLD may fall at once, or after up to four edges (the count wraps to
+N_HOLD). Decision: no power-on reset inside the macro; EN must be low while DVDD comes up, as
+for any block whose enable is its reset, and the datasheet says so (the wake bench and
+benches/seq_tb.sv start with EN low; the boost bench holds EN low for its first 100 ns).
+
+Wake overshoot while HOLD holds the ramp (open)
+-----------------------------------------------
+Seen: the wake bench with the sequencer co-simulated (doc/notes/wake.rst): from EN to the end of
+the first judged cycle ISLOPE reaches 145 to 206% of the settled peak (wake_peak_pct, extracted
+core, every corner), 0.5 to 1.8 us after EN, while HOLD still holds the ramp. Cause (the plan's
+section 8): after EN the bias, I1, the servo, the replica and the output mirrors settle at
+different speeds, and the output passes what the paths' transient difference gives. The wake row
+(cycles that end after EN + 5 us) is met. Not yet fixed (signoff/pending: wake_overshoot): the
+output is to be held off until the core has settled, not the wake-up slowed.
