@@ -24,18 +24,24 @@ The plan held at up to 2 s/us and the review's budget at up to 5 s/us: the macro
 CI
 --
 
-``bash .ci/run`` on a clean clone (with shared/ beside it and an empty HOME), on the tree of
-2026-12-22 with the drawn core: ``make test`` took 1510 s of wall time on 8 cores (the 157
-measurement tests ~12 s; ``make layout`` ~2 s; ``signoff run signoff/empas.toml`` ~22 min, its
-spec group 1292 s and the planted fault's reruns of the servo bench 46 s; ``signoff run
-signoff/empas_quad.toml`` ~3 min, its 25 quad bench runs 152 s, DRC 7 s, LVS 2 s). The macro's
-benches now simulate the extracted core: 275 devices where the schematic has about 110 (Magic
-extracts every finger of a shared-diffusion array as its own device) and ~300 capacitors, which
-took the spec group from 744 s (schematic) to 1292 s. That is within the plan's 30 minutes on 8
-cores, with ~5 minutes to spare; on a 2-core machine the same run would take about 1.5 hours.
+``make test`` in the working tree (the sign-off run whose figures the README and the datasheet
+give), 2026-12-22, on this machine's 8 cores (``nproc`` = 8), with the model bench, the wake
+bench's co-simulated sequencer and the fourth fault: 1812 s of wall time (30.2 min) and 190 min
+of user CPU (``time make test``). ``signoff run signoff/empas.toml``: spec group 1369 s, faults
+276 s (the model bench's five reruns for ramp_ir_narrow, the servo's for ota_rz_short, the
+sequencer's bench); ``signoff run signoff/empas_quad.toml`` ~3 min (25 quad bench runs 152 s).
+The added benches cost, per corner: the model bench ~95 s of CPU (the core's 18 us ~64 s, the
+macro's 6 us ~25 s, the boost loop in Icarus ~4 s), and the wake bench 274 to 350 s against
+182 s before (its cases a and b now run as two cores in one co-simulated transient).
 
-Before the core was drawn, ``make test`` took 696 s on a clean clone (spec group 744 s in the run
-before), with ``signoff run signoff/empas_quad.toml`` taking seconds.
+This is twice the 15 minutes aimed for ``make test`` on 8 cores, and on a 2-core machine the
+same 190 CPU-minutes would take about 1.6 hours of CI's 2. Most of it is the transfer bench
+(100 us of the whole macro at five corners and ten samples, ~8 min of CPU each on the extracted
+core) and the tran bench (100 us, five corners). Not yet reduced: short decks and the settling
+that R10 needs are the way (each transfer point's hold, the new figures' decks).
 
-The first cut's CI, with three corners, took 730 s of ``make test`` on a clean clone. Why five
-corners did not take longer was not looked into (the two runs had other loads on the machine).
+Before: ``bash .ci/run`` on a clean clone with the drawn core took 1510 s of ``make test`` (spec
+group 1292 s); before the core was drawn, 696 s; the first cut's CI, with three corners, 730 s.
+The macro's benches simulate the extracted core: 275 devices where the schematic has about 110
+(Magic extracts every finger of a shared-diffusion array as its own device) and ~300 capacitors,
+which took the spec group from 744 s (schematic) to 1292 s.

@@ -10,7 +10,7 @@ Servo OTA: input pair in triode
 Seen: ``sim blk_quad tt`` gave VX = 109.6 mV at full scale, not 100 mV (10% gain error of the
 triode resistor against I1). Cause: with the PMOS pair's bodies on their own source the tail sat
 at 0.84 V, and the NMOS mirror load at 0.80 V left the pair 35 mV of Vsd. Fix: the pair's bodies
-on AVDD (body effect raises |Vth|, the tail sits at ~1.45 V), longer load and second-stage
+on AVDD (body effect raises the magnitude of Vth, the tail sits at ~1.45 V), longer load and second-stage
 devices; VX = 100.02 mV at full scale in the same run.
 
 Servo OTA: right-half-plane zero and a resonance at low I1

@@ -39,7 +39,7 @@ signoff gives, from runs of the blocks listed in its ``cell`` through ``$SIGNOFF
    the mean time from the CLK edge to the reset line's fall.
 3. ``benches/model_macro.sp``, the whole macro at VOUT − VIN = 1.15 V (VIN 1.4 V, VOUT 2.55 V;
    the transfer deck's bench and load), and ``model/model_tb.sv``, the model with those
-   parameters at the same point in Icarus: ``slope_err_pct`` = 100·|model/transistors − 1|, each
+   parameters at the same point in Icarus: ``slope_err_pct`` = 100·abs(model/transistors − 1), each
    slope fitted over 10 to 90% of the second-to-last of six cycles (row model_agreement, ≤ 4%).
 4. ``model/boost.sh`` with the parameter file: the boost loop (doc/notes/boost.rst),
    ``p2_comp_pct`` and ``p2_nocomp_pct``.
@@ -52,25 +52,27 @@ transient about 64 s, the macro's 6 us about 25 s).
 Figures
 -------
 
-``signoff sim signoff/empas.toml model --corner CORNER --samples 0`` on the tree of 2026-12-22
-(extracted core, the other blocks from their schematics; model runs in Icarus):
+The sign-off run ``signoff run signoff/empas.toml`` of 2026-12-22 (``make test`` on the
+committed tree; the same figures as ``signoff sim signoff/empas.toml model --corner CORNER``):
+extracted core, the other blocks from their schematics, the model in Icarus:
 
-=================  =======  ========  =======  =======  ========
-figure             tt       ss_cold   ff_hot   ss_hot   ff_cold
-=================  =======  ========  =======  =======  ========
-K                  0.3238   0.3245    0.3210   0.3171   0.3283
-R0 (kOhm)          74.90    81.69     68.74    68.90    81.50
-VOFF (mV)          −6.69    −5.43     −8.33    −6.62    −7.46
-SQ (1/us)          3.744    3.574     3.799    3.037    4.455
-A0                 0.454    0.480     0.481    0.548    0.502
-T_RST (ns)         16.85    18.27     16.04    18.76    15.44
-TAU_EN (ns)        111      124       96       117      107
-slope, transistors 19.07    16.60     21.22    16.57    20.93
-(uA/us)
-slope, model       18.95    16.56     20.86    16.37    21.05
-(uA/us)
-slope_err_pct      0.64     0.25      1.70     1.23     0.54
-=================  =======  ========  =======  =======  ========
+==========================  =======  ========  =======  =======  ========
+figure                      tt       ss_cold   ff_hot   ss_hot   ff_cold
+==========================  =======  ========  =======  =======  ========
+K                           0.3238   0.3245    0.3210   0.3171   0.3283
+R0 (kOhm)                   74.90    81.69     68.74    68.90    81.50
+VOFF (mV)                   −6.69    −5.43     −8.33    −6.62    −7.46
+SQ (1/us)                   3.744    3.574     3.799    3.037    4.455
+A0                          0.454    0.480     0.481    0.548    0.502
+T_RST (ns)                  16.85    18.27     16.04    18.76    15.44
+TAU_EN (ns)                 111      124       96       117      107
+slope, transistors (uA/us)  19.07    16.60     21.22    16.57    20.93
+slope, model (uA/us)        18.95    16.56     20.86    16.37    21.05
+slope_err_pct               0.64     0.25      1.70     1.23     0.54
+p2_comp_pct                 0.0012   0.0012    0.0013   0.0012   0.0013
+==========================  =======  ========  =======  =======  ========
+
+p2_nocomp_pct is 62.6 at every corner (the run without ISLOPE does not use the parameters).
 
 SQ per I1 at the three points varies by 1.2% at tt (3.738, 3.766, 3.720 per us at 2.3, 1.4 and
 0.5 V): the quad's ratio holds over the range, and most of the model's error is the front end's

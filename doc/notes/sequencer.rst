@@ -18,6 +18,16 @@ after EN at 1 MHz, depending on EN's phase. An EN that rises within a register's
 edge may be counted from that edge or the next (a cycle's uncertainty, never an early release).
 A drop of EN at any time, however short, raises HOLD at once and starts the count over.
 
+EN is the only reset: it must be low while DVDD comes up. With EN high from power-up the
+registers start at random (in Icarus, unknown), and HOLD may fall at once or after up to four
+edges; the datasheet states the requirement (doc/failures.rst, "The sequencer with EN high at
+power-up").
+
+In the macro's wake bench the sequencer is co-simulated with the transistors: two copies in
+``benches/wake_seq.sv`` (one for each of its two macro cores) under ngspice's d_cosim (doc/notes/wake.rst). N_HOLD
+stays 2: with the release at the fourth edge, the wake row holds at every corner (worst 1.50% at
+ss_hot against 2%).
+
 Bench
 -----
 ``benches/seq.sh`` (``make seq``; bench ``seq``) runs ``benches/seq_tb.sv`` in Icarus around the

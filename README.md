@@ -14,10 +14,13 @@ Every block is a hand-written SPICE subcircuit on the kit's hv MOS, rppd, cap_cm
 drawn: `layout/empas_quad.tcl` builds it in Magic from the kit's generators (`make layout`), and
 the macro's benches simulate its extraction; the other blocks are simulated from their schematics
 with estimated wire loads. HOLD, a port of the core `empas_core`, holds the ramp in reset; the
-wake-up sequencer will drive it inside the macro, and until it exists the benches drive it (from
-t = 0 to the first clock edge, and in the wake bench to the second clock edge after EN). The
-benches are plain ngspice decks (`benches/`), the measurements Tcl with tcltest tests (`meas/`,
-`tests/`).
+wake-up sequencer `rtl/empas_seq.sv` (SystemVerilog at DVDD) drives it inside the macro: it
+synchronises EN to CLK and releases the ramp at the fourth rising clock edge after EN. The wake
+bench co-simulates it with the transistors through ngspice's d_cosim (Icarus); the other benches,
+which start with EN high, hold HOLD from t = 0 to the first clock edge. A real-number
+SystemVerilog model (`model/empas_model.sv`) takes its parameters from block runs at each corner
+and closes the specification's boost loop. The benches are plain ngspice decks (`benches/`), the
+measurements Tcl with tcltest tests (`meas/`, `tests/`). The datasheet is `doc/datasheet.rst`.
 
 ## Block diagram
 
@@ -37,6 +40,7 @@ benches are plain ngspice decks (`benches/`), the measurements Tcl with tcltest 
  difference diode I3 − 5·I4/8, ×13.75 copy into PO; removal of the rest at PO;
  only the PMOS cascode from PO reaches ISLOPE (no sink on the pin)               empas_quad
  IBIAS (5 uA, switched by EN), NB, PB, PCAS, 30 nA start-up current              empas_bias
+ EN, CLK ─[two-stage synchroniser, N_HOLD = 2 counted edges]─► HOLD (DVDD)     empas_seq (RTL)
 ```
 
 The drawn core (`make layout-png`; the two triode lines at the bottom, then the followers, the
@@ -48,7 +52,7 @@ cascodes; the spine of M4 lines at the right; 265.8 x 114.2 um):
 ## Results
 
 The sign-off run of `signoff run signoff/empas.toml` (kind models) of 2026-12-22 on the committed
-tree: every transfer, tran, servo, wake and supply figure below simulates the **extracted** core
+tree (`make test`): every transfer, tran, servo, wake and supply figure below simulates the **extracted** core
 (`empas_quad` from its layout, capacitance only) with the other blocks from their schematics, at
 the five corners of the locked limits: tt (27 C, 3.3 V), ss_cold (−40 C, 3.0 V), ff_hot (125 C,
 3.6 V), ss_hot (125 C, 3.0 V, R0 low, MIM high) and ff_cold (−40 C, 3.6 V, R0 high, MIM low). The
@@ -61,15 +65,26 @@ in `signoff/pending` with their reasons.
 | slope_linearity_stretch | ≤ 2.5% of FS | 0.57 | 0.49 | 1.03 | 1.60 | 0.54 | | met (stretch, extracted) |
 | ramp_linearity (transfer.tlin_pct) | ≤ 3% of peak | 2.83 | 2.24 | 2.23 | 1.91 | 3.28 | 2.68 to 3.09 | missed at ff_cold and in one sample at tt; pending (extracted) |
 | clamp (transfer.ineg_pctfs) | < 1% of FS | 0.0031 | 0.0050 | 0.0032 | 0.0037 | 0.0046 | 0.0029 to 0.0032 | met (extracted) |
-| wake (wake.err_pct), HOLD from the bench | ≤ 2% | 0.02 | 0.05 | 0.38 | 1.37 | 0.24 | | met (extracted core, no sequencer yet) |
+| wake (wake.err_pct), sequencer co-simulated | ≤ 2% | 0.096 | 0.146 | 0.408 | 1.50 | 0.074 | | met (extracted core, sequencer in Icarus) |
 | startup (wake.startup_us) | ≤ 2 us | 1.84 | 1.47 | 1.73 | 1.23 | 1.87 | | met (extracted core) |
 | pd_current (supply.ipd_ua) | ≤ 0.5 uA | | | 0.034 | | | | met (extracted core) |
 | supply_current (supply.iavdd_ua) | ≤ 280 uA | 222.4 | | | | | | met (extracted core) |
 | function_typical (tran.ipk_fs_ua) | 36 to 44 uA | 41.8 | | | | | | met (extracted core) |
 | function (tran.ipk_fs_ua) | 28 to 52 uA | 41.8 | 36.6 | 46.1 | 37.9 | 45.5 | | met (extracted core) |
 | servo_stability (servo.pm_deg) | ≥ 45 deg | 65.4 | 58.5 | 66.4 | 71.4 | 49.1 | | met (extracted core) |
-| model_agreement, boost_compensated, boost_uncompensated | | | | | | | | pending: model not built |
-| sequencer_bench, sequencer_reset, sequencer_routed, sequencer_slack | | | | | | | | pending: sequencer not built |
+| model_agreement (model.slope_err_pct) | ≤ 4% | 0.64 | 0.25 | 1.70 | 1.23 | 0.54 | | met (model against extracted core) |
+| boost_compensated (model.p2_comp_pct) | ≤ 1% of mean IL | 0.0012 | 0.0012 | 0.0013 | 0.0012 | 0.0013 | | met (model, each corner's parameters) |
+| boost_uncompensated (model.p2_nocomp_pct) | ≥ 10% of mean IL | 62.6 | 62.6 | 62.6 | 62.6 | 62.6 | | met (model) |
+| sequencer_bench (seq.failures) | 0 | 0 | | | | | | met (logic, Icarus) |
+| sequencer_reset (seq.x_outputs) | 0 | 0 | | | | | | met (logic, Icarus) |
+| sequencer_routed (flow.violations) | 0 | 0 | | | | | | met (stock OpenROAD flow) |
+| sequencer_slack (flow.slack_ns) | ≥ 0 ns | 0.081 | | | | | | met (slow and fast corners, 5% derate) |
+
+Figures printed with no row yet (same run): the wake bench's release of HOLD at the fourth
+rising clock edge after EN at every corner (release_edge 4), and ISLOPE's overshoot while HOLD
+holds the ramp, 164 to 206% of the settled peak (wake_peak_pct; `signoff/pending`:
+wake_overshoot). The model's parameters per corner and its mid-scale slopes are in
+`doc/notes/model.rst`; the datasheet has the electrical characteristics and plots.
 
 The drawn core's own configuration (`signoff run signoff/empas_quad.toml`, kind analog) checks the
 layout (zero DRC errors in the kit's KLayout deck, an LVS match) and judges its extraction in the
@@ -80,12 +95,16 @@ VOUT − VIN = 0.5 and 2.3 V):
 |---|---|---|---|---|---|---|---|---|---|
 | core_ramp_linearity (quad.tlin_pct) | ≤ 3% of peak | 1.28 | 1.07 | 1.14 | 1.16 | 1.14 | 1.11 to 1.39 | 1.06 to 1.23 | met (extracted) |
 
-Two planted faults: `ota_rz_short` (the servo OTA's nulling resistor at a tenth of its length) is
-caught by servo_stability, and `quad_unit_branch` (one triode unit of each line wired to the
+Four planted faults: `ota_rz_short` (the servo OTA's nulling resistor at a tenth of its length)
+is caught by servo_stability, `ramp_ir_narrow` (the ramp current's series pair at a quarter of its
+width, so the compensation falls below what stops period two) by boost_compensated at four of
+five corners, `seq_early_release` (the sequencer's count enabled by the synchroniser's first
+stage) by sequencer_bench, and `quad_unit_branch` (one triode unit of each line wired to the
 pedestal branch in the layout script) by LVS. The verdicts are SIGNOFF OPEN for
 `signoff/empas.toml` (what fails is the ramp linearity at ff_cold and in one sample at tt, three
-attempts recorded in `doc/failures.rst`, and the model and the sequencer, not built yet) and
-SIGNOFF PASS for `signoff/empas_quad.toml`.
+attempts recorded in `doc/failures.rst`) and SIGNOFF PASS for `signoff/empas_quad.toml`;
+`signoff/pending` also lists the parts of the plan not yet built (the ramp's swing from VREF, a
+defined output at wake-up, at each clock edge and with the clock stopped).
 
 The quad bench (`signoff sim signoff/empas.toml blk_quad --corner CORNER`) prints the gate's
 ceiling (the highest VG with Vds8 within 0.2% of VREF), VG's margin to it at full scale and the
@@ -111,32 +130,44 @@ doc/notes/quad.rst, "The drawn core".
 
 ## Commands
 
-    make          # the main job: the whole macro at typical, every bench, its table of results
+    make          # the main job: the whole macro at typical, the six benches of the locked
+                  # rows side by side (build/main/), then one table of their rows and runs
     make test     # the test command: the measurement tests, then `signoff run` on every
                   # configuration in signoff/
 
-`make layout` builds the drawn core into build/layout/ (Magic and the kit's set-up), and `make
-layout-png` draws its picture. `make blocks` runs the block benches (level shift and clamp, ramp, quad and OTA) at typical.
-`make crossings` runs them once at the crossings of the specification's ranges
-(`crossings/crossings.toml`, outside CI; figures in `doc/notes/crossings.rst`).
-`.ci/run` installs what the project uses and calls `make test`.
+Every target builds what it simulates: `make layout` builds the drawn core into build/layout/
+(Magic and the kit's set-up), `make rtl` the sequencer for the wake bench's co-simulation
+(build/rtl/). `make layout-png` draws the layout's picture, and `make plots` the datasheet's
+plots (doc/img/) from the folder of the last sign-off run (build/signoff/empas; gnuplot). `make
+blocks` runs the block benches (level shift and clamp, ramp, quad and OTA) at typical; `make
+crossings` runs them once at the crossings of the specification's ranges (`crossings/crossings.toml`,
+outside CI; figures in `doc/notes/crossings.rst`). `make seq` and `make flow` run the sequencer's
+bench (Icarus) and the stock OpenROAD flow on it. Records too long for CI, on the model: `make
+boost-range` (the boost loop over the whole VIN and VOUT range) and `make model-transfer` (the
+model's slope at 0.01 V steps); their results are in `doc/notes/boost.rst`. `.ci/run` installs
+what the project uses and calls `make test`.
 
 ## Tools
 
 The project needs the sign-off command `signoff` (on PATH on this kind of machine), ngspice 45
 with the IHP SG13G2 kit under `$PDK_ROOT`, Magic (the layout; KLayout's Python module for its
-picture), tclsh with tcllib, and make. `signoff run` ends with
-one verdict line; only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every check that
-failed is listed in `signoff/pending`.
+picture), Icarus Verilog (the sequencer, the model and their co-simulation), Yosys and OpenROAD
+with the stock flow under `$FLOW_HOME` (the sequencer's flow), tclsh with tcllib, and make;
+gnuplot (Debian's gnuplot-nox) for `make plots`. `signoff run` ends with one verdict line; only
+**SIGNOFF PASS** is signed off. SIGNOFF OPEN means that every check that failed is listed in
+`signoff/pending`.
 
 ## Documents
 
-- `doc/design_review.rst`: the review findings (R1 to R19 of the plan's two rounds, S1 from a
+- `doc/datasheet.rst`: what EMPAS does, its pins, operating conditions, electrical
+  characteristics over the five corners and the mismatch samples, plots, the model,
+  power-down and wake-up, and integration notes.
+- `doc/design_review.rst`: the review findings (R1 to R29 of the plan's three rounds, S1 from a
   second reading of the plan, N1 to N4 from the review of the whole-range change, L1 the layout
   fault), what was built for each, the run that covers it and what it gave.
 - `doc/failures.rst`: each design failure met, its cause and its fix; what is still open.
 - `doc/notes/`: block notes (front end; quad, OTA, output and the drawn core; ramp and level
-  shifter), the plan
-  of the whole-range change with its review (`whole_range.rst`) and the crossings
-  (`crossings.rst`).
+  shifter; the wake-up sequencer and its flow; the wake bench's co-simulation; the real-number
+  model and its bench; the boost loop on the model), the plan of the whole-range change with its
+  review (`whole_range.rst`) and the crossings (`crossings.rst`).
 - `doc/cpu.rst`: wall time of CI and ngspice's CPU time per simulated microsecond.
