@@ -45,3 +45,11 @@ group 1292 s); before the core was drawn, 696 s; the first cut's CI, with three 
 The macro's benches simulate the extracted core: 275 devices where the schematic has about 110
 (Magic extracts every finger of a shared-diffusion array as its own device) and ~300 capacitors,
 which took the spec group from 744 s (schematic) to 1292 s.
+
+The main job
+------------
+
+``make`` on a clean clone (2026-12-22, 8 cores): the layout, the sequencer for the wake bench and
+the servo bench's generated core first, then the six benches of the locked rows at tt side by
+side (transfer, tran, servo, wake, supply, model; no mismatch samples): 344 s of wall time, 19 min
+of user CPU, ending with one table of 14 rows, every one met at tt.
