@@ -34,6 +34,13 @@ The added benches cost, per corner: the model bench ~95 s of CPU (the core's 18 
 macro's 6 us ~25 s, the boost loop in Icarus ~4 s), and the wake bench 274 to 350 s against
 182 s before (its cases a and b now run as two cores in one co-simulated transient).
 
+``bash .ci/run`` on a clean clone of the same tree (shared/ beside it, an empty HOME, 8 cores):
+``make test`` 1808 s, ``ci: 221 passed, 0 failed``, the same figures as the run above (every row
+and sample equal in values.csv); spec group 1341 s, faults 302 s. The two configurations run side
+by side instead (a clean-clone CI of that change) took 1817 s: the quad's 25 runs then share the
+cores with the macro's spec group (1532 s) rather than filling its faults' idle ones, so the
+change was not kept.
+
 This is twice the 15 minutes aimed for ``make test`` on 8 cores, and on a 2-core machine the
 same 190 CPU-minutes would take about 1.6 hours of CI's 2. Most of it is the transfer bench
 (100 us of the whole macro at five corners and ten samples, ~8 min of CPU each on the extracted
