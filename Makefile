@@ -34,17 +34,10 @@ test: unit signoff
 unit:
 	tclsh tests/all.tcl
 
-# Every configuration runs, side by side (each in its own folder build/signoff/NAME), whatever
-# the verdict of the others; their logs are printed in turn once all have ended, and the target
-# fails if any run did.
+# Every configuration runs, whatever the verdict of the one before; the target fails if any did.
 signoff: servo-core layout rtl
-	@cfgs=$$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); \
-	for c in $$cfgs; do n=$$(basename $$c .toml); \
-	  ( $(SIGNOFF) run $$c > build/signoff-$$n.log 2>&1; echo $$? > build/signoff-$$n.rc ) & \
-	done; wait; \
-	rc=0; for c in $$cfgs; do n=$$(basename $$c .toml); \
-	  echo "== $(SIGNOFF) run $$c"; cat build/signoff-$$n.log; \
-	  [ "$$(cat build/signoff-$$n.rc)" = 0 ] || rc=1; done; exit $$rc
+	@rc=0; for c in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  echo "== $(SIGNOFF) run $$c"; $(SIGNOFF) run $$c || rc=1; done; exit $$rc
 
 # Crossings of the specification's ranges (outside CI, run once and recorded in
 # doc/notes/crossings.rst): every block bench at each corner of crossings/crossings.toml that
