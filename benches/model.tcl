@@ -199,13 +199,18 @@ empas::post::run model {
         lassign [measured $edges 0 [lindex $T end]] c0 c1
         set s_tr [empas::cycle::slope $T $I $c0 [expr {$c1 - $c0}]]
 
-        set pargs {}
+        # the corner's parameters as defparams on the bench's model, from a second top module
+        set psv [file join $dir model_tb_params.sv]
+        set fd [open $psv w]
+        puts $fd "module model_tb_params;"
         dict for {n v} [empas::model::read $pfile] {
-            lappend pargs -P model_tb.$n=$v
+            puts $fd "  defparam model_tb.dut.$n = $v;"
         }
+        puts $fd "endmodule"
+        close $fd
         set vvp [file join $dir model_tb.vvp]
         file delete -force $vvp [file join $dir model_tb.dat]
-        exec iverilog -g2012 -o $vvp {*}$pargs model/empas_model.sv model/model_tb.sv 2>@1
+        exec iverilog -g2012 -o $vvp model/empas_model.sv model/model_tb.sv $psv 2>@1
         exec vvp -n $vvp +vout=$mid_vout +vin=$mid_vin +out=[file join $dir model_tb.dat] > [file join $dir model_tb.log] 2>@1
         lassign [empas::post::columns [file join $dir model_tb.dat] islope clk] T I C
         set edges [empas::cycle::rising $T $C 0.5]

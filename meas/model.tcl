@@ -51,7 +51,8 @@ proc empas::model::through_origin {xs ys} {
 }
 
 # write PATH PARAMS: the parameter file, one `NAME = value` a line in the model's order, for
-# `iverilog -P`; every one of the model's parameters must be in the dict PARAMS, and no other.
+# model/boost.sh (`iverilog -P`) and the model bench's defparams; every one of the model's
+# parameters must be in the dict PARAMS, and no other.
 proc empas::model::write {path params} {
     variable names
     if {[lsort [dict keys $params]] ne [lsort $names]} {

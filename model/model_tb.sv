@@ -2,16 +2,10 @@
 // the transistors: EN high from the start, CLK rising at 0.2 us + n us, HOLD until the first
 // rising edge. Writes `time islope clk` (s, A, 0 or 1) every T_OUT from 0 to T_END into +out=FILE, the
 // format of an ngspice wrdata file, for the same measurement as the transistors' run.
+//   iverilog -g2012 -o model_tb.vvp model/empas_model.sv model/model_tb.sv [PARAMS.sv]
 //   vvp model_tb.vvp +vout=2.55 +vin=1.4 +out=model_tb.dat
 `timescale 1ns / 1ps
 module model_tb;
-  parameter real K      = 0.3238;   // the model's defaults (typical); the model bench gives each
-  parameter real VOFF   = -6.69e-3;
-  parameter real R0     = 74.9e3;
-  parameter real SQ     = 3.744e6;
-  parameter real A0     = 0.454;
-  parameter real T_RST  = 16.85;
-  parameter real TAU_EN = 111.0;
   localparam real P     = 1000.0;   // ns, 1 MHz
   localparam real T_END = 6250.0;   // ns, as the macro's model deck
   localparam real T_OUT = 2.0;      // ns, output step
@@ -21,8 +15,9 @@ module model_tb;
   string out;
   int fd;
 
-  empas_model #(.K(K), .VOFF(VOFF), .R0(R0), .SQ(SQ), .A0(A0), .T_RST(T_RST), .TAU_EN(TAU_EN))
-    dut (.vout(vout), .vin(vin), .clk(clk), .en(en), .hold(hold), .islope(islope));
+  // the model with its defaults, or a corner's parameters set by defparam on model_tb.dut
+  // from a second top module (benches/model.tcl writes it from the model bench's parameter file)
+  empas_model dut (.vout(vout), .vin(vin), .clk(clk), .en(en), .hold(hold), .islope(islope));
 
   initial begin
     if (!$value$plusargs("vout=%f", vout) || !$value$plusargs("vin=%f", vin) ||

@@ -45,9 +45,10 @@ signoff gives, from runs of the blocks listed in its ``cell`` through ``$SIGNOFF
    ``p2_comp_pct`` and ``p2_nocomp_pct``.
 
 The parameter file (``model_params.txt`` in the run's folder, ``NAME = value`` lines) is what
-``iverilog -P`` takes; the model's defaults are the typical corner's. meas/model.tcl holds the
-fits, with tests in tests/model.test. One run takes about 95 s of CPU (the core's 18 us of
-transient about 64 s, the macro's 6 us about 25 s).
+``model/boost.sh`` takes (as ``-P`` on its top module) and what the model bench turns into
+defparams on model/model_tb.sv's model; the model's defaults are the typical corner's.
+meas/model.tcl holds the fits, with tests in tests/model.test. One run takes about 95 s of CPU
+(the core's 18 us of transient about 64 s, the macro's 6 us about 25 s).
 
 Figures
 -------
@@ -82,7 +83,7 @@ Using the model
 ---------------
 
 Compile it with the converter's bench (``iverilog -g2012 model/empas_model.sv ...``) and give
-each corner's parameters with ``-P TOP.INSTANCE_PARAMETER=value`` or in the instance, from the
+each corner's parameters in the instance or by ``defparam`` (as the model bench does), from the
 model bench's ``model_params.txt`` of that corner. Drive HOLD from ``rtl/empas_seq.sv`` as the
 macro does. The model's output is a current in A; the converter's summing resistor turns it into
 the compensation voltage.
