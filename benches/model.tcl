@@ -103,7 +103,8 @@ proc empas::modelbench::subst_params {body values} {
     return $body
 }
 
-# measured T I EDGES T0 T1: the second-to-last whole cycle inside [T0, T1] {c0 c1}.
+# measured EDGES T0 T1: the second-to-last whole cycle {c0 c1} between the rising clock edges
+# EDGES inside [T0, T1]; at least three whole cycles there.
 proc empas::modelbench::measured {edges t0 t1} {
     set cyc [empas::cycle::cycles $edges $t0 $t1]
     if {[llength $cyc] < 3} {
