@@ -39,7 +39,9 @@ macro's 6 us ~25 s, the boost loop in Icarus ~4 s), and the wake bench 274 to 35
 and sample equal in values.csv); spec group 1341 s, faults 302 s. The two configurations run side
 by side instead (a clean-clone CI of that change) took 1817 s: the quad's 25 runs then share the
 cores with the macro's spec group (1532 s) rather than filling its faults' idle ones, so the
-change was not kept.
+change was not kept. A third clean-clone CI, after the model bench's parameters moved to
+defparams (the same figures again), took 1979 s (spec group 1492 s, faults 313 s) on the same
+machine with nothing else running: runs of the same tree vary by about 10%.
 
 This is twice the 15 minutes aimed for ``make test`` on 8 cores, and on a 2-core machine the
 same 190 CPU-minutes would take about 1.6 hours of CI's 2. Most of it is the transfer bench
