@@ -16,15 +16,17 @@ REN en_s en 50
 RCLK clk_s clk 50
 RHOLD hold_s hold 50
 
-* IBIAS: 5 uA pushed into the pin from AVDD with 10 MOhm across the source, switched by EN like
-* the chip's bias generator
+* IBIAS: 5 uA (ibias_a) pushed into the pin from AVDD with 10 MOhm across the source, switched by
+* EN like the chip's bias generator
+.param ibias_a = 5u
+.param vref_v = 0.1
 VDDB avddb 0 {vdd}
-BIB avddb ibx i = 5u*min(max(v(en_s)/{dvdd}, 0), 1)
+BIB avddb ibx i = {ibias_a}*min(max(v(en_s)/{dvdd}, 0), 1)
 RIB avddb ibx 10meg
 VAIB ibx ibias 0
 
-* VREF 0.1 V through 10 kOhm with 10 pF
-VREF0 vref_s 0 0.1
+* VREF 0.1 V (vref_v) through 10 kOhm with 10 pF
+VREF0 vref_s 0 {vref_v}
 RREF vref_s vref 10k
 CREF vref 0 10p
 

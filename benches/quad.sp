@@ -19,6 +19,9 @@ quad: the drawn core's output current against time for a ramp on its input
 *                         output's offset (the same instant as blk_quad's)
 *   vpo_min_X             the lowest voltage of the output cascode's source (PO) over the cycle
 *   vg_fs                 the triode gate at full scale (operating point, ramp at its end)
+*   s3end_X_mv            S3 (the ramp branch's triode drain) just before the next edge, less
+*                         VREF, in mV: where the bench's fixed 60 mV swing ends S3's window
+*                         against VREF
 
 .param vinv = 1.0
 .param voutv = 3.3
@@ -66,7 +69,7 @@ set num_threads=1
 alterparam vinv = 1.8
 alterparam voutv = 2.3
 reset
-save i(vam) v(vg) v(xquad.po)
+save i(vam) v(vg) v(xquad.po) v(s3) v(vref)
 tran 1n 4u 0 1n
 linearize
 let y = 1e6*i(vam)
@@ -86,11 +89,13 @@ echo "ipk_lo_ua = $&ipk"
 echo "tlin_lo_pct = $&tl"
 echo "ioff_lo_pct = $&ioff"
 echo "vpo_min_lo = $&vpomin"
+let s3e = 1000*(v(s3)[3999] - v(vref)[3999])
+echo "s3end_lo_mv = $&s3e"
 * ---- full scale
 alterparam vinv = 1.0
 alterparam voutv = 3.3
 reset
-save i(vam) v(vg) v(xquad.po)
+save i(vam) v(vg) v(xquad.po) v(s3) v(vref)
 op
 let vgfs = v(vg)
 echo "vg_fs = $&vgfs"
@@ -112,6 +117,8 @@ echo "ipk_fs_ua = $&ipk"
 echo "tlin_fs_pct = $&tl"
 echo "ioff_fs_pct = $&ioff"
 echo "vpo_min_fs = $&vpomin"
+let s3e = 1000*(v(s3)[3999] - v(vref)[3999])
+echo "s3end_fs_mv = $&s3e"
 * ---- the worse of the two
 let tlo = $tlo_s
 let tworst = tl

@@ -4,11 +4,17 @@ tran: hundred cycles with VIN and VOUT steps, ISLOPE into the summing node with 
 * inductor's sawtooth, 0 to 40 uA, rising over 0.7 us of each cycle and falling over the rest (a
 * 1 ns top: ngspice reads a zero pulse width as the whole run, which left a step at each edge).
 * HOLD keeps the ramp in reset until the first rising clock edge. meas/post_tran.tcl takes the ramp
-* peak of the last five cycles of the full-scale segment from tran.dat.
+* peak of the last five cycles of the full-scale segment from tran.dat, and I1 (the clamp's, read
+* across its R0) at the same instants.
 
 .include benches/empas_tb.inc
 .include circuits/empas_core.spice
 XDUT avdd 0 dvdd vout vin ibias vref clk en islope hold empas_core
+
+* I1 as the clamp carries it: a copy of the clamp's R0 (circuits/empas_clamp.spice, XR0) at 1 V,
+* so -i(vr0b) is 1/R0 at the corner and I1 = (v(xdut.xclamp.nr) - v(xdut.vi)) * -i(vr0b)
+VR0B r0b 0 1
+XR0B r0b 0 0 rppd w=0.5u l=17.68u b=7
 
 VVIN vin_s 0 PWL(0 1.4 30u 1.4 31u 1.0 65u 1.0 66u 1.8)
 VVOUT vout_s 0 PWL(0 2.3 30u 2.3 31u 3.3 65u 3.3 66u 2.3)
@@ -21,12 +27,13 @@ ISENSE 0 vsum PULSE(0 40u 0.2u 700n 289n 1n 1u)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save i(vam) v(vin) v(vout) v(clk)
+save i(vam) v(vin) v(vout) v(clk) v(xdut.xclamp.nr) v(xdut.vi) i(vr0b)
 tran 2n 100u 0 10n
 let islope = i(vam)
 let vin = v(vin)
 let vout = v(vout)
 let clk = v(clk)
-wrdata tran.dat islope vin vout clk
+let i1 = (v(xdut.xclamp.nr) - v(xdut.vi)) * (-i(vr0b))
+wrdata tran.dat islope vin vout clk i1
 .endc
 .end

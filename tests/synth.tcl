@@ -8,6 +8,7 @@
 # slope over 10 to 90% of the cycle) bowed by A*((tau/P)^2 - tau/P), to 20 ns before the
 # cycle's end, then falls to 0. Cycles that are not wholly inside a plateau ramp at 5 A/s.
 # GLITCH (A) is added from 4 to 8 ns after every rising clock edge, as a reset's kick would be.
+# Column i1 (the clamp's current, where COLUMNS names it) is 10 uA throughout.
 proc plateaus_file {path plateaus ramp {columns {time islope vin vout clk}} {glitch 0.0}} {
     set P 1e-6
     set phase 0.3e-6
@@ -83,7 +84,7 @@ proc plateaus_file {path plateaus ramp {columns {time islope vin vout clk}} {gli
         lappend C $c
         lappend T $t
     }
-    set all [dict create time $T islope $I vin $VI vout $VO clk $C]
+    set all [dict create time $T islope $I vin $VI vout $VO clk $C i1 [lrepeat [llength $T] 10e-6]]
     set cols {}
     foreach name $columns {
         lappend cols [dict get $all $name]
