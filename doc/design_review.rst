@@ -5,7 +5,10 @@ The plan's review found R1 to R10 in its first round and R11 to R19 in its secon
 cut run over the whole range (failing case, severity and the plan's fix as in the specification's
 review). S1 is a case from a second reading of the plan, and N1 to N4 are the findings of one fresh
 reviewer on the whole-range change before it was built (doc/notes/whole_range.rst). L1 is the
-slip in the drawn core's script that the layout fault plants. This table
+slip in the drawn core's script that the layout fault plants. R30 to R41 are the findings (F1 to
+F12) of one fresh reviewer who read the circuit plan of the window's end loop against the
+specification before it was built (a reading, with small ngspice checks of its own); the loop
+was then built and withdrawn (doc/failures.rst, fourth attempt). This table
 keeps, for each, what was built, the run that covers it and what that run gave. Figures up to
 the whole-range change are from the schematic (kit devices with junction areas and estimated wire
 loads); since the core empas_quad was drawn, ``sim`` and ``run`` simulate its extraction, and the
@@ -259,9 +262,12 @@ in the README's table).
      - the ramp's swing is Ir T / CR with Ir from IBIAS: peak/I1 spreads ±16% over the corners and
        follows IBIAS one to one
      - blocker
-     - open: the window's end from VREF is not built (signoff/pending: ramp_swing_vref)
-     - the project's peak/I1 rows, once built
-     - open
+     - open: an end replica and a duty-lock loop (circuits/empas_vre.spice, empas_end.spice) were
+       built and withdrawn: the macro's DC point did not converge with them (doc/failures.rst,
+       fourth attempt; signoff/pending: ramp_swing_vref)
+     - the project's peak/I1 rows, once built; today's spread printed by tran (pk_i1) and pkvar
+     - open; with the loop, ``sim pk``: peak/I1 -2.6 to +0.2% over the five corners. Without it,
+       ``sim pkvar tt``: IBIAS 4 / 6 uA -17.2 / +18.3%, VREF 95 / 105 mV +3.7 / -3.4%
    * - R22
      - wake-up: while HOLD holds the ramp, ISLOPE reaches about twice the settled peak for 1 to
        2 us
@@ -286,7 +292,7 @@ in the README's table).
      - the sampled loop and the end replica of the window's end from VREF (integrator, VP
        loading, VG's load and the clamp's copy, the comparison's load on X and S3)
      - major
-     - open, with R21
+     - open, with R21; the reviewer's findings on the loop's circuit plan are R30 to R41
      - as R21
      - open
    * - R29
@@ -298,3 +304,75 @@ in the README's table).
      - wake at every corner
      - ``run``: release_edge 4 at every corner; wake row met with the co-simulated sequencer
        (doc/notes/wake.rst)
+   * - R30
+     - F1: the planned comparator (mirror-loaded first stage) trips 320 to 380 ns after VA's slow crossing of VRE, longer than the pump's DN window, and its spread over corners and IBIAS is +-3 to 5% of the swing
+     - blocker
+     - two diode-loaded stages that never reach a rail, then a mirror stage and a common source at the mirror's balance: 58 to 74 ns at the five corners (a deck of the comparator alone); DN ended at the edge by a latch, so the comparator's fall after the reset does not count
+     - the peak/I1 rows, once the loop is in the core
+     - end loop withdrawn (doc/failures.rst, fourth attempt); open with ramp_swing_vref
+   * - R31
+     - F2: from power-down the preset (one 1 uA diode) cannot bring VU and VGH down to PB's level before the loop starts
+     - blocker
+     - CU 0.9 pF and a 0.1 pF hold instead of 3.5 pF, a four-unit preset diode at 4 uA, and the loop released at the first edge after EN + ~0.5 us
+     - wake at every corner
+     - open: the wake deck's operating point did not converge with the loop (doc/failures.rst)
+   * - R32
+     - F3: loop gain 0.44 to 0.88 over the corners, UP limited to 6.5 to 10% of Ir a cycle: ss_hot 3 to 4% off in the first judged cycle
+     - major
+     - DN and UP are copies of Ir, so the gain follows gm; the lock at 3/4 of the cycle widens UP's linear range to -25%; bounds at 1/2 and 2 times the preset
+     - wake at ss_hot, ss_cold, ff_cold, IBIAS 4 uA
+     - open (``sim pk``: the loop settled in three cycles at tt)
+   * - R33
+     - F4: a late or missing edge leaves DN on; a stopped clock is not bounded; a preset after a stop brings the preset's error back
+     - major
+     - Ir bounded at 1/2 and 2 times the preset; a stopped clock presets the loop (freezing it instead leaves no defined DC point); the ramp's bound is signoff/pending stopped_clock
+     - a tran variant with the clock stopped
+     - open (stopped_clock)
+   * - R34
+     - F5: at I1 = 0 (VOUT below VIN) VRE floats and the pump winds Ir up
+     - major
+     - a keep-alive on the replica's source (a quarter of XKA3) and the bounds on Ir
+     - transfer (the clamp point), wake case d
+     - open with the loop
+   * - R35
+     - F6: eight replica units and a 0.8 I1 clamp copy take the servo margin to ~42.6 deg and start-up to ~2.0 to 2.1 us
+     - major
+     - a quarter-size replica: two units, ME 50/2 um, one clamp finger (+3% on ISU, ~0.09 pF on VG)
+     - servo and startup at every corner
+     - open with the loop
+   * - R36
+     - F7: a diode replica's drain sits ~0.3 V below M12's (+0.9 to 1.8 mV), and the npn copy carries 5.75 against 5.5 uA
+     - major
+     - the npn copy dropped (R37); the replica's drain was first cascoded to D3's level, then made a plain diode again (the cascode's high-impedance node did not converge), its share taken up at tt by the feed finger's width
+     - the quad bench's s3end figures
+     - open with the loop
+   * - R37
+     - F8: two npn13G2 followers differ by 3.5 mV (1 sigma) in Vbe: ~6% of the peak
+     - major
+     - VQ is a unity-gain buffer of VP (160 um2 input pair, gates alone on VP) that takes a copy of IL
+     - pk over the ten samples, once in the core
+     - open with the loop
+   * - R38
+     - F9: the comparator's ~0.3 pF on VA changes CL's ratio
+     - minor
+     - CL sized on its total: l tuned in ``sim pk tt`` until the main ramp ended at VRE
+     - the quad bench's s3end figures
+     - done in the withdrawn loop
+   * - R39
+     - F10: the replica's triode units sit outside the drawn common-centroid quad
+     - minor
+     - none yet: the units are schematic
+     - layout, once the loop is in the core
+     - open
+   * - R40
+     - F11: benches that stand in for the clamp's copies need the replica's copy, and room for the loop to settle
+     - minor
+     - model_core, blk_quad, blk_lsclamp and model_fe given the copy's stand-in in the withdrawn loop
+     - model at every corner
+     - open with the loop
+   * - R41
+     - F12: a NOR preset latch has no DC state; P gains four gates
+     - minor
+     - no latch: the watchdog node W, charged by the edge pulse once EN is ~0.5 us old, sets the preset; P buffered into PX
+     - the DC point of every deck
+     - open: the DC point failed for other reasons (doc/failures.rst)

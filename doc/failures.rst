@@ -444,3 +444,74 @@ section 8): after EN the bias, I1, the servo, the replica and the output mirrors
 different speeds, and the output passes what the paths' transient difference gives. The wake row
 (cycles that end after EN + 5 us) is met. Not yet fixed (signoff/pending: wake_overshoot): the
 output is to be held off until the core has settled, not the wake-up slowed.
+
+The clamp can rest off with VOUT above VIN (open)
+-------------------------------------------------
+Seen: a DC operating point of the macro at ss_cold (``sim pk ss_cold``, EN high from the start,
+VIN 1.0 / VOUT 3.3 V) with I1 at 24 pA: ISU at 2.32 V, the pair's diode side VGC at 0.41 V, below
+VO. From there the transient did not start: VGC rose by 1.5 mV per us and I1 was 1.4 nA after
+11 us. It was found while the end loop below was joined to the core; the same point came back
+with that loop removed, so it is a state of the clamp. The landed decks' operating points reach
+the on state, and the start-up from power-down (the wake bench) is not affected: there ISU
+starts at AVSS and GU at AVDD, and the release kicks the loop. Cause: with no current in the
+mirror, VGC has no path up (MA is off with its gate below VO), so the 30 nA start-up sink on ISU
+does not reach the pair. Tried: ~15 nA into VGC from a 0.5/150 um PMOS on PCAS (``XMST``). The
+same DC point then had I1 on (ISU 1.716 V, I1 R0 0.745 V), and I1 moved by 8 nA at full scale, tt.
+Not kept: with it, the wake deck's power-down operating point at ss_cold (two cores) failed to
+converge in ngspice, with the npn XQF named. A chip is safe as long as EN is low while the
+supplies come up, which the sequencer already needs (above). Still open (signoff/pending:
+clamp_offstate): a start-up that leaves no off state.
+
+The window's end from VREF, fourth attempt: end replica and duty-lock loop (withdrawn)
+----------------------------------------------------------------------------------------
+Built: the plan of architecture section 8, reviewed first (doc/design_review.rst, fourth round),
+as two blocks that are kept in circuits/ but are not in the core:
+
+* ``empas_vre``: a quarter of M12 (50/2 um) as a diode over two triode units on VG, fed by one
+  clamp finger, so VRE is the ramp follower's gate at the ramp's end.
+* ``empas_end``: a loop ramp (IL = Ir/2 into ~3 pF, reset by the main ramp's edge pulse whatever
+  HOLD does) on VQ, which is a unity-gain buffer of VP with only gates on VP. A comparator
+  compares VA with VRE. A charge pump with DN = Ir/2 while VA is above VRE and UP = Ir/8 always
+  locks VA's crossing at 3/4 of the cycle. VGH, Ir's gate, is loaded from the pump's VU only
+  during the edge pulse. The block also has bounds on Ir at 1/2 and 2 times the preset, and a
+  preset (VGH at PB's density) before the first edge after EN + ~0.5 us and after a stopped
+  clock.
+
+On the way:
+
+* The planned comparator, a mirror-loaded first stage, saturated below VRE and tripped 320 to
+  380 ns after the slow crossing (0.07 mV/ns); the review measured this. Two diode-loaded
+  stages, then a mirror stage and a common source at the mirror's balance, trip 58 to 74 ns
+  after it at the five corners. Their delay is 66 to 78 ns over IBIAS 4 to 6 uA, in a deck of
+  the comparator alone.
+* The review measured a second npn follower for VQ with a 3.5 mV (1 sigma) Vbe mismatch. It was
+  replaced by the buffer. The buffer carried IL and sat IL/gm, 12 to 16 mV, above VP. A copy of
+  IL sunk at VQ took this to -1.8 mV (``sim pk tt``, the deck's waveforms).
+* DN ran on until the comparator fell after the reset (~100 ns late). A latch set by the edge
+  pulse now ends DN at the edge.
+* With the end at VREF, the drawn output mirror (M = 13.75) gives 49 uA at full scale (tt). The
+  end replica's feed was made 15/16 of a finger, so the window ends at 15/16 VREF and gives
+  42.3 uA.
+
+Measured with it (``sim pk CORNER``, schematic end loop, extracted quad, the loop settled in
+three cycles), peak/I1 at full scale was 4.224 (tt), 4.220 (ss_cold), 4.214 (ff_hot), 4.115
+(ss_hot) and 4.234 (ff_cold): -2.6 to +0.2% around tt, against +-16% without the loop. The quad
+bench with its ramp ending at VRE gave S3's end 7.0 and 6.4 mV below VREF at 0.5 and 2.3 V
+(15/16 VREF is -6.25 mV), with core_ramp_linearity 1.36% at tt.
+
+Withdrawn: the macro with the two blocks did not simulate reliably.
+
+* The DC operating point failed in ngspice's direct Newton, with NaN through the npn follower
+  XQF. This happened in the transfer, tran, supply and pkvar decks, and in the wake deck's
+  power-down point.
+* Skipping the direct iteration (option ``noopiter``) solved the pk decks but not the wake,
+  tran and supply decks.
+* ``sim transfer ff_cold`` stopped at 6.0 us with a time step too small at the edge pulse PX.
+* Bisecting the end block's devices found no single group that causes the failure.
+  ``rshunt=1e10`` (10 GOhm on every node) made the transfer deck's point converge, but it puts a
+  simulator leak on every node, which the power-down row would read.
+
+The ramp's swing stays Ir T / CR (signoff/pending: ramp_swing_vref). Next: a DC operating point
+that does not depend on the solver's path, by fewer high-impedance nodes in the loop (the pump's
+VU, the bounds and the latch) and a defined state for each of them with EN high and the clock
+static. Then the corner, sample and wake runs that the review asks for (R30 to R41).

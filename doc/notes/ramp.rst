@@ -280,11 +280,62 @@ The swing and VREF
 The swing is still Ir x T / C: Ir from the bench's IBIAS through PB, C a cap_cmim. It moves with
 the MIM corner (-8.7% to +11% around tt in the block bench), and with it the window's top: at
 ff_cold (MIM bcs) the ramp branch's Vds ends past VREF, where the triode is most curved at the
-lowest overdrive (doc/notes/quad.rst). The specification sets the swing from VREF. A loop that
-ended the ramp at VREF (at each clock edge the ramp branch's triode drain S3 sampled against the
-servo node X, through two PMOS followers, and the difference integrated onto the node that set
-Ir) was built and withdrawn: its comparison's offset set the window's end, so the full-scale peak
-spread from 28 to 58 uA over ten mismatch samples of ``sim transfer tt``, and its fixed preset
-left 2.2 to 3.8% of slope error at ff_cold and ss_hot in ``sim wake`` (doc/failures.rst lists the
-attempts). The swing set from VREF stays on signoff/pending; a capacitor ratio charged from a
-buffered VREF, with a loop only as a trim of its residue, is the next route.
+lowest overdrive (doc/notes/quad.rst). The specification sets the swing from VREF.
+
+Two benches measure what that costs, as the ramp's gain peak/I1 at full scale (I1 read across the
+clamp's R0 with a bench copy of R0 at 1 V):
+
+* ``pk`` (``benches/pk.sp``): 12 us at VIN 1.0 / VOUT 3.3 V, three settled cycles. ``sim pk tt``
+  on the landed macro (extracted quad): ipk 41.51 uA, I1 10.003 uA, pk_i1 4.149.
+* ``pkvar`` (``benches/pkvar.sp``): the same five times at tt, with the bench's IBIAS at 4 and
+  6 uA and VREF at 95 and 105 mV. ``sim pkvar tt``: pk_i1 4.149 (nominal), 3.436 and 4.909
+  (IBIAS 4 and 6 uA, -17.2 and +18.3%), 4.304 and 4.010 (VREF 95 and 105 mV, +3.7 and -3.4%):
+  pk_var_pct 18.3.
+* The tran bench prints the same ratio, pk_i1, over its five full-scale cycles at every corner.
+
+Neither has a row yet: the rows (peak/I1 within 5% of its tt value at the five corners and at
+tt over IBIAS and VREF) come with the loop that sets the window's end.
+
+Two loops that end the ramp at VREF were built and withdrawn (doc/failures.rst).
+
+* The first ended the ramp at VREF with a loop: at each clock edge the ramp branch's triode drain
+  S3 was sampled against the servo node X, through two PMOS followers, and the difference was
+  integrated onto the node that set Ir. Its comparison's offset set the window's end, so the
+  full-scale peak spread from 28 to 58 uA over ten mismatch samples of ``sim transfer tt``. Its
+  fixed preset left 2.2 to 3.8% of slope error at ff_cold and ss_hot in ``sim wake``.
+* The second is kept as two blocks outside the core. It is described below.
+
+The end replica and the duty-lock loop (not in the core)
+--------------------------------------------------------
+
+``circuits/empas_vre.spice`` and ``circuits/empas_end.spice`` hold the fourth attempt (the plan
+of architecture section 8, read first by a reviewer: doc/design_review.rst, R30 to R41). Neither
+is instantiated in ``empas_core``. The reason is the DC operating point (doc/failures.rst).
+
+empas_vre
+  A quarter of the ramp follower M12 (50/2 um, five of its 10 um fingers) runs as a diode over
+  two of M10's triode units on VG. It is fed by one clamp finger, so VRE is M12's gate at the
+  ramp's end. The feed is 15/16 of a finger, 0.1875 I1, so the window ends at 15/16 VREF. With
+  the end at VREF the drawn output mirror (M = 13.75) would give 49 uA at full scale, not 40.
+  A 5 nA keep-alive, a quarter of XKA3's, holds the replica's source at I1 = 0.
+
+empas_end
+  * VQ is a unity-gain buffer of VP: a 160 um2 PMOS pair, ~0.45 mV (1 sigma), with gates alone
+    on VP. It also sinks a copy of IL, so that it carries no net current.
+  * The loop ramp VA runs on VQ: IL = Ir/2 from VGH into CL (43 x 44 um with the comparator's
+    ~0.3 pF), reset by the main ramp's edge pulse (PX, a buffered P) whatever HOLD does.
+  * The comparator compares VA with VRE: two diode-loaded PMOS stages, a mirror stage and a
+    common source at the mirror's balance. It trips 58 to 74 ns after the crossing.
+  * The charge pump drives VU. DN = Ir/2 flows from the comparator's trip to the clock edge (a
+    latch ends it at the edge). UP = Ir/8 flows always. The lock puts VA's crossing at 3/4 of
+    the cycle, and CL is sized so that the main ramp then ends at VRE.
+  * VGH, Ir's gate, is loaded from VU (0.9 pF) through a switch during PX only, onto a 0.1 pF
+    hold. The main ramp's current is therefore constant within each ramp.
+  * Extra UP or DN bounds Ir between half and twice its preset.
+  * The preset ties VU and VGH to a PB-density diode at power-down, in a DC point with the clock
+    static, and 3 us after the clock stops. A watchdog node W, charged by each edge pulse once EN
+    is ~0.5 us old, ends the preset.
+
+Measured with both blocks joined to the core (``sim pk CORNER``, extracted quad), the loop
+settled in three cycles. peak/I1 was 4.224, 4.220, 4.214, 4.115 and 4.234 at tt, ss_cold,
+ff_hot, ss_hot and ff_cold (-2.6 to +0.2%), and the full-scale peak was 42.3 uA at tt.

@@ -83,7 +83,15 @@ in `signoff/pending` with their reasons.
 Figures printed with no row yet (same run): the wake bench's release of HOLD at the fourth
 rising clock edge after EN at every corner (release_edge 4), and ISLOPE's overshoot while HOLD
 holds the ramp, 164 to 206% of the settled peak (wake_peak_pct; `signoff/pending`:
-wake_overshoot). The model's parameters per corner and its mid-scale slopes are in
+wake_overshoot). The tran bench prints the ramp's gain peak/I1 at full scale (pk_i1, I1 read
+across the clamp's R0) at every corner, and the quad bench S3's end against VREF (s3end_lo_mv,
+s3end_fs_mv). The `pk` and `pkvar` benches (`benches/pk.sp`, `benches/pkvar.sp`, no rows, for
+`signoff sim`) give peak/I1 in a short deck, and with the bench's IBIAS at 4 and 6 uA and VREF at
+95 and 105 mV: at tt it follows IBIAS one to one (-17.2 / +18.3%) and VREF by ∓3.5%, since the
+window's end is not set from VREF yet (`signoff/pending`: ramp_swing_vref; the withdrawn fourth
+attempt, an end replica and a duty-lock loop kept as `circuits/empas_vre.spice` and
+`circuits/empas_end.spice` outside the core, is in `doc/failures.rst` and `doc/notes/ramp.rst`).
+The model's parameters per corner and its mid-scale slopes are in
 `doc/notes/model.rst`; the datasheet has the electrical characteristics and plots.
 
 The drawn core's own configuration (`signoff run signoff/empas_quad.toml`, kind analog) checks the
@@ -104,7 +112,9 @@ pedestal branch in the layout script) by LVS. The verdicts are SIGNOFF OPEN for
 `signoff/empas.toml` (what fails is the ramp linearity at ff_cold and in one sample at tt, three
 attempts recorded in `doc/failures.rst`) and SIGNOFF PASS for `signoff/empas_quad.toml`;
 `signoff/pending` also lists the parts of the plan not yet built (the ramp's swing from VREF, a
-defined output at wake-up, at each clock edge and with the clock stopped).
+defined output at wake-up, at each clock edge and with the clock stopped) and one design failure
+not yet fixed (clamp_offstate: at ss_cold the clamp has an off state that a DC point with EN
+high can land in; EN low at power-up avoids it).
 
 The quad bench (`signoff sim signoff/empas.toml blk_quad --corner CORNER`) prints the gate's
 ceiling (the highest VG with Vds8 within 0.2% of VREF), VG's margin to it at full scale and the
