@@ -43,6 +43,12 @@ change was not kept. A third clean-clone CI, after the model bench's parameters 
 defparams (the same figures again), took 1979 s (spec group 1492 s, faults 313 s) on the same
 machine with nothing else running: runs of the same tree vary by about 10%.
 
+``bash .ci/run`` on a clean clone of the tree with the peak/I1 figures (2026-12-23, shared/
+beside it, an empty HOME, 8 cores, ``nproc`` = 8): ``make test`` 1810 s of wall time, 187.5 min of
+user CPU, ``ci: 223 passed, 0 failed``; spec group 1353 s, faults 302 s. The tran deck's bench
+copy of R0 (for I1) adds nothing measurable; the pk and pkvar decks have no row and do not run
+in CI.
+
 This is twice the 15 minutes aimed for ``make test`` on 8 cores, and on a 2-core machine the
 same 190 CPU-minutes would take about 1.6 hours of CI's 2. Most of it is the transfer bench
 (100 us of the whole macro at five corners and ten samples, ~8 min of CPU each on the extracted
@@ -62,3 +68,6 @@ The main job
 the servo bench's generated core first, then the six benches of the locked rows at tt side by
 side (transfer, tran, servo, wake, supply, model; no mismatch samples): 344 s of wall time, 19 min
 of user CPU, ending with one table of 14 rows, every one met at tt.
+
+The same on a clean clone of the tree with the peak/I1 figures (2026-12-23, 8 cores): 371 s of wall
+time, 20 min of user CPU, rc 0, the same 14 rows met at tt.

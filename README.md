@@ -51,8 +51,8 @@ cascodes; the spine of M4 lines at the right; 265.8 x 114.2 um):
 
 ## Results
 
-The sign-off run of `signoff run signoff/empas.toml` (kind models) of 2026-12-22 on the committed
-tree (`make test`): every transfer, tran, servo, wake and supply figure below simulates the **extracted** core
+The sign-off run of `signoff run signoff/empas.toml` (kind models) of 2026-12-23 (`bash .ci/run`
+on a clean clone of the committed tree, `make test`): every transfer, tran, servo, wake and supply figure below simulates the **extracted** core
 (`empas_quad` from its layout, capacitance only) with the other blocks from their schematics, at
 the five corners of the locked limits: tt (27 C, 3.3 V), ss_cold (−40 C, 3.0 V), ff_hot (125 C,
 3.6 V), ss_hot (125 C, 3.0 V, R0 low, MIM high) and ff_cold (−40 C, 3.6 V, R0 high, MIM low). The
@@ -61,18 +61,18 @@ in `signoff/pending` with their reasons.
 
 | row (figure) | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | 10 mismatch samples at tt | status |
 |---|---|---|---|---|---|---|---|---|
-| slope_linearity (transfer.lin_pctfs) | ≤ 5% of FS | 0.57 | 0.49 | 1.03 | 1.60 | 0.54 | 0.48 to 0.68 | met (extracted) |
-| slope_linearity_stretch | ≤ 2.5% of FS | 0.57 | 0.49 | 1.03 | 1.60 | 0.54 | | met (stretch, extracted) |
-| ramp_linearity (transfer.tlin_pct) | ≤ 3% of peak | 2.83 | 2.24 | 2.23 | 1.91 | 3.28 | 2.68 to 3.09 | missed at ff_cold and in one sample at tt; pending (extracted) |
+| slope_linearity (transfer.lin_pctfs) | ≤ 5% of FS | 0.56 | 0.49 | 1.03 | 1.58 | 0.54 | 0.47 to 0.68 | met (extracted) |
+| slope_linearity_stretch | ≤ 2.5% of FS | 0.56 | 0.49 | 1.03 | 1.58 | 0.54 | | met (stretch, extracted) |
+| ramp_linearity (transfer.tlin_pct) | ≤ 3% of peak | 2.85 | 2.24 | 2.23 | 1.91 | 3.26 | 2.71 to 3.09 | missed at ff_cold and in one sample at tt; pending (extracted) |
 | clamp (transfer.ineg_pctfs) | < 1% of FS | 0.0031 | 0.0050 | 0.0032 | 0.0037 | 0.0046 | 0.0029 to 0.0032 | met (extracted) |
-| wake (wake.err_pct), sequencer co-simulated | ≤ 2% | 0.096 | 0.146 | 0.408 | 1.50 | 0.074 | | met (extracted core, sequencer in Icarus) |
+| wake (wake.err_pct), sequencer co-simulated | ≤ 2% | 0.095 | 0.153 | 0.383 | 1.50 | 0.079 | | met (extracted core, sequencer in Icarus) |
 | startup (wake.startup_us) | ≤ 2 us | 1.84 | 1.47 | 1.73 | 1.23 | 1.87 | | met (extracted core) |
 | pd_current (supply.ipd_ua) | ≤ 0.5 uA | | | 0.034 | | | | met (extracted core) |
 | supply_current (supply.iavdd_ua) | ≤ 280 uA | 222.4 | | | | | | met (extracted core) |
 | function_typical (tran.ipk_fs_ua) | 36 to 44 uA | 41.8 | | | | | | met (extracted core) |
 | function (tran.ipk_fs_ua) | 28 to 52 uA | 41.8 | 36.6 | 46.1 | 37.9 | 45.5 | | met (extracted core) |
 | servo_stability (servo.pm_deg) | ≥ 45 deg | 65.4 | 58.5 | 66.4 | 71.4 | 49.1 | | met (extracted core) |
-| model_agreement (model.slope_err_pct) | ≤ 4% | 0.64 | 0.25 | 1.70 | 1.23 | 0.54 | | met (model against extracted core) |
+| model_agreement (model.slope_err_pct) | ≤ 4% | 0.47 | 0.25 | 1.66 | 1.23 | 0.54 | | met (model against extracted core) |
 | boost_compensated (model.p2_comp_pct) | ≤ 1% of mean IL | 0.0012 | 0.0012 | 0.0013 | 0.0012 | 0.0013 | | met (model, each corner's parameters) |
 | boost_uncompensated (model.p2_nocomp_pct) | ≥ 10% of mean IL | 62.6 | 62.6 | 62.6 | 62.6 | 62.6 | | met (model) |
 | sequencer_bench (seq.failures) | 0 | 0 | | | | | | met (logic, Icarus) |
@@ -84,7 +84,7 @@ Figures printed with no row yet (same run): the wake bench's release of HOLD at 
 rising clock edge after EN at every corner (release_edge 4), and ISLOPE's overshoot while HOLD
 holds the ramp, 164 to 206% of the settled peak (wake_peak_pct; `signoff/pending`:
 wake_overshoot). The tran bench prints the ramp's gain peak/I1 at full scale (pk_i1, I1 read
-across the clamp's R0) at every corner, and the quad bench S3's end against VREF (s3end_lo_mv,
+across the clamp's R0): 4.18, 3.99, 4.26, 3.56 and 4.87 at the five corners (-14.8 to +16.7%), and the quad bench S3's end against VREF (s3end_lo_mv,
 s3end_fs_mv). The `pk` and `pkvar` benches (`benches/pk.sp`, `benches/pkvar.sp`, no rows, for
 `signoff sim`) give peak/I1 in a short deck, and with the bench's IBIAS at 4 and 6 uA and VREF at
 95 and 105 mV: at tt it follows IBIAS one to one (-17.2 / +18.3%) and VREF by ∓3.5%, since the
