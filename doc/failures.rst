@@ -509,7 +509,10 @@ Withdrawn: the macro with the two blocks did not simulate reliably.
 * ``sim transfer ff_cold`` stopped at 6.0 us with a time step too small at the edge pulse PX.
 * Bisecting the end block's devices found no single group that causes the failure.
   ``rshunt=1e10`` (10 GOhm on every node) made the transfer deck's point converge, but it puts a
-  simulator leak on every node, which the power-down row would read.
+  simulator leak on every node, which the power-down row would read. 10 GOhm on each of the end
+  block's own 62 nodes, and on no other node, did not (a DC point of the transfer deck at tt). So
+  the Newton trouble lies in the rest of the macro (the npn follower's VBIC is where the NaN
+  starts), and the end block only moves the solver's path into it.
 
 The ramp's swing stays Ir T / CR (signoff/pending: ramp_swing_vref). Next: a DC operating point
 that does not depend on the solver's path, by fewer high-impedance nodes in the loop (the pump's
