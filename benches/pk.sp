@@ -2,7 +2,7 @@ pk: the ramp's gain peak/I1 at full scale, a few settled cycles
 * VIN 1.0 / VOUT 3.3 V (VOUT - VIN = 2.3 V) from the start, EN high, HOLD released at the first
 * rising clock edge (0.2 us), 12 us. Over the three cycles that end at 9.2, 10.2 and 11.2 us:
 *   ipk_ua   the mean of their peaks (the largest ISLOPE over each cycle's last 10%, before the edge)
-*   i1_ua    the mean of I1 (the clamp's, read across its R0, below) at those edges
+*   i1_ua    the mean of I1 (the clamp's, read across its R0, benches/r0_copy.inc) at those edges
 *   pk_i1    ipk_ua / i1_ua: the ramp's gain, a ratio of devices once both ends of the window come
 *            from VREF
 * No row yet: the peak/I1 rows come with the window's end loop (signoff/pending: ramp_swing_vref).
@@ -11,10 +11,7 @@ pk: the ramp's gain peak/I1 at full scale, a few settled cycles
 .include circuits/empas_core.spice
 XDUT avdd 0 dvdd vout vin ibias vref clk en islope hold empas_core
 
-* I1 as the clamp carries it: a copy of the clamp's R0 (circuits/empas_clamp.spice, XR0) at 1 V,
-* so -i(vr0b) is 1/R0 at the corner and I1 = (v(xdut.xclamp.nr) - v(xdut.vi)) * -i(vr0b)
-VR0B r0b 0 1
-XR0B r0b 0 0 rppd w=0.5u l=17.68u b=7
+.include benches/r0_copy.inc
 
 VVIN vin_s 0 1.0
 VVOUT vout_s 0 3.3

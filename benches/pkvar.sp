@@ -10,10 +10,7 @@ pkvar: peak/I1 at full scale with the bench's IBIAS and VREF moved, at the typic
 .include circuits/empas_core.spice
 XDUT avdd 0 dvdd vout vin ibias vref clk en islope hold empas_core
 
-* I1 as the clamp carries it: a copy of the clamp's R0 (circuits/empas_clamp.spice, XR0) at 1 V,
-* so -i(vr0b) is 1/R0 at the corner and I1 = (v(xdut.xclamp.nr) - v(xdut.vi)) * -i(vr0b)
-VR0B r0b 0 1
-XR0B r0b 0 0 rppd w=0.5u l=17.68u b=7
+.include benches/r0_copy.inc
 
 VVIN vin_s 0 1.0
 VVOUT vout_s 0 3.3

@@ -11,10 +11,7 @@ tran: hundred cycles with VIN and VOUT steps, ISLOPE into the summing node with 
 .include circuits/empas_core.spice
 XDUT avdd 0 dvdd vout vin ibias vref clk en islope hold empas_core
 
-* I1 as the clamp carries it: a copy of the clamp's R0 (circuits/empas_clamp.spice, XR0) at 1 V,
-* so -i(vr0b) is 1/R0 at the corner and I1 = (v(xdut.xclamp.nr) - v(xdut.vi)) * -i(vr0b)
-VR0B r0b 0 1
-XR0B r0b 0 0 rppd w=0.5u l=17.68u b=7
+.include benches/r0_copy.inc
 
 VVIN vin_s 0 PWL(0 1.4 30u 1.4 31u 1.0 65u 1.0 66u 1.8)
 VVOUT vout_s 0 PWL(0 2.3 30u 2.3 31u 3.3 65u 3.3 66u 2.3)

@@ -451,8 +451,9 @@ Seen: a DC operating point of the macro at ss_cold (``sim pk ss_cold``, EN high 
 VIN 1.0 / VOUT 3.3 V) with I1 at 24 pA: ISU at 2.32 V, the pair's diode side VGC at 0.41 V, below
 VO. From there the transient did not start: VGC rose by 1.5 mV per us and I1 was 1.4 nA after
 11 us. It was found while the end loop below was joined to the core; the same point came back
-with that loop removed, so it is a state of the clamp. The landed decks' operating points reach
-the on state, and the start-up from power-down (the wake bench) is not affected: there ISU
+with the end blocks removed and Ir's gate VGH left open (a DC point of the same deck, schematic
+blocks with the extracted quad), so it is a state of the clamp. The landed decks' operating
+points reach the on state, and the start-up from power-down (the wake bench) is not affected: there ISU
 starts at AVSS and GU at AVDD, and the release kicks the loop. Cause: with no current in the
 mirror, VGC has no path up (MA is off with its gate below VO), so the 30 nA start-up sink on ISU
 does not reach the pair. Tried: ~15 nA into VGC from a 0.5/150 um PMOS on PCAS (``XMST``). The

@@ -325,7 +325,8 @@ empas_end
   * The loop ramp VA runs on VQ: IL = Ir/2 from VGH into CL (43 x 44 um with the comparator's
     ~0.3 pF), reset by the main ramp's edge pulse (PX, a buffered P) whatever HOLD does.
   * The comparator compares VA with VRE: two diode-loaded PMOS stages, a mirror stage and a
-    common source at the mirror's balance. It trips 58 to 74 ns after the crossing.
+    common source at the mirror's balance. It trips 58 to 74 ns after the crossing at the five
+    corners (a deck of the comparator alone, kit devices, a 0.1 mV/ns ramp; not kept).
   * The charge pump drives VU. DN = Ir/2 flows from the comparator's trip to the clock edge (a
     latch ends it at the edge). UP = Ir/8 flows always. The lock puts VA's crossing at 3/4 of
     the cycle, and CL is sized so that the main ramp then ends at VRE.

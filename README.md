@@ -87,7 +87,8 @@ wake_overshoot). The tran bench prints the ramp's gain peak/I1 at full scale (pk
 across the clamp's R0): 4.18, 3.99, 4.26, 3.56 and 4.87 at the five corners (-14.8 to +16.7%), and the quad bench S3's end against VREF (s3end_lo_mv,
 s3end_fs_mv). The `pk` and `pkvar` benches (`benches/pk.sp`, `benches/pkvar.sp`, no rows, for
 `signoff sim`) give peak/I1 in a short deck, and with the bench's IBIAS at 4 and 6 uA and VREF at
-95 and 105 mV: at tt it follows IBIAS one to one (-17.2 / +18.3%) and VREF by ∓3.5%, since the
+95 and 105 mV: at tt (`signoff sim signoff/empas.toml pkvar --corner tt`, extracted core) it
+follows IBIAS one to one (-17.2 / +18.3%) and VREF by ∓3.5%, since the
 window's end is not set from VREF yet (`signoff/pending`: ramp_swing_vref; the withdrawn fourth
 attempt, an end replica and a duty-lock loop kept as `circuits/empas_vre.spice` and
 `circuits/empas_end.spice` outside the core, is in `doc/failures.rst` and `doc/notes/ramp.rst`).
