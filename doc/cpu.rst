@@ -47,7 +47,9 @@ machine with nothing else running: runs of the same tree vary by about 10%.
 beside it, an empty HOME, 8 cores, ``nproc`` = 8): ``make test`` 1810 s of wall time, 187.5 min of
 user CPU, ``ci: 223 passed, 0 failed``; spec group 1353 s, faults 302 s. The tran deck's bench
 copy of R0 (for I1) adds nothing measurable; the pk and pkvar decks have no row and do not run
-in CI.
+in CI. A second clean-clone CI of the next commit (the R0 copy moved into benches/r0_copy.inc,
+docs) gave the same figures in every row and sample: ``make test`` 1890 s (spec group 1426 s,
+faults 288 s), ``ci: 223 passed, 0 failed``, and ``make`` 355 s, rc 0.
 
 This is twice the 15 minutes aimed for ``make test`` on 8 cores, and on a 2-core machine the
 same 190 CPU-minutes would take about 1.6 hours of CI's 2. Most of it is the transfer bench
