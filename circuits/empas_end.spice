@@ -1,11 +1,14 @@
 * empas_end: the window's end loop, Ir's gate VGH set so that the ramp ends at VRE
-.subckt empas_end AVDD AVSS VRE VP VGH PX NB PB ENA ENB
+.subckt empas_end AVDD AVSS VRE VP VGH PX NB PB ENA ENB NBF
 
-* ---- local RC-filtered bias lines, as in empas_ramp: the loop ramp's reset edges stay off NB and PB
-XRNB NB NBF AVSS rppd w=0.5u l=40u b=3   ; ~200 kOhm
-XCNB NBF AVSS cap_cmim w=18u l=18u   ; ~0.5 pF: 100 ns
-XRPB PB PBF AVSS rppd w=0.5u l=40u b=3   ; ~200 kOhm
-XCPB PBF AVDD cap_cmim w=18u l=18u   ; ~0.5 pF to AVDD
+* ---- local RC-filtered bias lines, as in empas_ramp but of their own (the comparator's trip then
+* ---- stays off the pedestal driver's lines) and light: at wake-up NB and PB charge 0.1 pF each
+* ---- through 1 MOhm, where 0.5 pF through 200 kOhm delayed I1's start by ~0.4 us. NBF also feeds
+* ---- the end replica's keep-alive
+XRNB NB NBF AVSS rppd w=0.5u l=40u b=19   ; ~1 MOhm
+XCNB NBF AVSS cap_cmim w=8u l=8u   ; ~0.1 pF: 100 ns, far above the 10 to 25 ns pulse and far below the 5 us wake-up
+XRPB PB PBF AVSS rppd w=0.5u l=40u b=19   ; ~1 MOhm
+XCPB PBF AVDD cap_cmim w=8u l=8u   ; ~0.1 pF to AVDD (PB's reference)
 
 * ---- VQ, the loop's pedestal: a unity-gain buffer of VP with gates alone on VP (no packet, no plate)
 XBT  BT  PBF AVDD AVDD sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; tail, two PB units = 2 uA
@@ -24,7 +27,7 @@ XMA2 MA2 VGH MA1 AVDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 XMA3 MA3 VGH MA2 AVDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; unit 3
 XMA4 MA4 VGH MA3 AVDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; unit 4
 XSA  VA  PRE MA4 AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; IL off while preset (with XSQ, the DC operating point has no loop current)
-XCL  VA  VQ  cap_cmim w=43u l=44u                                                           ; ~3 pF: with the comparator's ~0.3 pF on VA, VA crosses VRE at ~3/4 of the cycle when the main ramp (Ir/CR) ends at VRE; l tunes it
+XCL  VA  VQ  cap_cmim w=43u l=40.9u                                                           ; ~3 pF: with the comparator's ~0.3 pF on VA, VA crosses VRE at ~3/4 of the cycle when the main ramp (Ir/CR) ends at VRE; l tunes it
 XSL  VA  RL  VQ  AVSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     ; reset switch, ~2 kOhm: tau ~6 ns with CL
 XDLA VA  RLD VA  AVSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; dummy, half of XSL, on VA
 XDLQ VQ  RLD VQ  AVSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; dummy, half of XSL, on VQ
@@ -61,6 +64,9 @@ XMD2 MD2 VGH MD1 AVDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 XMD3 MD3 VGH MD2 AVDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; unit 3
 XMD4 MD4 VGH MD3 AVDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; unit 4
 XSD  VU  DNG MD4 AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; DN switch
+XSDB VPS DNGB MD4 AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; DN's dump: with DN off its current flows on into VPS (~VU), so the stack on VGH keeps its node voltages and draws no charge from VGH at each switch
+XIP5 DNGB DNG AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; DNGB = not DNG: drives the dump switch
+XIN5 DNGB DNG AVSS AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; inverter
 
 * ---- DN ends at the edge, not when the comparator falls after the reset (~100 ns later, with its
 * ---- own delay): BL is set by PX and cleared once DNB is back high; DNG = NAND(CQB, not BL)
@@ -94,7 +100,7 @@ XHR  NH  PBF AVDD AVDD sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 XHC  NH  NU  AVSS AVSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; ... against Ir/4: more once Ir is over twice the preset's
 XHD  NH  NH  AVDD AVDD sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; supplies the deficit, zero under the ceiling
 XHU  VU  NH  AVDD AVDD sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 4x the deficit as extra DN
-XCU  VU  AVDD cap_cmim w=24u l=24u   ; ~0.9 pF: loop gain ~1 per cycle at tt (Ir/2 x 3/4 T x gm/I / CU)
+XCU  VU  AVDD cap_cmim w=20u l=19.5u   ; ~0.6 pF: loop gain ~1.5 per cycle at tt (Ir/2 x 3/4 T x gm/I / CU), ~0.7 at ss_hot, so the loop has settled by the first judged cycle after EN + 5 us
 
 * ---- VGH: Ir's gate, held through the ramp and loaded from VU during the edge pulse only
 XSH  VGH PXN VU AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; sample switch, on during PX
@@ -107,15 +113,15 @@ XPSU VPS ENA AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u 
 XSPU VU  PREN VPS AVDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; preset switch on VU
 XSPH VGH PREN VPS AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; preset switch on VGH
 
-* ---- control. PXN = not PX. ED: EN delayed ~0.5 us (one PB unit into 0.3 pF), so the bias and the
-* ---- preset are up before the loop starts. W: charged by each edge pulse once ED is high, drained
+* ---- control. PXN = not PX. ED: EN delayed ~2.5 us (a quarter PB unit into 0.4 pF), so the core has settled and the
+* ---- preset is up before the loop starts. W: charged by each edge pulse once ED is high, drained
 * ---- by ~0.1 uA: it falls through mid-rail ~3 us after the last edge. PRE = not W: at power-down,
 * ---- in a DC operating point with the clock static, and with the clock stopped, VU and VGH sit
 * ---- at the preset, the pump is off and the loop ramp is held at VQ
 XIP1 PXN PX  AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; inverter
 XIN1 PXN PX  AVSS AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; inverter
-XME1 E   PBF AVDD AVDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; 1 uA PB unit
-XCE  E   AVSS cap_cmim w=14u l=14u   ; ~0.3 pF: ~0.5 us to mid-rail
+XME1 E   PBF AVDD AVDD sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; a quarter of a PB unit, ~0.25 uA
+XCE  E   AVSS cap_cmim w=17u l=17u   ; ~0.4 pF: ~2.5 us to mid-rail, past the core's start-up (I1 and VG within 2% by ~2 us), so the loop does not chase the core's settling
 XPE  E   ENB AVSS AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; power-down: E to AVSS
 XIP2 EDN E   AVDD AVDD sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; inverter, long: E moves slowly
 XIN2 EDN E   AVSS AVSS sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; inverter
@@ -156,4 +162,46 @@ Cw_dnb DNB AVSS 2f ; wire-load estimate
 Cw_rl  RL  AVSS 3f ; wire-load estimate
 Cw_rld RLD AVSS 3f ; wire-load estimate
 Cw_w   W   AVSS 2f ; wire-load estimate
+Cw_bd   BD   AVSS 2f ; wire-load estimate
+Cw_bl   BL   AVSS 2f ; wire-load estimate
+Cw_bln  BLN  AVSS 2f ; wire-load estimate
+Cw_bs1  BS1  AVSS 1f ; wire-load estimate
+Cw_bs2  BS2  AVSS 1f ; wire-load estimate
+Cw_bt   BT   AVSS 2f ; wire-load estimate
+Cw_cqb  CQB  AVSS 2f ; wire-load estimate
+Cw_ct1  CT1  AVSS 2f ; wire-load estimate
+Cw_ct2  CT2  AVSS 2f ; wire-load estimate
+Cw_ct3  CT3  AVSS 2f ; wire-load estimate
+Cw_dng  DNG  AVSS 2f ; wire-load estimate
+Cw_dngb DNGB AVSS 2f ; wire-load estimate
+Cw_e    E    AVSS 2f ; wire-load estimate
+Cw_edn  EDN  AVSS 2f ; wire-load estimate
+Cw_gs   GS   AVSS 1f ; wire-load estimate
+Cw_m1   M1   AVSS 2f ; wire-load estimate
+Cw_ma1  MA1  AVSS 1f ; wire-load estimate
+Cw_ma2  MA2  AVSS 1f ; wire-load estimate
+Cw_ma3  MA3  AVSS 1f ; wire-load estimate
+Cw_ma4  MA4  AVSS 1f ; wire-load estimate
+Cw_md1  MD1  AVSS 1f ; wire-load estimate
+Cw_md2  MD2  AVSS 1f ; wire-load estimate
+Cw_md3  MD3  AVSS 1f ; wire-load estimate
+Cw_md4  MD4  AVSS 1f ; wire-load estimate
+Cw_mu1  MU1  AVSS 1f ; wire-load estimate
+Cw_mu2  MU2  AVSS 1f ; wire-load estimate
+Cw_mu3  MU3  AVSS 1f ; wire-load estimate
+Cw_nf   NF   AVSS 2f ; wire-load estimate
+Cw_nh   NH   AVSS 2f ; wire-load estimate
+Cw_nq   NQ   AVSS 1f ; wire-load estimate
+Cw_nu   NU   AVSS 3f ; wire-load estimate
+Cw_nu2  NU2  AVSS 1f ; wire-load estimate
+Cw_pre  PRE  AVSS 3f ; wire-load estimate
+Cw_pren PREN AVSS 3f ; wire-load estimate
+Cw_pxn  PXN  AVSS 2f ; wire-load estimate
+Cw_rlb  RLB  AVSS 1f ; wire-load estimate
+Cw_rln  RLN  AVSS 2f ; wire-load estimate
+Cw_rs1  RS1  AVSS 1f ; wire-load estimate
+Cw_vps  VPS  AVSS 3f ; wire-load estimate
+Cw_nbf  NBF  AVSS 3f ; wire-load estimate
+Cw_pbf  PBF  AVSS 3f ; wire-load estimate
+Cw_w1   W1   AVSS 1f ; wire-load estimate
 .ends empas_end

@@ -73,3 +73,13 @@ of user CPU, ending with one table of 14 rows, every one met at tt.
 
 The same on a clean clone of the tree with the peak/I1 figures (2026-12-23, 8 cores): 371 s of wall
 time, 20 min of user CPU, rc 0, the same 14 rows met at tt.
+
+The end loop's cost
+-------------------
+
+The fifth attempt at the window's end (doc/failures.rst), not in the core: a 9.3 us deck of the
+macro at VOUT - VIN = 0.5 V took 118 s of CPU with the end loop joined and 44 s without (one
+ngspice thread each, both with a 100 GOhm shunt on every node, 8 cores, ``nproc`` = 8), and
+``sim transfer tt`` about 16 minutes against about 8. The sign-off run of that tree would have
+taken about 2.5 times its 190 CPU-minutes: four hours on a 2-core machine, past CI's 120 minutes.
+

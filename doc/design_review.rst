@@ -263,11 +263,14 @@ in the README's table).
        follows IBIAS one to one
      - blocker
      - open: an end replica and a duty-lock loop (circuits/empas_vre.spice, empas_end.spice) were
-       built and withdrawn: the macro's DC point did not converge with them (doc/failures.rst,
-       fourth attempt; signoff/pending: ramp_swing_vref)
+       built and withdrawn twice: the macro's DC point did not converge with them (fourth
+       attempt); joined again with that fixed, the wake row missed from the loop's fixed preset,
+       ramp_linearity read 3.31% at tt and the decks took 2.7 times the CPU (fifth attempt;
+       doc/failures.rst; signoff/pending: ramp_swing_vref)
      - the project's peak/I1 rows, once built; today's spread printed by tran (pk_i1) and pkvar
-     - open; with the loop, ``sim pk``: peak/I1 -2.6 to +0.2% over the five corners. Without it,
-       ``sim pkvar tt``: IBIAS 4 / 6 uA -17.2 / +18.3%, VREF 95 / 105 mV +3.7 / -3.4%
+     - open; with the loop (fifth attempt, a working copy), ``sim pk``: peak/I1 -1.2 to +0.6% over
+       the five corners, ``sim pkvar tt`` 1.22% at most. Without it, ``sim pkvar tt``: IBIAS 4 / 6 uA
+       -17.2 / +18.3%, VREF 95 / 105 mV +3.7 / -3.4%
    * - R22
      - wake-up: while HOLD holds the ramp, ISLOPE reaches about twice the settled peak for 1 to
        2 us
@@ -315,13 +318,17 @@ in the README's table).
      - blocker
      - CU 0.9 pF and a 0.1 pF hold instead of 3.5 pF, a four-unit preset diode at 4 uA, and the loop released at the first edge after EN + ~0.5 us
      - wake at every corner
-     - open: the wake deck's operating point did not converge with the loop (doc/failures.rst)
+     - fifth attempt (doc/failures.rst): the point converged with ``rshunt=1e11``; ``sim wake``
+       then missed at ss_cold, ss_hot and ff_cold with the loop released ~0.5 us after EN (it chased
+       the core's start-up), and at every corner but none with it released ~2.5 us after EN (two
+       corrections from a preset -9 to -31% off at 0.5 V); open
    * - R32
      - F3: loop gain 0.44 to 0.88 over the corners, UP limited to 6.5 to 10% of Ir a cycle: ss_hot 3 to 4% off in the first judged cycle
      - major
      - DN and UP are copies of Ir, so the gain follows gm; the lock at 3/4 of the cycle widens UP's linear range to -25%; bounds at 1/2 and 2 times the preset
      - wake at ss_hot, ss_cold, ff_cold, IBIAS 4 uA
-     - open (``sim pk``: the loop settled in three cycles at tt)
+     - confirmed in the fifth attempt: the first ramps' errors decayed by 0.3 to 0.45 a cycle with an
+       overshoot, and the wake row missed (R31); open
    * - R33
      - F4: a late or missing edge leaves DN on; a stopped clock is not bounded; a preset after a stop brings the preset's error back
      - major
@@ -339,7 +346,8 @@ in the README's table).
      - major
      - a quarter-size replica: two units, ME 50/2 um, one clamp finger (+3% on ISU, ~0.09 pF on VG)
      - servo and startup at every corner
-     - open with the loop
+     - fifth attempt: ``sim servo ss_hot`` 71.0 deg; startup 1.61 to 2.04 us over the corners once
+       the loop's bias filters were made light (2.04 at ss_cold, above the 2 us row); open
    * - R36
      - F7: a diode replica's drain sits ~0.3 V below M12's (+0.9 to 1.8 mV), and the npn copy carries 5.75 against 5.5 uA
      - major
@@ -375,4 +383,5 @@ in the README's table).
      - minor
      - no latch: the watchdog node W, charged by the edge pulse once EN is ~0.5 us old, sets the preset; P buffered into PX
      - the DC point of every deck
-     - open: the DC point failed for other reasons (doc/failures.rst)
+     - the DC point failed for other reasons (fourth attempt); in the fifth it converged in every
+       deck with a 100 GOhm shunt on every node (doc/failures.rst); open with the loop

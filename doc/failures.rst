@@ -519,3 +519,80 @@ The ramp's swing stays Ir T / CR (signoff/pending: ramp_swing_vref). Next: a DC 
 that does not depend on the solver's path, by fewer high-impedance nodes in the loop (the pump's
 VU, the bounds and the latch) and a defined state for each of them with EN high and the clock
 static. Then the corner, sample and wake runs that the review asks for (R30 to R41).
+
+The window's end from VREF, fifth attempt: the end loop joined again (withdrawn)
+-------------------------------------------------------------------------------
+The fourth attempt's blocks were joined to the core once more, on a working copy (the clamp with
+its I1E finger, the ramp with Ir's gate on VGH and PX exported, ``empas_vre`` and ``empas_end``
+instantiated), and each failure met on the way was fixed at its cause. Runs: ``sim BENCH
+CORNER`` of that copy (schematic blocks, extracted quad) and decks of its netlists.
+``circuits/empas_vre.spice`` and ``circuits/empas_end.spice`` carry the fixes; the core does not
+instantiate them.
+
+* The DC operating point. Bisection with a 100 GOhm shunt on every node of some blocks and not
+  of others found no small set: the point converged with the shunts on every block, and on
+  every block but any one, and failed with them on the ramp and end blocks alone. It is the
+  solver's path (direct Newton, gmin and source stepping, then the transient start, each ending
+  in NaN through the npn XQF), not one floating node. ``rshunt=1e11`` among the spice options (a
+  100 GOhm leak on every node, 36 pA at 3.6 V) made every deck's point converge; 1e12 and 1e13
+  did not. The power-down row would read it: ``sim supply ff_hot`` 0.086 uA with the loop and
+  the shunts, against 0.034 uA.
+* A transient stall at ff_cold (``sim pk ff_cold``, 2.2 us, 15 ns after an edge, XQF named): 41
+  nodes of the end block had no wire load, and PX none at the core's level. With 1 to 3 fF on
+  each and 10 fF on PX the deck ran to its end (so did 5 ns steps or ``trtol=1``).
+* A kink in the ramp at the comparator's trip (``sim transfer tt``: ramp_linearity 3.58% of peak
+  against 2.85% without the loop). A deck of ``sim pk tt`` showed VGH stepping by -24 mV when DN
+  switched on and creeping back over 200 ns after the edge: the DN source's stack of four PMOS
+  on VGH swung its drain between AVDD and VU and took channel charge from the 0.2 pF on VGH.
+  Fix: DN is steered, not switched; off, it flows into VPS (near VU) through a dump switch. VGH
+  then moved by 0.6 mV over the cycle, and ramp_linearity at tt was 3.15%.
+* The full scale. With the kink gone the main ramp ended 4.3 mV above VRE (43.5 uA at full scale,
+  tt): CL's length went from 44 to 40.9 um and the end replica's feed from 15/16 to 0.9125 of a
+  finger (40.8 uA, ``sim pk tt``).
+* The clamp's start-up (``sim wake tt``, case c: startup 2.27 us against the 2 us row). The
+  clamp's start-up injection XMST (above) held I1 near zero for ~0.6 us after the kick; without
+  it, 1.95 us. It was left out; clamp_offstate stays open.
+* The start-up again (``sim wake ff_cold``: 3.43 us, and 17% of slope error at 0.5 V). The end
+  block's RC filters, 0.5 pF through 200 kOhm on NB and PB as in the ramp block, charged from the
+  bias lines at wake-up and slowed PB, PCAS and the level shift: in a deck of the wake deck's
+  case c, I1 was within 1% 0.4 us sooner with those two capacitors removed. Sharing the ramp
+  block's filters put the comparator's trip on the pedestal driver's lines (a step in the ramp at
+  the trip, tlin 3.71% in a deck at VOUT - VIN = 0.5 V). The loop's filters are now its own and
+  light, 0.1 pF through 1 MOhm: startup 1.61 to 2.04 us over the corners (2.04 at ss_cold, case c).
+
+With these, ``sim pk CORNER`` gave peak/I1 at full scale 4.083 (tt), 4.063 (ss_cold), 4.108
+(ff_hot), 4.033 (ss_hot) and 4.077 (ff_cold), -1.2 to +0.6% around tt (-14.8 to +16.7% without
+the loop), and ``sim pkvar tt`` (the first joined version, before the DN dump) moved it by 1.22%
+at most over IBIAS 4 / 6 uA and VREF 95 / 105 mV (17.2 / 18.3% without). The quad bench gave S3's
+end 9.5 and 8.3 mV below VREF at 0.5 and 2.3 V. A planted Ir pair at a quarter of its width
+gave peak/I1 1.47: the loop's bounds stop it short of the four times that it needs.
+
+Withdrawn, for three reasons:
+
+* The wake row. After EN the loop starts from its preset (Ir at PB's density). The preset's
+  error depends on the corner and on VOUT - VIN (the open-loop window is smaller at 0.5 V than
+  at full scale by the followers' Vgs change), and the loop has the cycles from its start to the
+  first judged one (the first ending after EN + 5 us). Started ~0.5 us after EN, the loop chased
+  the core's own settling (VG overshoots while I1 starts: VRE - VP swept from 115 to 27 mV) and
+  ``sim wake`` missed at ss_cold (4.23%), ss_hot (3.90%) and ff_cold (10.0%; 0.82% at tt, 1.37% at
+  ff_hot) with CU 0.6 pF. Started ~2.5 us after EN, when the core has settled, it had two
+  corrections from a preset that was -9 to -31% off at 0.5 V, and missed at tt (2.91%), ss_cold
+  (3.24%), ff_hot (3.36%), ss_hot (9.67%) and ff_cold (13.8%). The first ramps' errors decayed by
+  ~0.3 to 0.45 a cycle with an overshoot (VGH lags VU by its sample), as the review's F3 (R32)
+  expected. The open-loop ramp meets the row at every corner (0.08 to 1.50%).
+* ramp_linearity at tt: 3.31% (``sim transfer tt``, all fixes in) against 2.85% open-loop. The
+  loop holds the window's end at ~0.91 VREF at every VOUT - VIN, where the open-loop window at
+  0.5 V was ~6% smaller; the larger window and the reset's dip at the cycle's start (R23) take the
+  0.5 V point past 3%.
+* Simulation cost: a 9.3 us deck of the macro at VOUT - VIN = 0.5 V took 118 s of CPU with the
+  loop and 44 s without (both with the shunts), and ``sim transfer tt`` ~16 min against ~8. The
+  sign-off run would take ~480 CPU-minutes, four hours on a 2-core machine, against CI's 120
+  minutes.
+
+What follows from the three loops (the S3-against-X loop above, the fourth and this fifth): a
+loop that starts from a fixed preset cannot bring the first judged cycle within 2% at every
+corner, however its gain is set, because the preset's error (-31 to +27% over the corners and
+VOUT - VIN) needs three or more corrections and the core's start-up takes the first two cycles.
+The next direction is an open-loop swing from VREF: Ir from a switched-capacitor resistor of the
+same MIM as CR, so that the swing is a capacitor ratio times a VREF-derived voltage and needs no
+correction after EN; a loop, if any, only as a slow trim.

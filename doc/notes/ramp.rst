@@ -293,50 +293,68 @@ clamp's R0 with a bench copy of R0 at 1 V):
   pk_var_pct 18.3.
 * The tran bench prints the same ratio, pk_i1, over its five full-scale cycles at every corner.
 
-Neither has a row yet: the rows (peak/I1 within 5% of its tt value at the five corners and at
-tt over IBIAS and VREF) come with the loop that sets the window's end.
+Neither has a row: the rows (peak/I1 within 5% of its tt value at the five corners and at tt over
+IBIAS and VREF, the spread over ten samples printed) come with the part that sets the window's end
+from VREF.
 
-Two loops that end the ramp at VREF were built and withdrawn (doc/failures.rst).
+Three loops that end the ramp at VREF were built and withdrawn (doc/failures.rst).
 
 * The first ended the ramp at VREF with a loop: at each clock edge the ramp branch's triode drain
   S3 was sampled against the servo node X, through two PMOS followers, and the difference was
   integrated onto the node that set Ir. Its comparison's offset set the window's end, so the
   full-scale peak spread from 28 to 58 uA over ten mismatch samples of ``sim transfer tt``. Its
   fixed preset left 2.2 to 3.8% of slope error at ff_cold and ss_hot in ``sim wake``.
-* The second is kept as two blocks outside the core. It is described below.
+* The second and third are the same two blocks, kept outside the core and described below: the
+  fourth attempt of doc/failures.rst (withdrawn on the DC operating point) and the fifth (joined
+  again with that and four other failures fixed, withdrawn on the wake row, the ramp linearity at
+  tt and the simulation's cost).
 
 The end replica and the duty-lock loop (not in the core)
 --------------------------------------------------------
 
-``circuits/empas_vre.spice`` and ``circuits/empas_end.spice`` hold the fourth attempt (the plan
-of architecture section 8, read first by a reviewer: doc/design_review.rst, R30 to R41). Neither
-is instantiated in ``empas_core``. The reason is the DC operating point (doc/failures.rst).
+``circuits/empas_vre.spice`` and ``circuits/empas_end.spice`` hold the plan of architecture
+section 8, read first by a reviewer (doc/design_review.rst, R30 to R41), with the fifth attempt's
+fixes. Neither is instantiated in ``empas_core``. Joined, the clamp gets a feed finger I1E
+(XMPE 1.46/4 um under XMCE 10.95/1 um, 0.1825 I1), the ramp block's Ir pair takes its gate from
+VGH and the block exports its edge pulse, buffered, as PX.
 
 empas_vre
   A quarter of the ramp follower M12 (50/2 um, five of its 10 um fingers) runs as a diode over
   two of M10's triode units on VG. It is fed by one clamp finger, so VRE is M12's gate at the
-  ramp's end. The feed is 15/16 of a finger, 0.1875 I1, so the window ends at 15/16 VREF. With
-  the end at VREF the drawn output mirror (M = 13.75) would give 49 uA at full scale, not 40.
-  A 5 nA keep-alive, a quarter of XKA3's, holds the replica's source at I1 = 0.
+  ramp's end. The feed is 0.9125 of a finger, so the window ends at about 0.91 VREF: with the end
+  at VREF the drawn output mirror (M = 13.75) would give 49 uA at full scale, not 40. A 5 nA
+  keep-alive, a quarter of XKA3's, holds the replica's source at I1 = 0; its gate is on the end
+  block's filtered NB (port NBF).
 
 empas_end
+  * Its own RC filters on NB and PB, 0.1 pF through 1 MOhm: the comparator's trip stays off the
+    ramp block's filtered lines, which bias the pedestal driver, and at wake-up the bias lines
+    charge only 0.1 pF each (0.5 pF through 200 kOhm delayed I1's start by ~0.4 us).
   * VQ is a unity-gain buffer of VP: a 160 um2 PMOS pair, ~0.45 mV (1 sigma), with gates alone
     on VP. It also sinks a copy of IL, so that it carries no net current.
-  * The loop ramp VA runs on VQ: IL = Ir/2 from VGH into CL (43 x 44 um with the comparator's
-    ~0.3 pF), reset by the main ramp's edge pulse (PX, a buffered P) whatever HOLD does.
+  * The loop ramp VA runs on VQ: IL = Ir/2 from VGH into CL (43 x 40.9 um with the comparator's
+    ~0.3 pF), reset by the main ramp's edge pulse (PX) whatever HOLD does.
   * The comparator compares VA with VRE: two diode-loaded PMOS stages, a mirror stage and a
     common source at the mirror's balance. It trips 58 to 74 ns after the crossing at the five
     corners (a deck of the comparator alone, kit devices, a 0.1 mV/ns ramp; not kept).
-  * The charge pump drives VU. DN = Ir/2 flows from the comparator's trip to the clock edge (a
-    latch ends it at the edge). UP = Ir/8 flows always. The lock puts VA's crossing at 3/4 of
-    the cycle, and CL is sized so that the main ramp then ends at VRE.
-  * VGH, Ir's gate, is loaded from VU (0.9 pF) through a switch during PX only, onto a 0.1 pF
-    hold. The main ramp's current is therefore constant within each ramp.
+  * The charge pump drives VU (0.6 pF). DN = Ir/2 flows from the comparator's trip to the clock
+    edge (a latch ends it at the edge); off, it flows on into VPS through a dump switch, so that
+    the stack on VGH keeps its node voltages. UP = Ir/8 flows always. The lock puts VA's crossing
+    at 3/4 of the cycle; CL's length is set so that the main ramp then ends at VRE.
+  * VGH, Ir's gate, is loaded from VU through a switch during PX only, onto a 0.1 pF hold. The
+    main ramp's current is therefore constant within each ramp (0.6 mV of VGH over the cycle).
   * Extra UP or DN bounds Ir between half and twice its preset.
   * The preset ties VU and VGH to a PB-density diode at power-down, in a DC point with the clock
     static, and 3 us after the clock stops. A watchdog node W, charged by each edge pulse once EN
-    is ~0.5 us old, ends the preset.
+    is ~2.5 us old (ED), ends the preset.
+  * Every node has a wire-load estimate (without them a transient stalled at ff_cold).
 
-Measured with both blocks joined to the core (``sim pk CORNER``, extracted quad), the loop
-settled in three cycles. peak/I1 was 4.224, 4.220, 4.214, 4.115 and 4.234 at tt, ss_cold,
-ff_hot, ss_hot and ff_cold (-2.6 to +0.2%), and the full-scale peak was 42.3 uA at tt.
+Measured with both blocks joined (the fifth attempt: ``sim pk CORNER`` of a working copy with
+``rshunt=1e11`` among its spice options, extracted quad, before the last two changes of ED and
+CU): peak/I1 at full scale 4.083 (tt), 4.063 (ss_cold), 4.108 (ff_hot), 4.033 (ss_hot) and 4.077
+(ff_cold), -1.2 to +0.6% around tt; the full-scale peak 40.8 uA at tt. ``sim pkvar tt`` (the first
+joined version): IBIAS 4 / 6 uA and VREF 95 / 105 mV moved peak/I1 by 1.22% at most. The wake row
+missed at three to five corners whichever start was tried, ramp_linearity read 3.31% at tt, and
+the macro's decks took 2.7 times the CPU (doc/failures.rst, fifth attempt). What follows from it:
+an open-loop swing from VREF (Ir from a switched-capacitor resistor of CR's MIM), with a loop at
+most as a slow trim.

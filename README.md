@@ -90,8 +90,10 @@ s3end_fs_mv). The `pk` and `pkvar` benches (`benches/pk.sp`, `benches/pkvar.sp`,
 95 and 105 mV: at tt (`signoff sim signoff/empas.toml pkvar --corner tt`, extracted core) it
 follows IBIAS one to one (-17.2 / +18.3%) and VREF by ∓3.5%, since the
 window's end is not set from VREF yet (`signoff/pending`: ramp_swing_vref; the withdrawn fourth
-attempt, an end replica and a duty-lock loop kept as `circuits/empas_vre.spice` and
-`circuits/empas_end.spice` outside the core, is in `doc/failures.rst` and `doc/notes/ramp.rst`).
+and fifth attempts, an end replica and a duty-lock loop kept as `circuits/empas_vre.spice` and
+`circuits/empas_end.spice` outside the core, are in `doc/failures.rst` and `doc/notes/ramp.rst`:
+joined, they held peak/I1 within -1.2 to +0.6% over the corners, but the wake row missed from the
+loop's fixed preset).
 The model's parameters per corner and its mid-scale slopes are in
 `doc/notes/model.rst`; the datasheet has the electrical characteristics and plots.
 
