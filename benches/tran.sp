@@ -1,6 +1,6 @@
-tran: forty-five cycles with a VIN and VOUT step, ISLOPE into the summing node with a sense current
-* 0 to 10 us at VIN 1.4 / VOUT 2.3; 1 us edges to full scale, VIN 1.0 / VOUT 3.3, held to 45 us
-* (34 cycles, the last five judged). The sense current is the
+tran: hundred cycles with VIN and VOUT steps, ISLOPE into the summing node with a sense current
+* 0 to 30 us at VIN 1.4 / VOUT 2.3; 1 us edges to full scale, VIN 1.0 / VOUT 3.3, held to 65 us;
+* 1 us edges to VIN 1.8 / VOUT 2.3 (VOUT - VIN = 0.5 V) until 100 us. The sense current is the
 * inductor's sawtooth, 0 to 40 uA, rising over 0.7 us of each cycle and falling over the rest (a
 * 1 ns top: ngspice reads a zero pulse width as the whole run, which left a step at each edge).
 * HOLD keeps the ramp in reset until the first rising clock edge. meas/post_tran.tcl takes the ramp
@@ -13,8 +13,8 @@ XDUT avdd 0 dvdd vout vin ibias vref clk en islope hold empas_core
 
 .include benches/r0_copy.inc
 
-VVIN vin_s 0 PWL(0 1.4 10u 1.4 11u 1.0)
-VVOUT vout_s 0 PWL(0 2.3 10u 2.3 11u 3.3)
+VVIN vin_s 0 PWL(0 1.4 30u 1.4 31u 1.0 65u 1.0 66u 1.8)
+VVOUT vout_s 0 PWL(0 2.3 30u 2.3 31u 3.3 65u 3.3 66u 2.3)
 VEN en_s 0 {dvdd}
 VHOLD hold_s 0 PWL(0 {dvdd} 0.21u {dvdd} 0.212u 0)
 VCLK clk_s 0 PULSE(0 {dvdd} 0.2u 2n 2n 498n 1u)
@@ -25,7 +25,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vam) v(vin) v(vout) v(clk) v(xdut.xclamp.nr) v(xdut.vi) i(vr0b)
-tran 2n 45u 0 10n
+tran 2n 100u 0 10n
 let islope = i(vam)
 let vin = v(vin)
 let vout = v(vout)

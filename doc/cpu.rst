@@ -51,11 +51,17 @@ in CI. A second clean-clone CI of the next commit (the R0 copy moved into benche
 docs) gave the same figures in every row and sample: ``make test`` 1890 s (spec group 1426 s,
 faults 288 s), ``ci: 223 passed, 0 failed``, and ``make`` 355 s, rc 0.
 
-This is twice the 15 minutes aimed for ``make test`` on 8 cores, and on a 2-core machine the
-same 190 CPU-minutes would take about 1.6 hours of CI's 2. Most of it is the transfer bench
-(100 us of the whole macro at five corners and ten samples, ~8 min of CPU each on the extracted
-core) and the tran bench (100 us, five corners). Not yet reduced: short decks and the settling
-that R10 needs are the way (each transfer point's hold, the new figures' decks).
+A tran deck cut from 100 to 45 us (one step to full scale, the same last five full-scale cycles
+judged, every figure equal to its printed digits) took ``make test`` to 1633 s (27.2 min) in a
+clean-clone ``bash .ci/run`` of 2026-12-23 (spec group 1187 s, faults 284 s, ``ci: 223 passed,
+0 failed``). It was not kept: the specification's check is a hundred-cycle transient with VIN and
+VOUT steps, as the locked row says.
+
+The 1810 to 1890 s above are twice the 15 minutes aimed for ``make test`` on 8 cores, and on a
+2-core machine the same 190 CPU-minutes would take about 1.6 hours of CI's 2. Most of it is the
+transfer bench (100 us of the whole macro at five corners and ten samples, ~8 min of CPU each on
+the extracted core) and the tran bench (100 us, five corners). Not yet reduced: the settling that R10 needs is
+the way (each transfer point's hold).
 
 Before: ``bash .ci/run`` on a clean clone with the drawn core took 1510 s of ``make test`` (spec
 group 1292 s); before the core was drawn, 696 s; the first cut's CI, with three corners, 730 s.

@@ -593,6 +593,11 @@ What follows from the three loops (the S3-against-X loop above, the fourth and t
 loop that starts from a fixed preset cannot bring the first judged cycle within 2% at every
 corner, however its gain is set, because the preset's error (-31 to +27% over the corners and
 VOUT - VIN) needs three or more corrections and the core's start-up takes the first two cycles.
-The next direction is an open-loop swing from VREF: Ir from a switched-capacitor resistor of the
-same MIM as CR, so that the swing is a capacitor ratio times a VREF-derived voltage and needs no
-correction after EN; a loop, if any, only as a slow trim.
+Two directions follow. A loop whose first correction is exact: Ir scaled by the ratio of the
+first ramp's crossing time to its target, measured in one cycle, instead of a charge-pump step
+whose size follows the corner's gm. Or a swing from VREF without a loop's memory: Ir from a
+switched-capacitor resistor of CR's MIM, so that the swing is a capacitor ratio times a
+VREF-derived voltage; its averaging filter must then settle within two or three cycles of EN,
+which a filter small enough for that leaves as ripple on Ir within the cycle. Either must still
+meet the wake row; a slow trim cannot, since any trim larger than 2% after EN + 5 us is a slope
+error the row reads.

@@ -355,6 +355,7 @@ CU): peak/I1 at full scale 4.083 (tt), 4.063 (ss_cold), 4.108 (ff_hot), 4.033 (s
 (ff_cold), -1.2 to +0.6% around tt; the full-scale peak 40.8 uA at tt. ``sim pkvar tt`` (the first
 joined version): IBIAS 4 / 6 uA and VREF 95 / 105 mV moved peak/I1 by 1.22% at most. The wake row
 missed at three to five corners whichever start was tried, ramp_linearity read 3.31% at tt, and
-the macro's decks took 2.7 times the CPU (doc/failures.rst, fifth attempt). What follows from it:
-an open-loop swing from VREF (Ir from a switched-capacitor resistor of CR's MIM), with a loop at
-most as a slow trim.
+the macro's decks took 2.7 times the CPU (doc/failures.rst, fifth attempt). What follows from it
+(doc/failures.rst): a loop whose first correction is exact (Ir scaled by the first crossing
+time's ratio to its target), or Ir from a switched-capacitor resistor of CR's MIM whose filter
+settles within two or three cycles of EN.
