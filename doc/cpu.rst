@@ -57,7 +57,14 @@ clean-clone ``bash .ci/run`` of 2026-12-23 (spec group 1187 s, faults 284 s, ``c
 0 failed``). It was not kept: the specification's check is a hundred-cycle transient with VIN and
 VOUT steps, as the locked row says.
 
-The 1810 to 1890 s above are twice the 15 minutes aimed for ``make test`` on 8 cores, and on a
+The tree with the hundred-cycle deck again and the fifth attempt's blocks kept outside the core
+(the same benches and circuits of the core as the runs above), ``bash .ci/run`` on a clean clone
+(2026-12-23, shared/ beside it, an empty HOME, 8 cores, ``nproc`` = 8): ``make test`` 1730 s of
+wall time (28.8 min), ``ci: 223 passed, 0 failed``, the same figures in every row and sample;
+spec group 1306 s, faults 268 s. ``make`` on a fresh clean clone of it: 329 s, rc 0, its table
+of 14 rows all met at tt.
+
+The 1730 to 1890 s above are about twice the 15 minutes aimed for ``make test`` on 8 cores, and on a
 2-core machine the same 190 CPU-minutes would take about 1.6 hours of CI's 2. Most of it is the
 transfer bench (100 us of the whole macro at five corners and ten samples, ~8 min of CPU each on
 the extracted core) and the tran bench (100 us, five corners). Not yet reduced: the settling that R10 needs is
@@ -79,6 +86,9 @@ of user CPU, ending with one table of 14 rows, every one met at tt.
 
 The same on a clean clone of the tree with the peak/I1 figures (2026-12-23, 8 cores): 371 s of wall
 time, 20 min of user CPU, rc 0, the same 14 rows met at tt.
+
+The same on a clean clone of the tree with the fifth attempt's record (2026-12-23, 8 cores): 329 s
+of wall time, rc 0, the same 14 rows met at tt.
 
 The end loop's cost
 -------------------
