@@ -320,7 +320,7 @@ in the README's table).
      - wake at every corner
      - fifth attempt (doc/failures.rst): the point converged with ``rshunt=1e11``; ``sim wake``
        then missed at ss_cold, ss_hot and ff_cold with the loop released ~0.5 us after EN (it chased
-       the core's start-up), and at every corner but none with it released ~2.5 us after EN (two
+       the core's start-up), and at all five corners with it released ~2.5 us after EN (two
        corrections from a preset -9 to -31% off at 0.5 V); open
    * - R32
      - F3: loop gain 0.44 to 0.88 over the corners, UP limited to 6.5 to 10% of Ir a cycle: ss_hot 3 to 4% off in the first judged cycle
