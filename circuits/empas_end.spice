@@ -27,7 +27,7 @@ XMA2 MA2 VGH MA1 AVDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 XMA3 MA3 VGH MA2 AVDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; unit 3
 XMA4 MA4 VGH MA3 AVDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; unit 4
 XSA  VA  PRE MA4 AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; IL off while preset (with XSQ, the DC operating point has no loop current)
-XCL  VA  VQ  cap_cmim w=43u l=40.9u                                                           ; ~3 pF: with the comparator's ~0.3 pF on VA, VA crosses VRE at ~3/4 of the cycle when the main ramp (Ir/CR) ends at VRE; l tunes it
+XCL  VA  VQ  cap_cmim w=43u l=40.9u                                                         ; ~2.7 pF: with the comparator's ~0.3 pF on VA, VA crosses VRE at ~3/4 of the cycle when the main ramp (Ir/CR) ends at VRE; l tunes it
 XSL  VA  RL  VQ  AVSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u     ; reset switch, ~2 kOhm: tau ~6 ns with CL
 XDLA VA  RLD VA  AVSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; dummy, half of XSL, on VA
 XDLQ VQ  RLD VQ  AVSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u    ; dummy, half of XSL, on VQ
@@ -100,7 +100,7 @@ XHR  NH  PBF AVDD AVDD sg13_hv_pmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 XHC  NH  NU  AVSS AVSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; ... against Ir/4: more once Ir is over twice the preset's
 XHD  NH  NH  AVDD AVDD sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; supplies the deficit, zero under the ceiling
 XHU  VU  NH  AVDD AVDD sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; 4x the deficit as extra DN
-XCU  VU  AVDD cap_cmim w=20u l=19.5u   ; ~0.6 pF: loop gain ~1.5 per cycle at tt (Ir/2 x 3/4 T x gm/I / CU), ~0.7 at ss_hot, so the loop has settled by the first judged cycle after EN + 5 us
+XCU  VU  AVDD cap_cmim w=20u l=19.5u   ; ~0.6 pF: loop gain estimated ~1.5 per cycle at tt (Ir/2 x 3/4 T x gm/I / CU), ~0.7 at ss_hot; still short of settling by the first judged cycle after EN + 5 us at every corner (doc/failures.rst, fifth attempt)
 
 * ---- VGH: Ir's gate, held through the ramp and loaded from VU during the edge pulse only
 XSH  VGH PXN VU AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; sample switch, on during PX
@@ -113,11 +113,11 @@ XPSU VPS ENA AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u 
 XSPU VU  PREN VPS AVDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; preset switch on VU
 XSPH VGH PREN VPS AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; preset switch on VGH
 
-* ---- control. PXN = not PX. ED: EN delayed ~2.5 us (a quarter PB unit into 0.4 pF), so the core has settled and the
-* ---- preset is up before the loop starts. W: charged by each edge pulse once ED is high, drained
-* ---- by ~0.1 uA: it falls through mid-rail ~3 us after the last edge. PRE = not W: at power-down,
-* ---- in a DC operating point with the clock static, and with the clock stopped, VU and VGH sit
-* ---- at the preset, the pump is off and the loop ramp is held at VQ
+* ---- control. PXN = not PX. ED: EN delayed ~2.5 us (a quarter PB unit into 0.4 pF), so the core
+* ---- has settled and the preset is up before the loop starts. W: charged by each edge pulse once
+* ---- ED is high, drained by ~0.1 uA: it falls through mid-rail ~3 us after the last edge. PRE =
+* ---- not W: at power-down, in a DC operating point with the clock static, and with the clock
+* ---- stopped, VU and VGH sit at the preset, the pump is off and the loop ramp is held at VQ
 XIP1 PXN PX  AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; inverter
 XIN1 PXN PX  AVSS AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; inverter
 XME1 E   PBF AVDD AVDD sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; a quarter of a PB unit, ~0.25 uA

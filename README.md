@@ -92,8 +92,9 @@ follows IBIAS one to one (-17.2 / +18.3%) and VREF by ∓3.5%, since the
 window's end is not set from VREF yet (`signoff/pending`: ramp_swing_vref; the withdrawn fourth
 and fifth attempts, an end replica and a duty-lock loop kept as `circuits/empas_vre.spice` and
 `circuits/empas_end.spice` outside the core, are in `doc/failures.rst` and `doc/notes/ramp.rst`:
-joined, they held peak/I1 within -1.2 to +0.6% over the corners, but the wake row missed from the
-loop's fixed preset).
+joined on a working copy, they held peak/I1 within -1.2 to +0.6% over the corners in `signoff sim
+signoff/empas.toml pk` (schematic blocks, extracted core), but the wake row missed from the loop's
+fixed preset).
 The model's parameters per corner and its mid-scale slopes are in
 `doc/notes/model.rst`; the datasheet has the electrical characteristics and plots.
 
