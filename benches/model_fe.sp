@@ -23,7 +23,7 @@ RVOUT vouts vout 1
 
 XB avdd 0 ibias ena enb nb pb pcas isub empas_bias
 XL avdd 0 vout vin ena enb nb pb io1 ii1 vo vi empas_ls
-XC avdd 0 vo vic ena enb pcas isu i1x i1r i1o i1lom i1lim empas_clamp
+XC avdd 0 vo vic ena enb pcas isu i1x i1r i1o i1lom i1lim nb pb empas_clamp
 VMI vic vi  0
 VMLO i1lom io1 0
 VMLI i1lim ii1 0

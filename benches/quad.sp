@@ -41,7 +41,7 @@ VVOUT vout 0 {voutv}
 
 XBIAS  avdd 0 ibias ena enb nb pb pcas isu empas_bias
 XLS    avdd 0 vout vin ena enb nb pb io1 ii1 vo vi empas_ls
-XCLAMP avdd 0 vo vi ena enb pcas isu x dr ib1 io1 ii1 empas_clamp
+XCLAMP avdd 0 vo vi ena enb pcas isu x dr ib1 io1 ii1 nb pb empas_clamp
 
 * VREF through 10 kOhm with 10 pF
 VREF0 vref0 0 0.1

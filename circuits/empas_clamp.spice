@@ -1,5 +1,5 @@
 * empas_clamp: I1 = (V_O - V_I)/R0, zero when V_O < V_I, and its copies
-.subckt empas_clamp AVDD AVSS VO VI ENA ENB PCAS ISU I1X I1R I1O I1LO I1LI
+.subckt empas_clamp AVDD AVSS VO VI ENA ENB PCAS ISU I1X I1R I1O I1LO I1LI NB PB
 
 * ---- NMOS pair and R0
 XMA VGC VGC VO AVSS sg13_hv_nmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u   ; diode side; wide: Vgs ~Vth + 0.1 V at 12 uA keeps VGC <= 2.3 V at ss_cold
@@ -22,6 +22,25 @@ XMCL I1LO GU PL PL sg13_hv_pmos w=60u l=1u ng=5 as=13.2p ad=13.2p ps=74.2u pd=74
 XMPM PM ISU AVDD AVDD sg13_hv_pmos w=8u l=4u ng=5 as=1.76p ad=1.76p ps=11.8u pd=11.8u   ; I1LI, x1, lower as XMPD
 XMCM I1LI GU PM PM sg13_hv_pmos w=60u l=1u ng=5 as=13.2p ad=13.2p ps=74.2u pd=74.2u   ; upper as XMCD
 
+* ---- start-up: 1 uA into VGC while V_O is above V_I (CM low) and I1 is below ~0.15 uA (KS
+* ---- low): it lifts the pair's gate, MB pulls ISU down and the mirror turns on, from any state of
+* ---- the loop; it is off at the clamp point and once the clamp is on
+XSCT CT  PB AVDD AVDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; comparator tail, one PB unit: 1 uA
+XSCO CO  VO CT CT sg13_hv_pmos w=12u l=2u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u   ; V_O side, own n-well (no body effect: CT keeps the tail's Vsd at V_O 1.5 V, AVDD 3.0 V); 24 um2, sigma(Vth) ~1 mV
+XSCI CM2 VI CT CT sg13_hv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u   ; V_I side, 2/3 of XSCO's width: it takes the larger share only once V_O - V_I > n UT ln 1.5, ~14 mV at 27 C (9 to 19 mV over -40 to 125 C), so the clamp point (-41 mV) is 50 mV away
+XSCN1 CO CO AVSS AVSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; mirror diode on the V_O side
+XSCN2 CM2 CO AVSS AVSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; mirror output: CM2 high once XSCI's current exceeds XSCO's
+XSCP CM CM2 AVDD AVDD sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; inverter, CM = not CM2: CM2 rises only to ~CT, short of AVDD, so a long, weak PMOS keeps the current it leaves on small
+XSCQ CM CM2 AVSS AVSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; as XSCP
+XMPK KP ISU AVDD AVDD sg13_hv_pmos w=1.6u l=4u ng=1 as=0.352p ad=0.352p ps=3.64u pd=3.64u   ; I1 sense, lower: one of XMPD's five fingers, I1/5
+XMCK KS GU KP KP sg13_hv_pmos w=12u l=1u ng=1 as=2.64p ad=2.64p ps=14.84u pd=14.84u   ; upper: one of XMCD's five fingers
+XSKN KS NB AVSS AVSS sg13_hv_nmos w=1u l=120u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; ~30 nA against I1/5: KS rises to AVDD once I1 passes ~0.15 uA (1.5% of full scale)
+XSU3 SU2 PB AVDD AVDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; the start-up source, one PB unit: 1 uA lifts VGC (~1 pF of the pair's gates) by 1 V in ~1 us
+XSU2 SU1 CM SU2 AVDD sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; series switch: on while V_O is above V_I
+XSU1 VGC KS SU1 AVDD sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; series switch: on while I1 is not yet on
+XSCD CM2 ENB AVSS AVSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; power-down: CM2 to AVSS, so CM is high and XSU2 off
+XSKD KS ENB AVSS AVSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; power-down: KS to AVSS (its copy and sink are off)
+
 * ---- power-down: GU cut from ISU and pulled to AVDD (upper devices off), ISU parked at AVSS,
 * ---- the pair's gates at AVSS
 XMSG GU ENB ISU AVDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; joins GU to ISU when on: no DC current through it
@@ -40,4 +59,12 @@ Cw_pr  PR  AVSS 2f ; wire-load estimate
 Cw_po  PO  AVSS 2f ; wire-load estimate
 Cw_pl  PL  AVSS 2f ; wire-load estimate
 Cw_pm  PM  AVSS 2f ; wire-load estimate
+Cw_ct  CT  AVSS 2f ; wire-load estimate
+Cw_co  CO  AVSS 2f ; wire-load estimate
+Cw_cm2 CM2 AVSS 2f ; wire-load estimate
+Cw_cm  CM  AVSS 1f ; wire-load estimate
+Cw_kp  KP  AVSS 1f ; wire-load estimate
+Cw_ks  KS  AVSS 2f ; wire-load estimate
+Cw_su1 SU1 AVSS 1f ; wire-load estimate
+Cw_su2 SU2 AVSS 1f ; wire-load estimate
 .ends empas_clamp

@@ -9,7 +9,7 @@ XLHD  DVDD AVDD AVSS HOLD DVDD HDA HDB empas_lvl
 * ---- bias, level shift, clamp
 XBIAS  AVDD AVSS IBIAS ENA ENB NB PB PCAS ISU empas_bias
 XLS    AVDD AVSS VOUT VIN ENA ENB NB PB IO1 II1 VO VI empas_ls
-XCLAMP AVDD AVSS VO VI ENA ENB PCAS ISU X DR IB1 IO1 II1 empas_clamp
+XCLAMP AVDD AVSS VO VI ENA ENB PCAS ISU X DR IB1 IO1 II1 NB PB empas_clamp
 
 * ---- servo, triode quad and output, ramp
 XOTA   AVDD AVSS X VREF VG IB1 NB ENA ENB empas_ota
