@@ -601,3 +601,19 @@ VREF-derived voltage; its averaging filter must then settle within two or three 
 which a filter small enough for that leaves as ripple on Ir within the cycle. Either must still
 meet the wake row; a slow trim cannot, since any trim larger than 2% after EN + 5 us is a slope
 error the row reads.
+
+Ramp linearity and slopes read with a fit weighted by the simulator's samples
+-----------------------------------------------------------------------------
+Seen: ``sim transfer ss_cold`` gave ramp linearity 2.24% of peak on the landed tree and 2.53%
+with a change of the clamp's start-up that moved ISLOPE by at most 6 nA anywhere in the judged
+cycle (VOUT - VIN = 0.5 V, peak 7.87 uA); the two cycles' slopes differed by 0.25%. Cause: the
+slope and the ramp linearity (meas/cycle.tcl) took the least-squares line through the raw
+transient samples. ngspice places them densely at every edge (the clock's falling edge at
+mid-cycle, the reset) and sparsely elsewhere, so the line weighted whichever stretch the
+timestep happened to crowd, and a change anywhere in the circuit moved the samples and the
+figure by up to ~0.3 points. Fix: the line is the least-squares line of the signal in time
+(``empas::fit::timeline``: the samples joined by straight segments, the squared error integrated
+over the window, ends interpolated), as the quad bench's ``linearize`` already did. The same two
+runs then read 2.36% and 2.29%. The figures move by up to ~0.4 points either way: on the data of
+``sim transfer`` with the clamp's start-up, 2.55% at tt (2.78% before), 2.58% at ff_hot (2.21%),
+3.13% at ff_cold (3.23%), schematic blocks with the extracted core.

@@ -103,25 +103,42 @@ proc empas::cycle::at {T Y t} {
     return [expr {$yj + ([lindex $Y $j+1] - $yj) * ($t - $tj) / double($tk - $tj)}]
 }
 
+# span T Y T0 T1: the samples of Y over [T0, T1] (window: at least 10 inside) with Y
+# interpolated at T0 and T1 added at the ends, so that the signal covers the span exactly.
+proc empas::cycle::span {T Y T0 T1} {
+    lassign [window $T $Y $T0 $T1] ts ys
+    if {[lindex $ts 0] > $T0} {
+        set ts [linsert $ts 0 $T0]
+        set ys [linsert $ys 0 [at $T $Y $T0]]
+    }
+    if {[lindex $ts end] < $T1} {
+        lappend ts $T1
+        lappend ys [at $T $Y $T1]
+    }
+    return [list $ts $ys]
+}
+
 # slope T Y T0 PERIOD: the least-squares slope of Y (units per s) over the middle 80% of the
-# cycle that starts at T0, [T0 + 0.1*PERIOD, T0 + 0.9*PERIOD].
+# cycle that starts at T0, [T0 + 0.1*PERIOD, T0 + 0.9*PERIOD], weighted by time
+# (empas::fit::timeline), not by the simulator's samples.
 proc empas::cycle::slope {T Y T0 PERIOD} {
     if {$PERIOD <= 0} {
         error "cycle: period $PERIOD s is not positive"
     }
-    lassign [window $T $Y [expr {$T0 + 0.1 * $PERIOD}] [expr {$T0 + 0.9 * $PERIOD}]] ts ys
-    return [lindex [empas::fit::line $ts $ys] 0]
+    lassign [span $T $Y [expr {$T0 + 0.1 * $PERIOD}] [expr {$T0 + 0.9 * $PERIOD}]] ts ys
+    return [lindex [empas::fit::timeline $ts $ys] 0]
 }
 
 # tlin T Y T0 PERIOD: the ramp's distance from a straight line in time, in % of its peak:
 # 100 * (largest |Y - least-squares line| over [T0 + 0.1*PERIOD, T0 + 0.9*PERIOD]) / (the
-# ramp's end, rampend over the cycle [T0, T0 + PERIOD]). The end must be above zero.
+# ramp's end, rampend over the cycle [T0, T0 + PERIOD]), the line weighted by time
+# (empas::fit::timeline). The end must be above zero.
 proc empas::cycle::tlin {T Y T0 PERIOD} {
     if {$PERIOD <= 0} {
         error "cycle: period $PERIOD s is not positive"
     }
-    lassign [window $T $Y [expr {$T0 + 0.1 * $PERIOD}] [expr {$T0 + 0.9 * $PERIOD}]] ts ys
-    set dev [empas::fit::maxdev $ts $ys]
+    lassign [span $T $Y [expr {$T0 + 0.1 * $PERIOD}] [expr {$T0 + 0.9 * $PERIOD}]] ts ys
+    set dev [empas::fit::timemaxdev $ts $ys]
     set pk [rampend $T $Y $T0 [expr {$T0 + $PERIOD}]]
     if {$pk <= 0} {
         error "cycle: ramp end $pk of the cycle at $T0 s is not above zero"

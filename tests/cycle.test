@@ -127,16 +127,50 @@ test cycle-4.1 {tlin of a straight ramp is 0} -body {
     expr {[empas::cycle::tlin $T $I 1.3e-6 1e-6] < 1e-6}
 } -result 1
 
-test cycle-4.2 {tlin of a bowed ramp: a*(0.4^2)*(1 - 802/2400) over the peak} -body {
-    # 801 samples, symmetric about the window's centre: the line is the mean of the
-    # parabola, so the ends lie 0.16*a*(1 - (n+1)/(3(n-1))) from it; the peak is at 0.98 P
+test cycle-4.2 {tlin of a bowed ramp: a*(0.4^2)*(2/3) over the peak} -body {
+    # a parabola symmetric about the window's centre: the time-weighted line is its mean over
+    # the window, so the ends lie 0.16*a*(1 - 1/3) from it; the peak is at 0.98 P
     set m 40.0
     set a 2e-6
     lassign [saw $m $a] T I C
     set peak [expr {($m - $a / 1e-6) * 0.98e-6 + $a * 0.98 ** 2}]
-    set want [expr {100.0 * 0.16 * $a * (1 - 802.0 / 2400) / $peak}]
+    set want [expr {100.0 * 0.16 * $a * (2.0 / 3) / $peak}]
     list [near [empas::cycle::tlin $T $I 1.3e-6 1e-6] $want 2e-3] [format %.3f $want]
-} -result {1 0.544}
+} -result {1 0.545}
+
+test cycle-4.2b {tlin and slope do not move when a stretch of the ramp is sampled densely} -body {
+    # a ramp with a dip at the cycle's start, straight between its vertices; copy B adds 2000
+    # samples on the straight stretch around mid-cycle (a simulator's steps at an edge there)
+    set T {}; set I {}
+    foreach {t i} {0.0 0.0 0.05 0.0 0.1 1.0 0.15 1.2 0.3 3.0 0.6 6.0 0.9 9.0 1.0 10.0} {
+        lappend T [expr {1e-6 + $t * 1e-6}]
+        lappend I [expr {$i * 1e-6}]
+    }
+    set TA {}; set IA {}
+    for {set k 0} {$k <= 1000} {incr k} {
+        set t [expr {min(2e-6, 1e-6 + $k * 1e-9)}]
+        lappend TA $t
+        lappend IA [empas::cycle::at $T $I $t]
+    }
+    set TB {}; set IB {}
+    foreach t $TA i $IA {
+        lappend TB $t
+        lappend IB $i
+        if {$t >= 1.45e-6 && $t < 1.55e-6} {
+            for {set j 1} {$j < 20} {incr j} {
+                set u [expr {$t + $j * 0.05e-9}]
+                lappend TB $u
+                lappend IB [empas::cycle::at $T $I $u]
+            }
+        }
+    }
+    set ta [empas::cycle::tlin $TA $IA 1e-6 1e-6]
+    set tb [empas::cycle::tlin $TB $IB 1e-6 1e-6]
+    set sa [empas::cycle::slope $TA $IA 1e-6 1e-6]
+    set sb [empas::cycle::slope $TB $IB 1e-6 1e-6]
+    list [expr {[llength $TB] - [llength $TA]}] [near $tb $ta 1e-9] [near $sb $sa 1e-9] \
+        [expr {$ta > 1.0}]
+} -result {1900 1 1 1}
 
 test cycle-4.3 {tlin with no positive peak fails} -body {
     lassign [saw -40.0 0.0] T I C

@@ -76,4 +76,38 @@ test fit-2.3 {zero spread of x fails, also through maxdev} -body {
         [catch {empas::fit::maxdev {2 2 2 2} {1 2 3 4}}]
 } -match glob -result {1 {*zero spread*} 1}
 
+test fit-3.1 {timeline: an exact line, sampled unevenly, with its signs} -body {
+    lassign [empas::fit::timeline {1e-6 1.1e-6 1.15e-6 1.9e-6 2e-6} \
+        {1e-6 0.8e-6 0.7e-6 -0.8e-6 -1e-6}] a b
+    list [near $a -2.0 1e-9] [near [expr {$a * 1e-6 + $b}] 1e-6 1e-9] \
+        [expr {[empas::fit::timemaxdev {0 1 2} {3 5 7}] < 1e-12}]
+} -result {1 1 1}
+
+test fit-3.2 {timeline of a triangle 0, 1, 0 over 0 to 2: slope 0, the mean 1/2 (line gives 1/3)} -body {
+    lassign [empas::fit::timeline {0 1 2} {0 1 0}] a b
+    list [near $a 0.0 1e-12] [near $b 0.5 1e-12] [near [empas::fit::timemaxdev {0 1 2} {0 1 0}] 0.5 1e-12]
+} -result {1 1 1}
+
+test fit-3.3 {timeline: samples added on a straight stretch move nothing; line moves} -body {
+    set xs {0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1 2}
+    set ys {0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1 0}
+    lassign [empas::fit::timeline $xs $ys] a b
+    lassign [empas::fit::line $xs $ys] c d
+    list [near $a 0.0 1e-12] [near $b 0.5 1e-12] [expr {abs($d - 0.5) > 0.05}]
+} -result {1 1 1}
+
+test fit-3.4 {timeline of a ramp that bends up at its end: the integrals by hand} -body {
+    # y = 0 on [0, 1], y = t - 1 on [1, 2]: over [0, 2] the line minimising the integral of
+    # the squared error has slope 1/2 and intercept -1/4 (normal equations by hand)
+    lassign [empas::fit::timeline {0 1 2} {0 0 1}] a b
+    list [near $a 0.5 1e-12] [near $b -0.25 1e-12]
+} -result {1 1}
+
+test fit-4.1 {timeline: fewer than 2 samples, unequal lengths, zero span or time running back fail} -body {
+    list [catch {empas::fit::timeline {0} {1}} m1] $m1 \
+        [catch {empas::fit::timeline {0 1 2} {0 1}} m2] $m2 \
+        [catch {empas::fit::timeline {1 1 1} {0 1 2}} m3] $m3 \
+        [catch {empas::fit::timemaxdev {0 2 1} {0 1 2}} m4] $m4
+} -match glob -result {1 {*fewer than 2*} 1 {*3 times for 2 values*} 1 {*zero span*} 1 {*backwards*}}
+
 cleanupTests
