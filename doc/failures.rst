@@ -445,8 +445,8 @@ different speeds, and the output passes what the paths' transient difference giv
 (cycles that end after EN + 5 us) is met. Not yet fixed (signoff/pending: wake_overshoot): the
 output is to be held off until the core has settled, not the wake-up slowed.
 
-The clamp can rest off with VOUT above VIN (open)
--------------------------------------------------
+The clamp can rest off with VOUT above VIN (fixed)
+--------------------------------------------------
 Seen: a DC operating point of the macro at ss_cold (``sim pk ss_cold``, EN high from the start,
 VIN 1.0 / VOUT 3.3 V) with I1 at 24 pA: ISU at 2.32 V, the pair's diode side VGC at 0.41 V, below
 VO. From there the transient did not start: VGC rose by 1.5 mV per us and I1 was 1.4 nA after
@@ -460,8 +460,31 @@ does not reach the pair. Tried: ~15 nA into VGC from a 0.5/150 um PMOS on PCAS (
 same DC point then had I1 on (ISU 1.716 V, I1 R0 0.745 V), and I1 moved by 8 nA at full scale, tt.
 Not kept: with it, the wake deck's power-down operating point at ss_cold (two cores) failed to
 converge in ngspice, with the npn XQF named. A chip is safe as long as EN is low while the
-supplies come up, which the sequencer already needs (above). Still open (signoff/pending:
-clamp_offstate): a start-up that leaves no off state.
+supplies come up, which the sequencer already needs (above). Fixed by a start-up that leaves no off state (doc/notes/front_end.rst, "Start-up from any
+state"): 1 uA into VGC while a comparator of V_O and V_I says V_O is above V_I by ~14 mV and a
+copy of I1 is below ~0.15 uA. The ``clampstart`` deck holds the loop's nodes at off values
+(VGC at 0 or 0.4 V, ISU and GU at AVDD or 0.5 V below it) and releases them: with the landed
+clamp I1 was within 2% 9 to 30 us after the release at tt, with the start-up 0.45 to 4.1 us at
+the five corners (``sim clampstart``, schematic blocks, extracted core); the wake deck's
+start-up row went from 1.84 to 1.36 us at tt and from 1.87 to 1.35 us at ff_cold (``sim wake``).
+Three failures on the way:
+
+* The first form sank 1 uA from ISU through two NMOS switches driven by inverters (GO, KSB).
+  The operating point with EN high at VIN 1.8 / VOUT 2.0 V (``sim clampstart tt``, the
+  power-down case) failed: gmin and source stepping, then the transient op, 'timestep too
+  small' in the npn XQF; the landed clamp's point converged. The PMOS form (source, CM and KS
+  switches into VGC, no inverter after the comparator's one) converges directly at every corner.
+* The deck's first form started from ``.ic`` values of VGC, ISU and GU. Where ngspice's operating
+  point fell back on the transient op, the ``.ic`` values were dropped (VGC 1.62 V, the clamp on
+  at t = 0 of a run asked to start from VGC = 0), and where it did not, an operating point with
+  the loop off has the npn without base current (I1, and the replica's feed of DR with it, at
+  zero), which failed at some corners and starts, with or without ``.nodeset`` on VP, DR and VC.
+  The deck now starts from the operating point with EN high and pulls the loop's nodes to their
+  off values over 20 ns, holds them to 3 us (the rest of the macro follows them off), then
+  releases them.
+* In a B source, ``{vdd-gu0}`` evaluated to vdd + gu0 after ``alterparam gu0`` (ngspice 45): the
+  hold pulled ISU to 3.5 V at AVDD 3.0 V. The deck gives the value as a ``.param`` and the B
+  sources use its name.
 
 The window's end from VREF, fourth attempt: end replica and duty-lock loop (withdrawn)
 ----------------------------------------------------------------------------------------

@@ -78,6 +78,29 @@ The copies carry I1 + ISU (the ISU share is 0.3% of full scale, 1.4% of I1 at VO
 0.5 V: copy_err_pct); net of it, the mirror's own systematic error is below 0.03%
 (copy_mirror_err_pct). At the clamp point MB still carries ~0.4 ISU: i1_clamp_pct 0.05 to 0.20%.
 
+Start-up from any state (R42, R46): the loop MA, MB and the PMOS mirror has a zero-current
+state. With no mirror current VGC can rest below V_O, MA is then off as a diode, MB's gate is low,
+and the 30 nA sink on ISU reaches VGC only through a mirror in deep weak inversion: from the
+mirror off (ISU and GU at AVDD) the 30 nA alone took 9 to 30 us to bring I1 within 2% at tt
+(``sim clampstart tt`` of the landed clamp), and a DC point with EN high at ss_cold rested at
+I1 = 24 pA. A second start-up now lifts VGC with one PB unit (1 uA, XSU3) through two PMOS
+switches in series:
+
+* XSU2, gate CM: a comparator of V_O and V_I (PMOS pair XSCO/XSCI on a 1 uA PB tail, own n-wells,
+  NMOS mirror load, one inverter) is low while V_O - V_I is above n UT ln 1.5 (the V_I device is
+  2/3 as wide): ~14 mV at 27 C, 9 to 19 mV over -40 to 125 C, so the clamp point (V_O - V_I =
+  -41 mV) is 50 mV or more away and the start-up is off there, whatever the loop's state.
+* XSU1, gate KS: a one-finger copy of the mirror (I1/5) against a 30 nA sink (1/120 of an NB
+  unit) rises to AVDD once I1 passes ~0.15 uA (1.5% of full scale), and the start-up ends: it adds
+  nothing to I1 once the clamp is on.
+
+Lifting VGC turns MB on, MB pulls ISU down and the mirror conducts: a loop of positive gain
+until KS cuts the source. The 30 nA sink on ISU stays as it was (the clamp point's figures and the
+servo's 60 nA sink on X are sized on it). Power-down: CM2 and KS pulled to AVSS (CM high, XSU2
+off), the tail and the source off with PB at AVDD. An earlier version sank 1 uA from ISU
+through NMOS switches driven by inverters; its operating point with EN high at VOUT - VIN = 0.2 V
+failed in ngspice at tt (doc/failures.rst), the PMOS form into VGC converges directly.
+
 Power-down: the upper devices' gate line GU is cut from ISU by a PMOS switch (gate ENB) and
 pulled to AVDD, which blocks every unit, so no copy can carry current whatever its load does.
 The lower devices' gates (ISU) are parked on their on side at AVSS, VGC at AVSS. On wake-up GU
