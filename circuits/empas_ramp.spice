@@ -21,7 +21,9 @@ XPC  VC ENB AVSS AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68
 
 * ---- ramp
 XMI1 MI PBF AVDD AVDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; Ir: two PB units in series = 0.5 uA, > 1.5 V of headroom over VR
-XMI2 VR PBF MI AVDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u          ; second unit of the series pair
+XMI2 MI2 PBF MI AVDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u         ; second unit of the series pair
+XST1 VR STOPN MI2 AVSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u     ; Ir's steering switch to VR: on (Vgs ~2.4 V, ~1 mV at 0.5 uA) unless the clock has stopped; off, VR holds and can only leak down into MI2
+XST2 MI2 CO AVSS AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; Ir's dump while stopped: MI2 goes ~0.7 V down to AVSS, XMI2 stays saturated, so the pair's gate line PBF is hardly kicked (~1 mV) at the stop and at the restart
 XCR  VR VP cap_cmim w=73u l=72u                                                              ; 7.9 pF: swing = 0.5 uA * 0.98 us / 8.2 pF ~ 60 mV, which takes M10 from the ~50 mV pedestal to ~VREF at MIM bcs (the triode bends most past VREF) and ~10% short of it at MIM wcs; l tunes the swing
 XCDR DR AVSS cap_cmim w=36u l=36u   ; ~2 pF: dominant pole of the replica loop, below the npn follower's pole at VP; charged by 0.6 I1 at wake-up; drawn with the ramp's capacitors, outside the matched core
 XSW  VR RST VP AVSS sg13_hv_nmos w=6u l=0.45u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u     ; reset switch: ~0.4 kOhm, tau ~3 ns with CR, settled within a 20 ns pulse
@@ -61,6 +63,56 @@ XNRB RSTB RSTN AVSS AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1
 XPRD RSTD RSTB AVDD AVDD sg13_hv_pmos w=0.8u l=1u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  ; same driver as XPRS: the dummies' edge mirrors XSW's, so their charge cancels
 XNRD RSTD RSTB AVSS AVSS sg13_hv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; as XPRD
 
+* ---- missing-edge detector (doc/notes/ramp.rst, "A stopped clock"): a timer VT restarted
+* ---- after each rising clock edge and sampled onto VH just before that; once VTD = VT/1.09 passes
+* ---- VH, ~1.1 periods have gone by without an edge, and CO steers Ir away from CR until the next
+XRPT PB PBT AVSS rppd w=0.5u l=40u b=3   ; ~200 kOhm: the detector's own filtered PB, so its edges stay off PBF (Ir)
+XCPT PBT AVDD cap_cmim w=13u l=13u   ; ~0.25 pF to AVDD: 50 ns
+
+* timer: VT ramps at ~0.9 V/us from TR, the reset after each edge
+XMT  VT PBT AVDD AVDD sg13_hv_pmos w=2u l=8u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u         ; half a PB unit, ~0.5 uA, saturated up to VT ~ AVDD - 0.2 V; its droop moves the trip by a small part of itself (a ratio of two points on one ramp)
+XCT  VT AVSS cap_cmim w=18u l=18u                                                              ; ~0.5 pF: VT ~1 V one period after TR, inside the comparator's input range
+XCTB VTD VT cap_cmim w=16u l=16u                                                                ; ~0.39 pF, top plate on the tap, so the bottom plate's parasitic loads VT alone
+XCTA VTD AVSS cap_cmim w=4.3u l=4.3u                                                            ; ~28 fF, top plate on the tap: with ~6 fF of gates and junctions on VTD, 0.09 of XCTB, VTD = VT/1.09; its size sets the trip ratio
+XRT1 VT TR AVSS AVSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; timer reset: ~1 mA from a saturated VT, then ~0.6 kOhm, tau ~0.4 ns on ~0.55 pF, settled well within TR
+XRD1 VTD TR AVSS AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; the tap's own reset: its charge is defined every cycle (after a stop it sits at VT)
+XKV  VTD PBT VT AVDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; keeper: off while VT is below PBT (every running cycle); once the timer saturates near AVDD it holds VTD at VT, so a stop of any length stays tripped and VTD has a DC point
+XVTE VT ENA AVDD AVDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; power-down: VT at AVDD, so after EN the detector starts saturated, as after a stop
+XVDE VTD ENB AVSS AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; power-down: VTD at AVSS
+
+* TR: PN = not P, coupled into TR through XCTR and drained by XTRR: a pulse one gate after P
+* falls, i.e. after the sample switch has opened
+XQP1 PN P AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; small inverter: one gate of load on P; drives XCTR in ~1 ns
+XQN1 PN P AVSS AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; as XQP1
+XCTR TR PN cap_cmim w=7u l=7u                                                                   ; ~75 fF, ~6x the gates on TR: TR steps to ~2.7 V when PN rises
+XTRR TR AVDD AVSS AVSS sg13_hv_nmos w=0.5u l=12u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; ~60 kOhm: TR decays with ~12 ns (above 1 V for ~15 ns); at PN's fall it turns on the other way and ends the negative step
+XTRC AVSS AVSS TR AVSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; clamp: when PN falls (P rises) TR would step to ~-2.5 V and not recover within P; the clamp stops it near -0.7 V, so TR is back near AVSS when P falls
+
+* sample VT onto VH while P is high; after a stop (and after EN, VT starting at AVDD) the timer is
+* saturated, and XPHS holds VH at PBT whatever the sample brings
+XSB  VT P VH AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u         ; sample switch: ~15 kOhm at VT ~1 V, tau ~3 ns on VH within the 16 ns of P
+XCH  VH AVSS cap_cmim w=8u l=8u                                                                 ; ~0.1 pF hold, a sixth of VT's: each sample keeps ~0.17 of the old VH (the charge shared with VT); XSB's channel charge and overlap move VH by ~-13 mV at its opening, ~-1.3% of a period
+XPHS VH SATN PBT AVDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; while the timer is saturated (stopped clock, power-down, a DC point), VH is held at PBT: well below VTD (tripped) and above any VTD of the first cycle after the restart
+
+* SAT: the timer saturated (no edge for ~3 us): VT above PBT + |Vtp| turns XSS on
+XSS  SATX PBT VT AVDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; sensor: conducts only once XMT runs out of headroom
+XSL  SATX NBF AVSS AVSS sg13_hv_nmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; ~50 nA pull-down: SATX falls ~0.3 us after TR, well before the next edge
+XSE  SATX ENA AVDD AVDD sg13_hv_pmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; power-down: SATX at AVDD (VH then precharged through XPHS)
+XSIP SATN SATX AVDD AVDD sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; SATN = not SATX; long devices: SATX moves slowly and only around a stop
+XSIN SATN SATX AVSS AVSS sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; as XSIP
+
+* comparator VTD against VH: PMOS pair (inputs 0 to ~1.4 V), NMOS mirror; CO high = stopped
+XCP  CTL PBT AVDD AVDD sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u        ; tail, two PB units, 2 uA: ~30 ns from the crossing to the steering at ~0.8 mV/ns
+XCA  CD VTD CTL AVDD sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u           ; pair: 2 um2, ~2 mV of offset (1 sigma), 0.2% of the trip time; bodies on AVDD, not on the tail, whose ~0.8 V fall at each reset would reach VH through the off device's gate-to-well capacitance
+XCB  CO VH CTL AVDD sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u            ; as XCA; CO rises once VTD passes VH
+XCM1 CD CD AVSS AVSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u           ; mirror diode, 2 uA
+XCM2 CO CD AVSS AVSS sg13_hv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u           ; mirror output: holds CO near AVSS while VTD is below VH
+XCDB CD NBF AVSS AVSS sg13_hv_nmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; ~50 nA bleed: the mirror's gate has a DC point while stopped (XCA off, VTD at AVDD); 2.5% of the tail, ~1 mV of input offset
+XCR2 CO HDA AVSS AVSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; CO to AVSS while HOLD holds the ramp: Ir keeps its path into VR and VP while CR is shorted anyway, as before (and in the DC point that the benches start from); 2x the tail current at any corner
+XCR3 CO ENB AVSS AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u     ; power-down: CO at AVSS
+XSP  STOPN CO AVDD AVDD sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; STOPN = not CO, threshold ~0.9 V (weak PMOS, strong NMOS): the steering acts early in CO's slow rise
+XSN  STOPN CO AVSS AVSS sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as XSP
+
 * ---- wire-load estimates (schematic, until drawn)
 Cw_vr   VR   AVSS 10f ; wire-load estimate: CR's top-plate strap and the switch
 Cw_nbf  NBF  AVSS 3f  ; wire-load estimate
@@ -81,4 +133,17 @@ Cw_rstn RSTN AVSS 3f  ; wire-load estimate
 Cw_rst  RST  AVSS 5f  ; wire-load estimate
 Cw_rstb RSTB AVSS 1f  ; wire-load estimate
 Cw_rstd RSTD AVSS 5f  ; wire-load estimate
+Cw_mi2  MI2  AVSS 1f  ; wire-load estimate
+Cw_stopn STOPN AVSS 2f ; wire-load estimate
+Cw_pbt  PBT  AVSS 3f  ; wire-load estimate
+Cw_vt   VT   AVSS 3f  ; wire-load estimate: timer, tap, sensor and sample switch
+Cw_vtd  VTD  AVSS 1f  ; wire-load estimate: short, between the tap's plates and the pair
+Cw_pn   PN   AVSS 1f  ; wire-load estimate
+Cw_tr   TR   AVSS 3f  ; wire-load estimate: to the timer's and the tap's resets
+Cw_vh   VH   AVSS 1f  ; wire-load estimate
+Cw_satx SATX AVSS 1f  ; wire-load estimate
+Cw_satn SATN AVSS 1f  ; wire-load estimate
+Cw_ctl  CTL  AVSS 1f  ; wire-load estimate
+Cw_cd   CD   AVSS 1f  ; wire-load estimate
+Cw_co   CO   AVSS 1f  ; wire-load estimate
 .ends empas_ramp
