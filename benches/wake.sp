@@ -2,16 +2,21 @@ wake: slope after EN rises (every cycle ending after EN + 5 us) and start-up of 
 * Three runs, each from its own operating point:
 *  a, b: one transient, two macro cores on the same CLK and EN: XDUTA at VOUT - VIN = 0.5 V
 *        (VIN 1.8 / VOUT 2.3), XDUTB at 2.3 V (VIN 1.0 / VOUT 3.3). EN rises at a seeded CLK
-*        phase after a power-down operating point. Each HOLD comes from its own copy of the
-*        wake-up sequencer rtl/empas_seq.sv, co-simulated in Icarus by d_cosim
-*        (benches/wake_seq.sv, built by make rtl into build/rtl/wake_seq.vvp). 14 us after EN;
+*        phase after a power-down operating point (the first wake), falls at 17.25 us, after the
+*        last cycle that the first wake's judgement has always read (the one ending at 17.2 us),
+*        and rises again 300 ns later, while the bias lines and the slow nodes still hold most of
+*        their charge (the second wake, its release at the fourth rising edge after it, 21.2 us;
+*        its three judged cycles end at 23.2 to 25.2 us). Each HOLD comes from its own copy of
+*        the wake-up sequencer rtl/empas_seq.sv, co-simulated in Icarus by d_cosim
+*        (benches/wake_seq.sv, built by make rtl into build/rtl/wake_seq.vvp); 25.25 us;
 *        wake_slope_a.dat, wake_slope_b.dat (time islope clk en hold).
 *  c:    EN rises at VOUT - VIN = 0.2 V (VIN 1.8 / VOUT 2.0) after a power-down operating point.
 *  d:    EN high; VOUT steps from 1.675 V (clamped, VIN 1.8) to 2.3 V with a 100 ns edge.
 *        c and d run XDUTA alone with HOLD from a bench source (d_cosim loads Icarus once a
 *        process, so only the first run co-simulates); they record I1 as the voltage across R0
 *        (v(nr) - v(vi), I1 times R0); wake_start_*.dat.
-* meas/post_wake.tcl computes err_pct, startup_us, release_us, release_edge and wake_peak_pct.
+* meas/post_wake.tcl computes err_pct, startup_us, release_us, release_edge and wake_peak_pct,
+* each wake of a slope file judged on its own.
 
 .include benches/empas_tb.inc
 .include circuits/empas_core.spice
@@ -27,12 +32,15 @@ XDUTA avdd 0 dvdd vout vin ibias vref clk en islope hold empas_core
 .param vout_a = 2.3
 .param vout_b = 2.3
 .param tstep = 3u
+* the short power-down of a and b: EN low from toff to ton2 (beyond the ends of c and d)
+.param toff = 17.25u
+.param ton2 = 17.55u
 * 1: a and b, co-simulated; 0: c and d
 .param cosim = 1
 
 VVIN vin_s 0 {vin_v}
 VVOUT vout_s 0 PWL(0 {vout_a} {tstep} {vout_a} {tstep+100n} {vout_b})
-VEN en_s 0 PWL(0 0 {ten} 0 {ten+2n} {dvdd})
+VEN en_s 0 PWL(0 0 {ten} 0 {ten+2n} {dvdd} {toff} {dvdd} {toff+2n} 0 {ton2} 0 {ton2+2n} {dvdd})
 VCLK clk_s 0 PULSE(0 {dvdd} 0.2u 2n 2n 498n 1u)
 
 .if (cosim == 1)
@@ -73,8 +81,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(vam) i(vamb) v(clk) v(en) v(hold) v(holdb) v(vout) v(xduta.xclamp.nr) v(xduta.vi)
-* a, b: VOUT - VIN = 0.5 V on XDUTA, 2.3 V on XDUTB, sequencer co-simulated
-tran 2n 18u 0 10n
+* a, b: VOUT - VIN = 0.5 V on XDUTA, 2.3 V on XDUTB, sequencer co-simulated; two wakes
+tran 2n 25.25u 0 10n
 let clk = v(clk)
 let en = v(en)
 let islope = i(vam)

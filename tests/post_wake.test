@@ -60,13 +60,14 @@ proc failure {script dir} {
     return $out
 }
 
-# wake_slope_file PATH TEN SLOPES ?PULSE? ?TREL?: 0 to 19.9 us every 5 ns; the clock (0 to
-# 1.2 V, 2 ns edges) rises at 0.3 us + k us; EN rises at TEN (after a high pulse from 0 to 0.5 us
-# if PULSE); HOLD (1.2 V) falls through 0.6 V at TREL over 2 ns, by default 5 ns after the
+# wake_slope_file PATH TEN SLOPES ?PULSE? ?TREL? ?GLITCH?: 0 to 19.9 us every 5 ns; the clock
+# (0 to 1.2 V, 2 ns edges) rises at 0.3 us + k us; EN rises at TEN (after a high pulse from 0 to
+# 0.5 us if PULSE); HOLD (1.2 V) falls through 0.6 V at TREL over 2 ns, by default 5 ns after the
 # fourth rising edge after TEN, as the sequencer releases it; in cycle k islope ramps with the
 # slope dict SLOPES gives for k (A/s; 0 if none), up to 20 ns before the cycle's end, then falls
-# to 0.
-proc wake_slope_file {path ten slopes {pulse 0} {trel ""}} {
+# to 0; with GLITCH, 2 to 12 ns after its edge cycle k holds the ramp end of cycle k - 1 times
+# (1 + GLITCH), as the clock edge's glitch.
+proc wake_slope_file {path ten slopes {pulse 0} {trel ""} {glitch 0.0}} {
     set P 1e-6
     if {$trel eq ""} {
         set trel [expr {0.3e-6 + (ceil(($ten - 0.3e-6) / $P) + 3) * $P + 5e-9}]
@@ -84,6 +85,10 @@ proc wake_slope_file {path ten slopes {pulse 0} {trel ""}} {
             set i [expr {$s * $tau}]
         } else {
             set i [expr {$s * ($P - 20e-9) * ($P - $tau) / 20e-9}]
+        }
+        set sp [expr {[dict exists $slopes [expr {$k - 1}]] ? [dict get $slopes [expr {$k - 1}]] : 0.0}]
+        if {$u >= 0 && $tau > 2e-9 && $tau < 12e-9 && $glitch > 0} {
+            set i [expr {max($i, $sp * ($P - 20e-9) * (1 + $glitch))}]
         }
         set ph [expr {$tau}]
         if {$u < 0} {set ph [expr {$u + $P}]}
@@ -109,6 +114,60 @@ proc wake_start_file {path tev tau final {ev0 0.0} {ev1 1.2}} {
         lappend V [expr {$ev0 + ($ev1 - $ev0) * min(1.0, max(0.0, ($t - $tev) / 2e-9))}]
     }
     empas::wrdata::write $path {time i1 ev} [list $T $I $V]
+}
+
+# wakes_slope_file PATH WAKES SLOPES: 0 to 29.9 us every 5 ns, the clock as in wake_slope_file;
+# WAKES is a list of {TEN TFALL TREL}: EN rises at TEN and falls at TFALL ("" for never), HOLD
+# is high while EN is low and from TEN until it falls through 0.6 V at TREL ("" for 5 ns after
+# the fourth rising edge after TEN); in cycle k islope ramps with the slope dict SLOPES gives for
+# k (A/s; 0 if none) as in wake_slope_file.
+proc wakes_slope_file {path wakes slopes} {
+    set P 1e-6
+    set W {}
+    foreach w $wakes {
+        lassign $w ten tfall trel
+        if {$trel eq ""} {
+            set trel [expr {0.3e-6 + (ceil(($ten - 0.3e-6) / $P) + 3) * $P + 5e-9}]
+        }
+        if {$tfall eq ""} {
+            set tfall 1.0
+        }
+        lappend W [list $ten $tfall $trel]
+    }
+    set T {}; set I {}; set C {}; set E {}; set H {}
+    for {set j 0} {$j <= 5980} {incr j} {
+        set t [expr {$j * 5e-9}]
+        set u [expr {$t - 0.3e-6}]
+        set k [expr {int(floor($u / $P + 1e-9))}]
+        set tau [expr {max(0.0, $u - $k * $P)}]
+        set s [expr {[dict exists $slopes $k] ? [dict get $slopes $k] : 0.0}]
+        if {$u < 0} {
+            set i 0.0
+        } elseif {$tau < $P - 20e-9} {
+            set i [expr {$s * $tau}]
+        } else {
+            set i [expr {$s * ($P - 20e-9) * ($P - $tau) / 20e-9}]
+        }
+        set ph [expr {$tau}]
+        if {$u < 0} {set ph [expr {$u + $P}]}
+        set c [expr {$ph < 0.5 * $P ? 1.2 : 0.0}]
+        if {$ph >= $P - 1e-9} {set c [expr {0.6 * ($ph - $P + 1e-9) / 1e-9}]}
+        if {$ph < 1e-9} {set c [expr {0.6 + 0.6 * $ph / 1e-9}]}
+        # EN and HOLD: 2 ns edges centred on the given times
+        set e 0.0
+        set h 1.2
+        foreach w $W {
+            lassign $w ten tfall trel
+            set e [expr {max($e, min(1.2, max(0.0, 1.2 * ($t - $ten + 1e-9) / 2e-9),
+                max(0.0, 1.2 * ($tfall + 1e-9 - $t) / 2e-9)))}]
+            if {$t > $trel - 1e-9 && $t < $tfall + 1e-9} {
+                set h [expr {min(1.2, max(0.0, 1.2 * ($trel + 1e-9 - $t) / 2e-9,
+                    1.2 * ($t - $tfall + 1e-9) / 2e-9))}]
+            }
+        }
+        lappend T $t; lappend I $i; lappend C $c; lappend E $e; lappend H $h
+    }
+    empas::wrdata::write $path {time islope clk en hold} [list $T $I $C $E $H]
 }
 
 # Final slope 40.25 A/s from cycle 9 on; EN at 3.05 us, so cycles 7 on (ending 8.3 us and
@@ -222,6 +281,24 @@ test post_wake-1.9 {EN 1 us later: the wake peak's span ends a cycle later} -bod
     set peaks
 } -result {1 1 4 1 1 4}
 
+test post_wake-1.10 {the clock edge's glitch: the wake peak against the settled cycle's largest value and against its ramp end} -body {
+    set dir [newcase]
+    wake_slope_file [file join $dir wake_slope_a.dat] 3.05e-6 $slopesA 0 "" 0.12
+    wake_start_file [file join $dir wake_start_a.dat] 1e-6 0.3e-6 10e-6
+    set f [figures post_wake.tcl $dir]
+    list [near [dict get $f wake_peak_pct] 110.0 1e-6] \
+        [near [dict get $f wake_peak_end_pct] 123.2 1e-6] [near [dict get $f err_pct] 1.5 1e-6]
+} -result {1 1 1}
+
+test post_wake-1.11 {the glitch alone, every ramp settled: a wake peak of 100% and a ramp-end figure of 112%} -body {
+    set dir [newcase]
+    wake_slope_file [file join $dir wake_slope_a.dat] 3.05e-6 [slopes 0.0 0.0 0.0] 0 "" 0.12
+    wake_start_file [file join $dir wake_start_a.dat] 1e-6 0.3e-6 10e-6
+    set f [figures post_wake.tcl $dir]
+    list [near [dict get $f wake_peak_pct] 100.0 1e-6] \
+        [near [dict get $f wake_peak_end_pct] 112.0 1e-6]
+} -result {1 1}
+
 test post_wake-2.1 {EN that never rises fails} -body {
     set dir [newcase]
     wake_slope_file [file join $dir wake_slope_a.dat] 1.0 $slopesA
@@ -234,7 +311,7 @@ test post_wake-2.2 {fewer than 3 cycles after EN + 5 us fails} -body {
     wake_slope_file [file join $dir wake_slope_a.dat] 13.05e-6 $slopesA
     wake_start_file [file join $dir wake_start_a.dat] 1e-6 0.3e-6 10e-6
     failure post_wake.tcl $dir
-} -match glob -result {*2 whole cycles end after EN + 5 us, fewer than 3*}
+} -match glob -result {*wake 1 (EN at 13.05 us): 2 whole cycles end after EN + 5 us, fewer than 3*}
 
 test post_wake-2.3 {no start-up file fails} -body {
     set dir [newcase]
@@ -316,7 +393,7 @@ test post_wake-2.13 {HOLD released before EN rises fails} -body {
     wake_slope_file [file join $dir wake_slope_a.dat] 3.05e-6 $slopesA 0 1.005e-6
     wake_start_file [file join $dir wake_start_a.dat] 1e-6 0.3e-6 10e-6
     failure post_wake.tcl $dir
-} -match glob -result {*wake_slope_a.dat: HOLD is low when EN rises*}
+} -match glob -result {*wake_slope_a.dat: wake 1 (EN at 3.05 us): HOLD is low when EN rises*}
 
 test post_wake-2.14 {HOLD that falls before EN and rises again after it, never falling, fails} -body {
     set dir [newcase]
@@ -331,7 +408,119 @@ test post_wake-2.14 {HOLD that falls before EN and rises again after it, never f
     empas::wrdata::write $path [dict keys $data] [dict values $data]
     wake_start_file [file join $dir wake_start_a.dat] 1e-6 0.3e-6 10e-6
     failure post_wake.tcl $dir
-} -match glob -result {*wake_slope_a.dat: HOLD never falls after EN*}
+} -match glob -result {*wake_slope_a.dat: wake 1 (EN at 3.05 us): HOLD never falls after EN*}
+
+# Two wakes in one file: EN rises at 3.05 us, falls at 15.5 us (a 300 ns power-down) and rises
+# again at 15.8 us; HOLD falls at 6.305 us (3.255 us after EN) and 19.305 us (3.505 us after
+# the second EN), each after the fourth edge. Wake 1 judges cycles 7 to 14 (ending 8.3 to 15.3
+# us) against cycle 14 (40.25 A/s), its peak's span 3.05 to 8.3 us holds cycle 6; wake 2 judges
+# cycles 20 to 28 (ending 21.3 to 29.3 us) against cycle 28 (20.0 A/s, so a wake judged against
+# the other's final slope is ~100% off), its peak's span 15.8 to 21.3 us holds cycle 19. Cycle
+# 15, cut by the power-down, and the held cycles 16 to 18 carry no current: judged in either
+# wake, they would read 100%.
+proc two_slopes {e7 e8 p6 e20 e21 p19} {
+    set s1 40.25
+    set s2 20.0
+    set d [dict create 6 [expr {$s1 * (1 + $p6)}] 7 [expr {$s1 * (1 + $e7)}] \
+        8 [expr {$s1 * (1 + $e8)}] 19 [expr {$s2 * (1 + $p19)}] 20 [expr {$s2 * (1 + $e20)}] \
+        21 [expr {$s2 * (1 + $e21)}]]
+    for {set k 9} {$k <= 14} {incr k} {
+        dict set d $k $s1
+    }
+    for {set k 22} {$k <= 28} {incr k} {
+        dict set d $k $s2
+    }
+    return $d
+}
+set two_wakes {{3.05e-6 15.5e-6 ""} {15.8e-6 "" ""}}
+
+test post_wake-3.1 {two wakes: the worse error in the first, the worse peak in the second} -body {
+    set dir [newcase]
+    wakes_slope_file [file join $dir wake_slope_a.dat] $two_wakes \
+        [two_slopes 0.015 -0.008 0.10 0.012 -0.005 0.30]
+    wake_start_file [file join $dir wake_start_a.dat] 1e-6 0.3e-6 10e-6
+    set f [figures post_wake.tcl $dir]
+    list [near [dict get $f err_pct] 1.5 1e-6] [near [dict get $f wake_peak_pct] 130.0 1e-6] \
+        [near [dict get $f release_us] 3.505 1e-6] [dict get $f release_edge]
+} -result {1 1 1 4}
+
+test post_wake-3.2 {two wakes: the worse error in the second, the worse peak in the first} -body {
+    set dir [newcase]
+    wakes_slope_file [file join $dir wake_slope_a.dat] $two_wakes \
+        [two_slopes 0.012 -0.005 0.30 0.015 -0.008 0.10]
+    wake_start_file [file join $dir wake_start_a.dat] 1e-6 0.3e-6 10e-6
+    set f [figures post_wake.tcl $dir]
+    list [near [dict get $f err_pct] 1.5 1e-6] [near [dict get $f wake_peak_pct] 130.0 1e-6] \
+        [near [dict get $f release_us] 3.505 1e-6] [dict get $f release_edge]
+} -result {1 1 1 4}
+
+test post_wake-3.3 {two wakes, each judged on its own: the log gives each its figures} -body {
+    set dir [newcase]
+    wakes_slope_file [file join $dir wake_slope_a.dat] $two_wakes \
+        [two_slopes 0.015 -0.008 0.10 0.012 -0.005 0.30]
+    wake_start_file [file join $dir wake_start_a.dat] 1e-6 0.3e-6 10e-6
+    set out [output post_wake.tcl $dir]
+    set r {}
+    foreach k {1 2} {
+        regexp "wake_slope_a.dat wake $k en_us (\\S+) release_at_us (\\S+) release_edge (\\d+) cycles (\\d+) final_ua_per_us (\\S+) settled_peak_ua \\S+ settled_end_ua \\S+ err_pct (\\S+) wake_peak_pct (\\S+)" \
+            $out - en rel edge n fin err pk
+        lappend r $en [format %.3f $rel] $edge $n [format %.2f $fin] [format %.2f $err] \
+            [format %.1f $pk]
+    }
+    set r
+} -result {3.05 6.305 4 8 40.25 1.50 110.0 15.8 19.305 4 9 20.00 1.20 130.0}
+
+test post_wake-3.4 {the second wake released at its fifth edge: the later release} -body {
+    set dir [newcase]
+    wakes_slope_file [file join $dir wake_slope_a.dat] {{3.05e-6 15.5e-6 ""} {15.8e-6 "" 20.305e-6}} \
+        [two_slopes 0.015 -0.008 0.10 0.012 -0.005 0.0]
+    wake_start_file [file join $dir wake_start_a.dat] 1e-6 0.3e-6 10e-6
+    set f [figures post_wake.tcl $dir]
+    list [near [dict get $f release_us] 4.505 1e-6] [dict get $f release_edge] \
+        [near [dict get $f err_pct] 1.5 1e-6] [near [dict get $f wake_peak_pct] 110.0 1e-6]
+} -result {1 5 1 1}
+
+test post_wake-4.1 {a second wake with fewer than 3 judged cycles fails} -body {
+    set dir [newcase]
+    wakes_slope_file [file join $dir wake_slope_a.dat] {{3.05e-6 23.5e-6 ""} {23.8e-6 "" ""}} \
+        [two_slopes 0.015 -0.008 0.10 0.012 -0.005 0.30]
+    wake_start_file [file join $dir wake_start_a.dat] 1e-6 0.3e-6 10e-6
+    failure post_wake.tcl $dir
+} -match glob -result {*wake_slope_a.dat: wake 2 (EN at 23.8 us): 1 whole cycles end after EN + 5 us, fewer than 3*}
+
+test post_wake-4.2 {HOLD low when the second EN rises fails} -body {
+    set dir [newcase]
+    set path [file join $dir wake_slope_a.dat]
+    wakes_slope_file $path $two_wakes [two_slopes 0.015 -0.008 0.10 0.012 -0.005 0.30]
+    set data [empas::wrdata::read $path]
+    set H {}
+    foreach t [dict get $data time] h [dict get $data hold] {
+        lappend H [expr {$t >= 15.0e-6 && $t < 19.305e-6 ? 0.0 : $h}]
+    }
+    dict set data hold $H
+    empas::wrdata::write $path [dict keys $data] [dict values $data]
+    wake_start_file [file join $dir wake_start_a.dat] 1e-6 0.3e-6 10e-6
+    failure post_wake.tcl $dir
+} -match glob -result {*wake_slope_a.dat: wake 2 (EN at 15.8 us): HOLD is low when EN rises*}
+
+test post_wake-4.3 {HOLD that never falls in the second wake fails} -body {
+    set dir [newcase]
+    wakes_slope_file [file join $dir wake_slope_a.dat] {{3.05e-6 15.5e-6 ""} {15.8e-6 "" 40e-6}} \
+        [two_slopes 0.015 -0.008 0.10 0.012 -0.005 0.30]
+    wake_start_file [file join $dir wake_start_a.dat] 1e-6 0.3e-6 10e-6
+    failure post_wake.tcl $dir
+} -match glob -result {*wake_slope_a.dat: wake 2 (EN at 15.8 us): HOLD never falls after EN*}
+
+test post_wake-4.4 {a second wake's file cut short (a garbled row) fails} -body {
+    set dir [newcase]
+    set path [file join $dir wake_slope_a.dat]
+    wakes_slope_file $path $two_wakes [two_slopes 0.015 -0.008 0.10 0.012 -0.005 0.30]
+    set f [open $path a]
+    puts $f " 3.0e-05 1e-06 0.0 1.2"
+    close $f
+    wake_start_file [file join $dir wake_start_a.dat] 1e-6 0.3e-6 10e-6
+    failure post_wake.tcl $dir
+} -match glob -result {*wake_slope_a.dat: *}
 
 file delete -force $tmp
 cleanupTests
