@@ -48,7 +48,7 @@ XLCK  dvdd avdd 0 clk  en   cka ckb empas_lvl
 XLHD  dvdd avdd 0 hold dvdd hda hdb empas_lvl
 XBIAS avdd 0 ibias ena enb nb pb pcas isu empas_bias
 XOTA  avdd 0 x vref vg ib1 nb ena enb empas_ota
-XQUAD avdd 0 vg x vr vp dr islope nb pb pcas ena enb s3 empas_quad
+XQUAD avdd 0 vg x vr vp dr islope nb pb pcas ena enb s3 hdb empas_quad
 XRAMP avdd 0 vr vp dr cka hda ena enb nb pb empas_ramp
 
 * wire-load estimates between blocks, as in circuits/empas_core.spice
@@ -57,7 +57,7 @@ Cw_enb enb 0 30f
 Cw_cka cka 0 10f
 Cw_ckb ckb 0 2f
 Cw_hda hda 0 10f
-Cw_hdb hdb 0 2f
+Cw_hdb hdb 0 10f
 Cw_nb nb 0 30f
 Cw_pb pb 0 20f
 Cw_pcas pcas 0 20f

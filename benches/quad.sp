@@ -35,6 +35,8 @@ quad: the drawn core's output current against time for a ramp on its input
 VDD avdd 0 {vdd}
 VENA ena 0 {vdd}
 VENB enb 0 0
+* the output released (HOLD low): HDB at AVDD
+VHDB hdb 0 {vdd}
 IBIAS avdd ibias 5u
 VVIN vin 0 {vinv}
 VVOUT vout 0 {voutv}
@@ -57,7 +59,7 @@ VRMP rmp 0 PULSE({sw} 0 0 3n 981n 16n 1u)
 BVR vr 0 v = v(vp) + v(rmp)
 
 XOTA  avdd 0 x vref vg ib1 nb ena enb empas_ota
-XQUAD avdd 0 vg x vr vp dr islope nb pb pcas ena enb s3 empas_quad
+XQUAD avdd 0 vg x vr vp dr islope nb pb pcas ena enb s3 hdb empas_quad
 
 VAM islope vsum 0
 XRSUM vsum 0 0 rppd w=1u l=75.8u b=0

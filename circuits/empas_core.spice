@@ -13,7 +13,7 @@ XCLAMP AVDD AVSS VO VI ENA ENB PCAS ISU X DR IB1 IO1 II1 empas_clamp
 
 * ---- servo, triode quad and output, ramp
 XOTA   AVDD AVSS X VREF VG IB1 NB ENA ENB empas_ota
-XQUAD  AVDD AVSS VG X VR VP DR ISLOPE NB PB PCAS ENA ENB S3 empas_quad
+XQUAD  AVDD AVSS VG X VR VP DR ISLOPE NB PB PCAS ENA ENB S3 HDB empas_quad
 XRAMP  AVDD AVSS VR VP DR CKA HDA ENA ENB NB PB empas_ramp
 
 * ---- wire-load estimates between blocks (schematic, until drawn)
@@ -21,8 +21,8 @@ Cw_ena ENA AVSS 30f ; wire-load estimate: runs to every block
 Cw_enb ENB AVSS 30f ; wire-load estimate: runs to every block
 Cw_cka CKA AVSS 10f ; wire-load estimate
 Cw_ckb CKB AVSS 2f ; wire-load estimate (unused output)
-Cw_hda HDA AVSS 10f ; wire-load estimate
-Cw_hdb HDB AVSS 2f ; wire-load estimate (unused output)
+Cw_hda HDA AVSS 10f ; wire-load estimate: to the ramp block
+Cw_hdb HDB AVSS 10f ; wire-load estimate: to the quad (the output hold)
 Cw_nb NB AVSS 30f ; wire-load estimate: bias line to four blocks
 Cw_pb PB AVSS 20f ; wire-load estimate
 Cw_pcas PCAS AVSS 20f ; wire-load estimate

@@ -1,5 +1,5 @@
 * empas_quad: triode quad, followers, difference mirror and output
-.subckt empas_quad AVDD AVSS VG X VR VP DR ISLOPE NB PB PCAS ENA ENB S3
+.subckt empas_quad AVDD AVSS VG X VR VP DR ISLOPE NB PB PCAS ENA ENB S3 HDB
 
 * ---- triode quad, one gate VG
 XM8A X   VG AVSS AVSS sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; servo device, unit 1 of 10: ten units keep VG below the OTA's ceiling at ss_hot full scale
@@ -82,14 +82,26 @@ XNBW NBW NBW AVSS AVSS sg13_hv_nmos w=10u l=4u ng=1 as=3.4p ad=3.4p ps=20.68u pd
 XPO  PO  D   AVDD AVDD sg13_hv_pmos w=55u l=0.45u ng=55 as=10.5p ad=10.5p ps=77u pd=77u   ; M = 13.75: 55 fingers against PD's 4, for unit matching; 1 um wide, half the overlap on D of 2 um fingers
 XPODL AVDD D AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.38u pd=1.38u   ; end dummy finger of the output mirror's array (shared gate D)
 XPODR PO D PO AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.19p ad=0.19p ps=1.38u pd=1.38u   ; end dummy finger at the other end, both sides on PO
-XPOC ISLOPE PCAS PO AVDD sg13_hv_pmos w=16u l=0.5u ng=8 as=3.24p ad=3.04p ps=20u pd=19.04u   ; output cascode, 8 x 2/0.5 um, the only device on ISLOPE: a third of the gate on PO of 25 x 2/1 um, so PO follows the ramp's start sooner; saturated for VSUM from 0 to ~1.7 V at AVDD 3.0 V
+XPOC ISLOPE PG PO AVDD sg13_hv_pmos w=16u l=0.5u ng=8 as=3.24p ad=3.04p ps=20u pd=19.04u   ; output cascode, 8 x 2/0.5 um, the only device on ISLOPE: a third of the gate on PO of 25 x 2/1 um, so PO follows the ramp's start sooner; saturated for VSUM from 0 to ~1.7 V at AVDD 3.0 V; gate PG: PCAS once released, its own source while held
 XNOC PO  NT  NO   AVSS sg13_hv_nmos w=12u l=1u ng=6 as=2.48p ad=2.28p ps=16.28u pd=14.28u   ; removal's cascode, 6 x 2/1 um for up to ~30 uA at full scale; XNO at XN4's Vds (without it the removal ran 18% high)
-XNO  NO  N4  AVSS AVSS sg13_hv_nmos w=32u l=8u ng=16 as=5.96p ad=5.96p ps=41.96u pd=41.96u   ; removal at PO: 16 fingers of I4/4; with XNK's one the removal is 4.25 I4 against XPO's 13.75 x 3 I4/8 = 5.16 I4 at the ramp's start, which leaves the cascode a start current of ~0.91 I4 (~12% of the peak at every I1): the output mirror's mismatch moves the start by ~6% of the peak (1 sigma) at low current, and a start near zero engages the dump and bends the ramp's first half
+XNO  NO  N4  AVSS AVSS sg13_hv_nmos w=30u l=8u ng=15 as=5.96p ad=5.58p ps=41.96u pd=39.28u   ; removal at PO: 15 fingers of I4/4; with XNK's one the removal is 4 I4 against XPO's 13.75 x 3 I4/8 = 5.16 I4 at the ramp's start, which leaves the cascode a start current of ~1.16 I4 (~15% of the peak at every I1): the output mirror's mismatch moves the start by ~6% of the peak (1 sigma) at low current, and a start near zero engages the dump and bends the ramp's first half (with sixteen fingers, 0.91 I4, a draw 2.2 sigma low at ff_cold started at 1.5% of the peak and bent the ramp by 3.3%)
 XNDL NKS N4 NKS AVSS sg13_hv_nmos w=2u l=8u ng=1 as=0.39p ad=0.39p ps=2.78u pd=2.78u   ; end dummy finger of the removal mirror's array (shared gate N4), both sides on NKS
-XNDR AVSS N4 AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1 as=0.39p ad=0.39p ps=2.78u pd=2.78u   ; end dummy finger at the other end
+XNDR NO N4 NO AVSS sg13_hv_nmos w=4u l=8u ng=2 as=0.78p ad=0.39p ps=5.56u pd=2.78u   ; two end dummy fingers at the other end, both sides on NO: the sixteenth finger's place and the end
 XNKC DK  NT  NKS  AVSS sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; dump sink's cascode, one 2/1 um finger at XN4C's density: small, for DK's capacitance
-XNK  NKS N4  AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1 as=0.39p ad=0.39p ps=2.78u pd=2.78u   ; dump sink, one finger: I4/4. With the start current it holds PO down to 0.66 I4 (~9% of the peak) of negative mismatch, and it is small enough that XPK, which takes about half of PO's current while both it and XPOC are saturated, delivers it at the ramp's start: the output starts with the dump released (with four fingers the release came up to 300 ns into the ramp at ff_cold, a kink in the ramp)
+XNK  NKS N4  AVSS AVSS sg13_hv_nmos w=2u l=8u ng=1 as=0.39p ad=0.39p ps=2.78u pd=2.78u   ; dump sink, one finger: I4/4. With the start current it holds PO down to 0.91 I4 (~12% of the peak) of negative mismatch, and it is small enough that XPK, which takes about half of PO's current while both it and XPOC are saturated, delivers it at the ramp's start: the output starts with the dump released (with four fingers the release came up to 300 ns into the ramp at ff_cold, a kink in the ramp)
 XPK  DK  PCAS PO PO sg13_hv_pmos w=4u l=1u ng=2 as=0.96p ad=0.76p ps=6.76u pd=4.76u   ; dump device: body on its source, so its threshold is below XPOC's; while PO's net current is below I4 it takes nearly all of it and holds PO; small, for PO's capacitance
+
+* ---- output hold (HDB low while HOLD holds the ramp, HDL its local inverse): XPOC off and PO's
+* ---- current into its twin XPH to AVSS, at XPOC's gate voltage, so PO stays where it runs; at
+* ---- the release only the two gates move
+XPH  AVSS PH PO AVDD sg13_hv_pmos w=16u l=0.5u ng=8 as=3.04p ad=3.64p ps=19.04u pd=23.64u   ; dump, XPOC's twin (8 x 2/0.5 um, body on AVDD): on PCAS it carries PO's current at XPOC's Vsg, so PO holds its operating voltage (half the fingers put PO 24 to 36 mV higher while held); AVSS at the ends, PO's four inner contacts as XPOC's
+XHG1 PG  HDB PO   AVDD sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; held: XPOC's gate on its own source, off whatever PO does at wake-up; smallest, its junction is on PO
+XHG2 PG  HDL PCAS AVDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; released: XPOC's gate on PCAS; PG brings PCAS the charge of its fall from PO (+49 mV on PCAS at tt, drawn, 20 ns later still +35 mV), which XHGD takes back
+XHGD PCAS HDL PCAS AVDD sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   ; dummy switch on PCAS alone: its channel forms from PCAS as HDL falls, at the edge that joins PG to PCAS, and takes back about PG's charge
+XHD1 PH  HDL AVDD AVDD sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; released: the dump's gate to AVDD, off
+XHD2 PH  HDB PCAS AVDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; held: the dump's gate on PCAS
+XHIP HDL HDB AVDD AVDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; HDL = not HDB, local: HDA bounces ~60 mV at each clock edge through the ramp block's reset gate, and through XHG2 it reached ISLOPE (0.1 uA for 1 ns at the clamp point); HDL lags HDB by the inverter, so XHG1 and XHD2 open before XHG2 and XHD1 close
+XHIN HDL HDB AVSS AVSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; as XHIP
 
 * ---- power-down
 XSW1 D4 ENA AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; I4 mirror off

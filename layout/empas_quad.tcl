@@ -106,14 +106,16 @@ foreach u {A B B A A B B A A B B A A B B A A B B A} {
 }
 row follow n $items {VR VP D3 D4C DR NBW} {S3 - AVSS - S4 - SR}
 
-# removal mirror, gate N4: XN4 (2 contacts), XNO (8) and the dump sink XNK (one finger at the
-# left end), 2/8 um
+# removal mirror, gate N4: XN4 (2 contacts), XNO (8, fifteen fingers) and the dump sink XNK (one
+# finger at the left end), 2/8 um; the last NO contact's right finger and the end finger are the
+# two dummies on NO
 set c {NKS NKS AVSS}
 foreach d {NO NO NO N4 NO NO N4 NO NO NO} { lappend c $d AVSS }
-lappend c AVSS
+lset c end NO
+lappend c NO
 row removal n [list [list sg13_hv_nmos 2 8 23 $c N4]] {N4 NO NKS} {AVSS}
 
-# NMOS cascodes, biases, keep-alive sinks and power-down switches
+# NMOS cascodes, biases, keep-alive sinks and power-down switches; the output hold's inverter (HDL)
 row nmisc n {
     {sg13_hv_nmos 2 120 1 {X AVSS} NB}
     {sg13_hv_nmos 10 4 1 {NBW AVSS} NBW}
@@ -134,7 +136,8 @@ row nmisc n {
     {sg13_hv_nmos 4 1 1 {D4 D4C} VCN}
     {sg13_hv_nmos 4 1 1 {D D3} VCN}
     {sg13_hv_nmos 2 1 6 {PO NO PO NO PO NO PO} NT}
-} {D NT N4 NO NKS DK VCM D3 D4 D4C NBW} {PO AVSS ENB VCN NB - X - DR}
+    {sg13_hv_nmos 1 0.5 1 {HDL AVSS} HDB}
+} {D NT N4 NO NKS DK VCM D3 D4 D4C NBW HDB HDL} {PO AVSS ENB VCN NB - X - DR}
 
 # I4 mirror, gate D4: XP4 (P4C), XP4M (P4D, its fifth finger at the left end), XP4N (P4E), 2/8 um
 set c {P4D P4D AVDD}
@@ -150,9 +153,14 @@ lappend c PO PO
 # D's strap above the array, PO's and PDC's below it, the supply's strap between those two
 row outmirror p [list [list sg13_hv_pmos 1 0.45 61 $c D]] {D} {PO AVDD PDC}
 
-# PMOS cascodes, bias units and power-down switches; the dump device XPK in its own well on PO
+# PMOS cascodes, bias units and power-down switches; the output's hold (the gate switches of XPOC
+# and of its twin XPH, XPH with AVSS at its ends); the dump device XPK in its own well on PO
 set c {}
-for {set i 0} {$i <= 8} {incr i} { lappend c [expr {$i % 2 ? "PO" : "ISLOPE"}] }
+set h {}
+for {set i 0} {$i <= 8} {incr i} {
+    lappend c [expr {$i % 2 ? "PO" : "ISLOPE"}]
+    lappend h [expr {$i % 2 ? "PO" : "AVSS"}]
+}
 row pmisc p [list \
     {sg13_hv_pmos 2 4 1 {VCN AVDD} PB} \
     {sg13_hv_pmos 2 4 1 {NBW AVDD} PB} \
@@ -166,12 +174,20 @@ row pmisc p [list \
     {sg13_hv_pmos 1 0.5 1 {D AVDD} ENA} \
     {sg13_hv_pmos 1 1 5 {D P4D D P4D D P4D} PCAS} \
     {sg13_hv_pmos 2 1 2 {D PDC D} PCAS} \
+    {sg13_hv_pmos 2 0.5 1 {HDL AVDD} HDB} \
+    {sg13_hv_pmos 1 0.5 1 {PH PCAS} HDB} \
+    {sg13_hv_pmos 0.5 0.5 1 {PH AVDD} HDL} \
+    [list sg13_hv_pmos 2 0.5 8 $h PH] \
     {sg13_hv_pmos 0.5 0.5 1 {PO AVDD} ENA} \
-    [list sg13_hv_pmos 2 0.5 8 $c PCAS] \
+    {sg13_hv_pmos 4 0.5 1 {PCAS PCAS} HDL} \
+    {sg13_hv_pmos 1 0.5 1 {PG PCAS} HDL} \
+    {sg13_hv_pmos 0.5 0.5 1 {PG PO} HDB} \
+    [list sg13_hv_pmos 2 0.5 8 $c PG] \
     {sg13_hv_pmos 2 1 2 {PO DK PO} PCAS 6.0} \
-] {D - PDC ISLOPE ENA PCAS PB VCN NBW - D4 - P4C - P4D - P4E - NT DK} {PO AVDD}
+] {D - PDC ISLOPE ENA PCAS PB VCN NBW - D4 - P4C - P4D - P4E - NT DK HDL HDB AVSS} {PO AVDD PG PH}
 # the dump device's well is PO: the last item of pmisc
-set wellnet(pmisc) [list AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD PO]
+set wellnet(pmisc) [list AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD AVDD \
+    AVDD AVDD AVDD AVDD AVDD AVDD PO]
 
 # ---- generate the device cells, then draw the top cell
 foreach r $rows {
@@ -181,10 +197,10 @@ foreach r $rows {
 load empas_quad -silent
 box 0 0 0 0
 
-set PORTS {AVDD AVSS VG X VR VP DR ISLOPE NB PB PCAS ENA ENB S3}
+set PORTS {AVDD AVSS VG X VR VP DR ISLOPE NB PB PCAS ENA ENB S3 HDB}
 # spine order: the output's nets nearest the rows
 set SPINE {ISLOPE AVSS PO AVDD D PCAS PDC NT N4 NO NKS DK D4 P4C P4D P4E D3 D4C S3 VG S4 SR X
-           VR VP DR VCN NBW NB PB ENA ENB}
+           VR VP DR VCN NBW NB PB ENA ENB HDB HDL}
 
 # pass 1: x of every item, the lines' widths
 proc place_x {items} {
