@@ -92,7 +92,7 @@ module seq_tb;
         end else if (hold === 1'b1) begin
           n_held++;
           if (model.i1 <= 0.0) fail("I1 not positive with EN high");
-          if (islope != model.A0 * model.i1) fail("ISLOPE off its reset level while HOLD is high");
+          if (islope != 0.0) fail("ISLOPE not 0 while HOLD is high");
         end else if (t_posedge > t_release + 1.5 && $realtime - t_posedge > model.T_RST + 1.5) begin
           // a whole cycle after the release: the ramp rises from its reset level
           n_ramp++;

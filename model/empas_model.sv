@@ -2,7 +2,8 @@
 //   I1      = max(0, K (VOUT - VIN) - VOFF) / R0            level shift and clamp
 //   I1(t)   follows I1 with the time constant TAU_EN        start-up and servo after EN
 //   ISLOPE  = I1 (A0 + SQ (t - t_edge - T_RST))             ramp from each rising CLK edge
-//   ISLOPE  = A0 I1 during the reset pulse and while HOLD is high; 0 while EN is low
+//   ISLOPE  = A0 I1 during the reset pulse; 0 while HOLD is high (the output held off) and
+//             while EN is low
 // I1 is the current that the servo node X carries (the clamp's copy into M8). The parameters
 // are per corner, from block runs (benches/model.tcl, bench `model`); the defaults are the
 // typical corner's from that bench (extracted core).
@@ -39,9 +40,9 @@ module empas_model #(
     if (i1_final < 0.0) i1_final = 0.0;
     if (en !== 1'b1) i1 = 0.0;
     else             i1 = i1 + (i1_final - i1) * (1.0 - $exp(-T_STEP / TAU_EN));
-    if (en !== 1'b1)
+    if (en !== 1'b1 || hold !== 1'b0)
       islope = 0.0;
-    else if (hold !== 1'b0 || $realtime - t_edge < T_RST)
+    else if ($realtime - t_edge < T_RST)
       islope = A0 * i1;
     else
       islope = i1 * (A0 + SQ * ($realtime - t_edge - T_RST) * 1.0e-9);
