@@ -195,6 +195,21 @@ test plots-5.3 {data_wake: both files, one missing fails} -body {
     empas::plots::data_wake $run
 } -returnCodes error -match glob -result {no file */wake_slope_b.dat}
 
+test plots-5.4 {later_wakes: a second rise of EN, in us after the first; none for one wake} -body {
+    set dir [benchdir [newrun] wake tt]
+    set path [file join $dir wake_slope_a.dat]
+    set T {}; set I {}; set C {}; set E {}
+    for {set j 0} {$j <= 2000} {incr j} {
+        set t [expr {$j * 5e-9}]
+        lappend T $t; lappend I $t; lappend C 0.0
+        lappend E [expr {($t > 1.0e-6 && $t < 4.0e-6) || $t > 4.3e-6 ? 1.2 : 0.0}]
+    }
+    empas::wrdata::write $path {time islope clk en} [list $T $I $C $E]
+    set two [empas::plots::later_wakes $path]
+    wake_file $path 3.3e-6
+    list [llength $two] [near [lindex $two 0] 3.3 0.01] [empas::plots::later_wakes $path]
+} -result {1 1 {}}
+
 set boost " time_us il_a vout_v islope_ua\n 0.0 0.40 3.3 0.0\n 0.5 0.45 3.3 20.0\n 1.0 0.41 3.3 0.0\n"
 
 test plots-6.1 {data_boost: the inductor current in mA against time} -body {

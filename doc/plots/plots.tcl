@@ -193,6 +193,18 @@ proc empas::plots::wake_trace {path} {
     return [lmap t $ts i $is {list [expr {($t - $ten) * 1e6}] [expr {$i * 1e6}]}]
 }
 
+# later_wakes PATH: the later rises of EN in a wake file (a power-down and a second wake), in us
+# after the first rise; empty for one wake.
+proc empas::plots::later_wakes {path} {
+    lassign [empas::post::columns $path en] T en
+    set rises [empas::cycle::rising $T $en [empas::cycle::midpoint $en]]
+    if {![llength $rises]} {
+        error "[file tail $path]: EN never rises"
+    }
+    set ten [lindex $rises 0]
+    return [lmap t [lrange $rises 1 end] {format %.4g [expr {($t - $ten) * 1e6}]}]
+}
+
 # boost_trace PATH: the inductor current of a boost file, as rows {t_us il_ma}.
 proc empas::plots::boost_trace {path} {
     set d [empas::wrdata::read $path]
@@ -235,12 +247,14 @@ proc empas::plots::data_wake {run} {
     set dir [folder $run wake tt]
     set tables {}
     set shown {}
+    set later {}
     foreach {name dv} $wake_files {
         set path [input $dir $name]
         dict set tables wake_$dv.txt [list $path "t_after_en_us islope_ua" [wake_trace $path]]
         lappend shown $dv
+        set later [later_wakes $path]
     }
-    return [dict create tables $tables vars [list shown $shown corner tt]]
+    return [dict create tables $tables vars [list shown $shown corner tt later $later]]
 }
 
 proc empas::plots::data_servo_pm {run} {
