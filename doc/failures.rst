@@ -601,3 +601,59 @@ VREF-derived voltage; its averaging filter must then settle within two or three 
 which a filter small enough for that leaves as ripple on Ir within the cycle. Either must still
 meet the wake row; a slow trim cannot, since any trim larger than 2% after EN + 5 us is a slope
 error the row reads.
+
+Wake-up: the output held by the dump device XPK
+-----------------------------------------------
+The output held off while HOLD is high (signoff/pending: wake_overshoot), first on a deck of the
+wake bench at tt (extracted core, the new devices added to its netlist): XPOC's gate switched from
+PCAS to AVDD while held, and XPK's drain DK switched to AVSS, so that XPK took PO's current.
+
+Seen: ISLOPE was 0 while held, but after the release the 0.5 V core's output stayed at zero for
+~110 ns, and its first ramp was 12.7% of its peak from a line (1.0% without the hold); PCAS jumped
++88 mV (+102 mV in the 2.3 V core) at the release and took ~100 ns to come back. PO sat 86 mV
+lower while held (2.531 V against 2.617 V). Cause: DK, held at AVSS, has to charge back to PO
+through XPK itself, which (body on its source, the lower threshold) keeps all of PO's current until
+DK is up; PO, set by XPK at 1.16 I4 instead of XPOC at 0.91 I4, sat elsewhere; XPOC's gate swung
+the 1.5 V from AVDD to PCAS and brought its charge to PCAS. Fix: a twin of XPOC to AVSS (XPH), its
+gate on PCAS while held, so PO sits where it runs; XPOC's gate held on its own source PO, which
+halves its swing (PCAS +56 / +68 mV at the release); the first ramp 0.8% from a line.
+
+Wake-up: the release's charge on PCAS, drawn
+--------------------------------------------
+Seen: on the first drawing of the hold, with PG's strap beyond the row's twenty tracks (19 fF of
+wiring on PG), PCAS jumped +89 / +114 mV at the release (0.5 / 2.3 V core, tt), +64 / +72 mV
+20 ns later; PO +58 / +125 mV. Cause: PG's charge (its fall from PO to PCAS) grows with its
+wiring; the 6 um switch XHG2, whose channel had offset most of it on the undrawn core, no longer
+did. Fix: PG's and PH's straps below the row, next to PO (6 fF each); XHG2 back to 1 um, and a
+dummy switch XHGD (4/0.5 um, source and drain on PCAS, gate HDL) that takes the charge back on
+the same edge: PCAS within +3 / +6 mV 20 ns after the release, +25 / -36 mV for ~2 ns.
+
+A compensation node first (PCX: held at AVSS, joined to PCAS at the release, with a 1.5/1 um PMOS
+capacitor) was withdrawn: its NMOS switch sits in another row, so PCX ran to the spine and its
+stubs beside HDL's over the track list (18 fF, 7 fF of it to HDL, which swings 3.3 V at the same
+edge); PCAS went to -106 mV, and a node whose charge depends on such wiring is not a design.
+
+Wake-up: HDA's bounce on ISLOPE at the clamp point
+--------------------------------------------------
+Seen: ``sim transfer tt`` on the hold's first drawing: the clamp row's figure ineg_pctfs 0.31% of
+FS (0.0031% before), 0.43% at ff_cold (0.0046%): at each clock edge ISLOPE rang +0.08 / -0.14 uA
+for ~1 ns at the clamp point. Cause: HDA, which also drives the ramp block's reset gate, bounces
+~60 mV at each edge; XHG2 (then 6 um, gate HDA) passed it to PG (-10 mV), and XPOC's gate-drain
+overlap to ISLOPE. Fix: the hold's switches take HDB (quiet) and HDL, its inverse made in the
+quad (XHIP, XHIN); a clamp-point deck of the transfer bench at tt then gave ISLOPE within +0.5 /
+-1.2 nA over the cycle, the level before the hold.
+
+The start current against a new draw of the mismatch samples
+------------------------------------------------------------
+Seen: ``signoff run signoff/empas_quad.toml`` on the drawn output hold: SIGNOFF FAIL,
+core_ramp_linearity_mismatch 3.28% of peak at ff_cold in sample 5 (the other nineteen 1.07 to
+1.30%), where the output started at 1.5% of its peak (ioff_lo_pct; nominal 13.9%). Cause: the new
+rows moved every device, so Magic numbered the extracted devices anew and each sample drew new
+mismatch; this draw, 2.2 sigma low in the output mirror against the removal, starts the ramp with
+XPOC nearly off, where the output lags and then catches up (the limit that the 0.91 I4 start was
+sized against). The hold is not in it: on the schematic, whose draws kept their order, the ten
+samples at ff_cold gave the same figures with and without the hold (ioff_lo_pct within 0.02,
+tlin_lo_pct within 0.005 points), and the same draw with the former wiring of PO gave 3.21%. Fix:
+XNO fifteen fingers instead of sixteen, a start current of 1.16 I4 (~15% of the peak): sample 5
+at 5.7% and 1.68%, the row 1.03 to 1.68% over the twenty samples, SIGNOFF PASS. An extra 0.125 uA
+into PO in that sample's deck (~2% of the peak) had already brought it to 2.3%.

@@ -56,24 +56,29 @@ samples at tt missed; 3 I4/8 is the compromise (doc/failures.rst, the three atte
 Output from 0 V
 ---------------
 
-Only the PMOS cascode XPOC (8 x 2/0.5 um, gate PCAS; a third of the first choice's gate on PO, so
-PO follows the ramp's start sooner) reaches ISLOPE, so ISLOPE holds its value
+Only the PMOS cascode XPOC (8 x 2/0.5 um, its gate PG on PCAS once HOLD has released the output,
+below; a third of the first choice's gate on PO, so PO follows the ramp's start sooner) reaches
+ISLOPE, so ISLOPE holds its value
 from VSUM = 0 V up to 1.75 V at AVDD 3.0 V; no device sinks current from the pin. The removal is
 made at XPOC's source PO, where an NMOS has more than 1.5 V of headroom:
 
 * XPO puts 13.75 (I3 - 5 I4/8) into PO: 5.16 I4 at the ramp's start.
-* XNO (sixteen 2/8 um fingers of the I4/4 unit of XN4) removes 4 I4 through its cascode XNOC
+* XNO (fifteen 2/8 um fingers of the I4/4 unit of XN4) removes 3.75 I4 through its cascode XNOC
   (6 x 2/1 um); the dump path XPK/XNK removes I4/4 more. XN4C and the cascodes put XNO and XNK at
   XN4's Vds: without them XNO's drain sat at PO (~1.7 V against XN4's 0.6 V) and the removal ran
   18% high.
-* The designed remainder, 5.16 - 4.25 = 0.91 I4 (~12% of the peak; I4 and the peak both scale
+* The designed remainder, 5.16 - 4 = 1.16 I4 (~15% of the peak; I4 and the peak both scale
   with I1), is the output cascode's start current: at the ramp's start XPOC carries it, is
   already conducting, and follows the ramp at once. The offset of the two paths (below) adds to
   it. It was 0.41 I4 until the drawn core's mismatch samples at ff_cold showed a spread of ~6% of
   the peak (1 sigma) at the 0.5 V point: samples near a zero start bent the ramp (doc/failures.rst,
-  "The start current against the output mirror's mismatch at low current"). 0.91 I4 is the plan's
-  remedy for this case, a start current above the paths' mismatch; it scales with I1, so the clamp
-  point carries none.
+  "The start current against the output mirror's mismatch at low current"). 0.91 I4 (XNO sixteen
+  fingers) was the plan's remedy for this case, a start current above the paths' mismatch; when
+  the output hold's layout renumbered the extracted devices, and so drew new mismatch samples, one
+  sample at ff_cold started at 1.5% of the peak (2.2 sigma low) and its ramp bent by 3.3%: one
+  finger less, 1.16 I4, puts that draw at 5.7% and 1.7% (doc/failures.rst, "The start current
+  against a new draw of the mismatch samples"). It scales with I1, so the clamp point carries
+  none.
 * XPK holds PO when the net current into PO is negative. It is a PMOS with its gate at PCAS like
   XPOC, but with its body on its own source, so its threshold sits below XPOC's (the output
   cascode's body is on AVDD). XNK (one I4/4 finger) sinks through it: while PO's net current is
@@ -89,9 +94,48 @@ to I1. Its spread is dominated by PD against XPO: ``sim blk_quad tt`` over ten m
 (``--samples 10``) gives the output's offset (the best-fit line's value at the ramp's start,
 ioff_lo_pct, ioff_fs_pct) with a standard deviation of 4.5% of the peak at VOUT - VIN = 0.5 V and
 3.5% at full scale; cold it is wider (the quad bench at ff_cold, ten samples: ioff_lo_pct from
--1.6 to 19.3% with the 0.41 I4 start, 6.5 to 23.2% with 0.91 I4, schematic). With the 0.91 I4
-start a sample starts near zero only beyond about -2 sigma; XPK keeps PO from collapsing even
-then.
+-1.6 to 19.3% with the 0.41 I4 start, 6.5 to 23.2% with 0.91 I4, schematic; 5.7 to 26.8% with
+1.16 I4, extracted, ``signoff run signoff/empas_quad.toml``). With the 1.16 I4 start a sample
+starts near zero only beyond about -2.5 sigma; XPK keeps PO from collapsing even then.
+
+The output held at wake-up
+--------------------------
+
+From EN rising until HOLD releases the ramp (the fourth rising CLK edge after EN, 3 to 4 us), the
+core's paths settle at different speeds: the bias, the clamp's I1, the servo, the replica loop, the
+quad's branches, the removal and the output mirrors. The net current into PO, which XPOC passed
+to ISLOPE, went through 136 to 198% of a settled cycle's largest value 0.5 to 1.8 us after EN
+(wake bench, every corner; doc/notes/wake.rst). The output is now held off while HOLD is high,
+at PO, where the difference is formed, without slowing any path:
+
+* XPH, a twin of XPOC (8 x 2/0.5 um, body on AVDD, drain on AVSS), takes PO's whole current while
+  held, with its gate PH on PCAS. At XPOC's gate voltage and density it carries the current at
+  XPOC's Vsg, so PO sits where it runs in both states: 2.6165 V held against 2.617 V at the same
+  point before the change (VOUT - VIN = 0.5 V, tt). With four fingers PO sat 24 mV (0.5 V) to
+  36 mV (full scale) higher while held, and fell by that at the release.
+* XPOC's gate PG is on PO while held (XHG1), so XPOC is off whatever PO does while the paths
+  settle, and on PCAS once released (XHG2). PG held at AVDD swung 1.5 V at the release, and PCAS
+  jumped ~95 mV; on PO it swings only XPOC's Vsg (~0.85 V).
+* HDB (HOLD's inverse from the core's level shifter) and HDL, its inverse made in the quad by
+  XHIP and XHIN: HDB rising opens XHG1 and XHD2 (PH's switch to PCAS), then HDL falling closes
+  XHG2 and XHD1 (PH to AVDD): nothing joins PO, PG, PH and PCAS at once. HDL and not HDA: HDA
+  also drives the ramp block's reset gate and bounces ~60 mV at each clock edge, which a switch
+  gated by HDA passed to PG and XPOC's overlap to ISLOPE (doc/failures.rst).
+* PG brings PCAS the charge of its fall from PO to PCAS (+49 mV on PCAS at tt on the drawn core,
+  still +35 mV 20 ns later; PCAS biases every other cascode). XHGD, a dummy switch with its source
+  and drain on PCAS and its gate on HDL (4/0.5 um), takes back about that charge on the same edge:
+  PCAS moves by +25 / -36 mV for ~2 ns and is within +3 / +6 mV (0.5 / 2.3 V) 20 ns after the
+  release (tt, extracted, a deck of the wake bench with PCAS probed).
+
+At the release only the two gates move: ISLOPE rises from 0 to the start current with a kick of
++0.7 / -1.1 uA for ~2 ns (0.5 V, tt), below every settled peak, and the first ramp after the
+release starts from the held state (its distance from a line 0.9% of its peak at 0.5 V, tt). In
+power-down, HOLD is high (the sequencer) and PO, PG and PCAS are at AVDD: XPOC and XPH are off.
+
+The figures of the wake bench (two wakes each at both points, five corners) are in
+doc/notes/wake.rst. What the hold adds on the drawn core: PO 39 to 48 fF of wiring (the strap over
+XPH and the switches), D 33 to 36 fF; the ramp linearity did not move past its spread (below,
+"The drawn core").
 
 The glitch after each clock edge and the kink at the sense current's fall
 ------------------------------------------------------------------------
@@ -299,7 +343,7 @@ ramp's start on the first extraction", and the three entries after it):
 * The servo: the triode gates' contact strips and poly heads run their 10 um length and put
   ~155 fF on VG, the OTA's output; Cc grew from ~4 to ~4.6 pF to keep 45 deg at ff_cold.
 * The start current and the dump (a circuit change found on the drawn core, kept on the
-  schematic too): XNK one finger, XNO sixteen (above, "Output from 0 V").
+  schematic too): XNK one finger, XNO sixteen, fifteen since the output hold was drawn (above, "Output from 0 V").
 
 Schematic against extracted, the same tree. The quad bench (``sim blk_quad CORNER``, extracted,
 and ``--schematic``; a bench ramp of 60 mV with a 16 ns reset on VR, I1 from the corner's own

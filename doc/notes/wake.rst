@@ -34,10 +34,18 @@ macro):
 How the bench co-simulates
 --------------------------
 
-``benches/wake.sp`` makes three runs. The first is cases a and b in one transient of 18 us: two
-macro cores, XDUTA at VOUT - VIN = 0.5 V (VIN 1.8 / VOUT 2.3) and XDUTB at 2.3 V (VIN 1.0 /
+``benches/wake.sp`` makes three runs. The first is cases a and b in one transient of 25.25 us:
+two macro cores, XDUTA at VOUT - VIN = 0.5 V (VIN 1.8 / VOUT 2.3) and XDUTB at 2.3 V (VIN 1.0 /
 VOUT 3.3), each with the bench of ``benches/empas_tb.inc`` around it, on the same CLK and EN
-sources (EN at a seeded phase, 3.05 to 3.95 us). Their HOLDs come from two copies of the
+sources, with two wakes. EN rises at a seeded phase (3.05 to 3.95 us) after a power-down
+operating point (the first wake, after a long power-down), falls at 17.25 us, just after the edge
+that ends the last cycle the first wake has always been judged on (17.2 us), and rises again at
+17.55 us: a 300 ns power-down, in which the bias lines are pulled to their off rails but the slow
+nodes (the replica loop's DR, the ramp's capacitors, the bias filters, the clamp) keep most of
+their charge (the second wake). The sequencer resets on EN's fall (HOLD high at once) and releases
+the second wake at the fourth rising edge after 17.55 us, 21.2 us; its three judged cycles end at
+23.2, 24.2 and 25.2 us. Three is the fewest that meas/post_wake.tcl accepts and what the CPU
+allows (below); the first wake keeps its nine, so its figures are read as before. Their HOLDs come from two copies of the
 sequencer in one Icarus module, ``benches/wake_seq.sv``: one input vector [clk en], one output
 vector [hold_a hold_b] (the deck's first net is the vector's top bit). The wrapper copies its
 input vector in an ``always_comb``, which runs once at t = 0 and turns EN's low level into a
@@ -53,51 +61,23 @@ after EN, as the sequencer's; in d (EN high from 0.1 us, before any CLK edge) at
 judge the clamp's start-up (``startup_us``), which HOLD does not reach: c gives the same
 start-up as when its HOLD fell two cycles sooner.
 
-``meas/post_wake.tcl`` prints, besides err_pct and startup_us:
+``meas/post_wake.tcl`` splits each slope file into its wakes: a wake runs from a rise of EN to
+EN's next fall, or to the end of the file, and is judged on its own cycles (the whole cycles that
+end after its EN + 5 us and before its end, at least three) against its own last cycle. A cycle
+cut by the power-down belongs to neither wake. It prints the worst over the wakes and the files
+of err_pct and of:
 
-* ``release_us``: EN rising to HOLD falling through its midpoint (the later of the two files),
-  and ``release_edge``, the rising CLK edge after EN, counted from 1, at or before which HOLD
-  falls. A slope file whose HOLD never moves, is low when EN rises, or never falls after it,
-  fails.
-* ``wake_peak_pct``: the largest ISLOPE from EN rising to the end of the first judged cycle, in %
-  of the settled peak (the ramp end of the last whole cycle), the worse of the two operating
-  points. No row judges it yet.
+* ``release_us``: EN rising to HOLD falling through its midpoint (the latest over the wakes), and
+  ``release_edge``, the rising CLK edge after EN, counted from 1, at or before which HOLD falls. A
+  wake whose HOLD never moves, is low when its EN rises, or never falls after it, fails.
+* ``wake_peak_pct``: the largest ISLOPE from EN rising to the end of the wake's first judged
+  cycle, in % of the settled peak, the largest ISLOPE of the wake's last whole cycle (the row
+  wake_defined in signoff/empas.toml, at most 100).
+* ``wake_peak_end_pct``: the same largest ISLOPE in % of the last cycle's ramp end, read before the
+  reset. A settled cycle's own glitch at the clock edge rises 2 to 20% above its ramp end
+  (signoff/pending: edge_glitch), and the first judged cycle starts with that glitch, so this
+  figure stays above 100 until the glitch is gone; it was the wake_peak_pct of the runs before
+  the output was held (the table below gives both).
 
-Figures
--------
+The log gives each wake's figures (``wake_slope FILE wake K ...``).
 
-``signoff sim signoff/empas.toml wake --corner CORNER --out build/signoff/wake_CORNER``, one
-corner a run, at most two at once, on the tree of 2026-12-22: the extracted core (``empas_quad``
-drawn, the other blocks schematic), the sequencer co-simulated. EN rises at 3.658 us at every
-corner (the seed's phase).
-
-======== ======= ========== ========== ============ ====================== ====================
-corner   err_pct startup_us release_us release_edge wake_peak_pct 0.5 V    wake_peak_pct 2.3 V
-======== ======= ========== ========== ============ ====================== ====================
-tt       0.096   1.836      3.544      4            155.8 (at 5.41 us)     206.4 (at 4.69 us)
-ss_cold  0.146   1.467      3.544      4            199.2 (at 4.21 us)     162.5 (at 4.89 us)
-ff_hot   0.408   1.728      3.544      4            144.6 (at 4.12 us)     163.7 (at 4.45 us)
-ss_hot   1.499   1.232      3.545      4            159.8 (at 5.13 us)     188.8 (at 4.63 us)
-ff_cold  0.074   1.869      3.544      4            162.5 (at 5.21 us)     193.3 (at 4.66 us)
-======== ======= ========== ========== ============ ====================== ====================
-
-err_pct is the worse of the two operating points (2.3 V at ff_hot and ss_hot, 0.5 V at the
-others); startup_us is unchanged from the bench-driven HOLD. With the bench's HOLD falling at the
-second edge after EN, the wake figures were 0.02, 0.05, 0.38, 1.37 and 0.24%. The sequencer
-releases two cycles later, so the first judged cycle (the first that ends after EN + 5 us) is
-now the second ramp cycle after the release, where it was the fourth: err_pct rose at tt,
-ss_cold, ff_hot and ss_hot and fell at ff_cold.
-
-Waveforms (every corner): HOLD falls 2.6 to 2.7 ns after the fourth rising CLK edge after EN
-(7.2 us) at the midpoint, and the ramp starts at that edge in both cores. The wake peak is not
-a ramp: it comes while HOLD still holds the ramp in reset, 0.5 to 1.8 us after EN, as the clamp
-and the servo start (ISLOPE up to 85 uA at 2.3 V, tt, against a settled peak of 42 uA). In the
-0.5 V core the held ISLOPE is still falling when the ramp starts at tt, ss_cold and ff_cold
-(from 6.25 to 7.15 us: 2.2 to 1.1 uA at tt, 9.5 to 5.2 uA at ss_cold, 3.0 to 1.1 uA at
-ff_cold). The first ramp cycle, which starts from that level, is never judged: the release comes
-3 to 4 us after EN, so the first cycle that ends after EN + 5 us is the second after it.
-
-CPU (``/usr/bin/time``, user seconds, one wake run at tt): 182 s with four runs of one core and
-the bench's HOLD; 274 and 285 s (two runs) with the co-simulated pair and c and d. The pair's
-transient has 10217 time points of two cores, where a and b took 6009 and 6097 of one. The other
-corners took 282 to 350 s, two at once.
