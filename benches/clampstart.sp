@@ -44,7 +44,9 @@ VCLK clk_s 0 0
 
 * the hold: 10 mS to each value while held, applied over the first 20 ns (none at the operating
 * point), released linearly from trel to trel + 20 ns; hl records it (1 held, 0 released)
-BHL hl 0 v = useic*min(1, time/20n)*max(0, min(1, (trel + 20n - time)/20n))
+* (a PWL source, so that its corners are the simulator's breakpoints: as a B source of time, a
+* 50 ns step across the release stalled ngspice at ff_cold, doc/failures.rst)
+VHL hl 0 PWL(0 0 20n {useic} {trel} {useic} {trel+20n} 0)
 BHG xdut.xclamp.vgc 0 i = 1e-2*(v(xdut.xclamp.vgc) - vgc0)*v(hl)
 BHS xdut.isu 0 i = 1e-2*(v(xdut.isu) - isu0)*v(hl)
 BHU xdut.xclamp.gu 0 i = 1e-2*(v(xdut.xclamp.gu) - isu0)*v(hl)

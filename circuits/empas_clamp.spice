@@ -32,12 +32,12 @@ XSCN1 CO CO AVSS AVSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 XSCN2 CM2 CO AVSS AVSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; mirror output: CM2 high once XSCI's current exceeds XSCO's
 XSCP CM CM2 AVDD AVDD sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; inverter, CM = not CM2: CM2 rises only to ~CT, short of AVDD, so a long, weak PMOS keeps the current it leaves on small
 XSCQ CM CM2 AVSS AVSS sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; as XSCP
-XMPK KP ISU AVDD AVDD sg13_hv_pmos w=1.6u l=4u ng=1 as=0.352p ad=0.352p ps=3.64u pd=3.64u   ; I1 sense, lower: one of XMPD's five fingers, I1/5
-XMCK KS GU KP KP sg13_hv_pmos w=12u l=1u ng=1 as=2.64p ad=2.64p ps=14.84u pd=14.84u   ; upper: one of XMCD's five fingers
-XSKN KS NB AVSS AVSS sg13_hv_nmos w=1u l=120u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; ~30 nA against I1/5: KS rises to AVDD once I1 passes ~0.15 uA (1.5% of full scale)
+XMPK KP ISU AVDD AVDD sg13_hv_pmos w=4.8u l=4u ng=3 as=1.152p ad=1.152p ps=7.84u pd=7.84u   ; I1 sense, lower: three of XMPD's five fingers, ~0.6 I1 (less the small upper's loss)
+XMCK KS GU KP KP sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; upper: a small switch, not a matched cascode (a threshold needs no precise copy), so KS carries little capacitance; off in power-down (GU at AVDD)
+XSKN KS NB AVSS AVSS sg13_hv_nmos w=1u l=40u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; ~90 nA against ~0.6 I1: KS rises to AVDD once I1 passes ~0.15 uA (1.5% of full scale), and falls from AVDD at ~90 nA once I1 collapses (30 nA against a one-finger copy left KS high for 1.5 us after the overshoot of a short power-down)
 XSU3 SU2 PB AVDD AVDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; the start-up source, one PB unit: 1 uA lifts VGC (~1 pF of the pair's gates) by 1 V in ~1 us
 XSU2 SU1 CM SU2 AVDD sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; series switch: on while V_O is above V_I
-XSU1 VGC KS SU1 AVDD sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; series switch: on while I1 is not yet on
+XSU1 VGC KS SU1 AVDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; series switch: on while I1 is not yet on; small, for KS's capacitance
 XSCD CM2 ENB AVSS AVSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; power-down: CM2 to AVSS, so CM is high and XSU2 off
 XSKD KS ENB AVSS AVSS sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u   ; power-down: KS to AVSS (its copy and sink are off)
 

@@ -8,7 +8,8 @@ reviewer on the whole-range change before it was built (doc/notes/whole_range.rs
 slip in the drawn core's script that the layout fault plants. R30 to R41 are the findings (F1 to
 F12) of one fresh reviewer who read the circuit plan of the window's end loop against the
 specification before it was built (a reading, with small ngspice checks of its own); the loop
-was then built and withdrawn (doc/failures.rst, fourth attempt). This table
+was then built and withdrawn (doc/failures.rst, fourth attempt). R42 and R46 are the fourth
+round's findings on the clamp's start-up. This table
 keeps, for each, what was built, the run that covers it and what that run gave. Figures up to
 the whole-range change are from the schematic (kit devices with junction areas and estimated wire
 loads); since the core empas_quad was drawn, ``sim`` and ``run`` simulate its extraction, and the
@@ -275,10 +276,15 @@ in the README's table).
      - wake-up: while HOLD holds the ramp, ISLOPE reaches about twice the settled peak for 1 to
        2 us
      - major
-     - open (signoff/pending: wake_overshoot); the wake bench now prints the overshoot,
-       wake_peak_pct, with the sequencer co-simulated
-     - wake at every corner
-     - ``run``: wake_peak_pct 145 to 206% of the settled peak (doc/notes/wake.rst); not yet a row
+     - the output held off while HOLD holds the ramp: XPOC's gate on its own source and PO's
+       current into a twin XPH to AVSS, released at HOLD's fall (doc/notes/quad.rst, "Output
+       hold"); the clamp's start-up enable made fast enough that the core has settled by the
+       release (doc/failures.rst)
+     - wake at every corner: the project's row wake_defined (wake_peak_pct, at most 100%), two
+       wakes (a long and a 300 ns power-down) at VOUT - VIN = 0.5 and 2.3 V
+     - ``sim wake`` at the five corners (schematic blocks, extracted core, sequencer
+       co-simulated): wake_peak_pct 99.03, 99.39, 98.43, 97.23, 99.65% (before: 145 to 206%);
+       wake row 0.053 to 1.54%; startup 1.33 to 1.63 us
    * - R23
      - each clock edge: a glitch before the reset and a dip after it, recovered over 100 to 150 ns
      - major
@@ -288,9 +294,14 @@ in the README's table).
    * - R24
      - a stopped clock lets the ramp run on to about 4x full scale
      - major
-     - open (signoff/pending: stopped_clock)
-     - a short tran variant with the clock stopped, once built
-     - open
+     - a missing-edge detector in the ramp block: a timer restarted at every edge and sampled
+       each cycle; ~1.09 periods without an edge steer Ir away from CR until the next edge, and a
+       stop of any length stays tripped (doc/notes/ramp.rst, "A stopped clock")
+     - stopclk at every corner (CLK held low, then held high, 5.5 us each, full scale): the
+       project's rows stop_clock_peak (at most 125% of the settled peak) and stop_clock_restart
+       (the first cycle's slope within 2%)
+     - ``sim stopclk tt`` (schematic blocks, extracted core): 114.9% and 0.24%; every corner in
+       ``run`` (README)
    * - R25 to R28
      - the sampled loop and the end replica of the window's end from VREF (integrator, VP
        loading, VG's load and the clamp's copy, the comparison's load on X and S3)
@@ -303,10 +314,9 @@ in the README's table).
      - minor
      - the sequencer drives HOLD in the wake bench (d_cosim, its own release at the fourth
        rising edge after EN, printed as release_edge); the overshoot's window runs from EN to the
-       end of the first judged cycle
-     - wake at every corner
-     - ``run``: release_edge 4 at every corner; wake row met with the co-simulated sequencer
-       (doc/notes/wake.rst)
+       end of the first judged cycle, for each of the two wakes
+     - wake at every corner (row wake_defined)
+     - ``sim wake`` at the five corners: release_edge 4, release_us 3.65; wake_peak_pct as R22
    * - R30
      - F1: the planned comparator (mirror-loaded first stage) trips 320 to 380 ns after VA's slow crossing of VRE, longer than the pump's DN window, and its spread over corners and IBIAS is +-3 to 5% of the swing
      - blocker
@@ -334,7 +344,7 @@ in the README's table).
      - major
      - Ir bounded at 1/2 and 2 times the preset; a stopped clock presets the loop (freezing it instead leaves no defined DC point); the ramp's bound is signoff/pending stopped_clock
      - a tran variant with the clock stopped
-     - open (stopped_clock)
+     - the ramp's bound is built in the core (R24); the rest open with the loop
    * - R34
      - F5: at I1 = 0 (VOUT below VIN) VRE floats and the pump winds Ir up
      - major
@@ -385,3 +395,28 @@ in the README's table).
      - the DC point of every deck
      - the DC point failed for other reasons (fourth attempt); in the fifth it converged in every
        deck with a 100 GOhm shunt on every node (doc/failures.rst); open with the loop
+   * - R42
+     - the clamp, a self-biased loop, has a DC state with EN high at ss_cold (I1 = 24 pA with
+       VOUT above VIN); the transient never starts
+     - blocker
+     - a start-up that leaves no off equilibrium: 1 uA into the pair's gate VGC while a
+       comparator of V_O and V_I says V_O is above V_I (~14 mV) and a copy of I1 is below
+       ~0.15 uA; off at the clamp point and once I1 is on (doc/notes/front_end.rst, "Start-up
+       from any state")
+     - clampstart at every corner: VGC at 0 or 0.4 V, ISU and GU at AVDD or 0.5 V below it, held
+       to 3 us, then released, at VOUT - VIN = 0.2 and 2.3 V (row clamp_start, at most 50 us);
+       a 300 ns power-down (row clamp_start_short_pd, at most 2 us); wake's start-up cases; the
+       clamp rows (transfer) with the start-up in the core
+     - ``sim clampstart``: start_us 3.5 (tt), 4.24 (ss_cold), 3.51 (ff_cold); short_pd_us 1.63,
+       1.62, 1.54 (before the enable's fix 2.08 at ss_cold); the landed clamp took 9 to 30 us
+       from the same holds at tt
+   * - R46
+     - every ``.ic`` within 2 us cannot be met with the mirror off; a start-up strong enough for
+       it would sit in ISLOPE at the clamp point
+     - major
+     - the ``.ic`` starts held to 50 us, the real entries (long and short power-down, VOUT
+       leaving the clamp) to 2 us; the start-up gated by V_O against V_I and ended at ~1.5% of
+       full scale
+     - clampstart (both rows), wake (startup), transfer (clamp, clamp_mismatch)
+     - as R42; ``sim wake``: startup 1.33 to 1.63 us at the five corners; ``sim transfer
+       ff_cold``: clamp 0.0038% of FS

@@ -435,15 +435,16 @@ N_HOLD). Decision: no power-on reset inside the macro; EN must be low while DVDD
 for any block whose enable is its reset, and the datasheet says so (the wake bench and
 benches/seq_tb.sv start with EN low; the boost bench holds EN low for its first 100 ns).
 
-Wake overshoot while HOLD holds the ramp (open)
------------------------------------------------
+Wake overshoot while HOLD holds the ramp (fixed)
+------------------------------------------------
 Seen: the wake bench with the sequencer co-simulated (doc/notes/wake.rst): from EN to the end of
 the first judged cycle ISLOPE reaches 145 to 206% of the settled peak (wake_peak_pct, extracted
 core, every corner), 0.5 to 1.8 us after EN, while HOLD still holds the ramp. Cause (the plan's
 section 8): after EN the bias, I1, the servo, the replica and the output mirrors settle at
 different speeds, and the output passes what the paths' transient difference gives. The wake row
-(cycles that end after EN + 5 us) is met. Not yet fixed (signoff/pending: wake_overshoot): the
-output is to be held off until the core has settled, not the wake-up slowed.
+(cycles that end after EN + 5 us) is met. Fixed by holding the output off while HOLD holds the
+ramp (doc/notes/quad.rst, "Output hold"; the three failures of the hold below), the wake-up not
+slowed; the project's row wake_defined reads it.
 
 The clamp can rest off with VOUT above VIN (fixed)
 --------------------------------------------------
@@ -485,6 +486,48 @@ Three failures on the way:
 * In a B source, ``{vdd-gu0}`` evaluated to vdd + gu0 after ``alterparam gu0`` (ngspice 45): the
   hold pulled ISU to 3.5 V at AVDD 3.0 V. The deck gives the value as a ``.param`` and the B
   sources use its name.
+* The start-up's enable KS was slow to fall after a short power-down. Seen: with the stopped-clock
+  detector in the ramp block, ``sim clampstart ss_cold`` gave short_pd_us 2.08 us at VOUT - VIN =
+  0.2 V (1.64 us with the ramp block before the detector, a deck of the same run with that block
+  swapped back), and ``sim wake ss_cold`` the start-up row 2.09 us. After EN, I1 overshoots to
+  about five times its final value and then collapses to ~13 nA for ~0.5 us; KS, charged to AVDD
+  by the overshoot, fell at ~0.5 V/us (the 30 nA sink against ~60 fF, most of it the one-finger
+  copy's 12 um cascode and XSU1's gate), so the start-up stayed off and VGC rose on the loop's own
+  current. Tried: the start-up source at two and three PB units (2.10 and 2.11 us: it was never
+  switched on). Fixed: the copy three lower fingers (~0.6 I1) through a 2/1 um switch instead of a
+  matched cascode, the sink 90 nA (1/40 um), XSU1 1/0.5 um: the same threshold of I1 (~0.15 uA),
+  KS about five times faster; 1.62 us on the same deck. A sink of 90 nA against the one-finger copy
+  gave 1.24 us but moves the threshold to ~0.45 uA, where the start-up would act between
+  VOUT - VIN of ~15 and ~100 mV.
+* With that change, ``sim clampstart ff_cold`` stopped at 2.984 us of its fourth start (VGC held
+  at 0.4 V, ISU and GU at AVDD - 0.5 V), 'timestep too small' with XQF named, every node quiet
+  (DR 1.254 V, VP 0.467 V: the npn biased). Cause: the hold was a B source of time, whose release
+  at 3 us is no breakpoint for ngspice; a 50 ns step ran into the 20 ns release and could not be
+  cut back from the accepted point. Fixed: the hold's profile is a PWL source, whose corners are
+  breakpoints; the same start then ran through (a deck of that run, to 3.2 us).
+
+The operating point of the whole macro
+--------------------------------------
+Seen: the clean-clone CI of the merged start-up, output hold and stopped-clock detector: at ss_cold
+the clampstart deck's point at VIN 1.0 / VOUT 3.3 V and the wake deck stopped at the operating
+point ('Transient op failed, timestep too small', npn XQF named, every node NaN), and the servo
+deck at tt and the transfer deck at ff_cold in some runs; each failed attempt cost ~2 minutes of
+CPU. A power-up transient of the same deck (supplies ramped over 10 us) settles without trouble.
+Cause: ngspice's Newton iteration, gmin and source stepping land on NaN from a zero start at
+these points (an r3_cmc resistor of the ramp block warns of a voltage past its vmax first), and a
+failed attempt leaves the transient op that follows with that state, so it cannot start either.
+Which point fails changes with any device added anywhere: the ramp block with and without its
+stopped-clock detector, with and without a ``.nodeset`` on the bias lines, failed at one of the
+two clampstart points and passed at the other, in every combination. Tried: the transient op in
+10 ns steps after the three methods (``optran 1 1 1 10n 10u 0``): the same failure; ``.nodeset``
+of NB, PB, PCAS and ISU near their values: the full-scale point passed and the 0.2 V point failed.
+Fixed: the operating point by the transient op alone, a 10 us power-up from zero in 10 ns steps
+(``optran 0 0 0 10n 10u 0`` in signoff/empas.toml's [spice] init): both points at ss_cold in
+14 and 17 s of CPU. The transient decks settle in their own transient after it (ngspice's
+transient op was already the fallback of the transfer and tran decks); the servo deck's AC
+analysis is the one that reads the point itself: at the 0.2 V point the servo node X sat 67 uV
+from Newton's value after 10 us, and ``sim servo tt`` gave a phase margin of 65.45 degrees
+against 65.46 from Newton's point.
 
 The window's end from VREF, fourth attempt: end replica and duty-lock loop (withdrawn)
 ----------------------------------------------------------------------------------------
@@ -574,7 +617,7 @@ instantiate them.
   finger (40.8 uA, ``sim pk tt``).
 * The clamp's start-up (``sim wake tt``, case c: startup 2.27 us against the 2 us row). The
   clamp's start-up injection XMST (above) held I1 near zero for ~0.6 us after the kick; without
-  it, 1.95 us. It was left out; clamp_offstate stays open.
+  it, 1.95 us. It was left out; clamp_offstate stayed open (fixed since by the start-up below).
 * The start-up again (``sim wake ff_cold``: 3.43 us, and 17% of slope error at 0.5 V). The end
   block's RC filters, 0.5 pF through 200 kOhm on NB and PB as in the ramp block, charged from the
   bias lines at wake-up and slowed PB, PCAS and the level shift: in a deck of the wake deck's
@@ -643,7 +686,7 @@ runs then read 2.36% and 2.29%. The figures move by up to ~0.4 points either way
 
 Wake-up: the output held by the dump device XPK
 -----------------------------------------------
-The output held off while HOLD is high (signoff/pending: wake_overshoot), first on a deck of the
+The output held off while HOLD is high (then signoff/pending: wake_overshoot), first on a deck of the
 wake bench at tt (extracted core, the new devices added to its netlist): XPOC's gate switched from
 PCAS to AVDD while held, and XPK's drain DK switched to AVSS, so that XPK took PO's current.
 

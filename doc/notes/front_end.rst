@@ -90,9 +90,14 @@ switches in series:
   NMOS mirror load, one inverter) is low while V_O - V_I is above n UT ln 1.5 (the V_I device is
   2/3 as wide): ~14 mV at 27 C, 9 to 19 mV over -40 to 125 C, so the clamp point (V_O - V_I =
   -41 mV) is 50 mV or more away and the start-up is off there, whatever the loop's state.
-* XSU1, gate KS: a one-finger copy of the mirror (I1/5) against a 30 nA sink (1/120 of an NB
-  unit) rises to AVDD once I1 passes ~0.15 uA (1.5% of full scale), and the start-up ends: it adds
-  nothing to I1 once the clamp is on.
+* XSU1, gate KS: a copy of the mirror's lower devices (three of XMPD's five fingers, ~0.6 I1)
+  through a small 2/1 um switch on GU, against a 90 nA sink (1/40 of an NB unit), rises to AVDD
+  once I1 passes ~0.15 uA (1.5% of full scale), and the start-up ends: it adds nothing to I1 once
+  the clamp is on. KS must also fall fast once I1 collapses: after a short power-down I1
+  overshoots and then drops near zero for ~0.5 us, and a one-finger copy with a matched 12 um
+  cascode against 30 nA left KS high for ~1.5 us, the start-up off, and the short power-down's
+  start at 2.08 us at ss_cold (doc/failures.rst). The copy needs no precise ratio, only a
+  threshold, so its upper device is a small switch and KS carries little capacitance.
 
 Lifting VGC turns MB on, MB pulls ISU down and the mirror conducts: a loop of positive gain
 until KS cuts the source. The 30 nA sink on ISU stays as it was (the clamp point's figures and the

@@ -11,12 +11,13 @@ transistors (the boost loop, a fine transfer). It reads as its equations:
 * I1 follows that value with the time constant TAU_EN once EN is high, and is 0 while EN is low.
 * ISLOPE = I1·(A0 + SQ·(t − t_edge − T_RST)) from each rising CLK edge, where T_RST is the time
   from the edge to the end of the ramp's reset and A0·I1 the ramp's start (the output's start
-  current and offset); ISLOPE = A0·I1 during the reset and while HOLD is high, 0 while EN is low.
+  current and offset); ISLOPE = A0·I1 during the reset, 0 while HOLD is high (the output held
+  off, as the transistors hold it) and while EN is low.
 
 What it leaves out, each shown by the transistor benches: the slope's curvature against
 VOUT − VIN and the ramp's against time (slope_linearity, ramp_linearity), the glitch and dip
-at each clock edge, the output's overshoot while HOLD holds the ramp after EN, and the mismatch
-of the paths (a gain error). With the clock stopped it ramps on, as the transistors do.
+at each clock edge, and the mismatch of the paths (a gain error). With the clock stopped it
+ramps on, where the transistors hold the ramp ~1.09 periods after the last edge (stopclk).
 
 Parameters from block runs
 --------------------------

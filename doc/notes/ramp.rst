@@ -359,3 +359,54 @@ the macro's decks took 2.7 times the CPU (doc/failures.rst, fifth attempt). What
 (doc/failures.rst): a loop whose first correction is exact (Ir scaled by the first crossing
 time's ratio to its target), or Ir from a switched-capacitor resistor of CR's MIM whose filter
 settles within two or three cycles of EN.
+
+A stopped clock
+---------------
+
+Without an edge the reset never comes, and Ir keeps charging CR: the first cut's ramp ran on to
+155 uA of ISLOPE after 5 us at full scale (tt). A converter's clock stops for a skipped cycle, a
+fault or a hold of its controller, so the ramp has to stay bounded however long the stop, held
+low or held high, and the first cycle after the restart has to be a normal one.
+
+The ramp block carries a missing-edge detector (the devices from ``XRPT`` to ``XSN``):
+
+* A timer VT on ~0.5 pF, charged at ~0.9 V/us by half a PB unit (``XMT``, from its own filtered
+  bias PBT, so the detector's edges stay off PBF and with it Ir), is reset by a pulse TR one gate
+  after each reset pulse P ends (``XQP1``/``XQN1`` make PN = not P, coupled into TR through
+  ``XCTR`` and drained by ``XTRR``). One period after TR, VT is at ~1 V.
+* While P is high, just before TR, ``XSB`` samples VT onto VH (~0.1 pF): VH is the timer's value
+  after a whole period, read every cycle.
+* A capacitive tap VTD = VT/1.09 (``XCTB``, ``XCTA``) is compared with VH by a PMOS pair
+  (``XCA``/``XCB`` with mirror ``XCM1``/``XCM2``, 2 uA tail). VTD passes VH once ~1.09 periods
+  have gone by since the last edge: CO rises, and STOPN = not CO opens ``XST1`` and closes
+  ``XST2``, so Ir goes to AVSS instead of into VR. VR holds where the ramp stood, ~9% past the
+  normal ramp end, until the next edge resets it and CO falls with TR.
+* Because the trip is the ratio of two points on one ramp, the timer's current, its capacitor and
+  the corner cancel; the tap's ratio (~28 fF against ~0.39 pF, with ~6 fF of gates and junctions)
+  sets it.
+* A stop of any length stays tripped: once the timer saturates near AVDD (a stop of ~3 us or
+  more), ``XSS`` senses it (SATX, SATN), ``XPHS`` holds VH at PBT, well below VTD, and the keeper
+  ``XKV`` holds VTD at VT, so the detector also has a DC point. After EN the timer starts at AVDD
+  (``XVTE``), as after a stop.
+* While HOLD holds the ramp, ``XCR2`` keeps CO low: Ir keeps its path into VR and VP while CR is
+  shorted anyway, as in the operating point the benches start from.
+
+Bench ``stopclk`` (benches/stopclk.sp, meas/post_stopclk.tcl): full scale (VIN 1.0 / VOUT 3.3 V),
+the clock held low for 5.5 us and, after three cycles, held high for 5.5 us; it prints the largest
+ISLOPE from each stop to the end of the first cycle after it, in % of the ramp end of the whole
+cycle before the stop (``stop_peak_pct``, the project's row stop_clock_peak, at most 125%), and
+the slope of the first whole cycle after each restart against the settled one
+(``restart_err_pct``, row stop_clock_restart, at most 2%). 20.3 us of the macro, extracted core.
+
+Figures, ``sim stopclk CORNER`` (schematic blocks, extracted core), on the tree with the clamp's
+start-up and the output hold:
+
+======== ============== ===============
+corner   stop_peak_pct  restart_err_pct
+======== ============== ===============
+tt       114.9          0.24
+======== ============== ===============
+
+The figures at the other corners are those of the sign-off run (README). The detector costs ~29
+devices, and ~15% of the CPU of every transient deck of the macro (``sim pk tt`` run directly in
+ngspice: 43.9 s before, 50.4 s with it).
