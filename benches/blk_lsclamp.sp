@@ -82,6 +82,10 @@ Cw_io1 io1 0 5f
 Cw_ii1 ii1 0 5f
 
 .control
+* ngspice's own operating point (Newton, gmin and source stepping, then the transient op):
+* its DC sweep starts from Newton's point; the transient op of
+* signoff/empas.toml's init serves the transient decks of the whole macro
+optran 1 1 1 100n 10u 0
 set num_threads=1
 * ---- grid bookkeeping: 3 VIN x 6 VOUT = 18 points, kept in the constants plot
 let g_dv   = vector(18)

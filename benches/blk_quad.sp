@@ -82,11 +82,16 @@ BVXR xr 0 v = v(x)
 XM8R xr vgr 0 0 sg13_hv_nmos w=1u l=10u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .control
+* ngspice's own operating point (Newton, gmin and source stepping, then the transient op), set
+* again after each reset, which brings back the init's: the deck's op reads the DC point itself;
+* the transient op of signoff/empas.toml's init serves the transient decks of the whole macro
+optran 1 1 1 100n 10u 0
 set num_threads=1
 * ---- 0.5 V: operating point with the ramp at its end (VR = VP + SW at t = 0)
 alterparam vinv = 1.8
 alterparam voutv = 2.3
 reset
+optran 1 1 1 100n 10u 0
 save i(vam) i(vax) v(x) v(vg) v(xquad.sr) v(s3) v(xquad.s4) v(xquad.po) @n.xm8r.nsg13_hv_nmos[vgt]
 op
 let i1lo = 1e6*i(vax)
@@ -128,6 +133,7 @@ echo "ioff_lo_pct = $&ioff"
 alterparam vinv = 1.0
 alterparam voutv = 3.3
 reset
+optran 1 1 1 100n 10u 0
 save i(vam) i(vax) v(x) v(vg) v(xquad.sr) v(s3) v(xquad.s4) v(xquad.po) @n.xm8r.nsg13_hv_nmos[vgt]
 op
 let i1fs = 1e6*i(vax)
@@ -176,6 +182,7 @@ repeat 60
     set ixn = $&t1
     alterparam ix = $ixn
     reset
+    optran 1 1 1 100n 10u 0
     op
     let dd = abs(v(x) - $vx_lo)
     if dd > 0.0002
@@ -193,6 +200,7 @@ repeat 10
     set ixn = $&t1
     alterparam ix = $ixn
     reset
+    optran 1 1 1 100n 10u 0
     op
     let dd = abs(v(x) - $vx_lo)
     if dd > 0.0002

@@ -62,6 +62,10 @@ XLR  0 vr 0 0 sg13_hv_nmos w=5u l=10u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XLP  0 vp 0 0 sg13_hv_nmos w=5u l=10u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 .control
+* ngspice's own operating point (Newton, gmin and source stepping, then the transient op):
+* as the other block benches; the transient op of signoff/empas.toml's
+* init serves the transient decks of the whole macro
+optran 1 1 1 100n 10u 0
 set num_threads=1
 save v(vr) v(vp) v(clk) v(cka) v(xr.rst) v(xr.vc) v(avdd) v(dvdd) i(vav) i(vavl) i(vdv)
 tran 1n 12.3u

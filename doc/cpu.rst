@@ -76,6 +76,31 @@ The macro's benches simulate the extracted core: 275 devices where the schematic
 (Magic extracts every finger of a shared-diffusion array as its own device) and ~300 capacitors,
 which took the spec group from 744 s (schematic) to 1292 s.
 
+The tree with the clamp's start-up, the output hold and the stopped-clock detector, the operating
+point by the transient op alone (``bash .ci/run`` on a clean clone, 2026-12-23, shared/ beside it,
+an empty HOME, 8 cores, ``nproc`` = 8): ``make test`` 48.1 min of wall time, 299.6 min of user
+CPU; spec group 2073 s, faults 478 s. That run's model bench stopped (its DC sweeps on the
+transient op, doc/failures.rst), so its five model runs (~150 s of CPU each) are missing from
+those figures. The 1730 s before grew from the new decks (clampstart 214 to 252 s a corner,
+stopclk 70 to 80 s), the wake bench's second wake and the detector's devices (wake 549 to 653 s a
+corner, tran 483 to 563 s, transfer 443 to 538 s a run over fifteen runs), the operating points
+(the transient op takes ~13 s of CPU, against ~5 s for Newton where it converges; clampstart has
+ten), and the sign-off run before this one lost ~2 minutes of CPU at each failed Newton attempt.
+The wake bench's co-simulated run costs ~10.5 s of CPU per simulated microsecond of each of its
+two cores (530 s of its 644 s at tt), against ~4 to 6 s for one core alone: the two cores share
+one matrix and one time step.
+
+It is above the 30 minutes aimed for. Two cheaper settings were tried on the transient decks and
+not kept: ``reltol=1e-3`` (43% less CPU in a 14 us deck of the transfer bench, slopes within
+0.015% and ramp linearity within 0.03 points of 1e-4) stopped ``sim transfer ff_cold`` at
+14.2 us, 'timestep too small' in XQF; ``trtol=20`` (17% less, figures within 0.007%) stopped
+``sim transfer``, ``sim tran`` and ``sim stopclk`` at ff_cold, each ~15 ns after a clock edge, as
+the plan's note on the VBIC npn at -40 C says it would (doc/notes/ramp.rst, "The npn at -40 C").
+The transient op's step (10, 20, 50 or 100 ns over 10 us) changes its ~13 s little, and 5 us
+leaves the servo node 86 mV from its point at the 0.2 V point. What is left: each transfer
+point's settling, the wake bench's two-core run, and the transient decks' edges (about 290 of the
+~390 time points of a cycle fall within 40 ns of the two clock edges, ``sim transfer ss_cold``).
+
 The main job
 ------------
 

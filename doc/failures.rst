@@ -496,7 +496,9 @@ Three failures on the way:
   current. Tried: the start-up source at two and three PB units (2.10 and 2.11 us: it was never
   switched on). Fixed: the copy three lower fingers (~0.6 I1) through a 2/1 um switch instead of a
   matched cascode, the sink 90 nA (1/40 um), XSU1 1/0.5 um: the same threshold of I1 (~0.15 uA),
-  KS about five times faster; 1.62 us on the same deck. A sink of 90 nA against the one-finger copy
+  KS about five times faster; 1.62 us on the same deck, and ``sim wake ss_cold`` start-up 1.63 us,
+  wake_peak_pct 99.39% (117.9% with the slow enable: the glitch at the release's clock edge 18%
+  above a settled cycle's). A sink of 90 nA against the one-finger copy
   gave 1.24 us but moves the threshold to ~0.45 uA, where the start-up would act between
   VOUT - VIN of ~15 and ~100 mV.
 * With that change, ``sim clampstart ff_cold`` stopped at 2.984 us of its fourth start (VGC held
@@ -527,7 +529,26 @@ Fixed: the operating point by the transient op alone, a 10 us power-up from zero
 transient op was already the fallback of the transfer and tran decks); the servo deck's AC
 analysis is the one that reads the point itself: at the 0.2 V point the servo node X sat 67 uV
 from Newton's value after 10 us, and ``sim servo tt`` gave a phase margin of 65.45 degrees
-against 65.46 from Newton's point.
+against 65.46 from Newton's point. The decks whose analysis is a DC sweep or reads the DC point
+itself (model_fe, blk_lsclamp, blk_quad, and blk_ramp with them) set ngspice's own sequence
+again in their control section (``optran 1 1 1 100n 10u 0``; after each ``reset``, which brings
+back the init's): their circuits are blocks, where Newton converges.
+
+Two consequences, met on the way:
+
+* The model bench stopped in the first clean-clone CI with the init: model_fe's DC sweeps went to
+  the transient op, which failed ('timestep too small' at node ibs), and no model figure was
+  printed. Fixed by the deck's own ``optran`` line above.
+* The servo deck cannot use Newton either: with ngspice's own sequence (set after each
+  ``reset``), Newton failed at tt, ss_cold and ff_cold at some of its five points (``sim servo``,
+  2 minutes of CPU each before the fallback), with a ``.nodeset`` of the bias lines too. It keeps
+  the transient op, whose figures equal Newton's where both converge (above). The planted fault
+  ``ota_rz_short`` (the OTA's nulling resistor at a tenth of its length) makes the loop unstable
+  at ss_cold and ff_cold; the transient op then ends on the loop's swing, not on its (unstable)
+  DC point, and at ss_cold the AC analysis there finds |T| = 0.002 at 1 Hz: the row gives no
+  value at that corner, and the sign-off's fault check counts that as not caught
+  (signoff/pending: empas:faults:ota_rz_short). With the fault the row reads 47.0 degrees at tt,
+  15.8 at ss_hot, 23.7 at ff_hot and 25.6 at ff_cold (``sim servo`` on a patched copy).
 
 The window's end from VREF, fourth attempt: end replica and duty-lock loop (withdrawn)
 ----------------------------------------------------------------------------------------

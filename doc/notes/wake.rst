@@ -81,3 +81,26 @@ of err_pct and of:
 
 The log gives each wake's figures (``wake_slope FILE wake K ...``).
 
+
+Figures
+-------
+
+``sim wake CORNER`` (``signoff sim signoff/empas.toml wake --corner CORNER``; schematic blocks,
+extracted core, sequencer co-simulated), on the tree with the output hold, the clamp's start-up
+with its fast enable and the stopped-clock detector; worst over the wakes and cores:
+
+======== ======= ========== ========== ============= =================
+corner   err_pct startup_us release_us wake_peak_pct wake_peak_end_pct
+======== ======= ========== ========== ============= =================
+tt       0.053   1.58       3.65       99.03         108.75
+ss_cold  0.015   1.63       3.65       99.39         112.22
+ff_hot   0.412   1.33       3.65       98.43         104.00
+ss_hot   1.544   1.59       3.65       97.23         100.31
+ff_cold  0.152   1.54       3.65       99.65         118.69
+======== ======= ========== ========== ============= =================
+
+Before the output was held, wake_peak_pct (then against the ramp end) was 145 to 206%. With the
+hold but the clamp's slow start-up enable (doc/failures.rst), ``sim wake ss_cold`` gave 117.9%
+(first wake, 0.5 V core): the glitch at the release's clock edge was 18% above a settled cycle's,
+and the start-up row 2.09 us; the fast enable alone brought the same deck to 99.39% and 1.63 us.
+Each corner's run takes 610 to 710 s of CPU.
