@@ -90,6 +90,13 @@ The wake bench's co-simulated run costs ~10.5 s of CPU per simulated microsecond
 two cores (530 s of its 644 s at tt), against ~4 to 6 s for one core alone: the two cores share
 one matrix and one time step.
 
+The next commit (the model bench's front end on Newton again, the servo fault pending; the same
+decks otherwise), ``bash .ci/run`` on a clean clone (2026-12-24, shared/ beside it, an empty
+HOME, 8 cores, ``nproc`` = 8): ``make test`` 2498 s of wall time (41.6 min), 285.2 min of user
+CPU, ``ci: 261 passed, 0 failed``; spec group 1904 s, faults 407 s, the drawn core's
+configuration ~3 min; SIGNOFF OPEN (ramp linearity at ff_cold; the servo fault at ss_cold) and
+SIGNOFF PASS. Every row's figure equals the run before's where both have it.
+
 It is above the 30 minutes aimed for. Two cheaper settings were tried on the transient decks and
 not kept: ``reltol=1e-3`` (43% less CPU in a 14 us deck of the transfer bench, slopes within
 0.015% and ramp linearity within 0.03 points of 1e-4) stopped ``sim transfer ff_cold`` at

@@ -282,9 +282,9 @@ in the README's table).
        release (doc/failures.rst)
      - wake at every corner: the project's row wake_defined (wake_peak_pct, at most 100%), two
        wakes (a long and a 300 ns power-down) at VOUT - VIN = 0.5 and 2.3 V
-     - ``sim wake`` at the five corners (schematic blocks, extracted core, sequencer
-       co-simulated): wake_peak_pct 99.03, 99.39, 98.43, 97.23, 99.65% (before: 145 to 206%);
-       wake row 0.053 to 1.54%; startup 1.33 to 1.63 us
+     - ``run`` (clean-clone CI of 2026-12-24; schematic blocks, extracted core, sequencer
+       co-simulated): wake_peak_pct 99.0, 99.4, 98.4, 97.2, 99.7% (before: 145 to 206%); wake row
+       0.015 to 1.54%; startup 1.33 to 1.63 us
    * - R23
      - each clock edge: a glitch before the reset and a dip after it, recovered over 100 to 150 ns
      - major
@@ -300,8 +300,8 @@ in the README's table).
      - stopclk at every corner (CLK held low, then held high, 5.5 us each, full scale): the
        project's rows stop_clock_peak (at most 125% of the settled peak) and stop_clock_restart
        (the first cycle's slope within 2%)
-     - ``sim stopclk tt`` (schematic blocks, extracted core): 114.9% and 0.24%; every corner in
-       ``run`` (README)
+     - ``run`` (clean-clone CI of 2026-12-24): stop_peak_pct 111.8 to 116.5%, restart_err_pct
+       0.14 to 0.31% at the five corners (before: the ramp ran on to 155 uA, ~370%)
    * - R25 to R28
      - the sampled loop and the end replica of the window's end from VREF (integrator, VP
        loading, VG's load and the clamp's copy, the comparison's load on X and S3)
@@ -316,7 +316,7 @@ in the README's table).
        rising edge after EN, printed as release_edge); the overshoot's window runs from EN to the
        end of the first judged cycle, for each of the two wakes
      - wake at every corner (row wake_defined)
-     - ``sim wake`` at the five corners: release_edge 4, release_us 3.65; wake_peak_pct as R22
+     - ``run``: release_edge 4, release_us 3.65 at the five corners; wake_peak_pct as R22
    * - R30
      - F1: the planned comparator (mirror-loaded first stage) trips 320 to 380 ns after VA's slow crossing of VRE, longer than the pump's DN window, and its spread over corners and IBIAS is +-3 to 5% of the swing
      - blocker
@@ -407,9 +407,9 @@ in the README's table).
        to 3 us, then released, at VOUT - VIN = 0.2 and 2.3 V (row clamp_start, at most 50 us);
        a 300 ns power-down (row clamp_start_short_pd, at most 2 us); wake's start-up cases; the
        clamp rows (transfer) with the start-up in the core
-     - ``sim clampstart``: start_us 3.5 (tt), 4.24 (ss_cold), 3.51 (ff_cold); short_pd_us 1.63,
-       1.62, 1.54 (before the enable's fix 2.08 at ss_cold); the landed clamp took 9 to 30 us
-       from the same holds at tt
+     - ``run`` (clean-clone CI of 2026-12-24): start_us 3.30 to 4.25 us, short_pd_us 1.07 to
+       1.62 us at the five corners (before the enable's fix, ``sim clampstart ss_cold``: 2.08);
+       the landed clamp took 9 to 30 us from the same holds at tt
    * - R46
      - every ``.ic`` within 2 us cannot be met with the mirror off; a start-up strong enough for
        it would sit in ISLOPE at the clamp point
@@ -418,5 +418,5 @@ in the README's table).
        leaving the clamp) to 2 us; the start-up gated by V_O against V_I and ended at ~1.5% of
        full scale
      - clampstart (both rows), wake (startup), transfer (clamp, clamp_mismatch)
-     - as R42; ``sim wake``: startup 1.33 to 1.63 us at the five corners; ``sim transfer
-       ff_cold``: clamp 0.0038% of FS
+     - as R42; ``run``: startup 1.33 to 1.63 us, clamp 0.0027 to 0.0042% of FS at the five
+       corners, clamp_mismatch 0.0023 to 0.0029%

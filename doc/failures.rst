@@ -408,8 +408,12 @@ on the schematic 2.36 (tt) and 2.25 (ff_cold), so its start is faster but the dr
 again, and its standing current at PO (6.875 I4) doubles the offset at full scale (the quad bench
 at ff_cold: ioff_fs_pct 12.1).
 
-Not yet fixed: the row stays open at ff_cold (3.28%) and in one sample at tt (3.09%). Left to
-try: a faster recovery after the reset at the same standing current (a regulated cascode at PO,
+Not yet fixed: the row stays open at ff_cold (3.28%) and in one sample at tt (3.09%). Since the
+slope and the ramp linearity are read with the line fit weighted by time (below, "Ramp linearity
+and slopes read with a fit weighted by the simulator's samples"), and with the clamp's start-up,
+the output hold and the stopped-clock detector in the macro, the clean-clone CI of 2026-12-23
+gives 3.18% at ff_cold and 2.36 to 2.56% over the ten samples at tt: the mismatch row is met,
+the ff_cold row is not. Left to try: a faster recovery after the reset at the same standing current (a regulated cascode at PO,
 or the balanced drive among the plan's window directions), or a shorter triode array, whose
 channel of straps sets most of S3's and S4's capacitance.
 

@@ -366,7 +366,8 @@ VG's ceiling is an operating point, which a capacitance-only extraction does not
 start and PO's lowest voltage barely move either. The ramp linearity does: the quad bench's figure
 at the 0.5 V point grows by up to ~1 point at the hot corners (where the schematic's is lowest), and
 the macro's by 0.3 to 0.5, enough to miss at ff_cold (3.28%) and in one of ten samples at tt
-(3.09%); the core's own row, on the quad bench's ramp, holds with margin (signoff/empas_quad.toml:
+(3.09%; with the line fit weighted by time and the present macro, 3.18% at ff_cold and 2.36 to
+2.56% over the samples, doc/failures.rst); the core's own row, on the quad bench's ramp, holds with margin (signoff/empas_quad.toml:
 1.07 to 1.28% at the five corners, 1.06 to 1.39% over the samples). The macro's transfer bench
 has the ramp block's own reset (VP's kick and recovery), which the quad bench's ideal ramp does
 not (below, "Quad bench"); doc/failures.rst, "Ramp linearity of the macro on the extracted core",

@@ -379,8 +379,10 @@ The ramp block carries a missing-edge detector (the devices from ``XRPT`` to ``X
 * A capacitive tap VTD = VT/1.09 (``XCTB``, ``XCTA``) is compared with VH by a PMOS pair
   (``XCA``/``XCB`` with mirror ``XCM1``/``XCM2``, 2 uA tail). VTD passes VH once ~1.09 periods
   have gone by since the last edge: CO rises, and STOPN = not CO opens ``XST1`` and closes
-  ``XST2``, so Ir goes to AVSS instead of into VR. VR holds where the ramp stood, ~9% past the
-  normal ramp end, until the next edge resets it and CO falls with TR.
+  ``XST2``, so Ir goes to AVSS instead of into VR. VR holds where the ramp stood, past the
+  normal ramp end, until the next edge resets it and CO falls with TR. At tt (the clean-clone
+  CI's stopclk run) ISLOPE sat at 46 to 49 uA while stopped, 108 to 115% of the 42.7 uA ramp end
+  before the stop.
 * Because the trip is the ratio of two points on one ramp, the timer's current, its capacitor and
   the corner cancel; the tap's ratio (~28 fF against ~0.39 pF, with ~6 fF of gates and junctions)
   sets it.
@@ -398,15 +400,19 @@ cycle before the stop (``stop_peak_pct``, the project's row stop_clock_peak, at 
 the slope of the first whole cycle after each restart against the settled one
 (``restart_err_pct``, row stop_clock_restart, at most 2%). 20.3 us of the macro, extracted core.
 
-Figures, ``sim stopclk CORNER`` (schematic blocks, extracted core), on the tree with the clamp's
-start-up and the output hold:
+Figures of the clean-clone CI of 2026-12-24 (``signoff run``, schematic blocks, extracted core),
+on the tree with the clamp's start-up and the output hold:
 
 ======== ============== ===============
 corner   stop_peak_pct  restart_err_pct
 ======== ============== ===============
 tt       114.9          0.24
+ss_cold  116.5          0.21
+ff_hot   111.8          0.14
+ss_hot   116.0          0.25
+ff_cold  115.6          0.31
 ======== ============== ===============
 
-The figures at the other corners are those of the sign-off run (README). The detector costs ~29
+Each corner's run takes 70 to 80 s of CPU. The detector costs ~29
 devices, and ~15% of the CPU of every transient deck of the macro (``sim pk tt`` run directly in
 ngspice: 43.9 s before, 50.4 s with it).

@@ -103,4 +103,13 @@ Before the output was held, wake_peak_pct (then against the ramp end) was 145 to
 hold but the clamp's slow start-up enable (doc/failures.rst), ``sim wake ss_cold`` gave 117.9%
 (first wake, 0.5 V core): the glitch at the release's clock edge was 18% above a settled cycle's,
 and the start-up row 2.09 us; the fast enable alone brought the same deck to 99.39% and 1.63 us.
-Each corner's run takes 610 to 710 s of CPU.
+Each corner's run takes 610 to 710 s of CPU. The clean-clone CI of 2026-12-24 (``signoff run``) gave
+the same figures at every corner.
+
+Between the figures, the same run's waveforms at tt (the clean-clone CI of 2026-12-24, wake bench,
+``wake_slope_a.dat`` and ``wake_slope_b.dat``): at each rise of EN, with the output held, ISLOPE
+pulses to 2.9 uA for ~3 ns in both cores (the power-down switches' charge as they open), below
+either core's settled peak; at EN's fall in the middle of a cycle (17.25 us) the running output
+is cut within ~15 ns, with a pulse to 7.5 uA (0.5 V core, peak 9.2 uA) and 17.2 uA (2.3 V core,
+peak 40 uA) and a dip to -1.3 uA on the way. No row reads these; a converter that blanks its
+comparator for the leading edge (datasheet) and ignores ISLOPE while EN is low does not see them.

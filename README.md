@@ -51,8 +51,8 @@ cascodes; the spine of M4 lines at the right; 265.8 x 114.2 um):
 
 ## Results
 
-The sign-off run of `signoff run signoff/empas.toml` (kind models) of 2026-12-23 (`bash .ci/run`
-on a clean clone of the committed tree, `make test`): every transfer, tran, servo, wake and supply figure below simulates the **extracted** core
+The sign-off run of `signoff run signoff/empas.toml` (kind models) of 2026-12-24 (`bash .ci/run`
+on a clean clone of the committed tree, `make test`): every transfer, tran, servo, wake, supply, clampstart and stopclk figure below simulates the **extracted** core
 (`empas_quad` from its layout, capacitance only) with the other blocks from their schematics, at
 the five corners of the locked limits: tt (27 C, 3.3 V), ss_cold (−40 C, 3.0 V), ff_hot (125 C,
 3.6 V), ss_hot (125 C, 3.0 V, R0 low, MIM high) and ff_cold (−40 C, 3.6 V, R0 high, MIM low). The
@@ -61,18 +61,18 @@ in `signoff/pending` with their reasons.
 
 | row (figure) | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | 10 mismatch samples at tt | status |
 |---|---|---|---|---|---|---|---|---|
-| slope_linearity (transfer.lin_pctfs) | ≤ 5% of FS | 0.56 | 0.49 | 1.03 | 1.58 | 0.54 | 0.47 to 0.68 | met (extracted) |
-| slope_linearity_stretch | ≤ 2.5% of FS | 0.56 | 0.49 | 1.03 | 1.58 | 0.54 | | met (stretch, extracted) |
-| ramp_linearity (transfer.tlin_pct) | ≤ 3% of peak | 2.85 | 2.24 | 2.23 | 1.91 | 3.26 | 2.71 to 3.09 | missed at ff_cold and in one sample at tt; pending (extracted) |
-| clamp (transfer.ineg_pctfs) | < 1% of FS | 0.0031 | 0.0050 | 0.0032 | 0.0037 | 0.0046 | 0.0029 to 0.0032 | met (extracted) |
-| wake (wake.err_pct), sequencer co-simulated | ≤ 2% | 0.095 | 0.153 | 0.383 | 1.50 | 0.079 | | met (extracted core, sequencer in Icarus) |
-| startup (wake.startup_us) | ≤ 2 us | 1.84 | 1.47 | 1.73 | 1.23 | 1.87 | | met (extracted core) |
-| pd_current (supply.ipd_ua) | ≤ 0.5 uA | | | 0.034 | | | | met (extracted core) |
-| supply_current (supply.iavdd_ua) | ≤ 280 uA | 222.4 | | | | | | met (extracted core) |
-| function_typical (tran.ipk_fs_ua) | 36 to 44 uA | 41.8 | | | | | | met (extracted core) |
-| function (tran.ipk_fs_ua) | 28 to 52 uA | 41.8 | 36.6 | 46.1 | 37.9 | 45.5 | | met (extracted core) |
-| servo_stability (servo.pm_deg) | ≥ 45 deg | 65.4 | 58.5 | 66.4 | 71.4 | 49.1 | | met (extracted core) |
-| model_agreement (model.slope_err_pct) | ≤ 4% | 0.47 | 0.25 | 1.66 | 1.23 | 0.54 | | met (model against extracted core) |
+| slope_linearity (transfer.lin_pctfs) | ≤ 5% of FS | 0.58 | 0.50 | 1.06 | 1.54 | 0.52 | 0.54 to 0.73 | met (extracted) |
+| slope_linearity_stretch | ≤ 2.5% of FS | 0.58 | 0.50 | 1.06 | 1.54 | 0.52 | | met (stretch, extracted) |
+| ramp_linearity (transfer.tlin_pct) | ≤ 3% of peak | 2.40 | 2.35 | 2.57 | 2.64 | 3.18 | 2.36 to 2.56 | missed at ff_cold; pending (extracted) |
+| clamp (transfer.ineg_pctfs) | < 1% of FS | 0.0027 | 0.0042 | 0.0027 | 0.0031 | 0.0038 | 0.0023 to 0.0029 | met (extracted) |
+| wake (wake.err_pct), sequencer co-simulated | ≤ 2% | 0.053 | 0.015 | 0.412 | 1.54 | 0.152 | | met (extracted core, sequencer in Icarus) |
+| startup (wake.startup_us) | ≤ 2 us | 1.58 | 1.63 | 1.33 | 1.59 | 1.54 | | met (extracted core) |
+| pd_current (supply.ipd_ua) | ≤ 0.5 uA | | | 0.037 | | | | met (extracted core) |
+| supply_current (supply.iavdd_ua) | ≤ 280 uA | 228.9 | | | | | | met (extracted core) |
+| function_typical (tran.ipk_fs_ua) | 36 to 44 uA | 42.9 | | | | | | met (extracted core) |
+| function (tran.ipk_fs_ua) | 28 to 52 uA | 42.9 | 37.6 | 47.3 | 39.1 | 46.5 | | met (extracted core) |
+| servo_stability (servo.pm_deg) | ≥ 45 deg | 65.5 | 58.5 | 66.5 | 71.4 | 49.0 | | met (extracted core) |
+| model_agreement (model.slope_err_pct) | ≤ 4% | 0.60 | 0.27 | 1.76 | 1.45 | 0.59 | | met (model against extracted core) |
 | boost_compensated (model.p2_comp_pct) | ≤ 1% of mean IL | 0.0012 | 0.0012 | 0.0013 | 0.0012 | 0.0013 | | met (model, each corner's parameters) |
 | boost_uncompensated (model.p2_nocomp_pct) | ≥ 10% of mean IL | 62.6 | 62.6 | 62.6 | 62.6 | 62.6 | | met (model) |
 | sequencer_bench (seq.failures) | 0 | 0 | | | | | | met (logic, Icarus) |
@@ -80,11 +80,19 @@ in `signoff/pending` with their reasons.
 | sequencer_routed (flow.violations) | 0 | 0 | | | | | | met (stock OpenROAD flow) |
 | sequencer_slack (flow.slack_ns) | ≥ 0 ns | 0.081 | | | | | | met (slow and fast corners, 5% derate) |
 
+The project's own rows (`signoff/empas.toml`, not the lock), same run:
+
+| row (figure) | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | status |
+|---|---|---|---|---|---|---|---|
+| clamp_start (clampstart.start_us): the clamp loop's nodes held off, then released | ≤ 50 us | 3.67 | 4.25 | 3.30 | 3.77 | 3.51 | met (schematic blocks, extracted core) |
+| clamp_start_short_pd (clampstart.short_pd_us): EN low for 300 ns | ≤ 2 us | 1.57 | 1.62 | 1.07 | 1.54 | 1.54 | met |
+| wake_defined (wake.wake_peak_pct): largest ISLOPE from EN to the first judged cycle | ≤ 100% of the settled peak | 99.0 | 99.4 | 98.4 | 97.2 | 99.7 | met (sequencer co-simulated) |
+| stop_clock_peak (stopclk.stop_peak_pct): CLK held low, then high, 5.5 us each | ≤ 125% of the settled peak | 114.9 | 116.5 | 111.8 | 116.0 | 115.6 | met (extracted core) |
+| stop_clock_restart (stopclk.restart_err_pct): the first cycle's slope after the restart | ≤ 2% | 0.24 | 0.21 | 0.14 | 0.25 | 0.31 | met (extracted core) |
+
 Figures printed with no row yet (same run): the wake bench's release of HOLD at the fourth
-rising clock edge after EN at every corner (release_edge 4), and ISLOPE's overshoot while HOLD
-holds the ramp, 164 to 206% of the settled peak (wake_peak_pct; `signoff/pending`:
-wake_overshoot). The tran bench prints the ramp's gain peak/I1 at full scale (pk_i1, I1 read
-across the clamp's R0): 4.18, 3.99, 4.26, 3.56 and 4.87 at the five corners (-14.8 to +16.7%), and the quad bench S3's end against VREF (s3end_lo_mv,
+rising clock edge after EN at every corner (release_edge 4). The tran bench prints the ramp's gain peak/I1 at full scale (pk_i1, I1 read
+across the clamp's R0): 4.29, 4.10, 4.37, 3.67 and 4.99 at the five corners (-14.4 to +16.3%), and the quad bench S3's end against VREF (s3end_lo_mv,
 s3end_fs_mv). The `pk` and `pkvar` benches (`benches/pk.sp`, `benches/pkvar.sp`, no rows, for
 `signoff sim`) give peak/I1 in a short deck, and with the bench's IBIAS at 4 and 6 uA and VREF at
 95 and 105 mV: at tt (`signoff sim signoff/empas.toml pkvar --corner tt`, extracted core) it
@@ -108,17 +116,17 @@ VOUT − VIN = 0.5 and 2.3 V):
 | core_ramp_linearity (quad.tlin_pct) | ≤ 3% of peak | 1.28 | 1.07 | 1.14 | 1.16 | 1.14 | 1.11 to 1.39 | 1.06 to 1.23 | met (extracted) |
 
 Four planted faults: `ota_rz_short` (the servo OTA's nulling resistor at a tenth of its length)
-is caught by servo_stability, `ramp_ir_narrow` (the ramp current's series pair at a quarter of its
+takes servo_stability below 45 deg at ss_hot, ff_hot and ff_cold but leaves it without a value at
+ss_cold (pending, below), `ramp_ir_narrow` (the ramp current's series pair at a quarter of its
 width, so the compensation falls below what stops period two) by boost_compensated at four of
 five corners, `seq_early_release` (the sequencer's count enabled by the synchroniser's first
 stage) by sequencer_bench, and `quad_unit_branch` (one triode unit of each line wired to the
 pedestal branch in the layout script) by LVS. The verdicts are SIGNOFF OPEN for
-`signoff/empas.toml` (what fails is the ramp linearity at ff_cold and in one sample at tt, three
-attempts recorded in `doc/failures.rst`) and SIGNOFF PASS for `signoff/empas_quad.toml`;
-`signoff/pending` also lists the parts of the plan not yet built (the ramp's swing from VREF, a
-defined output at wake-up, at each clock edge and with the clock stopped) and one design failure
-not yet fixed (clamp_offstate: at ss_cold the clamp has an off state that a DC point with EN
-high can land in; EN low at power-up avoids it).
+`signoff/empas.toml` (what fails is the ramp linearity at ff_cold, three attempts recorded in
+`doc/failures.rst`, and the fault `ota_rz_short` at ss_cold, where the unstable loop's transient
+operating point leaves the servo row without a value; caught at three other corners) and SIGNOFF
+PASS for `signoff/empas_quad.toml`; `signoff/pending` also lists the parts of the plan not yet
+built (the ramp's swing from VREF, the edge glitch stated as a blanking time).
 
 The quad bench (`signoff sim signoff/empas.toml blk_quad --corner CORNER`) prints the gate's
 ceiling (the highest VG with Vds8 within 0.2% of VREF), VG's margin to it at full scale and the
