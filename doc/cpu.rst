@@ -107,6 +107,12 @@ The transient op's step (10, 20, 50 or 100 ns over 10 us) changes its ~13 s litt
 leaves the servo node 86 mV from its point at the 0.2 V point. What is left: each transfer
 point's settling, the wake bench's two-core run, and the transient decks' edges (about 290 of the
 ~390 time points of a cycle fall within 40 ns of the two clock edges, ``sim transfer ss_cold``).
+A deck of that run with every node saved over one cycle (2.2 to 3.2 us), each time step charged
+to the node with the largest second difference against its tolerance: of ~390 steps, 206 fall
+within 60 ns of the rising edge, spread over the reset logic's nodes (RSTD 21, RSTN 19, RST 15,
+RSTB 13, XM 12, PN 12, P 11, XN 11, ...), 93 at the falling edge (CKA, the edge delay's XCXN, the
+clock shifter's nodes), and 88 on the ramp, where the 10 ns step limit sets most of them. No one
+device sets the count: the timer's reset switch XRT1 at a quarter of its width changed it by 2%.
 
 The main job
 ------------
@@ -121,6 +127,11 @@ time, 20 min of user CPU, rc 0, the same 14 rows met at tt.
 
 The same on a clean clone of the tree with the fifth attempt's record (2026-12-23, 8 cores): 329 s
 of wall time, rc 0, the same 14 rows met at tt.
+
+The same on a clean clone of the tree with the clamp's start-up, the output hold and the
+stopped-clock detector (2026-12-24, 8 cores, ``nproc`` = 8): 536 s of wall time, 29.2 min of user
+CPU, rc 0, a table of 15 rows (the wake deck now also prints wake_defined), every one met at tt;
+the wake bench's two-core run sets the wall time.
 
 The end loop's cost
 -------------------
