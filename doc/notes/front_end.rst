@@ -99,6 +99,11 @@ switches in series:
   start at 2.08 us at ss_cold (doc/failures.rst). The copy needs no precise ratio, only a
   threshold, so its upper device is a small switch and KS carries little capacitance.
 
+In DC the two never overlap: a DC sweep of VOUT at VIN 1.8 V on the model bench's front-end deck
+(bias, level shift and clamp, tt, the clean-clone CI's netlist) has KS rising between I1 = 0.150
+and 0.166 uA (VOUT - VIN 10 to 15 mV) and CM falling at VOUT - VIN = 80 to 85 mV (I1 0.41 uA), so
+wherever the comparison enables the start-up, I1 is already past the sense's threshold.
+
 Lifting VGC turns MB on, MB pulls ISU down and the mirror conducts: a loop of positive gain
 until KS cuts the source. The 30 nA sink on ISU stays as it was (the clamp point's figures and the
 servo's 60 nA sink on X are sized on it). Power-down: CM2 and KS pulled to AVSS (CM high, XSU2
