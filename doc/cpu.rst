@@ -107,7 +107,7 @@ The transient op's step (10, 20, 50 or 100 ns over 10 us) changes its ~13 s litt
 leaves the servo node 86 mV from its point at the 0.2 V point. What is left: each transfer
 point's settling, the wake bench's two-core run, and the transient decks' edges (about 290 of the
 ~390 time points of a cycle fall within 40 ns of the two clock edges, ``sim transfer ss_cold``).
-A deck of that run with every node saved over one cycle (2.2 to 3.2 us), each time step charged
+A deck of that run (schematic blocks, extracted core) with every node saved over one cycle (2.2 to 3.2 us), each time step charged
 to the node with the largest second difference against its tolerance: of ~390 steps, 206 fall
 within 60 ns of the rising edge, spread over the reset logic's nodes (RSTD 21, RSTN 19, RST 15,
 RSTB 13, XM 12, PN 12, P 11, XN 11, ...), 93 at the falling edge (CKA, the edge delay's XCXN, the

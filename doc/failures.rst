@@ -500,7 +500,8 @@ Three failures on the way:
   current. Tried: the start-up source at two and three PB units (2.10 and 2.11 us: it was never
   switched on). Fixed: the copy three lower fingers (~0.6 I1) through a 2/1 um switch instead of a
   matched cascode, the sink 90 nA (1/40 um), XSU1 1/0.5 um: the same threshold of I1 (~0.15 uA),
-  KS about five times faster; 1.62 us on the same deck, and ``sim wake ss_cold`` start-up 1.63 us,
+  KS about five times faster; 1.62 us on the same deck (schematic blocks, extracted core), and
+  ``sim wake ss_cold`` start-up 1.63 us,
   wake_peak_pct 99.39% (117.9% with the slow enable: the glitch at the release's clock edge 18%
   above a settled cycle's). A sink of 90 nA against the one-finger copy
   gave 1.24 us but moves the threshold to ~0.45 uA, where the start-up would act between
@@ -528,7 +529,8 @@ two clampstart points and passed at the other, in every combination. Tried: the 
 10 ns steps after the three methods (``optran 1 1 1 10n 10u 0``): the same failure; ``.nodeset``
 of NB, PB, PCAS and ISU near their values: the full-scale point passed and the 0.2 V point failed.
 Fixed: the operating point by the transient op alone, a 10 us power-up from zero in 10 ns steps
-(``optran 0 0 0 10n 10u 0`` in signoff/empas.toml's [spice] init): both points at ss_cold in
+(``optran 0 0 0 10n 10u 0`` in signoff/empas.toml's [spice] init): both points at ss_cold (the
+clampstart deck's netlist, schematic blocks with the extracted core) in
 14 and 17 s of CPU. The transient decks settle in their own transient after it (ngspice's
 transient op was already the fallback of the transfer and tran decks); the servo deck's AC
 analysis is the one that reads the point itself: at the 0.2 V point the servo node X sat 67 uV

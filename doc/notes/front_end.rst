@@ -100,7 +100,7 @@ switches in series:
   threshold, so its upper device is a small switch and KS carries little capacitance.
 
 In DC the two never overlap: a DC sweep of VOUT at VIN 1.8 V on the model bench's front-end deck
-(bias, level shift and clamp, tt, the clean-clone CI's netlist) has KS rising between I1 = 0.150
+(bias, level shift and clamp as schematics, tt, the clean-clone CI's netlist) has KS rising between I1 = 0.150
 and 0.166 uA (VOUT - VIN 10 to 15 mV) and CM falling at VOUT - VIN = 80 to 85 mV (I1 0.41 uA), so
 wherever the comparison enables the start-up, I1 is already past the sense's threshold.
 

@@ -107,6 +107,7 @@ Each corner's run takes 610 to 710 s of CPU. The clean-clone CI of 2026-12-24 (`
 the same figures at every corner.
 
 Between the figures, the same run's waveforms at tt (the clean-clone CI of 2026-12-24, wake bench,
+schematic blocks with the extracted core,
 ``wake_slope_a.dat`` and ``wake_slope_b.dat``): at each rise of EN, with the output held, ISLOPE
 pulses to 2.9 uA for ~3 ns in both cores (the power-down switches' charge as they open), below
 either core's settled peak; at EN's fall in the middle of a cycle (17.25 us) the running output
