@@ -54,8 +54,8 @@ blocks:
 	@for b in $(BLOCK_BENCHES); do $(SIGNOFF) sim $(CONFIG) $$b --corner tt || exit 1; done
 
 # The wake-up sequencer compiled for Icarus: two copies in benches/wake_seq.sv, which
-# benches/wake.sp co-simulates through d_cosim (simulation="ivlng"), reading $(WAKE_VVP) from the
-# project's root.
+# benches/wake.sp and benches/wake_c.sp co-simulate through d_cosim (simulation="ivlng"), reading
+# $(WAKE_VVP) from the project's root.
 IVERILOG ?= iverilog
 WAKE_VVP := build/rtl/wake_seq.vvp
 rtl: $(WAKE_VVP)

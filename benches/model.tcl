@@ -21,6 +21,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 source [file join $root meas post.tcl]
 source [file join $root meas model.tcl]
+source [file join $root meas runspice.tcl]
 
 namespace eval empas::modelbench {
     variable dir
@@ -32,63 +33,19 @@ namespace eval empas::modelbench {
     variable mid_vout 2.55
 }
 
-# text PATH: the whole file.
+# text, deck and spice: meas/runspice.tcl's, in this bench's run folder.
 proc empas::modelbench::text {path} {
-    set f [open $path r]
-    set t [read $f]
-    close $f
-    return $t
+    return [empas::runspice::text $path]
 }
 
-# deck NAME BODY ?EXTRA?: writes NAME.sp in the run folder: the body's title line, the header
-# and netlist that signoff gives, the files EXTRA inlined, then the rest of the body.
 proc empas::modelbench::deck {name body {extra {}}} {
     variable dir
-    set lines [split $body \n]
-    set out [list [lindex $lines 0]]
-    foreach env {SIGNOFF_HEADER SIGNOFF_NETLIST} {
-        if {![info exists ::env($env)] || ![file isfile $::env($env)]} {
-            error "$env does not name a file"
-        }
-        lappend out ".include $::env($env)"
-    }
-    foreach f $extra {
-        lappend out "* ---- $f" [text $f]
-    }
-    lappend out {*}[lrange $lines 1 end]
-    set path [file join $dir $name.sp]
-    set fd [open $path w]
-    puts $fd [join $out \n]
-    close $fd
-    return $path
+    return [empas::runspice::deck $dir $name $body $extra]
 }
 
-# spice DECK FILES: runs ngspice in batch on DECK in the run folder, after removing the data
-# files FILES that it must write; an error if ngspice fails or leaves one of them unwritten.
 proc empas::modelbench::spice {deck files} {
     variable dir
-    foreach f $files {
-        file delete -force [file join $dir $f]
-    }
-    set log [file rootname $deck].log
-    set t0 [clock milliseconds]
-    set here [pwd]
-    cd $dir
-    set failed [catch {exec ngspice -b $deck > $log 2>@1} msg]
-    cd $here
-    if {$failed} {
-        error "ngspice on [file tail $deck] failed (see $log): [string range $msg 0 200]"
-    }
-    set ftext [text $log]
-    if {[regexp -line {^(Error|.*\merror\M.*)$} $ftext line]} {
-        error "ngspice on [file tail $deck]: $line"
-    }
-    foreach f $files {
-        if {![file isfile [file join $dir $f]]} {
-            error "ngspice on [file tail $deck] wrote no $f (see $log)"
-        }
-    }
-    empas::post::log "[file tail $deck]: [expr {([clock milliseconds] - $t0) / 1000.0}] s"
+    empas::runspice::spice $dir $deck $files
 }
 
 # subst_params BODY VALUES: BODY with each `.param NAME = ...` line whose first name is a key of

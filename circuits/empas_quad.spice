@@ -103,6 +103,14 @@ XHD2 PH  HDB PCAS AVDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u 
 XHIP HDL HDB AVDD AVDD sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u   ; HDL = not HDB, local: HDA bounces ~60 mV at each clock edge through the ramp block's reset gate, and through XHG2 it reached ISLOPE (0.1 uA for 1 ns at the clamp point); HDL lags HDB by the inverter, so XHG1 and XHD2 open before XHG2 and XHD1 close
 XHIN HDL HDB AVSS AVSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; as XHIP
 
+* ---- wake-up boost of the followers while HOLD holds the ramp (HDL high): ~0.8 uA more
+* ---- through each, so the I4 mirror's gate D4 and the removal's gate N4 settle at I4 plus the
+* ---- boost within the hold at the lowest I1; off once HOLD falls, and both settle from nearby
+XBS3 S3 HDL BS3 AVSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; switch on S3, smallest: off, it leaves S3 ~1 fF (at the sink's foot the sink's channel, on, hung its 80 um2 gate on S3 and slowed the ramp's start)
+XBN3 BS3 NBW AVSS AVSS sg13_hv_nmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u   ; twice the NBW diode, in triode at S3 (~60 mV): ~0.8 uA; on the quad's own NBW, not NB, which biases the front end: HDL's edge at the release, coupled into NB, rang I1 by 5 to 8%
+XBS4 S4 HDL BS4 AVSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; as XBS3
+XBN4 BS4 NBW AVSS AVSS sg13_hv_nmos w=20u l=4u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u   ; as XBN3
+
 * ---- power-down
 XSW1 D4 ENA AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; I4 mirror off
 XSW2 D ENA AVDD AVDD sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; output mirror off

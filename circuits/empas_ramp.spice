@@ -19,6 +19,16 @@ XND  VD VD AVSS AVSS sg13_hv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 XPV  VP ENB AVSS AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; power-down: VP to AVSS
 XPC  VC ENB AVSS AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; power-down: VC to AVSS
 
+* ---- wake-up boost of the replica loop while HOLD holds the ramp: 2 uA more into DR as long as
+* ---- VP sits below its operating level, so DR and VP come up within the hold at the lowest I1;
+* ---- the detector opens the switch once VP arrives, so the loop settles from its own current
+XBD1 BD1 PBF AVDD AVDD sg13_hv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u       ; two PB units, 2 uA: DR's 2 pF up by ~1 V/us
+XBD2 BD2 HDA BD1 AVSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; switch: only while HOLD is high
+XBD3 DR DET BD2 AVSS sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u        ; switch: on while VP is low (DET high)
+XMD  DET VP AVSS AVSS sg13_hv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u        ; detector: at ~25 nA it trips with VP ~40 mV below its lowest operating level
+XLD  DET PBF AVDD AVDD sg13_hv_pmos w=0.5u l=40u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u      ; detector load, ~25 nA
+XDPD DET ENB AVSS AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u    ; power-down: DET at AVSS, boost off
+
 * ---- ramp
 XMI1 MI PBF AVDD AVDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        ; Ir: two PB units in series = 0.5 uA, > 1.5 V of headroom over VR
 XMI2 MI2 PBF MI AVDD sg13_hv_pmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u         ; second unit of the series pair
@@ -146,4 +156,7 @@ Cw_satn SATN AVSS 1f  ; wire-load estimate
 Cw_ctl  CTL  AVSS 1f  ; wire-load estimate
 Cw_cd   CD   AVSS 1f  ; wire-load estimate
 Cw_co   CO   AVSS 1f  ; wire-load estimate
+Cw_det  DET  AVSS 2f  ; wire-load estimate
+Cw_bd1  BD1  AVSS 1f  ; wire-load estimate
+Cw_bd2  BD2  AVSS 1f  ; wire-load estimate
 .ends empas_ramp

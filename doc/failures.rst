@@ -766,3 +766,82 @@ tlin_lo_pct within 0.005 points), and the same draw with the former wiring of PO
 XNO fifteen fingers instead of sixteen, a start current of 1.16 I4 (~15% of the peak): sample 5
 at 5.7% and 1.68%, the row 1.03 to 1.68% over the twenty samples, SIGNOFF PASS. An extra 0.125 uA
 into PO in that sample's deck (~2% of the peak) had already brought it to 2.3%.
+
+Wake-up at VOUT - VIN = 0.2 V: the low-current chain after EN (fixed)
+---------------------------------------------------------------------
+Seen: with the wake row read at VOUT - VIN = 0.2 V (VIN 1.8 / VOUT 2.0) and EN 50 ns before a
+rising CLK edge, on the whole macro (extracted core, the sequencer's RTL), the cycle from EN +
+4.05 to 5.05 us was off its final slope by 71% (tt), 182% (ss_cold), 66% (ff_cold), 10% (ss_hot)
+and 0.25% (ff_hot), and from EN to the end of the first judged cycle ISLOPE reached 114 to 260%
+of the settled peak. The wake bench judged 0.5 and 2.3 V only; at 0.2 V it read I1, not the
+slope. Cause: at 0.2 V I1 is ~0.9 uA, and the core's low-current nodes come up one after the
+other after EN: the replica loop's DR (2 pF charged by 0.6 I1) and VP with it, then the I4
+mirror's gate D4 (pulled down by I4, ~0.4 uA), then the removal's gate N4 (charged by the I4
+copy). At tt N4 reached its operating point 4.9 us after EN, 1.85 us after HOLD's release, so
+the first cycles ran with the removal missing or partial. Tried, on a one-core deck of the 0.2 V
+case (schematic, sequencer co-simulated, EN 50 ns before an edge; error of the first judged cycle):
+
+1. A PMOS copy of the ramp's bias into DR while HOLD is high: with nothing to stop it once VP
+   arrived, DR ran past its operating point, and the first cycles were further off.
+2. 2 uA more into DR, taken back by 3 uA at the replica's sink SR while held: VP sat 123 mV high
+   at the release, +11%.
+3. The followers' boost alone (more current through S3 and S4 while held): -3% at tt.
+4. DR's boost alone, ended by a detector on VP: -6.2% at ss_cold.
+5. Both, built: 0.54% (tt), 0.61% (ss_cold), 0.29% (ff_cold), 0.21% (ss_hot), 0.88% (ff_hot),
+   the wake's peak at most 99.6% of the settled one.
+
+Drawn, the followers' sinks first took NB, whose strap then ran along the follower row beside
+HDL's (22 fF between them): at the release HDL's fall kicked NB, which also biases the front end,
+and I1 rang by +-8% for ~30 ns; the start-up of case s (EN at 0.2 V) read 3.08 us (``sim wake
+tt``), the ring being the last excursion beyond 2%. On NBW with 8/4 um sinks the ring was +-0.5%
+(a deck of case s alone, tt, extracted), but the boost was too weak at ff_cold: case c's first
+judged cycle 14% off (a deck of case c alone, extracted). Back on NB with HDL's strap three
+tracks away (5 fF left) the ring was -5 / +2% and case s 3.06 us again. At the release the
+switches' overlap, then between S3 or S4 and the sink, kicked S3: ISLOPE pulsed to 186% of the
+settled peak at ss_cold, 0.2 V; with the switches at the sinks' feet 151 to 153% (115% with 20/4 um
+sinks), but there the sinks' channels, on, hung their gates on S3 and S4 in operation and the
+ramp started late (a settled cycle at 10% of its period: 0.004 uA against 0.38 uA). Built: the
+sinks 20/4 um on NBW (twice its diode), the switches on S3 and S4, no NB in the row.
+
+Start-up after VOUT leaves the clamp, after a long stay there (fixed)
+---------------------------------------------------------------------
+Seen: VOUT stepping from 1.675 V to 2.3 V at VIN 1.8 V with EN high (whole macro, extracted core):
+I1 within 2% after 2.20 us at ss_cold when VOUT had sat at the clamp point for 19.9 us before the
+step, and 2.41 us from an operating point with EN high (tt 1.74 and 1.96 us), against 2 us; an
+exit to VOUT - VIN = 0.2 V (VOUT 1.675 to 2.0 V) took 3.0 to 4.8 us. The wake bench stepped VOUT
+2.9 us after EN, before the servo had rested. Cause: at the clamp point I1 is only the start-up
+current, the servo runs on its floor and VG drifts down (0.36 V at ss_cold from the operating
+point), the triode devices turn off and the servo's node X, fed by the clamp's output mirror,
+rises to AVDD. On the exit X falls by ~3 V while the servo slews VG up, and through the drain
+overlap of the mirror's output device XMCX it kicks the mirror's gates: I1 rises 4 to 5% above its
+final value while VG overshoots. Fix: X held at ~1 V by a diode-connected NMOS XDX in the OTA
+(off at VREF), so X has little to fall. First at 2/1 um, on a deck of case d alone (the
+operating point with EN high, schematic): 1.90 to 0.79 us (tt) and 2.34 to 0.89 us (ss_cold). Its
+~12 fF on X slowed the ramp's start: on a deck of the transfer bench's 0.5 V point at ff_cold
+(extracted core) the ramp linearity went from 3.190% to 3.204% of the peak. At 0.5/0.5 um
+(~2 fF): 3.190%, and case d on the extracted core 0.79 us (tt) and 0.89 us (ss_cold).
+
+Wake-up at ss_hot full scale over mismatch: the servo's slow settling (fixed)
+-----------------------------------------------------------------------------
+Seen: at ss_hot, VIN 1.0 / VOUT 3.3 V, EN 50 ns before a rising edge (whole macro, extracted
+core, sequencer's RTL), the first judged cycle was 1.89% off its final slope with nominal devices
+and 1.45 to 2.25% over six mismatch samples, three above 2%; ``sim wake ss_hot --samples 6 --at
+fsonly=1`` (the row wake_fs_mismatch) gave 1.92 to 2.61%, four of six above. Cause: the servo
+loop's crossover at full scale, ss_hot, was 86.6 kHz (``sim servo ss_hot``; a time constant of
+~1.84 us, VG still 50 mV low at EN + 4 us), while the same OTA crossed over at 3.05 MHz at
+ff_cold, 0.2 V, with 48.8 deg: the plant gain gm8/gds8 = VREF/(Vov - VREF) of the triode device
+falls as I1 rises, and the pair's ~10 kOhm degeneration capped gm1 at high I1 to keep the fixed
+nulling resistor's flat gain from crossing over near 20 MHz. Tried (crossover at ss_hot full scale
+/ phase margin at ff_cold, 0.2 V): degeneration 5 kOhm, 112 kHz / 45.3 deg; a 40/1 um pair,
+99 kHz / 44.5 deg; 5 kOhm with a second stage twice as wide, unstable at ss_cold (-1.9 deg);
+5 kOhm with the floor halved, 112 kHz / 45.5 deg, and with a wider pair too, 134 kHz / 40.7 deg;
+5 kOhm with the bias at 2.0 I1 and a quarter floor, 122 kHz / 43.4 deg, with a larger Cc 106 kHz /
+46.6 deg; no degeneration with Rz 40 kOhm, 19 deg at ff_cold. Fix: a nulling resistor that tracks
+the second stage, XMZ (an NMOS in triode at XMN3's Vgs, from a replica biased by a quarter of the
+PBO current, ~3/gm2 at every I1, with 300 kOhm rhigh beside it for the clamp point), so the zero
+follows the servo node's pole and the degeneration can go; the tail at 0.75 and the second stage
+at 1.6 times the PBO current. ``sim servo`` (with XDX still at 2/1 um): 134.7 kHz at ss_hot full scale, phase margin 74.5
+(tt), 64.7 (ss_cold), 76.7 (ff_hot), 83.8 (ss_hot) and 54.4 deg (ff_cold; 48.8 before); the row
+wake_fs_mismatch 0.40% with nominal devices and 0.31 to 0.49% over the six samples. The planted
+fault ota_rz_short now widens XMZ ten times (Rz ~0.3/gm2): 13.0 deg at tt.
+

@@ -91,9 +91,13 @@ lappend qb $dummy
 # (their capacitance slows the ramp's start at low current and the servo); S3 carries the ramp
 row quad n $qa {S3 - VG - SR - X - S4} {AVSS} $qb {AVSS}
 
-# followers: the keep-alive sinks of S3 and S4 and the replica MR at the left, then M12 (A) and
-# M13 (B) as ten 2-finger units each, ABBA, nearest the spine (VR's strap spans only them)
-set items {{sg13_hv_nmos 1 20 1 {S3 AVSS} NBW} {sg13_hv_nmos 1 20 1 {S4 AVSS} NBW}}
+# followers: the wake-up boost of S3 and S4 (switch and sink each) and their keep-alive sinks and
+# the replica MR at the left, then M12 (A) and M13 (B) as ten 2-finger units each, ABBA, nearest
+# the spine (VR's strap spans only them); HDL's strap the farthest; no NB here (it also biases
+# the front end, and HDL's edge at the release must not reach it)
+set items {{sg13_hv_nmos 10 4 2 {AVSS BS3 AVSS} NBW} {sg13_hv_nmos 1 0.5 1 {BS3 S3} HDL}
+           {sg13_hv_nmos 1 0.5 1 {S4 BS4} HDL} {sg13_hv_nmos 10 4 2 {AVSS BS4 AVSS} NBW}
+           {sg13_hv_nmos 1 20 1 {S3 AVSS} NBW} {sg13_hv_nmos 1 20 1 {S4 AVSS} NBW}}
 set c {}
 for {set i 0} {$i <= 25} {incr i} { lappend c [expr {$i % 2 ? "DR" : "SR"}] }
 lappend items [list sg13_hv_nmos 10 2 25 $c VP]
@@ -104,7 +108,7 @@ foreach u {A B B A A B B A A B B A A B B A A B B A} {
         lappend items {sg13_hv_nmos 10 2 2 {S4 D4C S4} VP}
     }
 }
-row follow n $items {VR VP D3 D4C DR NBW} {S3 - AVSS - S4 - SR}
+row follow n $items {VR VP D3 D4C DR NBW BS3 BS4 HDL} {S3 - AVSS - S4 - SR}
 
 # removal mirror, gate N4: XN4 (2 contacts), XNO (8, fifteen fingers) and the dump sink XNK (one
 # finger at the left end), 2/8 um; the last NO contact's right finger and the end finger are the

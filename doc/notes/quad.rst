@@ -137,6 +137,22 @@ doc/notes/wake.rst. What the hold adds on the drawn core: PO 39 to 48 fF of wiri
 XPH and the switches), D 33 to 36 fF; the ramp linearity did not move past its spread (below,
 "The drawn core").
 
+The wake-up boost of the followers
+----------------------------------
+
+At the lowest I1 (VOUT - VIN = 0.2 V, I1 ~0.9 uA) the nodes behind the followers come up one
+after the other after EN: the I4 mirror's gate D4, pulled down by I4 (~0.4 uA), then the removal's
+gate N4, charged by the I4 copy; without help N4 reached its operating point 4.9 us after EN at
+tt, after HOLD's release (doc/failures.rst). While HOLD holds the ramp, XBN3 and XBN4 (20/4 um on
+the quad's own bias line NBW, twice its diode, ~0.8 uA each in triode at S3 and S4) draw more
+current through each follower through the switches XBS3 and XBS4 (1/0.5 um, gate HDL), so D4 and
+N4 settle within the hold at I4 plus the boost and then from nearby. The switches sit on S3 and
+S4, where off they leave ~1 fF; at the sinks' feet the sinks' channels, still on, hung their
+gates on S3 and S4 and slowed the ramp's start. The sinks sit on NBW, not NB: NB also biases the
+front end, and HDL's edge at the release, coupled into NB by the straps, rang I1 by 5 to 8%.
+The ramp block
+does the same for the replica loop's DR (doc/notes/ramp.rst).
+
 The glitch after each clock edge and the kink at the sense current's fall
 ------------------------------------------------------------------------
 
@@ -190,6 +206,15 @@ crossed over near 20 MHz, past the second stage's pole. Two changes restore it:
   and the zero 1/(Cc (Rz - 1/gm2)) halves with it.
 * ~10 kOhm rppd in each source of the input pair: gm1 is capped near 1/Rs at high I1, where the
   flat gain was the problem, while at the lowest I1 (gm1 Rs ~ 0.3) it hardly changes.
+
+The degeneration has since gone (doc/failures.rst, "Wake-up at ss_hot full scale over
+mismatch"): it also capped the crossover at full scale, where the plant gain VREF/(Vov - VREF) is
+lowest (86.6 kHz at ss_hot, a ~1.8 us tail in the wake-up). The nulling resistor is now XMZ, an
+NMOS in triode whose gate ZB sits one XMN3 Vgs above N1's level (a replica XMZD on XMZR, biased by
+a quarter of the PBO current), W/L 1/3.16 of XMN3's, so Rz ~ 3/gm2 at every I1: the zero tracks
+the second stage, and gm1 Rz times the plant gain stays below one at high I1 without capping gm1.
+A 300 kOhm rhigh beside it bounds Rz at the clamp point and gives NZ a DC path while XMZ is off.
+The tail carries 0.75 and the second stage 1.6 times the PBO current (1.6 I1 plus the floor).
 
 The window
 ----------

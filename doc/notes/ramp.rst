@@ -224,6 +224,16 @@ Made after the block bench, from runs of the macro (doc/failures.rst gives the r
 
 The figures in the sections above are those of the block bench before these changes.
 
+The replica loop's wake-up boost
+--------------------------------
+
+DR's 2 pF is charged by 0.6 I1 after EN, which at VOUT - VIN = 0.2 V takes longer than HOLD
+holds the ramp. While HOLD is high (HDA) and VP is still low, XBD1 (two PB units, 2 uA) feeds DR
+through the switches XBD2 (gate HDA) and XBD3 (gate DET). The detector XMD (10/2 um on VP, loaded
+by ~25 nA from XLD) pulls DET down once VP comes within ~40 mV of its lowest operating level, so
+the boost ends before the loop arrives and the loop settles from its own current; in operation
+(HOLD low) and at every operating point XBD3 is off. XDPD holds DET low in power-down.
+
 The reset glitch in ISLOPE
 --------------------------
 

@@ -5,8 +5,8 @@ The wake row (``wake.err_pct``) is judged with the sequencer ``rtl/empas_seq.sv`
 ngspice's ``d_cosim`` (``simulation="ivlng"``, Icarus) on the macro's transistors. ``make rtl``
 compiles ``benches/wake_seq.sv`` with the sequencer (``iverilog -g2012 -s wake_seq``) into
 ``build/rtl/wake_seq.vvp``, which ``benches/wake.sp`` loads as ``$ROOT/build/rtl/wake_seq.vvp``;
-``make signoff`` depends on it, and ``signoff sim`` stops at once with "there is no file" where
-it was not built.
+``make signoff`` depends on it, and the bench (``benches/wake.tcl``) stops at once with "there is
+no file" where it was not built.
 
 What co-simulation gave on stand-alone decks
 --------------------------------------------
@@ -34,18 +34,24 @@ macro):
 How the bench co-simulates
 --------------------------
 
+The wake bench is a command bench, ``benches/wake.tcl``: it writes two decks into the run folder
+behind the header and netlist that signoff gives (meas/runspice.tcl, as the model bench does),
+runs each in its own ngspice process, and then meas/post_wake.tcl on the files they wrote.
+
 ``benches/wake.sp`` makes three runs. The first is cases a and b in one transient of 25.25 us:
 two macro cores, XDUTA at VOUT - VIN = 0.5 V (VIN 1.8 / VOUT 2.3) and XDUTB at 2.3 V (VIN 1.0 /
 VOUT 3.3), each with the bench of ``benches/empas_tb.inc`` around it, on the same CLK and EN
-sources, with two wakes. EN rises at a seeded phase (3.05 to 3.95 us) after a power-down
-operating point (the first wake, after a long power-down), falls at 17.25 us, just after the edge
-that ends the last cycle the first wake has always been judged on (17.2 us), and rises again at
-17.55 us: a 300 ns power-down, in which the bias lines are pulled to their off rails but the slow
-nodes (the replica loop's DR, the ramp's capacitors, the bias filters, the clamp) keep most of
-their charge (the second wake). The sequencer resets on EN's fall (HOLD high at once) and releases
-the second wake at the fourth rising edge after 17.55 us, 21.2 us; its three judged cycles end at
-23.2, 24.2 and 25.2 us. Three is the fewest that meas/post_wake.tcl accepts and what the CPU
-allows (below); the first wake keeps its nine, so its figures are read as before. Their HOLDs come from two copies of the
+sources, with two wakes. EN rises at 3.15 us, 50 ns before a rising CLK edge, after a power-down
+operating point (the first wake, after a long power-down): the worst phase, since the sequencer
+then releases HOLD 3.05 us after EN (the fourth rising edge, 6.2 us) and leaves two cycles of
+settling before the first judged one (the cycle ending at 8.2 us). EN falls at 17.25 us, just
+after the edge that ends the last cycle the first wake is judged on (17.2 us), and rises again at
+17.55 us, mid-cycle: a 300 ns power-down, in which the bias lines are pulled to their off rails
+but the slow nodes (the replica loop's DR, the ramp's capacitors, the bias filters, the clamp)
+keep most of their charge (the second wake). The sequencer resets on EN's fall (HOLD high at
+once) and releases the second wake at the fourth rising edge after 17.55 us, 21.2 us; its three
+judged cycles end at 23.2, 24.2 and 25.2 us. Three is the fewest that meas/post_wake.tcl accepts
+and what the CPU allows (below). Their HOLDs come from two copies of the
 sequencer in one Icarus module, ``benches/wake_seq.sv``: one input vector [clk en], one output
 vector [hold_a hold_b] (the deck's first net is the vector's top bit). The wrapper copies its
 input vector in an ``always_comb``, which runs once at t = 0 and turns EN's low level into a
@@ -55,11 +61,22 @@ edge. Bridges: ``adc_bridge`` at DVDD/2 with 0.1 ns delays, ``d_cosim`` delay 0.
 ``dac_bridge`` to 0 / DVDD with 2 ns edges, into the 50 Ohm of each HOLD pin. The deck writes
 ``wake_slope_a.dat`` and ``wake_slope_b.dat`` (time islope clk en hold).
 
-Then ``alterparam cosim = 0`` and ``reset``: cases c and d run XDUTA alone (no ``d_cosim``, no
-XDUTB), with HOLD from a DVDD-level source: in c it falls 50 ns after the fourth rising CLK edge
-after EN, as the sequencer's; in d (EN high from 0.1 us, before any CLK edge) at 0.21 us. They
-judge the clamp's start-up (``startup_us``), which HOLD does not reach: c gives the same
-start-up as when its HOLD fell two cycles sooner.
+Then ``alterparam cosim = 0`` and ``reset``: cases s and d run XDUTA alone (no ``d_cosim``, no
+XDUTB), with HOLD from a DVDD-level source. In s, EN rises at VOUT - VIN = 0.2 V after a
+power-down operating point and HOLD falls at the fourth rising CLK edge after EN, as the
+sequencer's. In d, the operating point has EN high and VOUT at the clamp point (1.675 V, VIN
+1.8 V), where the servo has rested as long as it will (VG at its lowest); HOLD falls at the first
+rising edge (0.2 us) and VOUT steps to 2.3 V at 3 us. They judge the clamp's start-up
+(``startup_us``): I1 from the voltage across R0, until it stays within 2%.
+
+``benches/wake_c.sp`` is case c: a core at VOUT - VIN = 0.2 V (VIN 1.8 / VOUT 2.0), the lowest
+I1, with the same CLK, EN and two wakes as a and b and its HOLD from the sequencer, co-simulated
+in a process of its own (``d_cosim`` loads Icarus once a process); ``wake_slope_c.dat``. As a
+third core in wake.sp's transient it took that run past 30 minutes of CPU at every corner.
+
+With ``fsonly = 1`` (the row wake_fs_mismatch, six mismatch samples at ss_hot) the bench runs core
+B's first wake alone (17.25 us) and no case c, s or d; it writes core B's I1 as
+``wake_start_b.dat``.
 
 ``meas/post_wake.tcl`` splits each slope file into its wakes: a wake runs from a rise of EN to
 EN's next fall, or to the end of the file, and is judged on its own cycles (the whole cycles that

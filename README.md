@@ -56,7 +56,9 @@ on a clean clone of the committed tree, `make test`): every transfer, tran, serv
 (`empas_quad` from its layout, capacitance only) with the other blocks from their schematics, at
 the five corners of the locked limits: tt (27 C, 3.3 V), ss_cold (−40 C, 3.0 V), ff_hot (125 C,
 3.6 V), ss_hot (125 C, 3.0 V, R0 low, MIM high) and ff_cold (−40 C, 3.6 V, R0 high, MIM low). The
-benches drive ISLOPE with no sense current, except tran's 0 to 40 uA sawtooth. Rows not met stand
+benches drive ISLOPE with no sense current, except tran's 0 to 40 uA sawtooth, and IBIAS from 5 uA
+with 10 MOhm from AVDD to the pin, the source that every figure and the model's parameters are
+for (`doc/datasheet.rst`, operating conditions). Rows not met stand
 in `signoff/pending` with their reasons.
 
 | row (figure) | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | 10 mismatch samples at tt | status |
@@ -115,9 +117,8 @@ VOUT − VIN = 0.5 and 2.3 V):
 |---|---|---|---|---|---|---|---|---|---|
 | core_ramp_linearity (quad.tlin_pct) | ≤ 3% of peak | 1.28 | 1.07 | 1.14 | 1.16 | 1.14 | 1.11 to 1.39 | 1.06 to 1.23 | met (extracted) |
 
-Four planted faults: `ota_rz_short` (the servo OTA's nulling resistor at a tenth of its length)
-takes servo_stability below 45 deg at ss_hot, ff_hot and ff_cold but leaves it without a value at
-ss_cold (pending, below), `ramp_ir_narrow` (the ramp current's series pair at a quarter of its
+Four planted faults: `ota_rz_short` (the servo OTA's tracking nulling resistor XMZ at ten times its width)
+by servo_stability, `ramp_ir_narrow` (the ramp current's series pair at a quarter of its
 width, so the compensation falls below what stops period two) by boost_compensated at four of
 five corners, `seq_early_release` (the sequencer's count enabled by the synchroniser's first
 stage) by sequencer_bench, and `quad_unit_branch` (one triode unit of each line wired to the
