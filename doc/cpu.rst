@@ -142,3 +142,18 @@ ngspice thread each, both with a 100 GOhm shunt on every node, 8 cores, ``nproc`
 ``sim transfer tt`` about 16 minutes against about 8. The sign-off run of that tree would have
 taken about 2.5 times its 190 CPU-minutes: four hours on a 2-core machine, past CI's 120 minutes.
 
+
+The wake bench with the third core
+----------------------------------
+
+A third core (VOUT - VIN = 0.2 V) in the wake bench's co-simulated transient took that transient
+past signoff's 30 minutes at every corner (``sim wake``, 2026-12-24, 8 cores shared with other
+runs): the core alone takes ~290 s of CPU for 17.25 us (tt), core B alone ~180 s (ss_hot). It
+runs instead as a second process (``benches/wake_c.sp``, the command bench ``benches/wake.tcl``,
+``minutes = 60``). In the clean-clone CI of 2026-12-24 (``bash .ci/run``, shared/ beside it, an
+empty HOME, 8 cores, ``nproc`` = 8, a ``make`` on another clean clone sharing the cores for its
+first 55 minutes): wake.sp 1120 to 1560 s and wake_c.sp 415 to 680 s of wall time a corner. That
+CI had not ended 65 minutes after its start, when these figures were read; its ``make test``
+time is not recorded. ``make`` on a clean clone of the same commit built the layout, the
+sequencer and the servo core and started the six benches; it was stopped by hand after 20
+minutes to leave the cores to the CI, so its time is not recorded either.

@@ -9,7 +9,8 @@ slip in the drawn core's script that the layout fault plants. R30 to R41 are the
 F12) of one fresh reviewer who read the circuit plan of the window's end loop against the
 specification before it was built (a reading, with small ngspice checks of its own); the loop
 was then built and withdrawn (doc/failures.rst, fourth attempt). R42 and R46 are the fourth
-round's findings on the clamp's start-up. This table
+round's findings on the clamp's start-up; R47 to R50 are faults found on the built macro off its
+nominal point. This table
 keeps, for each, what was built, the run that covers it and what that run gave. Figures up to
 the whole-range change are from the schematic (kit devices with junction areas and estimated wire
 loads); since the core empas_quad was drawn, ``sim`` and ``run`` simulate its extraction, and the
@@ -420,3 +421,28 @@ in the README's table).
      - clampstart (both rows), wake (startup), transfer (clamp, clamp_mismatch)
      - as R42; ``run``: startup 1.33 to 1.63 us, clamp 0.0027 to 0.0042% of FS at the five
        corners, clamp_mismatch 0.0023 to 0.0029%
+   * - R47
+     - wake at 0.2 V, EN before an edge: 66 to 182% off
+     - major
+     - boost of DR and the followers while held
+     - wake (case c)
+     - ``run``: err_pct 0.49 to 0.65%, four corners
+   * - R48
+     - exit from a long clamp stay: 2.4 us
+     - major
+     - X held near 1 V (XDX)
+     - wake (case d)
+     - ``run``: startup 1.11 to 1.65 us, four corners
+   * - R49
+     - ss_hot full scale, mismatch: to 2.6%
+     - major
+     - OTA with tracking Rz, undegenerated
+     - wake_fs_mismatch
+     - ``run``: 0.31 to 0.49% (``sim``, six samples)
+   * - R50
+     - IBIAS behind the figures unstated
+     - minor
+     - operating conditions name the source
+     - datasheet
+     - no run
+

@@ -102,29 +102,30 @@ The log gives each wake's figures (``wake_slope FILE wake K ...``).
 Figures
 -------
 
-``sim wake CORNER`` (``signoff sim signoff/empas.toml wake --corner CORNER``; schematic blocks,
-extracted core, sequencer co-simulated), on the tree with the output hold, the clamp's start-up
-with its fast enable and the stopped-clock detector; worst over the wakes and cores:
+``run`` (the clean-clone CI of 2026-12-24, ``signoff run signoff/empas.toml``; schematic blocks,
+extracted core, sequencer co-simulated), EN 50 ns before a rising edge and mid-cycle after the
+300 ns power-down; worst over the wakes and the three cores:
 
 ======== ======= ========== ========== ============= =================
 corner   err_pct startup_us release_us wake_peak_pct wake_peak_end_pct
 ======== ======= ========== ========== ============= =================
-tt       0.053   1.58       3.65       99.03         108.75
-ss_cold  0.015   1.63       3.65       99.39         112.22
-ff_hot   0.412   1.33       3.65       98.43         104.00
-ss_hot   1.544   1.59       3.65       97.23         100.31
-ff_cold  0.152   1.54       3.65       99.65         118.69
+tt       0.553   1.61       3.65       100.03        114.04
+ss_cold  0.486   1.65       3.65       110.30        137.79
+ff_hot   0.516   1.11       3.65       98.93         108.11
+ss_hot   0.645   1.60       3.65       97.54         103.60
 ======== ======= ========== ========== ============= =================
 
-Before the output was held, wake_peak_pct (then against the ramp end) was 145 to 206%. With the
-hold but the clamp's slow start-up enable (doc/failures.rst), ``sim wake ss_cold`` gave 117.9%
-(first wake, 0.5 V core): the glitch at the release's clock edge was 18% above a settled cycle's,
-and the start-up row 2.09 us; the fast enable alone brought the same deck to 99.39% and 1.63 us.
-Each corner's run takes 610 to 710 s of CPU. The clean-clone CI of 2026-12-24 (``signoff run``) gave
-the same figures at every corner.
+ff_cold: its run had not ended when these were read; decks of its cases alone (extracted core,
+the same tree) gave core c 0.76% and 100.8%, core a 100.3%. release_us is the second wake's (EN
+mid-cycle); the first wake's release is 3.05 us after EN, at the fourth rising edge.
 
-Between the figures, the same run's waveforms at tt (the clean-clone CI of 2026-12-24, wake bench,
-schematic blocks with the extracted core,
+Before the output was held, wake_peak_pct (then against the ramp end) was 145 to 206%. The row
+wake_defined is missed (signoff/pending): at 0.2 V the release, which falls on a rising CLK edge,
+pulses ISLOPE above the lowest settled peak of the three cores, and at ff_cold the first released
+cycle ends ~1% high, so its edge glitch passes the settled one. Each corner took 1120 to 1560 s for wake.sp and 415 to 680 s for wake_c.sp (wall time of a loaded CI machine, ``command.log``).
+
+Between the figures, the waveforms at tt of the clean-clone CI before the wake-up boost and the
+third core (2026-12-24, wake bench, schematic blocks with the extracted core,
 ``wake_slope_a.dat`` and ``wake_slope_b.dat``): at each rise of EN, with the output held, ISLOPE
 pulses to 2.9 uA for ~3 ns in both cores (the power-down switches' charge as they open), below
 either core's settled peak; at EN's fall in the middle of a cycle (17.25 us) the running output
