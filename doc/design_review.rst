@@ -426,13 +426,13 @@ in the README's table).
      - major
      - boost of DR and the followers while held
      - wake (case c)
-     - ``run``: err_pct 0.49 to 0.65%, four corners
+     - ``run``: err_pct 0.49 to 0.77%, five corners
    * - R48
      - exit from a long clamp stay: 2.4 us
      - major
      - X held near 1 V (XDX)
      - wake (case d)
-     - ``run``: startup 1.11 to 1.65 us, four corners
+     - ``run``: startup 1.11 to 1.65 us, five corners
    * - R49
      - ss_hot full scale, mismatch: to 2.6%
      - major

@@ -801,7 +801,10 @@ switches' overlap, then between S3 or S4 and the sink, kicked S3: ISLOPE pulsed 
 settled peak at ss_cold, 0.2 V; with the switches at the sinks' feet 151 to 153% (115% with 20/4 um
 sinks), but there the sinks' channels, on, hung their gates on S3 and S4 in operation and the
 ramp started late (a settled cycle at 10% of its period: 0.004 uA against 0.38 uA). Built: the
-sinks 20/4 um on NBW (twice its diode), the switches on S3 and S4, no NB in the row.
+sinks 20/4 um on NBW (twice its diode), the switches on S3 and S4, no NB in the row. The
+clean-clone CI of 2026-12-24 (extracted core, sequencer co-simulated, EN 50 ns before an edge):
+wake 0.49 to 0.77% at the five corners over 0.2, 0.5 and 2.3 V; wake_defined is still missed at
+0.2 V (signoff/pending).
 
 Start-up after VOUT leaves the clamp, after a long stay there (fixed)
 ---------------------------------------------------------------------
@@ -819,7 +822,9 @@ final value while VG overshoots. Fix: X held at ~1 V by a diode-connected NMOS X
 operating point with EN high, schematic): 1.90 to 0.79 us (tt) and 2.34 to 0.89 us (ss_cold). Its
 ~12 fF on X slowed the ramp's start: on a deck of the transfer bench's 0.5 V point at ff_cold
 (extracted core) the ramp linearity went from 3.190% to 3.204% of the peak. At 0.5/0.5 um
-(~2 fF): 3.190%, and case d on the extracted core 0.79 us (tt) and 0.89 us (ss_cold).
+(~2 fF): 3.190%, and case d on the extracted core 0.79 us (tt) and 0.89 us (ss_cold). The
+same CI: startup 1.11 to 1.65 us at the five corners (case s the longest); the exit to 0.2 V
+1.04 to 1.43 us (decks of that case alone).
 
 Wake-up at ss_hot full scale over mismatch: the servo's slow settling (fixed)
 -----------------------------------------------------------------------------

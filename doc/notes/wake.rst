@@ -113,10 +113,10 @@ tt       0.553   1.61       3.65       100.03        114.04
 ss_cold  0.486   1.65       3.65       110.30        137.79
 ff_hot   0.516   1.11       3.65       98.93         108.11
 ss_hot   0.645   1.60       3.65       97.54         103.60
+ff_cold  0.765   1.59       3.65       100.76        134.12
 ======== ======= ========== ========== ============= =================
 
-ff_cold: its run had not ended when these were read; decks of its cases alone (extracted core,
-the same tree) gave core c 0.76% and 100.8%, core a 100.3%. release_us is the second wake's (EN
+At ff_cold the worst is core c (0.2 V); a deck of core a alone gave 100.3% there. release_us is the second wake's (EN
 mid-cycle); the first wake's release is 3.05 us after EN, at the fourth rising edge.
 
 Before the output was held, wake_peak_pct (then against the ramp end) was 145 to 206%. The row

@@ -54,8 +54,7 @@ cascodes; the spine of M4 lines at the right; 265.8 x 114.2 um):
 The sign-off run of `signoff run signoff/empas.toml` (kind models) of 2026-12-24 (`bash .ci/run`
 on a clean clone of the committed tree, `make test`). The rows transfer, wake, startup, supply,
 wake_defined and servo_stability give the clean-clone CI of the tree with the wake-up boost, the
-clamp diode XDX and the tracking-Rz OTA, read while it ran (its wake run at ff_cold had not ended:
-"not read"; the servo figures are `signoff sim` runs of that OTA); the other rows are from the run
+clamp diode XDX and the tracking-Rz OTA, read while it ran (the servo figures are `signoff sim` runs of that OTA); the other rows are from the run
 before, on the earlier OTA: every transfer, tran, servo, wake, supply, clampstart and stopclk figure below simulates the **extracted** core
 (`empas_quad` from its layout, capacitance only) with the other blocks from their schematics, at
 the five corners of the locked limits: tt (27 C, 3.3 V), ss_cold (−40 C, 3.0 V), ff_hot (125 C,
@@ -71,8 +70,8 @@ in `signoff/pending` with their reasons.
 | slope_linearity_stretch | ≤ 2.5% of FS | 0.62 | 0.52 | 0.87 | 0.98 | 0.51 | | met (stretch, extracted) |
 | ramp_linearity (transfer.tlin_pct) | ≤ 3% of peak | 2.11 | 1.92 | 2.64 | 2.68 | 2.80 | 2.02 to 2.24 (samples 1 to 5) | met (extracted) |
 | clamp (transfer.ineg_pctfs) | < 1% of FS | 0.0027 | 0.0042 | 0.0021 | 0.0089 | 0.0038 | 0.0027 to 0.0029 (samples 1 to 5) | met (extracted) |
-| wake (wake.err_pct), 0.2, 0.5 and 2.3 V, EN 50 ns before an edge, sequencer co-simulated | ≤ 2% | 0.553 | 0.486 | 0.516 | 0.645 | not read | | met where read (extracted core, sequencer in Icarus) |
-| startup (wake.startup_us) | ≤ 2 us | 1.61 | 1.65 | 1.11 | 1.60 | not read | | met where read (extracted core) |
+| wake (wake.err_pct), 0.2, 0.5 and 2.3 V, EN 50 ns before an edge, sequencer co-simulated | ≤ 2% | 0.553 | 0.486 | 0.516 | 0.645 | 0.765 | | met (extracted core, sequencer in Icarus) |
+| startup (wake.startup_us) | ≤ 2 us | 1.61 | 1.65 | 1.11 | 1.60 | 1.59 | | met (extracted core) |
 | pd_current (supply.ipd_ua) | ≤ 0.5 uA | | | 0.040 | | | | met (extracted core) |
 | supply_current (supply.iavdd_ua) | ≤ 280 uA | 239.3 | | | | | | met (extracted core) |
 | function_typical (tran.ipk_fs_ua) | 36 to 44 uA | 42.9 | | | | | | met (extracted core) |
@@ -92,7 +91,7 @@ The project's own rows (`signoff/empas.toml`, not the lock), same run:
 |---|---|---|---|---|---|---|---|
 | clamp_start (clampstart.start_us): the clamp loop's nodes held off, then released | ≤ 50 us | 3.67 | 4.25 | 3.30 | 3.77 | 3.51 | met (schematic blocks, extracted core) |
 | clamp_start_short_pd (clampstart.short_pd_us): EN low for 300 ns | ≤ 2 us | 1.57 | 1.62 | 1.07 | 1.54 | 1.54 | met |
-| wake_defined (wake.wake_peak_pct): largest ISLOPE from EN to the first judged cycle | ≤ 100% of the settled peak | 100.03 | 110.3 | 98.9 | 97.5 | not read | missed at tt and ss_cold (0.2 V); pending |
+| wake_defined (wake.wake_peak_pct): largest ISLOPE from EN to the first judged cycle | ≤ 100% of the settled peak | 100.03 | 110.3 | 98.9 | 97.5 | 100.8 | missed at tt, ss_cold and ff_cold; pending |
 | wake_fs_mismatch (wake.err_pct): full scale at ss_hot, EN 50 ns before an edge, six mismatch samples | ≤ 2% | | | | 0.31 to 0.49 (nominal 0.40) | | met (`signoff sim signoff/empas.toml wake --corner ss_hot --samples 6 --at fsonly=1`, extracted core) |
 | stop_clock_peak (stopclk.stop_peak_pct): CLK held low, then high, 5.5 us each | ≤ 125% of the settled peak | 114.9 | 116.5 | 111.8 | 116.0 | 115.6 | met (extracted core) |
 | stop_clock_restart (stopclk.restart_err_pct): the first cycle's slope after the restart | ≤ 2% | 0.24 | 0.21 | 0.14 | 0.25 | 0.31 | met (extracted core) |
