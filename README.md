@@ -52,9 +52,9 @@ cascodes; the spine of M4 lines at the right; 265.8 x 114.2 um):
 ## Results
 
 The sign-off run of `signoff run signoff/empas.toml` (kind models) of 2026-12-24 (`bash .ci/run`
-on a clean clone of the committed tree, `make test`). The rows transfer, wake, startup, supply,
-wake_defined and servo_stability give the clean-clone CI of the tree with the wake-up boost, the
-clamp diode XDX and the tracking-Rz OTA, read while it ran (the servo figures are `signoff sim` runs of that OTA); the other rows are from the run
+on a clean clone of the committed tree, `make test`). The rows of the transfer, wake, supply and
+servo benches give the clean-clone CI of the tree with the wake-up boost, the
+clamp diode XDX and the tracking-Rz OTA, read while it ran; the other rows are from the run
 before, on the earlier OTA: every transfer, tran, servo, wake, supply, clampstart and stopclk figure below simulates the **extracted** core
 (`empas_quad` from its layout, capacitance only) with the other blocks from their schematics, at
 the five corners of the locked limits: tt (27 C, 3.3 V), ss_cold (−40 C, 3.0 V), ff_hot (125 C,
@@ -76,7 +76,7 @@ in `signoff/pending` with their reasons.
 | supply_current (supply.iavdd_ua) | ≤ 280 uA | 239.3 | | | | | | met (extracted core) |
 | function_typical (tran.ipk_fs_ua) | 36 to 44 uA | 42.9 | | | | | | met (extracted core) |
 | function (tran.ipk_fs_ua) | 28 to 52 uA | 42.9 | 37.6 | 47.3 | 39.1 | 46.5 | | met (extracted core) |
-| servo_stability (servo.pm_deg) | ≥ 45 deg | 74.5 | 64.7 | 76.7 | 83.8 | 54.4 | | met (extracted core; `signoff sim ... servo` on a copy with XDX at 2/1 um) |
+| servo_stability (servo.pm_deg) | ≥ 45 deg | 74.6 | 64.7 | 76.8 | 83.9 | 54.5 | | met (extracted core) |
 | model_agreement (model.slope_err_pct) | ≤ 4% | 0.60 | 0.27 | 1.76 | 1.45 | 0.59 | | met (model against extracted core) |
 | boost_compensated (model.p2_comp_pct) | ≤ 1% of mean IL | 0.0012 | 0.0012 | 0.0013 | 0.0012 | 0.0013 | | met (model, each corner's parameters) |
 | boost_uncompensated (model.p2_nocomp_pct) | ≥ 10% of mean IL | 62.6 | 62.6 | 62.6 | 62.6 | 62.6 | | met (model) |
