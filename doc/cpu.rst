@@ -153,8 +153,12 @@ runs instead as a second process (``benches/wake_c.sp``, the command bench ``ben
 ``minutes = 60``). In the clean-clone CI of 2026-12-24 (``bash .ci/run``, shared/ beside it, an
 empty HOME, 8 cores, ``nproc`` = 8, a ``make`` on another clean clone sharing the cores for its
 first 55 minutes): wake.sp 1120 to 1560 s and wake_c.sp 415 to 680 s of wall time a corner. That
-CI had not ended 80 minutes after its start (its servo, tran, clampstart and model runs done,
-the stopped-clock runs, the faults and the wake bench's mismatch samples still to come), when
-these figures were read; its ``make test`` time and verdict are not recorded. ``make`` on a clean clone of the same commit built the layout, the
+CI ended with ``ci: 261 passed, 0 failed``, rc 0, SIGNOFF OPEN for ``signoff/empas.toml`` (only
+wake_defined fails, on the pending list; the three faults caught) and SIGNOFF PASS for
+``signoff/empas_quad.toml``; ``make test`` 7234 s of wall time (the first ~55 minutes shared with
+the ``make`` below). That is at the 120 minutes CI has, and more than four times the 15 minutes
+aimed for on 8 cores: the wake bench (two processes a corner, ~30 minutes) and the transfer
+bench set it. Not yet reduced.
+``make`` on a clean clone of the same commit built the layout, the
 sequencer and the servo core and started the six benches; it was stopped by hand after 20
 minutes to leave the cores to the CI, so its time is not recorded either.
