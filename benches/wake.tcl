@@ -1,10 +1,9 @@
 # EMPAS wake bench (command bench `wake`): the slope after EN rises, and the clamp's start-up.
-#   1. benches/wake.sp: cases a and b (cores at VOUT - VIN = 0.5 and 2.3 V, sequencer
-#      co-simulated, two wakes), then s and d (I1 after EN at 0.2 V, and after VOUT leaves the
-#      clamp point); with SIGNOFF_FSONLY = 1, core B's first wake alone.
-#   2. benches/wake_c.sp: case c (the core at 0.2 V, sequencer co-simulated, two wakes), in a
-#      process of its own (d_cosim loads Icarus once a process); not with SIGNOFF_FSONLY = 1.
-#   3. meas/post_wake.tcl on the files they wrote, whose figures this bench prints.
+#   1. Four ngspice processes side by side: benches/wake.sp three times, cases a, b and c (one
+#      core each at VOUT - VIN = 0.5, 2.3 and 0.2 V, its sequencer co-simulated, two wakes), and
+#      benches/wake_sd.sp (s and d: I1 after EN at 0.2 V, and after VOUT leaves the clamp point).
+#      With SIGNOFF_FSONLY = 1, case b's first wake alone.
+#   2. meas/post_wake.tcl on the files they wrote, whose figures this bench prints.
 # Decks are run behind $SIGNOFF_HEADER and $SIGNOFF_NETLIST in $SIGNOFF_DIR, with
 # benches/empas_tb.inc and circuits/empas_core.spice inlined in place of their .include lines
 # and $ROOT as the project's root. Exits 1 on any failed run or missing file, with no figure.
@@ -20,9 +19,10 @@ namespace eval empas::wakebench {
     variable inlined {benches/empas_tb.inc circuits/empas_core.spice}
 }
 
-# body PATH FSONLY: the deck PATH with its .include lines of the inlined files taken out, $ROOT
-# replaced by the project's root and `.param fsonly = ...` set to FSONLY where it has one.
-proc empas::wakebench::body {path fsonly} {
+# body PATH FSONLY ?WCASE?: the deck PATH with its .include lines of the inlined files taken out,
+# $ROOT replaced by the project's root, and `.param fsonly = ...` set to FSONLY and
+# `.param wcase = ...` to WCASE where it has them.
+proc empas::wakebench::body {path fsonly {wcase 1}} {
     variable inlined
     set out {}
     set seen {}
@@ -38,6 +38,7 @@ proc empas::wakebench::body {path fsonly} {
     }
     set body [string map [list {$ROOT} $::root] [join $out \n]]
     regsub -line {^\.param fsonly = .*$} $body ".param fsonly = $fsonly" body
+    regsub -line {^\.param wcase = .*$} $body ".param wcase = $wcase" body
     return $body
 }
 
@@ -57,14 +58,17 @@ if {[catch {
     set ns empas::wakebench
     set inl [set ${ns}::inlined]
     if {$fsonly} {
-        set d [empas::runspice::deck $dir wake_ab [${ns}::body benches/wake.sp 1] $inl]
-        empas::runspice::spice $dir $d {wake_slope_b.dat wake_start_b.dat}
+        set d [empas::runspice::deck $dir wake_b [${ns}::body benches/wake.sp 1 2] $inl]
+        empas::runspice::spiceall $dir [list $d {wake_slope_b.dat wake_start_b.dat}]
     } else {
-        set d [empas::runspice::deck $dir wake_ab [${ns}::body benches/wake.sp 0] $inl]
-        empas::runspice::spice $dir $d {wake_slope_a.dat wake_slope_b.dat wake_start_s.dat \
-            wake_start_d.dat}
-        set d [empas::runspice::deck $dir wake_c [${ns}::body benches/wake_c.sp 0] $inl]
-        empas::runspice::spice $dir $d {wake_slope_c.dat}
+        set runs {}
+        foreach {wcase tag} {1 a 2 b 3 c} {
+            set d [empas::runspice::deck $dir wake_$tag [${ns}::body benches/wake.sp 0 $wcase] $inl]
+            lappend runs $d [list wake_slope_$tag.dat]
+        }
+        set d [empas::runspice::deck $dir wake_sd [${ns}::body benches/wake_sd.sp 0] $inl]
+        lappend runs $d {wake_start_s.dat wake_start_d.dat}
+        empas::runspice::spiceall $dir $runs
     }
 } msg]} {
     puts stderr "wake: $msg"

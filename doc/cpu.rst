@@ -7,19 +7,54 @@ as transistors, estimated wire loads), with one ngspice thread a run.
 Whole macro, one run
 --------------------
 
-``/usr/bin/time signoff sim signoff/empas.toml BENCH --corner tt`` (user CPU seconds; the
-machine was running a CI run at the same time, which does not change the CPU seconds much but
-makes the wall time meaningless):
+``/usr/bin/time signoff sim signoff/empas.toml BENCH --corner C --samples 0 -j 1`` on the
+committed tree (2026-12-24, 8 cores, ``nproc`` = 8, up to eleven ngspice processes at once; user
+CPU seconds, figures equal to the clean-clone CI's of 2026-12-24 within 0.03 points):
 
-======== ================== ============= ====================
-bench    simulated time     CPU           CPU per simulated us
-======== ================== ============= ====================
-transfer 100 us             239 s         2.4 s/us
-tran     100 us             255 s         2.6 s/us
-======== ================== ============= ====================
+=========== ========== ================ ======= ======================================
+bench       corner     simulated time   CPU     before (CI wall time, loaded machine)
+=========== ========== ================ ======= ======================================
+transfer    tt         100 us           524 s   939 s
+transfer    ff_cold    100 us           554 s   1032 s
+tran        ff_cold    100 us           591 s   1298 s
+wake        ss_cold    4 processes      969 s   1798 s (two processes in turn)
+clampstart  ss_cold    8 x 63 + 2 x 6 us 302 s  544 s
+servo       tt         5 points         199 s   358 s
+model       tt         3 decks, boost   168 s   385 s
+stopclk     ff_cold    20.3 us          93 s    196 s
+=========== ========== ================ ======= ======================================
 
-The plan held at up to 2 s/us and the review's budget at up to 5 s/us: the macro runs at about
-2.5 s/us, mostly in the reset edges (0.5 to 2 ns steps) and the npn13G2.
+Two changes made the difference:
+
+* The drawn core's netlist. Magic extracts every finger of a shared-diffusion array as its own
+  device, so signoff's extraction of the core has 296 MOS instances where the schematic has 105,
+  and each is one PSP evaluation per Newton iteration. ``make layout`` now also extracts the
+  flattened core with Magic as signoff does (``layout/extract_sim.tcl``) and merges each group of
+  parallel fingers (the same model, gate, bulk, width, length and pair of source and drain) into
+  one instance with ``m`` (``layout/merge_parallel.tcl``): 70 instances, the same 382
+  capacitors (1202.5 fF), each net's junction areas and perimeters kept, ``pre_layout=0`` as on
+  every extracted device. ``signoff/empas.toml`` gives it to signoff as the cell's
+  ``extracted`` netlist; signoff matches it against the schematic and compares its capacitance
+  with its own extraction's. The kit's MOS subcircuits take ``m`` as PSP's ``mult`` and scale the
+  mismatch by 1/sqrt(m w l), so a merged group draws the mismatch of its fingers' mean; the
+  mismatch samples are new draws. A 6.2 us deck of the transfer bench at tt: the merged netlist
+  21 s of transient analysis, the unmerged one from the same extraction 40 s, with ISLOPE equal
+  to five digits (2129 circuit equations against 3711). Without ``pre_layout=0`` the kit's model
+  adds the overlap and fringe capacitance that the extraction already holds, and ISLOPE ran 0.85%
+  low.
+* The wake bench's processes. Its three cores, each with its own co-simulated sequencer, and the
+  clamp's start-up decks run as four ngspice processes side by side (``benches/wake.tcl``), where
+  two cores in one transient shared one matrix and one time step, and the two processes ran one
+  after the other: ``sim wake tt`` 342 s of wall time, 1182 s of CPU (unmerged netlist), with the
+  same figures as the CI's to the printed digits.
+
+Settings that were tried and not kept, on ``sim transfer ff_cold``'s deck (30 us) and ``sim tran
+ff_cold``: ``reltol=1e-3`` (2.1 to 2.6 times faster) stopped with 'timestep too small' at XQF
+12.2 us into the run with a 10 ns step limit, and passed with 20 or 50 ns; with ``vntol=1e-5`` it
+passed at 10 ns and stopped at 50 ns; ``reltol=5e-4`` stopped at 1.5 us. ``method=trap`` (1.4 to
+1.8 times faster) passed that deck and stopped ``sim tran ff_cold`` at 18.2 us, XQF named. Which
+setting stalls moves from run to run, so every deck keeps ``method=gear reltol=1e-4`` and the
+10 ns step limit, which no CI run has seen stall.
 
 CI
 --

@@ -15,6 +15,7 @@
 
 set out_dir [expr {[info exists ::env(LAYOUT_OUT)] ? $::env(LAYOUT_OUT) : "build/layout"}]
 file mkdir $out_dir
+set netpts [dict create]
 
 drc off
 snap internal
@@ -333,6 +334,9 @@ proc drawstraps {nets} {
             lappend spy($n) $sy($n)
         }
         rect metal3 $x1 [expr {$sy($n) - 0.15}] $x2 [expr {$sy($n) + 0.15}]
+        if {![dict exists $::netpts $n]} {
+            dict set ::netpts $n [list [expr {($x1 + $x2) / 2}] $sy($n)]
+        }
     }
 }
 proc wmax {items} {
@@ -406,4 +410,15 @@ foreach n $PORTS {
 select top cell
 puts "empas_quad: [box values]"
 gds write $out_dir/empas_quad.gds
+
+# a point on each inner net's first M3 strap, for the simulated netlist's net names
+# (layout/extract_sim.tcl labels them there before it extracts; the GDS has no such labels)
+set f [open $out_dir/empas_quad.nets w]
+puts $f "# net x y (um): a point on the net's first M3 strap; written by layout/empas_quad.tcl"
+dict for {n xy} $netpts {
+    if {$n ni $PORTS} {
+        puts $f "$n [format %.3f [lindex $xy 0]] [format %.3f [lindex $xy 1]]"
+    }
+}
+close $f
 quit -noprompt

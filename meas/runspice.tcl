@@ -37,26 +37,61 @@ proc empas::runspice::deck {dir name body {extra {}}} {
 # spice DIR DECK FILES: runs ngspice in batch on DECK in DIR, after removing the data files FILES
 # that it must write; an error if ngspice fails, logs an error or leaves one of them unwritten.
 proc empas::runspice::spice {dir deck files} {
-    foreach f $files {
-        file delete -force [file join $dir $f]
+    spiceall $dir [list $deck $files]
+}
+
+# spiceall DIR RUNS: RUNS is a list of DECK FILES pairs; runs ngspice in batch on every DECK in
+# DIR side by side, each in its own process, after removing the data files FILES that it must
+# write, and waits for all of them; an error if any fails, logs an error or leaves one of its
+# files unwritten.
+proc empas::runspice::spiceall {dir runs} {
+    set dir [file normalize $dir]
+    set abs {}
+    foreach {deck files} $runs {
+        lappend abs [file normalize $deck] $files
     }
-    set log [file rootname $deck].log
+    set runs $abs
     set t0 [clock milliseconds]
     set here [pwd]
+    set started {}
+    set failed {}
     cd $dir
-    set failed [catch {exec ngspice -b $deck > $log 2>@1} msg]
-    cd $here
-    if {$failed} {
-        error "ngspice on [file tail $deck] failed (see $log): [string range $msg 0 200]"
+    foreach {deck files} $runs {
+        foreach f $files {
+            file delete -force $f
+        }
+        set log [file rootname $deck].log
+        if {[catch {open |[list ngspice -b $deck >& $log] w} ch]} {
+            lappend failed "ngspice on [file tail $deck] did not start: $ch"
+            continue
+        }
+        lappend started $ch $deck $files
     }
-    set ftext [text $log]
-    if {[regexp -line {^(Error|.*\merror\M.*)$} $ftext line]} {
-        error "ngspice on [file tail $deck]: $line"
-    }
-    foreach f $files {
-        if {![file isfile [file join $dir $f]]} {
-            error "ngspice on [file tail $deck] wrote no $f (see $log)"
+    foreach {ch deck files} $started {
+        if {[catch {close $ch} msg]} {
+            lappend failed "ngspice on [file tail $deck] failed (see [file rootname $deck].log):\
+                [string range $msg 0 200]"
         }
     }
-    empas::post::log "[file tail $deck]: [expr {([clock milliseconds] - $t0) / 1000.0}] s"
+    cd $here
+    if {[llength $failed]} {
+        error [join $failed "; "]
+    }
+    foreach {deck files} $runs {
+        set log [file rootname $deck].log
+        set ftext [text $log]
+        if {[regexp -line {^(Error|.*\merror\M.*)$} $ftext line]} {
+            error "ngspice on [file tail $deck]: $line"
+        }
+        foreach f $files {
+            if {![file isfile [file join $dir $f]]} {
+                error "ngspice on [file tail $deck] wrote no $f (see $log)"
+            }
+        }
+    }
+    set names {}
+    foreach {deck files} $runs {
+        lappend names [file tail $deck]
+    }
+    empas::post::log "[join $names {, }]: [expr {([clock milliseconds] - $t0) / 1000.0}] s"
 }

@@ -321,8 +321,12 @@ The drawn core
 writes build/layout/empas_quad.gds, and ``make layout-png`` the picture in the README
 (doc/img/empas_quad_layout.png, by ``layout/png.py``). ``signoff run signoff/empas_quad.toml``
 checks it (the kit's KLayout DRC deck, Magic's extraction and netgen's match) and simulates its
-extraction (capacitance only) in the quad bench; ``signoff/empas.toml`` gives the macro's benches
-the same extraction. The core is 265.8 x 114.2 um (signoff's area figure: 30392 um2).
+extraction (capacitance only) in the quad bench. The macro's benches (``signoff/empas.toml``)
+simulate the same extraction with the parallel fingers of each array merged into one instance
+with ``m``: ``make layout`` extracts the flattened core with Magic as signoff does
+(``layout/extract_sim.tcl``, the inner nets named at points that ``layout/empas_quad.tcl`` lists)
+and ``layout/merge_parallel.tcl`` merges it, 296 fingers into 70 instances with the same
+capacitors and junction areas; signoff matches it against the schematic (doc/cpu.rst). The core is 265.8 x 114.2 um (signoff's area figure: 30392 um2).
 
 Every device lies with its channel along x and its source and drain contacts as M2 strips across
 the width. The core is a stack of rows; in each row every contact and every gate goes by a vertical

@@ -34,48 +34,45 @@ macro):
 How the bench co-simulates
 --------------------------
 
-The wake bench is a command bench, ``benches/wake.tcl``: it writes two decks into the run folder
+The wake bench is a command bench, ``benches/wake.tcl``: it writes its decks into the run folder
 behind the header and netlist that signoff gives (meas/runspice.tcl, as the model bench does),
 runs each in its own ngspice process, and then meas/post_wake.tcl on the files they wrote.
 
-``benches/wake.sp`` makes three runs. The first is cases a and b in one transient of 25.25 us:
-two macro cores, XDUTA at VOUT - VIN = 0.5 V (VIN 1.8 / VOUT 2.3) and XDUTB at 2.3 V (VIN 1.0 /
-VOUT 3.3), each with the bench of ``benches/empas_tb.inc`` around it, on the same CLK and EN
-sources, with two wakes. EN rises at 3.15 us, 50 ns before a rising CLK edge, after a power-down
-operating point (the first wake, after a long power-down): the worst phase, since the sequencer
-then releases HOLD 3.05 us after EN (the fourth rising edge, 6.2 us) and leaves two cycles of
-settling before the first judged one (the cycle ending at 8.2 us). EN falls at 17.25 us, just
-after the edge that ends the last cycle the first wake is judged on (17.2 us), and rises again at
-17.55 us, mid-cycle: a 300 ns power-down, in which the bias lines are pulled to their off rails
-but the slow nodes (the replica loop's DR, the ramp's capacitors, the bias filters, the clamp)
-keep most of their charge (the second wake). The sequencer resets on EN's fall (HOLD high at
-once) and releases the second wake at the fourth rising edge after 17.55 us, 21.2 us; its three
-judged cycles end at 23.2, 24.2 and 25.2 us. Three is the fewest that meas/post_wake.tcl accepts
-and what the CPU allows (below). Their HOLDs come from two copies of the
-sequencer in one Icarus module, ``benches/wake_seq.sv``: one input vector [clk en], one output
-vector [hold_a hold_b] (the deck's first net is the vector's top bit). The wrapper copies its
-input vector in an ``always_comb``, which runs once at t = 0 and turns EN's low level into a
-``negedge en`` there: both sequencers reset at t = 0 and HOLD is high from 1.5 ns (the bridges'
-delays; the operating point has it low, with the macro powered down by EN) until the counted
-edge. Bridges: ``adc_bridge`` at DVDD/2 with 0.1 ns delays, ``d_cosim`` delay 0.5 ns,
-``dac_bridge`` to 0 / DVDD with 2 ns edges, into the 50 Ohm of each HOLD pin. The deck writes
-``wake_slope_a.dat`` and ``wake_slope_b.dat`` (time islope clk en hold).
+``benches/wake.tcl`` runs four ngspice processes side by side. Three are ``benches/wake.sp``,
+one macro core each with the bench of ``benches/empas_tb.inc`` around it: case a at VOUT - VIN =
+0.5 V (VIN 1.8 / VOUT 2.3), b at 2.3 V (VIN 1.0 / VOUT 3.3) and c at 0.2 V (VIN 1.8 / VOUT 2.0,
+the lowest I1), chosen by ``.param wcase``, each 25.25 us with two wakes. EN rises at 3.15 us,
+50 ns before a rising CLK edge, after a power-down operating point (the first wake, after a long
+power-down): the worst phase, since the sequencer then releases HOLD 3.05 us after EN (the fourth
+rising edge, 6.2 us) and leaves two cycles of settling before the first judged one (the cycle
+ending at 8.2 us). EN falls at 17.25 us, just after the edge that ends the last cycle the first
+wake is judged on (17.2 us), and rises again at 17.55 us, mid-cycle: a 300 ns power-down, in
+which the bias lines are pulled to their off rails but the slow nodes (the replica loop's DR, the
+ramp's capacitors, the bias filters, the clamp) keep most of their charge (the second wake). The
+sequencer resets on EN's fall (HOLD high at once) and releases the second wake at the fourth
+rising edge after 17.55 us, 21.2 us; its three judged cycles end at 23.2, 24.2 and 25.2 us. Three
+is the fewest that meas/post_wake.tcl accepts. Each process's HOLD comes from the first of two
+copies of the sequencer in one Icarus module, ``benches/wake_seq.sv`` (one input vector [clk en],
+one output vector [hold_a hold_b], the deck's first net the vector's top bit; the second copy
+drives a dummy load). ``d_cosim`` loads Icarus once a process, so each co-simulated core has a
+process of its own. The wrapper copies its input vector in an ``always_comb``, which runs once at
+t = 0 and turns EN's low level into a ``negedge en`` there: the sequencers reset at t = 0 and HOLD
+is high from 1.5 ns (the bridges' delays; the operating point has it low, with the macro powered
+down by EN) until the counted edge. Bridges: ``adc_bridge`` at DVDD/2 with 0.1 ns delays,
+``d_cosim`` delay 0.5 ns, ``dac_bridge`` to 0 / DVDD with 2 ns edges, into the 50 Ohm of the HOLD
+pin. The decks write ``wake_slope_a.dat``, ``wake_slope_b.dat`` and ``wake_slope_c.dat`` (time
+islope clk en hold).
 
-Then ``alterparam cosim = 0`` and ``reset``: cases s and d run XDUTA alone (no ``d_cosim``, no
-XDUTB), with HOLD from a DVDD-level source. In s, EN rises at VOUT - VIN = 0.2 V after a
-power-down operating point and HOLD falls at the fourth rising CLK edge after EN, as the
-sequencer's. In d, the operating point has EN high and VOUT at the clamp point (1.675 V, VIN
-1.8 V), where the servo has rested as long as it will (VG at its lowest); HOLD falls at the first
-rising edge (0.2 us) and VOUT steps to 2.3 V at 3 us. They judge the clamp's start-up
-(``startup_us``): I1 from the voltage across R0, until it stays within 2%.
+The fourth process, ``benches/wake_sd.sp``, runs cases s and d on one core with HOLD from a
+DVDD-level source, one after the other. In s, EN rises at VOUT - VIN = 0.2 V after a power-down
+operating point and HOLD falls at the fourth rising CLK edge after EN, as the sequencer's. In d,
+the operating point has EN high and VOUT at the clamp point (1.675 V, VIN 1.8 V), where the servo
+has rested as long as it will (VG at its lowest); HOLD falls at the first rising edge (0.2 us) and
+VOUT steps to 2.3 V at 3 us. They judge the clamp's start-up (``startup_us``): I1 from the
+voltage across R0, until it stays within 2%.
 
-``benches/wake_c.sp`` is case c: a core at VOUT - VIN = 0.2 V (VIN 1.8 / VOUT 2.0), the lowest
-I1, with the same CLK, EN and two wakes as a and b and its HOLD from the sequencer, co-simulated
-in a process of its own (``d_cosim`` loads Icarus once a process); ``wake_slope_c.dat``. As a
-third core in wake.sp's transient it took that run past 30 minutes of CPU at every corner.
-
-With ``fsonly = 1`` (the row wake_fs_mismatch, six mismatch samples at ss_hot) the bench runs core
-B's first wake alone (17.25 us) and no case c, s or d; it writes core B's I1 as
+With ``fsonly = 1`` (the row wake_fs_mismatch, six mismatch samples at ss_hot) the bench runs case
+b's first wake alone (17.25 us) and no case a, c, s or d; it writes core B's I1 as
 ``wake_start_b.dat``.
 
 ``meas/post_wake.tcl`` splits each slope file into its wakes: a wake runs from a rise of EN to
@@ -122,7 +119,7 @@ mid-cycle); the first wake's release is 3.05 us after EN, at the fourth rising e
 Before the output was held, wake_peak_pct (then against the ramp end) was 145 to 206%. The row
 wake_defined is missed (signoff/pending): at 0.2 V the release, which falls on a rising CLK edge,
 pulses ISLOPE above the lowest settled peak of the three cores, and at ff_cold the first released
-cycle ends ~1% high, so its edge glitch passes the settled one. Each corner took 1120 to 1560 s for wake.sp and 415 to 680 s for wake_c.sp (wall time of a loaded CI machine, ``command.log``).
+cycle ends ~1% high, so its edge glitch passes the settled one.
 
 Between the figures, the waveforms at tt of the clean-clone CI before the wake-up boost and the
 third core (2026-12-24, wake bench, schematic blocks with the extracted core,

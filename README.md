@@ -12,7 +12,8 @@ turn a ramp of fixed swing into a current whose peak scales with I1 at any overd
 Every block is a hand-written SPICE subcircuit on the kit's hv MOS, rppd, cap_cmim and npn13G2
 (`circuits/`). The core `empas_quad` (the triode quad, the followers and the output mirrors) is
 drawn: `layout/empas_quad.tcl` builds it in Magic from the kit's generators (`make layout`), and
-the macro's benches simulate its extraction; the other blocks are simulated from their schematics
+the macro's benches simulate its extraction (Magic's, with each array's parallel fingers merged
+into one instance, `layout/merge_parallel.tcl`); the other blocks are simulated from their schematics
 with estimated wire loads. HOLD, a port of the core `empas_core`, holds the ramp in reset; the
 wake-up sequencer `rtl/empas_seq.sv` (SystemVerilog at DVDD) drives it inside the macro: it
 synchronises EN to CLK and releases the ramp at the fourth rising clock edge after EN. The wake
@@ -162,7 +163,7 @@ doc/notes/quad.rst, "The drawn core".
                   # configuration in signoff/
 
 Every target builds what it simulates: `make layout` builds the drawn core into build/layout/
-(Magic and the kit's set-up), `make rtl` the sequencer for the wake bench's co-simulation
+(Magic and the kit's set-up) with the merged extraction that the macro's benches simulate, `make rtl` the sequencer for the wake bench's co-simulation
 (build/rtl/). `make layout-png` draws the layout's picture, and `make plots` the datasheet's
 plots (doc/img/) from the folder of the last sign-off run (build/signoff/empas; gnuplot). `make
 blocks` runs the block benches (level shift and clamp, ramp, quad and OTA) at typical; `make
