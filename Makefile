@@ -9,7 +9,9 @@ BLOCK_BENCHES := blk_lsclamp blk_ramp blk_quad
 
 # The main job: the whole macro at the typical corner, every bench of a locked row side by side
 # (one run folder each in build/main/, no mismatch samples), then one table of their rows with
-# the run that made each. Builds what it simulates first (the drawn core, the sequencer).
+# the run that made each. Builds what it simulates first (the drawn core, the sequencer). It
+# fails where a bench gives no table, a row is not measured, or a row missed is not on
+# signoff/pending; a missed row that is on it stands in the table as missed.
 MAIN_BENCHES := transfer tran servo wake supply model
 all: main
 main: servo-core layout rtl
@@ -22,9 +24,15 @@ main: servo-core layout rtl
 	@rc=0; echo "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Run |"; \
 	echo "|---|---|---|---|---|---|---|---|---|"; \
 	for b in $(MAIN_BENCHES); do \
-	  t=build/main/$$b/spec/table.md; \
-	  if [ "$$(cat build/main/$$b.rc)" != 0 ] || [ ! -f $$t ]; then \
-	    echo "| bench $$b failed: see build/main/$$b.log |||||||| |"; rc=1; continue; fi; \
+	  t=build/main/$$b/spec/table.md; l=build/main/$$b.log; \
+	  if [ ! -f $$t ]; then echo "| bench $$b failed: see $$l |||||||| |"; rc=1; continue; fi; \
+	  if [ "$$(cat build/main/$$b.rc)" != 0 ]; then \
+	    missed=$$(sed -nE 's/^row ([A-Za-z0-9_]+), missed .*/\1/p' $$l); \
+	    if [ -z "$$missed" ] || grep -Eq '^row [A-Za-z0-9_]+, (not measured|failed)' $$l; then \
+	      echo "| bench $$b failed: see $$l |||||||| |"; rc=1; continue; fi; \
+	    for r in $$missed; do grep -Eq "^empas:spec:$$r[[:space:]]" signoff/pending || { \
+	      echo "| row $$r missed and not in signoff/pending: see $$l |||||||| |"; rc=1; }; done; \
+	  fi; \
 	  tail -n +3 $$t | sed "s,\$$, signoff sim $$b --corner tt (build/main/$$b) |,"; \
 	done; exit $$rc
 

@@ -59,6 +59,29 @@ setting stalls moves from run to run, so every deck keeps ``method=gear reltol=1
 CI
 --
 
+``bash .ci/run`` on a clean clone of the tree with the merged core netlist and the wake bench's
+four processes (2026-12-25, shared/ beside it, an empty HOME, this machine's 8 cores, ``nproc`` =
+8, nothing else running): ``make test`` 3534 s of wall time (58.9 min), rc 0, ``ci: 272 passed, 0
+failed``; spec group 2574 s, faults 501 s, ``signoff/empas_quad.toml`` about 7 minutes (its spec
+group 397 s); SIGNOFF OPEN for ``signoff/empas.toml`` (only wake_defined fails, on the pending
+list; the three faults caught) and SIGNOFF PASS for ``signoff/empas_quad.toml``. Every row's
+figure equals the run before's within 0.03 points, but for the mismatch samples, which are new
+draws. The runs' wall times in the spec group add up to about 19,900 s (transfer 10,352 s over
+fifteen runs, wake 3,101 s over eleven runs of up to four processes each, tran 2,742, clampstart
+1,347, servo 862, model 697, stopclk 442, supply 356), against about 43,700 s in the CI before.
+
+That is within CI's 120 minutes on 8 cores, and four times the 15 minutes aimed for. On a 2-core
+machine the same work would take about four hours: not met. The transfer bench is half of it:
+100 us of the whole macro at five corners and ten samples (about 10 minutes of wall time a run on
+a loaded machine), where each of its fourteen grid points needs about three cycles of servo
+settling after its step. Runs of each point from its own operating point (the second cycle after
+the release measured, the third checking it) gave the same slopes to 0.01% in a deck at tt, but
+the transient operating point (~11 s) and the three cycles cost ~29 s a point, about 440 s a run
+against ~520 s: not kept. The hundred-cycle tran deck is the specification's check.
+
+The records below are of the tree before, with signoff's own extraction of the core (296 devices)
+and the wake bench's cores in one or two processes.
+
 ``make test`` in the working tree (the sign-off run whose figures the README and the datasheet
 give), 2026-12-22, on this machine's 8 cores (``nproc`` = 8), with the model bench, the wake
 bench's co-simulated sequencer and the fourth fault: 1812 s of wall time (30.2 min) and 190 min

@@ -438,7 +438,7 @@ in the README's table).
      - major
      - OTA with tracking Rz, undegenerated
      - wake_fs_mismatch
-     - ``run``: 0.31 to 0.49% (``sim``, six samples)
+     - ``run``: 0.29 to 0.57%, six samples
    * - R50
      - IBIAS behind the figures unstated
      - minor

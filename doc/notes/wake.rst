@@ -99,17 +99,17 @@ The log gives each wake's figures (``wake_slope FILE wake K ...``).
 Figures
 -------
 
-``run`` (the clean-clone CI of 2026-12-24, ``signoff run signoff/empas.toml``; schematic blocks,
+``run`` (the clean-clone CI of 2026-12-25, ``signoff run signoff/empas.toml``; schematic blocks,
 extracted core, sequencer co-simulated), EN 50 ns before a rising edge and mid-cycle after the
 300 ns power-down; worst over the wakes and the three cores:
 
 ======== ======= ========== ========== ============= =================
 corner   err_pct startup_us release_us wake_peak_pct wake_peak_end_pct
 ======== ======= ========== ========== ============= =================
-tt       0.553   1.61       3.65       100.03        114.04
-ss_cold  0.486   1.65       3.65       110.30        137.79
-ff_hot   0.516   1.11       3.65       98.93         108.11
-ss_hot   0.645   1.60       3.65       97.54         103.60
+tt       0.552   1.61       3.65       100.03        114.04
+ss_cold  0.487   1.65       3.65       110.36        137.86
+ff_hot   0.516   1.11       3.65       98.94         108.11
+ss_hot   0.646   1.60       3.65       97.52         103.60
 ff_cold  0.765   1.59       3.65       100.76        134.12
 ======== ======= ========== ========== ============= =================
 

@@ -52,12 +52,10 @@ cascodes; the spine of M4 lines at the right; 265.8 x 114.2 um):
 
 ## Results
 
-The sign-off run of `signoff run signoff/empas.toml` (kind models) of 2026-12-24 (`bash .ci/run`
-on a clean clone of the committed tree, `make test`). The rows of the transfer, wake, supply and
-servo benches give the clean-clone CI of the tree with the wake-up boost, the
-clamp diode XDX and the tracking-Rz OTA, read while it ran; the other rows are from the run
-before, on the earlier OTA: every transfer, tran, servo, wake, supply, clampstart and stopclk figure below simulates the **extracted** core
-(`empas_quad` from its layout, capacitance only) with the other blocks from their schematics, at
+The sign-off run of `signoff run signoff/empas.toml` (kind models) in the clean-clone CI of
+2026-12-25 (`bash .ci/run` on a clean clone of the committed tree, `make test`, rc 0):
+every transfer, tran, servo, wake, supply, clampstart and stopclk figure below simulates the **extracted** core
+(`empas_quad` from its layout, capacitance only, parallel fingers merged) with the other blocks from their schematics, at
 the five corners of the locked limits: tt (27 C, 3.3 V), ss_cold (−40 C, 3.0 V), ff_hot (125 C,
 3.6 V), ss_hot (125 C, 3.0 V, R0 low, MIM high) and ff_cold (−40 C, 3.6 V, R0 high, MIM low). The
 benches drive ISLOPE with no sense current, except tran's 0 to 40 uA sawtooth, and IBIAS from 5 uA
@@ -67,18 +65,18 @@ in `signoff/pending` with their reasons.
 
 | row (figure) | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | 10 mismatch samples at tt | status |
 |---|---|---|---|---|---|---|---|---|
-| slope_linearity (transfer.lin_pctfs) | ≤ 5% of FS | 0.62 | 0.52 | 0.87 | 0.98 | 0.51 | 0.56 to 0.61 (samples 1 to 5) | met (extracted) |
+| slope_linearity (transfer.lin_pctfs) | ≤ 5% of FS | 0.62 | 0.52 | 0.87 | 0.98 | 0.51 | 0.56 to 0.68 | met (extracted) |
 | slope_linearity_stretch | ≤ 2.5% of FS | 0.62 | 0.52 | 0.87 | 0.98 | 0.51 | | met (stretch, extracted) |
-| ramp_linearity (transfer.tlin_pct) | ≤ 3% of peak | 2.11 | 1.92 | 2.64 | 2.68 | 2.80 | 2.02 to 2.24 (samples 1 to 5) | met (extracted) |
-| clamp (transfer.ineg_pctfs) | < 1% of FS | 0.0027 | 0.0042 | 0.0021 | 0.0089 | 0.0038 | 0.0027 to 0.0029 (samples 1 to 5) | met (extracted) |
-| wake (wake.err_pct), 0.2, 0.5 and 2.3 V, EN 50 ns before an edge, sequencer co-simulated | ≤ 2% | 0.553 | 0.486 | 0.516 | 0.645 | 0.765 | | met (extracted core, sequencer in Icarus) |
+| ramp_linearity (transfer.tlin_pct) | ≤ 3% of peak | 2.11 | 1.92 | 2.64 | 2.68 | 2.80 | 2.02 to 2.32 | met (extracted) |
+| clamp (transfer.ineg_pctfs) | < 1% of FS | 0.0027 | 0.0042 | 0.0021 | 0.0089 | 0.0038 | 0.0024 to 0.0030 | met (extracted) |
+| wake (wake.err_pct), 0.2, 0.5 and 2.3 V, EN 50 ns before an edge, sequencer co-simulated | ≤ 2% | 0.552 | 0.487 | 0.516 | 0.646 | 0.765 | | met (extracted core, sequencer in Icarus) |
 | startup (wake.startup_us) | ≤ 2 us | 1.61 | 1.65 | 1.11 | 1.60 | 1.59 | | met (extracted core) |
 | pd_current (supply.ipd_ua) | ≤ 0.5 uA | | | 0.040 | | | | met (extracted core) |
 | supply_current (supply.iavdd_ua) | ≤ 280 uA | 239.3 | | | | | | met (extracted core) |
 | function_typical (tran.ipk_fs_ua) | 36 to 44 uA | 42.9 | | | | | | met (extracted core) |
 | function (tran.ipk_fs_ua) | 28 to 52 uA | 42.9 | 37.6 | 47.3 | 39.1 | 46.5 | | met (extracted core) |
 | servo_stability (servo.pm_deg) | ≥ 45 deg | 74.6 | 64.7 | 76.8 | 83.9 | 54.5 | | met (extracted core) |
-| model_agreement (model.slope_err_pct) | ≤ 4% | 0.60 | 0.27 | 1.76 | 1.45 | 0.59 | | met (model against extracted core) |
+| model_agreement (model.slope_err_pct) | ≤ 4% | 0.65 | 0.30 | 1.82 | 1.70 | 0.52 | | met (model against extracted core) |
 | boost_compensated (model.p2_comp_pct) | ≤ 1% of mean IL | 0.0012 | 0.0012 | 0.0013 | 0.0012 | 0.0013 | | met (model, each corner's parameters) |
 | boost_uncompensated (model.p2_nocomp_pct) | ≥ 10% of mean IL | 62.6 | 62.6 | 62.6 | 62.6 | 62.6 | | met (model) |
 | sequencer_bench (seq.failures) | 0 | 0 | | | | | | met (logic, Icarus) |
@@ -90,12 +88,12 @@ The project's own rows (`signoff/empas.toml`, not the lock), same run:
 
 | row (figure) | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | status |
 |---|---|---|---|---|---|---|---|
-| clamp_start (clampstart.start_us): the clamp loop's nodes held off, then released | ≤ 50 us | 3.67 | 4.25 | 3.30 | 3.77 | 3.51 | met (schematic blocks, extracted core) |
-| clamp_start_short_pd (clampstart.short_pd_us): EN low for 300 ns | ≤ 2 us | 1.57 | 1.62 | 1.07 | 1.54 | 1.54 | met |
-| wake_defined (wake.wake_peak_pct): largest ISLOPE from EN to the first judged cycle | ≤ 100% of the settled peak | 100.03 | 110.3 | 98.9 | 97.5 | 100.8 | missed at tt, ss_cold and ff_cold; pending |
-| wake_fs_mismatch (wake.err_pct): full scale at ss_hot, EN 50 ns before an edge, six mismatch samples | ≤ 2% | | | | 0.31 to 0.49 (nominal 0.40) | | met (`signoff sim signoff/empas.toml wake --corner ss_hot --samples 6 --at fsonly=1`, extracted core) |
-| stop_clock_peak (stopclk.stop_peak_pct): CLK held low, then high, 5.5 us each | ≤ 125% of the settled peak | 114.9 | 116.5 | 111.8 | 116.0 | 115.6 | met (extracted core) |
-| stop_clock_restart (stopclk.restart_err_pct): the first cycle's slope after the restart | ≤ 2% | 0.24 | 0.21 | 0.14 | 0.25 | 0.31 | met (extracted core) |
+| clamp_start (clampstart.start_us): the clamp loop's nodes held off, then released | ≤ 50 us | 1.50 | 1.52 | 1.63 | 1.72 | 1.38 | met (schematic blocks, extracted core) |
+| clamp_start_short_pd (clampstart.short_pd_us): EN low for 300 ns | ≤ 2 us | 1.61 | 1.65 | 1.10 | 1.60 | 1.60 | met |
+| wake_defined (wake.wake_peak_pct): largest ISLOPE from EN to the first judged cycle | ≤ 100% of the settled peak | 100.03 | 110.4 | 98.9 | 97.5 | 100.8 | missed at tt, ss_cold and ff_cold; pending |
+| wake_fs_mismatch (wake.err_pct): full scale at ss_hot, EN 50 ns before an edge, six mismatch samples | ≤ 2% | | | | 0.29 to 0.57 | | met (extracted core) |
+| stop_clock_peak (stopclk.stop_peak_pct): CLK held low, then high, 5.5 us each | ≤ 125% of the settled peak | 114.9 | 116.6 | 111.7 | 115.9 | 115.5 | met (extracted core) |
+| stop_clock_restart (stopclk.restart_err_pct): the first cycle's slope after the restart | ≤ 2% | 0.23 | 0.20 | 0.14 | 0.22 | 0.31 | met (extracted core) |
 
 Figures printed with no row yet (same run): the wake bench's release of HOLD at the fourth
 rising clock edge after EN at every corner (release_edge 4). The tran bench prints the ramp's gain peak/I1 at full scale (pk_i1, I1 read
@@ -120,17 +118,16 @@ VOUT − VIN = 0.5 and 2.3 V):
 
 | row (figure) | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | 10 samples at tt | 10 samples at ff_cold | status |
 |---|---|---|---|---|---|---|---|---|---|
-| core_ramp_linearity (quad.tlin_pct) | ≤ 3% of peak | 1.28 | 1.07 | 1.14 | 1.16 | 1.14 | 1.11 to 1.39 | 1.06 to 1.23 | met (extracted) |
+| core_ramp_linearity (quad.tlin_pct) | ≤ 3% of peak | 0.89 | 1.03 | 1.51 | 1.50 | 1.15 | 0.75 to 0.99 | 1.06 to 1.28 | met (extracted) |
 
 Four planted faults: `ota_rz_short` (the servo OTA's tracking nulling resistor XMZ at ten times its width)
-by servo_stability, `ramp_ir_narrow` (the ramp current's series pair at a quarter of its
+by servo_stability at four of five corners (13.0 deg at tt), `ramp_ir_narrow` (the ramp current's series pair at a quarter of its
 width, so the compensation falls below what stops period two) by boost_compensated at four of
 five corners, `seq_early_release` (the sequencer's count enabled by the synchroniser's first
 stage) by sequencer_bench, and `quad_unit_branch` (one triode unit of each line wired to the
-pedestal branch in the layout script) by LVS. The verdicts are SIGNOFF OPEN for
-`signoff/empas.toml` in the run before (the ramp linearity at ff_cold and the servo fault at
-ss_cold, both met and caught now; what stands pending now is wake_defined) and SIGNOFF
-PASS for `signoff/empas_quad.toml`; `signoff/pending` also lists the parts of the plan not yet
+pedestal branch in the layout script) by LVS. The verdicts of that run are SIGNOFF OPEN for
+`signoff/empas.toml` (only wake_defined fails, on the pending list; the three faults caught) and
+SIGNOFF PASS for `signoff/empas_quad.toml`; `signoff/pending` also lists the parts of the plan not yet
 built (the ramp's swing from VREF, the edge glitch stated as a blanking time).
 
 The quad bench (`signoff sim signoff/empas.toml blk_quad --corner CORNER`) prints the gate's
