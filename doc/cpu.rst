@@ -175,6 +175,12 @@ device sets the count: the timer's reset switch XRT1 at a quarter of its width c
 The main job
 ------------
 
+``make`` on a clean clone of the tree with the merged core netlist and the wake bench's four
+processes (2026-12-25, 8 cores, ``nproc`` = 8, nothing else running): 620 s of wall time, rc 0,
+a table of 15 rows at tt, each met but wake_defined, which stands as missed (100.03%) and is on
+the pending list. The transfer bench (100 us) sets the wall time. The records below are of the
+tree before.
+
 ``make`` on a clean clone (2026-12-22, 8 cores): the layout, the sequencer for the wake bench and
 the servo bench's generated core first, then the six benches of the locked rows at tt side by
 side (transfer, tran, servo, wake, supply, model; no mismatch samples): 344 s of wall time, 19 min
