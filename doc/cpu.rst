@@ -9,7 +9,9 @@ Whole macro, one run
 
 ``/usr/bin/time signoff sim signoff/empas.toml BENCH --corner C --samples 0 -j 1`` on the
 committed tree (2026-12-24, 8 cores, ``nproc`` = 8, up to eleven ngspice processes at once; user
-CPU seconds, figures equal to the clean-clone CI's of 2026-12-24 within 0.03 points):
+CPU seconds; schematic blocks with the extracted core, its parallel fingers merged as below;
+figures equal to the clean-clone CI's of 2026-12-24, on signoff's own extraction, within 0.03
+points):
 
 =========== ========== ================ ======= ======================================
 bench       corner     simulated time   CPU     before (CI wall time, loaded machine)
@@ -53,8 +55,10 @@ ff_cold``: ``reltol=1e-3`` (2.1 to 2.6 times faster) stopped with 'timestep too 
 12.2 us into the run with a 10 ns step limit, and passed with 20 or 50 ns; with ``vntol=1e-5`` it
 passed at 10 ns and stopped at 50 ns; ``reltol=5e-4`` stopped at 1.5 us. ``method=trap`` (1.4 to
 1.8 times faster) passed that deck and stopped ``sim tran ff_cold`` at 18.2 us, XQF named. Which
-setting stalls moves from run to run, so every deck keeps ``method=gear reltol=1e-4`` and the
-10 ns step limit, which no CI run has seen stall.
+setting stalls moves from run to run, so every deck keeps ``method=gear reltol=1e-4``, which no
+CI run has seen stall. With it, a 50 ns step limit passed that 30 us deck at ff_cold 1.55 times
+faster, but the measurements read the ramp's end over the last 100 ns of a cycle and refuse a
+window of fewer than ten samples (meas/cycle.tcl), so the decks keep the 10 ns limit.
 
 CI
 --
@@ -75,7 +79,8 @@ machine the same work would take about four hours: not met. The transfer bench i
 100 us of the whole macro at five corners and ten samples (about 10 minutes of wall time a run on
 a loaded machine), where each of its fourteen grid points needs about three cycles of servo
 settling after its step. Runs of each point from its own operating point (the second cycle after
-the release measured, the third checking it) gave the same slopes to 0.01% in a deck at tt, but
+the release measured, the third checking it) gave the same slopes to 0.01% in a deck at tt
+(schematic blocks, merged extracted core, full scale and 0.5 V), but
 the transient operating point (~11 s) and the three cycles cost ~29 s a point, about 440 s a run
 against ~520 s: not kept. The hundred-cycle tran deck is the specification's check.
 
