@@ -49,27 +49,35 @@ test merge-1.1 {three equal fingers in two orientations become one instance with
 
 test merge-1.2 {the group's areas and perimeters are the fingers' means on its own drain and source} -body {
     set x [lindex [run $three] 1]
-    # drain n1: 1p + 1p (X1's source) + 1p = 3p, source A: 3p + 2p + 1p = 6p; perimeters 12u and 18u
+    # drain A (first by name): 3p + 2p + 1p = 6p, source n1: 1p + 1p (X1's drain) + 1p = 3p;
+    # perimeters 18u and 12u
     list [lrange $x 0 5] [lrange $x 8 12]
-} -result {{X0 n1 G A B sg13_hv_nmos} {ad=1e-12 as=2e-12 pd=4e-06 ps=6e-06 m=3}}
+} -result {{X0 A G n1 B sg13_hv_nmos} {ad=2e-12 as=1e-12 pd=6e-06 ps=4e-06 m=3}}
 
 test merge-1.3 {every instance is marked as extracted} -body {
     lindex [lindex [run $three] 1] end
 } -result pre_layout=0
 
-test merge-1.4 {capacitors are copied, Magic's substrate comment dropped} -body {
+test merge-1.4 {capacitors are copied, their nets by name, sorted; Magic's substrate comment dropped} -body {
     lrange [run $three] 3 4
-} -result {{C0 n1 A 1.5f} {C1 A 0 2f}}
+} -result {{C0 0 A 2f} {C1 A n1 1.5f}}
+
+test merge-1.5 {the output does not depend on the order of the input's lines} -body {
+    set a [run $three]
+    set lines [split $three \n]
+    set b [run [join [list {*}[lrange $lines 0 1] {*}[lreverse [lrange $lines 2 end-2]] {*}[lrange $lines end-1 end]] \n]]
+    expr {$a eq $b}
+} -result 1
 
 test merge-2.1 {a net with a plain label in the .ext file takes that name, separators become _} -body {
     set in [string map {n1 x.S1} $three]
     set l [run $in "equiv \"x.S1\" \"MID\"\nequiv \"G\" \"y/G\"\n"]
-    lindex [lindex $l 1] 1
+    lindex [lindex $l 1] 3
 } -result MID
 
 test merge-2.2 {without a label the separators become _} -body {
     set in [string map {n1 x.S1} $three]
-    lindex [lindex [run $in] 1] 1
+    lindex [lindex [run $in] 1] 3
 } -result x_S1
 
 test merge-3.1 {a line it does not read fails} -body {
