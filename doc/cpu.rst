@@ -35,7 +35,8 @@ Two changes made the difference:
   parallel fingers (the same model, gate, bulk, width, length and pair of source and drain) into
   one instance with ``m`` (``layout/merge_parallel.tcl``): 70 instances, the same 382
   capacitors (1202.5 fF), each net's junction areas and perimeters kept, ``pre_layout=0`` as on
-  every extracted device. ``signoff/empas.toml`` gives it to signoff as the cell's
+  every extracted device, written in one sorted order (Magic's order changes from run to run,
+  and ngspice's numerics with it: doc/failures.rst). ``signoff/empas.toml`` gives it to signoff as the cell's
   ``extracted`` netlist; signoff matches it against the schematic and compares its capacitance
   with its own extraction's. The kit's MOS subcircuits take ``m`` as PSP's ``mult`` and scale the
   mismatch by 1/sqrt(m w l), so a merged group draws the mismatch of its fingers' mean; the
@@ -83,6 +84,11 @@ the release measured, the third checking it) gave the same slopes to 0.01% in a 
 (schematic blocks, merged extracted core, full scale and 0.5 V), but
 the transient operating point (~11 s) and the three cycles cost ~29 s a point, about 440 s a run
 against ~520 s: not kept. The hundred-cycle tran deck is the specification's check.
+
+A clean-clone CI of the tree that writes that netlist in one sorted order (2026-12-25, 8 cores)
+ran its spec group in about the same time but ended it in ERROR: the transfer bench's mismatch
+sample 7 stalled at a reset edge (doc/failures.rst, "The transient at a reset edge"), so three
+mismatch rows had no value there. That tree does not pass CI until the stall is fixed.
 
 The records below are of the tree before, with signoff's own extraction of the core (296 devices)
 and the wake bench's cores in one or two processes.

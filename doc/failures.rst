@@ -850,3 +850,26 @@ at 1.6 times the PBO current. ``sim servo`` (with XDX still at 2/1 um): 134.7 kH
 wake_fs_mismatch 0.40% with nominal devices and 0.31 to 0.49% over the six samples. The planted
 fault ota_rz_short now widens XMZ ten times (Rz ~0.3/gm2): 13.0 deg at tt.
 
+
+The transient at a reset edge, with the core's capacitors in another order (open)
+---------------------------------------------------------------------------------
+Seen: a clean-clone CI of the tree with the merged core netlist (2026-12-25) stopped ``sim transfer
+ff_cold`` in its transient operating point ("Transient op failed, timestep too small; initial
+timepoint: trouble with xdut.xramp.xqf"); the other runs went through. The clean-clone CI
+of the same layout an hour before had run it through. Cause, as far as found: the two netlists
+held the same devices, nets and capacitors, but Magic had written the capacitors in another
+order, and ngspice's matrix, and with it its numerics, follow the order; the operating point at
+ff_cold (VOUT 2.0 V, VIN 1.0 V) stands on the edge of converging (the npn13G2 at -40 C, doc/notes/
+ramp.rst, "The npn at -40 C"). Done: layout/merge_parallel.tcl writes the instances and the
+capacitors in one sorted order, so the same layout gives the same netlist and the same numerics;
+with that order every transient deck's first operating point (transfer, tran, stopclk,
+clampstart, servo at the five corners, the wake, supply and model decks, the ten transfer
+samples) went through. Still failing: the clean-clone CI of that tree (2026-12-25) stopped the
+transfer bench's mismatch sample 7 at tt 53.2 us into its transient, 16 ns after a rising CLK
+edge, with the same message at XQF ("Timestep too small ... trouble with xdut.xramp.xqf"); the
+same sample on the unsorted netlist of the first CI of the day had run through. So the stall is
+not the operating point's alone: with the extracted core merged, a reset edge can stall the
+transient at any corner or sample, and which one depends on the matrix's order. Open: the cause
+at the reset edge (the npn's junction limiting at its operating Vbe, doc/notes/ramp.rst, and
+whatever node moves against it within the reset's first 20 ns), to be found on that sample's deck
+and fixed in the circuit; until then the sign-off run can stop on it.

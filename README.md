@@ -53,7 +53,9 @@ cascodes; the spine of M4 lines at the right; 265.8 x 114.2 um):
 ## Results
 
 The sign-off run of `signoff run signoff/empas.toml` (kind models) in the clean-clone CI of
-2026-12-25 (`bash .ci/run` on a clean clone of the committed tree, `make test`, rc 0):
+2026-12-25 (`bash .ci/run` on a clean clone of the tree before the simulated core netlist was
+written in sorted order, `make test`, rc 0; the clean-clone CI of the present tree stopped one
+transfer mismatch sample at a reset edge, `doc/failures.rst`):
 every transfer, tran, servo, wake, supply, clampstart and stopclk figure below simulates the **extracted** core
 (`empas_quad` from its layout, capacitance only, parallel fingers merged) with the other blocks from their schematics, at
 the five corners of the locked limits: tt (27 C, 3.3 V), ss_cold (−40 C, 3.0 V), ff_hot (125 C,
