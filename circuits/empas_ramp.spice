@@ -58,14 +58,16 @@ XPP1 PS  CKN AVDD AVDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u
 XPP2 P   XN  PS   AVDD sg13_hv_pmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; second of the pair
 XNP1 P   CKN AVSS AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; parallel pull-down
 XNP2 P   XN  AVSS AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; parallel pull-down
+XCPX P    AVSS cap_cmim w=6u l=6u   ; ~54 fF on P, as XCRN on RSTN: P's edges at the clock edge and at the delay's trip take ~2 ns
 
 * ---- RSTN = NOR(P, HDA, ENB); RST = not RSTN drives the switch, RSTD = not RST the dummies
-XPR1 RS1  P   AVDD AVDD sg13_hv_pmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; series triple, 3x for the stack
+XPR3 RS1  ENB AVDD AVDD sg13_hv_pmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; series triple, 3x for the stack; the static inputs (ENB, HDA) on top: in operation both are on, so the inner nodes RS1 and RS2 sit on AVDD through them
 XPR2 RS2  HDA RS1  AVDD sg13_hv_pmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; second of the triple
-XPR3 RSTN ENB RS2  AVDD sg13_hv_pmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; third of the triple
+XPR1 RSTN P   RS2  AVDD sg13_hv_pmos w=3u l=0.45u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; the switching input P next to the output: on top, its turn-on at the delay's trip put its channel charge on RS1 (~3 fF, held by nothing while XPR1 was off), and ngspice's first iterate threw RS1 by tens of volts
 XNR1 RSTN P   AVSS AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; parallel pull-down
 XNR2 RSTN HDA AVSS AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; parallel pull-down
 XNR3 RSTN ENB AVSS AVSS sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; parallel pull-down
+XCRN RSTN AVSS cap_cmim w=6u l=6u   ; ~54 fF, several times RSTN's gates and junctions: its edges (~2 ns) span several solver steps, so the iterates at the reset's end stay near the rails
 XPRS RST  RSTN AVDD AVDD sg13_hv_pmos w=0.8u l=1u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u  ; moderate driver: ~1 ns edges on XSW's gate, small Miller kick from RSTN
 XNRS RST  RSTN AVSS AVSS sg13_hv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; as XPRS
 XPRB RSTB RSTN AVDD AVDD sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; fast inverter: RSTB follows RSTN within ~0.2 ns

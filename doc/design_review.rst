@@ -205,7 +205,8 @@ in the README's table).
      - ff, -40 C: the transient stops with a timestep too small named in the npn13G2
      - major
      - cause: the edge delay's trip detector output XN (too little capacitance against its
-       Miller coupling into the high-impedance DL), not the npn; a 26.5 fF cap_cmim on XN
+       Miller coupling into the high-impedance DL), not the npn; a 26.5 fF cap_cmim on XN; later,
+       the NOR3 behind P (its inner node thrown by Newton): stack reordered, 54 fF on P and RSTN
      - every bench at ff_cold
      - ``run``: every bench runs to its end at ff_cold and over the ten samples at tt (ff_cold: slope_linearity 0.43%, wake 0.18%, function 43.5 uA); three stalls of the same kind met on the way, the last two in a mismatch sample and in tran at ff_cold, each fixed at the detector (doc/failures.rst)
    * - S1

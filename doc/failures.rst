@@ -851,25 +851,34 @@ wake_fs_mismatch 0.40% with nominal devices and 0.31 to 0.49% over the six sampl
 fault ota_rz_short now widens XMZ ten times (Rz ~0.3/gm2): 13.0 deg at tt.
 
 
-The transient at a reset edge, with the core's capacitors in another order (open)
----------------------------------------------------------------------------------
+The transient at the reset's end, with the core's capacitors in another order
+-----------------------------------------------------------------------------
 Seen: a clean-clone CI of the tree with the merged core netlist (2026-12-25) stopped ``sim transfer
 ff_cold`` in its transient operating point ("Transient op failed, timestep too small; initial
-timepoint: trouble with xdut.xramp.xqf"); the other runs went through. The clean-clone CI
-of the same layout an hour before had run it through. Cause, as far as found: the two netlists
-held the same devices, nets and capacitors, but Magic had written the capacitors in another
-order, and ngspice's matrix, and with it its numerics, follow the order; the operating point at
-ff_cold (VOUT 2.0 V, VIN 1.0 V) stands on the edge of converging (the npn13G2 at -40 C, doc/notes/
-ramp.rst, "The npn at -40 C"). Done: layout/merge_parallel.tcl writes the instances and the
-capacitors in one sorted order, so the same layout gives the same netlist and the same numerics;
-with that order every transient deck's first operating point (transfer, tran, stopclk,
-clampstart, servo at the five corners, the wake, supply and model decks, the ten transfer
-samples) went through. Still failing: the clean-clone CI of that tree (2026-12-25) stopped the
-transfer bench's mismatch sample 7 at tt 53.2 us into its transient, 16 ns after a rising CLK
-edge, with the same message at XQF ("Timestep too small ... trouble with xdut.xramp.xqf"); the
-same sample on the unsorted netlist of the first CI of the day had run through. So the stall is
-not the operating point's alone: with the extracted core merged, a reset edge can stall the
-transient at any corner or sample, and which one depends on the matrix's order. Open: the cause
-at the reset edge (the npn's junction limiting at its operating Vbe, doc/notes/ramp.rst, and
-whatever node moves against it within the reset's first 20 ns), to be found on that sample's deck
-and fixed in the circuit; until then the sign-off run can stop on it.
+timepoint: trouble with xdut.xramp.xqf"); the clean-clone CI of the same layout an hour before had
+run it through. Magic had written the capacitors in another order, and ngspice's matrix, and with
+it its numerics, follow the order. layout/merge_parallel.tcl now writes the instances and the
+capacitors in one sorted order, so the same layout gives the same netlist. The clean-clone CI of
+that tree then stopped the transfer bench's mismatch sample 7 at tt 53.2 us into its transient,
+16 ns after a rising CLK edge, with the same message at XQF.
+Cause: not the npn and not the order. At the last accepted point the edge delay was tripping (DL
+1.44 V, XN 1.33 V, P 3.04 V and falling, RST still high). The npn's state was NaN: a PSP instance
+had taken the log of a negative number (a run with floating-point traps on stopped in
+psp103.osdi), and from then on every retry at a smaller step was NaN. Logging each PSP instance's
+terminal voltages per Newton iterate (a preload library wrapping the model's eval, outside the
+project) showed where the first iterate left the rails: RS1, the inner node of the NOR3 that makes
+RSTN, at 5.8 to 87 V. XPR1, driven by P, sat on top of the stack; when the trip turned it on, its
+channel charge went into RS1, which carried ~3 fF and was held by nothing while XPR1 was off.
+Ngspice's step into the trip was ~0.7 ns after 1.4 ns steps along DL's slow ramp, and PSP has no
+limiting, so the first iterate threw RS1 by tens of volts. The macro's deck of sample 7 showed the
+same start (RS1 and RS2 at 5.8 and 6.9 V). A block deck (the ramp block with ideal bias, 40 cycles)
+reproduces it under looser step control (mismatch seeds 1 to 8 at tt and at ff_cold): at reltol
+1e-3 (gear) 7 of 8 runs stopped, 10 of 16 at 3e-3, every one at a trip and every one starting at
+RS1.
+Fix: the NOR3's stack reordered (ENB and HDA on top, P next to RSTN), so its inner nodes sit on
+AVDD through two devices that are on in operation; and ~54 fF cap_cmim on P and on RSTN, so their
+edges take ~2 ns. With the reorder alone 1 of 8 and 1 of 16 runs still stopped (first iterates of
+5 to 6 V on PN and RSTN); with both, 0 of 80 runs over gear 1e-3, 3e-3 and 1e-2 and trap 1e-3 and
+3e-3, and 0 of 32 (gear and trap 3e-3) with the devices in the block file's order; the macro's
+deck of sample 7 ran through 53.4 us. Cost (blk_ramp tt, schematic): the reset
+pulse 15.01 to 15.31 ns, vp_step_mv 26.4 to 27.5, the ramp block's AVDD current +0.36 uA.

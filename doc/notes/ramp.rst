@@ -222,6 +222,14 @@ Made after the block bench, from runs of the macro (doc/failures.rst gives the r
   ngspice once in a mismatch sample at tt and once in ``tran`` at ff_cold (doc/failures.rst,
   "Stall in a mismatch sample at tt").
 
+* The NOR3 that makes RSTN has its static inputs on top (``XPR3`` ENB at AVDD, then ``XPR2`` HDA)
+  and the switching input P next to RSTN (``XPR1``), and P and RSTN each carry ~54 fF of cap_cmim
+  (``XCPX``, ``XCRN``). With P on top, the turn-on at the delay's trip put XPR1's channel charge on
+  the stack's inner node, which had ~3 fF and nothing holding it, and ngspice's first Newton iterate
+  threw it by tens of volts; PSP, which has no limiting, then returned NaN and the transient
+  stopped (doc/failures.rst, "The transient at the reset's end"). blk_ramp tt (schematic): reset
+  15.31 ns (15.01 before), vp_step_mv 27.5 (26.4), the block's AVDD current 0.36 uA higher.
+
 The figures in the sections above are those of the block bench before these changes.
 
 The replica loop's wake-up boost
@@ -283,6 +291,11 @@ The cap delays XN's crossing of mid-rail, and with it the end of the reset pulse
 
 Both are schematic. The edge delay's node, named X in the first cut, is DL: X is the quad's servo
 node.
+
+The later stalls of the same signature, 15 to 17 ns after an edge, began elsewhere: the state was
+NaN (a PSP instance had taken the log of a negative number), and the first iterate to leave the
+rails was at the inner node of the NOR3 behind P. Their fix is the NOR3's stack order and the caps
+on P and RSTN (section "Changes made inside the whole macro").
 
 The swing and VREF
 ------------------
