@@ -86,9 +86,19 @@ the transient operating point (~11 s) and the three cycles cost ~29 s a point, a
 against ~520 s: not kept. The hundred-cycle tran deck is the specification's check.
 
 A clean-clone CI of the tree that writes that netlist in one sorted order (2026-12-25, 8 cores)
-ran its spec group in about the same time but ended it in ERROR: the transfer bench's mismatch
-sample 7 stalled at a reset edge (doc/failures.rst, "The transient at a reset edge"), so three
-mismatch rows had no value there. That tree does not pass CI until the stall is fixed.
+ended its spec group in ERROR: the transfer bench's mismatch sample 7 stopped at the reset's end
+(doc/failures.rst, "The transient at the reset's end"). With the ramp block's NOR3 reordered and
+the caps on P and RSTN, ``bash .ci/run`` on a clean clone of the committed tree (2026-12-25,
+shared/ beside it, an empty HOME, 8 cores, ``nproc`` = 8; a single-process ngspice deck and a
+block bench ran beside it for its first minutes): ``make test`` 4705 s of wall time (78.4 min),
+rc 0, ``ci: 273 passed, 0 failed``; spec group 3276 s, faults 800 s; SIGNOFF OPEN for
+``signoff/empas.toml`` (only wake_defined fails, on the pending list; the three faults caught)
+and SIGNOFF PASS for ``signoff/empas_quad.toml``. The runs' wall times in the spec group add up
+to about 25,200 s (transfer 11,309 s over fifteen runs, tran 4,135, wake 3,874, clampstart 2,051,
+servo 1,337, model 1,265, stopclk 654, supply 422), against about 23,700 s in the stopped CI
+before; the ramp block's deck alone takes the same CPU with the new caps as without (86 s for
+40 us at tt), so the difference is the load of the shared machine. Within CI's 120 minutes on
+8 cores; not within the 15 minutes aimed for, and on a 2-core machine about five hours.
 
 The records below are of the tree before, with signoff's own extraction of the core (296 devices)
 and the wake bench's cores in one or two processes.

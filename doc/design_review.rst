@@ -208,7 +208,7 @@ in the README's table).
        Miller coupling into the high-impedance DL), not the npn; a 26.5 fF cap_cmim on XN; later,
        the NOR3 behind P (its inner node thrown by Newton): stack reordered, 54 fF on P and RSTN
      - every bench at ff_cold
-     - ``run``: every bench runs to its end at ff_cold and over the ten samples at tt (ff_cold: slope_linearity 0.43%, wake 0.18%, function 43.5 uA); three stalls of the same kind met on the way, the last two in a mismatch sample and in tran at ff_cold, each fixed at the detector (doc/failures.rst)
+     - ``run``: every bench runs to its end at the five corners and over the ten samples at tt (ff_cold: slope_linearity 0.51%, wake 0.769%, function 46.5 uA); four stalls of this kind met on the way, the last in the NOR3 (doc/failures.rst)
    * - S1
      - (second reading of the plan) zero sense current: both permitted output schemes need a sink
        at ISLOPE, which cannot hold near 0 V (16 uA at VSUM = 17 mV in one case)

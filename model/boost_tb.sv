@@ -15,8 +15,8 @@ module boost_tb;
   localparam real VOFF_TYP   = -6.69e-3;
   localparam real R0_TYP     = 74.9e3;
   localparam real SQ_TYP     = 3.744e6;
-  localparam real A0_TYP     = 0.572;
-  localparam real T_RST_TYP  = 17.05;
+  localparam real A0_TYP     = 0.569;
+  localparam real T_RST_TYP  = 18.42;
   localparam real TAU_EN_TYP = 118.9;
 
   // the model's parameters, passed down

@@ -13,8 +13,8 @@ module empas_model #(
   parameter real VOFF   = -6.69e-3, // V, offset of level shift and clamp, at V_O - V_I
   parameter real R0     = 74.9e3,   // Ohm, the clamp's resistance, (V_O - V_I) / I1
   parameter real SQ     = 3.744e6,  // 1/s, ISLOPE's rate of rise per ampere of I1
-  parameter real A0     = 0.572,    // ISLOPE at the ramp's start per ampere of I1
-  parameter real T_RST  = 17.05,    // ns, from each rising CLK edge to the reset's end
+  parameter real A0     = 0.569,    // ISLOPE at the ramp's start per ampere of I1
+  parameter real T_RST  = 18.42,    // ns, from each rising CLK edge to the reset's end
   parameter real TAU_EN = 118.9,    // ns, settling of I1 after EN
   parameter real T_STEP = 1.0       // ns, output update step
 ) (

@@ -39,7 +39,7 @@ Sense gain
 
 Ri is a fixed number, derived from the model's default (typical) parameters, written into the
 bench as named constants (K = 0.3238, VOFF = −6.69 mV, R0 = 74.9 kOhm, SQ = 3.744e6/s,
-A0 = 0.572, T_RST = 17.05 ns, TAU_EN = 118.9 ns), never from the parameters that a run is given:
+A0 = 0.569, T_RST = 18.42 ns, TAU_EN = 118.9 ns), never from the parameters that a run is given:
 a ramp that a corner or a fault weakens shows as period two instead of being made good by the
 bench. The bench's parameters start from the same constants, and an idle copy of the model
 (no overrides) stops the run if the model's defaults are no longer these. At the design point

@@ -54,8 +54,8 @@ meas/model.tcl holds the fits, with tests in tests/model.test. One run takes abo
 Figures
 -------
 
-The sign-off run ``signoff run signoff/empas.toml`` of 2026-12-22 (``make test`` on the
-committed tree; the same figures as ``signoff sim signoff/empas.toml model --corner CORNER``):
+The sign-off run ``signoff run signoff/empas.toml`` in the clean-clone CI of 2026-12-25 on the
+committed tree (``bash .ci/run``, ``make test``):
 extracted core, the other blocks from their schematics, the model in Icarus:
 
 ==========================  =======  ========  =======  =======  ========
@@ -64,19 +64,19 @@ figure                      tt       ss_cold   ff_hot   ss_hot   ff_cold
 K                           0.3238   0.3245    0.3210   0.3171   0.3283
 R0 (kOhm)                   74.90    81.69     68.74    68.90    81.50
 VOFF (mV)                   −6.69    −5.43     −8.33    −6.62    −7.46
-SQ (1/us)                   3.744    3.574     3.799    3.037    4.455
-A0                          0.454    0.480     0.481    0.548    0.502
-T_RST (ns)                  16.85    18.27     16.04    18.76    15.44
-TAU_EN (ns)                 111      124       96       117      107
-slope, transistors (uA/us)  19.07    16.60     21.22    16.57    20.93
-slope, model (uA/us)        18.95    16.56     20.86    16.37    21.05
-slope_err_pct               0.64     0.25      1.70     1.23     0.54
+SQ (1/us)                   3.743    3.573     3.794    3.030    4.450
+A0                          0.569    0.595     0.594    0.655    0.620
+T_RST (ns)                  18.42    20.15     17.46    21.15    16.58
+TAU_EN (ns)                 119      131       104      126      114
+slope, transistors (uA/us)  19.06    16.61     21.22    16.59    20.92
+slope, model (uA/us)        18.94    16.56     20.83    16.33    21.02
+slope_err_pct               0.63     0.32      1.84     1.59     0.51
 p2_comp_pct                 0.0012   0.0012    0.0013   0.0012   0.0013
 ==========================  =======  ========  =======  =======  ========
 
 p2_nocomp_pct is 62.6 at every corner (the run without ISLOPE does not use the parameters).
 
-SQ per I1 at the three points varies by 1.2% at tt (3.738, 3.766, 3.720 per us at 2.3, 1.4 and
+SQ per I1 at the three points varies by 1.3% at tt (3.735, 3.767, 3.719 per us at 2.3, 1.4 and
 0.5 V): the quad's ratio holds over the range, and most of the model's error is the front end's
 line against the grid and the core's bench sources against the clamp's own copies.
 

@@ -106,11 +106,11 @@ extracted core, sequencer co-simulated), EN 50 ns before a rising edge and mid-c
 ======== ======= ========== ========== ============= =================
 corner   err_pct startup_us release_us wake_peak_pct wake_peak_end_pct
 ======== ======= ========== ========== ============= =================
-tt       0.552   1.61       3.65       100.03        114.04
-ss_cold  0.487   1.65       3.65       110.36        137.86
-ff_hot   0.516   1.11       3.65       98.94         108.11
-ss_hot   0.646   1.60       3.65       97.52         103.60
-ff_cold  0.765   1.59       3.65       100.76        134.12
+tt       0.558   1.61       3.65       100.03        114.07
+ss_cold  0.492   1.65       3.65       110.59        138.02
+ff_hot   0.512   1.11       3.65       98.95         108.21
+ss_hot   0.644   1.60       3.65       97.52         103.86
+ff_cold  0.769   1.59       3.65       100.72        134.01
 ======== ======= ========== ========== ============= =================
 
 At ff_cold the worst is core c (0.2 V); a deck of core a alone gave 100.3% there. release_us is the second wake's (EN

@@ -53,9 +53,7 @@ cascodes; the spine of M4 lines at the right; 265.8 x 114.2 um):
 ## Results
 
 The sign-off run of `signoff run signoff/empas.toml` (kind models) in the clean-clone CI of
-2026-12-25 (`bash .ci/run` on a clean clone of the tree before the simulated core netlist was
-written in sorted order, `make test`, rc 0; the clean-clone CI of the present tree stopped one
-transfer mismatch sample at a reset edge, `doc/failures.rst`):
+2026-12-25 (`bash .ci/run` on a clean clone of the committed tree, `make test`, rc 0):
 every transfer, tran, servo, wake, supply, clampstart and stopclk figure below simulates the **extracted** core
 (`empas_quad` from its layout, capacitance only, parallel fingers merged) with the other blocks from their schematics, at
 the five corners of the locked limits: tt (27 C, 3.3 V), ss_cold (−40 C, 3.0 V), ff_hot (125 C,
@@ -67,18 +65,18 @@ in `signoff/pending` with their reasons.
 
 | row (figure) | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | 10 mismatch samples at tt | status |
 |---|---|---|---|---|---|---|---|---|
-| slope_linearity (transfer.lin_pctfs) | ≤ 5% of FS | 0.62 | 0.52 | 0.87 | 0.98 | 0.51 | 0.56 to 0.68 | met (extracted) |
+| slope_linearity (transfer.lin_pctfs) | ≤ 5% of FS | 0.62 | 0.52 | 0.87 | 0.98 | 0.51 | 0.53 to 0.66 | met (extracted) |
 | slope_linearity_stretch | ≤ 2.5% of FS | 0.62 | 0.52 | 0.87 | 0.98 | 0.51 | | met (stretch, extracted) |
-| ramp_linearity (transfer.tlin_pct) | ≤ 3% of peak | 2.11 | 1.92 | 2.64 | 2.68 | 2.80 | 2.02 to 2.32 | met (extracted) |
-| clamp (transfer.ineg_pctfs) | < 1% of FS | 0.0027 | 0.0042 | 0.0021 | 0.0089 | 0.0038 | 0.0024 to 0.0030 | met (extracted) |
-| wake (wake.err_pct), 0.2, 0.5 and 2.3 V, EN 50 ns before an edge, sequencer co-simulated | ≤ 2% | 0.552 | 0.487 | 0.516 | 0.646 | 0.765 | | met (extracted core, sequencer in Icarus) |
+| ramp_linearity (transfer.tlin_pct) | ≤ 3% of peak | 2.13 | 2.01 | 2.75 | 2.86 | 2.85 | 1.92 to 2.33 | met (extracted) |
+| clamp (transfer.ineg_pctfs) | < 1% of FS | 0.0027 | 0.0042 | 0.0021 | 0.0068 | 0.0038 | 0.0024 to 0.0030 | met (extracted) |
+| wake (wake.err_pct), 0.2, 0.5 and 2.3 V, EN 50 ns before an edge, sequencer co-simulated | ≤ 2% | 0.558 | 0.492 | 0.512 | 0.644 | 0.769 | | met (extracted core, sequencer in Icarus) |
 | startup (wake.startup_us) | ≤ 2 us | 1.61 | 1.65 | 1.11 | 1.60 | 1.59 | | met (extracted core) |
 | pd_current (supply.ipd_ua) | ≤ 0.5 uA | | | 0.040 | | | | met (extracted core) |
-| supply_current (supply.iavdd_ua) | ≤ 280 uA | 239.3 | | | | | | met (extracted core) |
-| function_typical (tran.ipk_fs_ua) | 36 to 44 uA | 42.9 | | | | | | met (extracted core) |
-| function (tran.ipk_fs_ua) | 28 to 52 uA | 42.9 | 37.6 | 47.3 | 39.1 | 46.5 | | met (extracted core) |
+| supply_current (supply.iavdd_ua) | ≤ 280 uA | 239.6 | | | | | | met (extracted core) |
+| function_typical (tran.ipk_fs_ua) | 36 to 44 uA | 42.8 | | | | | | met (extracted core) |
+| function (tran.ipk_fs_ua) | 28 to 52 uA | 42.8 | 37.6 | 47.3 | 39.0 | 46.5 | | met (extracted core) |
 | servo_stability (servo.pm_deg) | ≥ 45 deg | 74.6 | 64.7 | 76.8 | 83.9 | 54.5 | | met (extracted core) |
-| model_agreement (model.slope_err_pct) | ≤ 4% | 0.65 | 0.30 | 1.82 | 1.70 | 0.52 | | met (model against extracted core) |
+| model_agreement (model.slope_err_pct) | ≤ 4% | 0.63 | 0.32 | 1.84 | 1.59 | 0.51 | | met (model against extracted core) |
 | boost_compensated (model.p2_comp_pct) | ≤ 1% of mean IL | 0.0012 | 0.0012 | 0.0013 | 0.0012 | 0.0013 | | met (model, each corner's parameters) |
 | boost_uncompensated (model.p2_nocomp_pct) | ≥ 10% of mean IL | 62.6 | 62.6 | 62.6 | 62.6 | 62.6 | | met (model) |
 | sequencer_bench (seq.failures) | 0 | 0 | | | | | | met (logic, Icarus) |
@@ -92,14 +90,14 @@ The project's own rows (`signoff/empas.toml`, not the lock), same run:
 |---|---|---|---|---|---|---|---|
 | clamp_start (clampstart.start_us): the clamp loop's nodes held off, then released | ≤ 50 us | 1.50 | 1.52 | 1.63 | 1.72 | 1.38 | met (schematic blocks, extracted core) |
 | clamp_start_short_pd (clampstart.short_pd_us): EN low for 300 ns | ≤ 2 us | 1.61 | 1.65 | 1.10 | 1.60 | 1.60 | met |
-| wake_defined (wake.wake_peak_pct): largest ISLOPE from EN to the first judged cycle | ≤ 100% of the settled peak | 100.03 | 110.4 | 98.9 | 97.5 | 100.8 | missed at tt, ss_cold and ff_cold; pending |
-| wake_fs_mismatch (wake.err_pct): full scale at ss_hot, EN 50 ns before an edge, six mismatch samples | ≤ 2% | | | | 0.29 to 0.57 | | met (extracted core) |
-| stop_clock_peak (stopclk.stop_peak_pct): CLK held low, then high, 5.5 us each | ≤ 125% of the settled peak | 114.9 | 116.6 | 111.7 | 115.9 | 115.5 | met (extracted core) |
-| stop_clock_restart (stopclk.restart_err_pct): the first cycle's slope after the restart | ≤ 2% | 0.23 | 0.20 | 0.14 | 0.22 | 0.31 | met (extracted core) |
+| wake_defined (wake.wake_peak_pct): largest ISLOPE from EN to the first judged cycle | ≤ 100% of the settled peak | 100.03 | 110.6 | 98.95 | 97.5 | 100.7 | missed at tt, ss_cold and ff_cold; pending |
+| wake_fs_mismatch (wake.err_pct): full scale at ss_hot, EN 50 ns before an edge, six mismatch samples | ≤ 2% | | | | 0.28 to 0.58 | | met (extracted core) |
+| stop_clock_peak (stopclk.stop_peak_pct): CLK held low, then high, 5.5 us each | ≤ 125% of the settled peak | 115.0 | 116.4 | 112.0 | 116.1 | 115.4 | met (extracted core) |
+| stop_clock_restart (stopclk.restart_err_pct): the first cycle's slope after the restart | ≤ 2% | 0.24 | 0.22 | 0.15 | 0.24 | 0.31 | met (extracted core) |
 
 Figures printed with no row yet (same run): the wake bench's release of HOLD at the fourth
 rising clock edge after EN at every corner (release_edge 4). The tran bench prints the ramp's gain peak/I1 at full scale (pk_i1, I1 read
-across the clamp's R0): 4.29, 4.10, 4.37, 3.67 and 4.99 at the five corners (-14.4 to +16.3%), and the quad bench S3's end against VREF (s3end_lo_mv,
+across the clamp's R0): 4.28, 4.10, 4.36, 3.66 and 4.98 at the five corners (-14.6 to +16.4%), and the quad bench S3's end against VREF (s3end_lo_mv,
 s3end_fs_mv). The `pk` and `pkvar` benches (`benches/pk.sp`, `benches/pkvar.sp`, no rows, for
 `signoff sim`) give peak/I1 in a short deck, and with the bench's IBIAS at 4 and 6 uA and VREF at
 95 and 105 mV: at tt (`signoff sim signoff/empas.toml pkvar --corner tt`, extracted core) it
