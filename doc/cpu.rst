@@ -196,11 +196,12 @@ device sets the count: the timer's reset switch XRT1 at a quarter of its width c
 The main job
 ------------
 
-``make`` on a clean clone of the tree with the merged core netlist and the wake bench's four
-processes (2026-12-25, 8 cores, ``nproc`` = 8, nothing else running): 620 s of wall time, rc 0,
-a table of 15 rows at tt, each met but wake_defined, which stands as missed (100.03%) and is on
-the pending list. The transfer bench (100 us) sets the wall time. The records below are of the
-tree before.
+``make`` on a clean clone of the committed tree (2026-12-25, 8 cores, ``nproc`` = 8; three
+single-process decks ran beside it for its last minutes): 538 s of wall time, rc 0, a table of 15
+rows at tt, each met but wake_defined, which stands as missed (100.03%) and is on the pending
+list. The transfer and tran benches (100 us each) set the wall time; the tree before, with the
+merged core netlist and the wake bench's four processes, took 620 s. The records below are of
+older trees.
 
 ``make`` on a clean clone (2026-12-22, 8 cores): the layout, the sequencer for the wake bench and
 the servo bench's generated core first, then the six benches of the locked rows at tt side by

@@ -806,6 +806,22 @@ clean-clone CI of 2026-12-24 (extracted core, sequencer co-simulated, EN 50 ns b
 wake 0.49 to 0.77% at the five corners over 0.2, 0.5 and 2.3 V; wake_defined is still missed at
 0.2 V (signoff/pending).
 
+wake_defined at 0.2 V, third attempt: the output's hold released mid-cycle (not kept)
+-------------------------------------------------------------------------------------
+Seen: wake_peak_pct 100.03% (tt), 110.6% (ss_cold) and 100.72% (ff_cold) in the clean-clone CI of
+2026-12-25, each at 0.2 V (case c): at ss_cold the release of the output's hold falls on the
+rising CLK edge where HOLD falls and adds its pulse to that edge's glitch; at tt and ff_cold the
+first released cycle ends a little high. Tried: the quad's hold input driven from a latch on the
+clock (transparent while CKA is low, D = HDB), so the output is released at the first falling
+CLK edge after HOLD falls, half a cycle into the first ramp, away from the edge. Decks of case c
+alone (the CI's wake decks with that latch beside the level shifters, extracted core, sequencer
+co-simulated): wake_peak_pct 253% (tt), 309% (ss_cold) and 297% (ff_cold), at the release, and
+err_pct 9.2%, 9.2% and 5.7%: released while the output mirror carries the ramp's current, the
+output's step disturbs it for more than a microsecond. Not kept: the release must stay inside
+the reset, where the current is lowest; the next step is to release at the reset's end rather
+than at the edge, with the first released cycle's excess (the edge glitch after it) taken with
+the pending edge_glitch item.
+
 Start-up after VOUT leaves the clamp, after a long stay there (fixed)
 ---------------------------------------------------------------------
 Seen: VOUT stepping from 1.675 V to 2.3 V at VIN 1.8 V with EN high (whole macro, extracted core):
