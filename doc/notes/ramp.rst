@@ -311,9 +311,9 @@ clamp's R0 with a bench copy of R0 at 1 V):
 * ``pk`` (``benches/pk.sp``): 12 us at VIN 1.0 / VOUT 3.3 V, three settled cycles. ``sim pk tt``
   on the landed macro (extracted quad): ipk 41.51 uA, I1 10.003 uA, pk_i1 4.149.
 * ``pkvar`` (``benches/pkvar.sp``): the same five times at tt, with the bench's IBIAS at 4 and
-  6 uA and VREF at 95 and 105 mV. ``sim pkvar tt``: pk_i1 4.149 (nominal), 3.436 and 4.909
-  (IBIAS 4 and 6 uA, -17.2 and +18.3%), 4.304 and 4.010 (VREF 95 and 105 mV, +3.7 and -3.4%):
-  pk_var_pct 18.3.
+  6 uA and VREF at 95 and 105 mV. ``sim pkvar tt`` on the tree with the reordered NOR3 (extracted
+  quad): pk_i1 4.277 (nominal), 3.544 and 5.015 (IBIAS 4 and 6 uA, -17.2 and +17.2%), 4.416 and
+  4.124 (VREF 95 and 105 mV, +3.2 and -3.6%): pk_var_pct 17.2.
 * The tran bench prints the same ratio, pk_i1, over its five full-scale cycles at every corner.
 
 Neither has a row: the rows (peak/I1 within 5% of its tt value at the five corners and at tt over

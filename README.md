@@ -101,7 +101,7 @@ across the clamp's R0): 4.28, 4.10, 4.36, 3.66 and 4.98 at the five corners (-14
 s3end_fs_mv). The `pk` and `pkvar` benches (`benches/pk.sp`, `benches/pkvar.sp`, no rows, for
 `signoff sim`) give peak/I1 in a short deck, and with the bench's IBIAS at 4 and 6 uA and VREF at
 95 and 105 mV: at tt (`signoff sim signoff/empas.toml pkvar --corner tt`, extracted core) it
-follows IBIAS one to one (-17.2 / +18.3%) and VREF by ∓3.5%, since the
+follows IBIAS one to one (-17.2 / +17.2%) and VREF by +3.2 / -3.6%, since the
 window's end is not set from VREF yet (`signoff/pending`: ramp_swing_vref; the withdrawn fourth
 and fifth attempts, an end replica and a duty-lock loop kept as `circuits/empas_vre.spice` and
 `circuits/empas_end.spice` outside the core, are in `doc/failures.rst` and `doc/notes/ramp.rst`:
