@@ -292,10 +292,8 @@ The cap delays XN's crossing of mid-rail, and with it the end of the reset pulse
 Both are schematic. The edge delay's node, named X in the first cut, is DL: X is the quad's servo
 node.
 
-The later stalls of the same signature, 15 to 17 ns after an edge, began elsewhere: the state was
-NaN (a PSP instance had taken the log of a negative number), and the first iterate to leave the
-rails was at the inner node of the NOR3 behind P. Their fix is the NOR3's stack order and the caps
-on P and RSTN (section "Changes made inside the whole macro").
+Later stalls of the same signature began at the NOR3 behind P (section "Changes made inside the
+whole macro").
 
 The swing and VREF
 ------------------
